@@ -1,6 +1,6 @@
 * rx_bias: constant-gm CTLE bias and vdd/R delay-cell reference
 
-.subckt rx_bias en vbp_ctle vbn_dly vbp_dly vdd vss
+.subckt rx_bias en ref_clk vbp_ctle vbn_dly vbp_dly vdd vss
 
 * enable inverter
 XMI1 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small inverter, drives only gates

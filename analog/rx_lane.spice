@@ -3,10 +3,10 @@
 + vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
 + dqs_code5 dqs_code4 dqs_code3 dqs_code2 dqs_code1 dqs_code0
 + deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0
-+ gate_arm strobe_clr bias_en q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd vss
++ gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd vss
 
 * bias and reference, shared by the byte
-Xbias bias_en vbp_ctle vbn_dly vbp_dly vdd vss rx_bias
+Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd vss rx_bias
 Xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref vdd vss rx_vref
 
 * pad terminations

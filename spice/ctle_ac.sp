@@ -5,7 +5,10 @@ Vdd vdd 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 
 * bias
-Xbias vdd_bias vbp_ctle vbn_dly vbp_dly vdd_bias 0 rx_bias
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
+Xbias vdd_bias ref_clk vbp_ctle vbn_dly vbp_dly vdd_bias 0 rx_bias
 
 * DQ through the Thevenin of a 40 ohm line into the 40 ohm termination
 Vdq dq_src 0 dc 0.18 ac 1

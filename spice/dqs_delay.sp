@@ -7,7 +7,10 @@ Vdd vdd 0 {vdd}
 Vline vdd_line 0 {vdd}
 Ven en 0 {vdd}
 
-Xbias en vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
+Xbias en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
 
 * 800 MHz strobe through 50 ohm into a CMOS buffer whose last stage matches the rx_dqs_gate output
 Vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)

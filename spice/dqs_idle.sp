@@ -6,7 +6,10 @@ Vbias_en bias_en 0 {vdd}
 Vterm_en term_en 0 {vdd}
 
 * bias and pad terminations, all five legs on
-Xbias bias_en vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
+Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
 Xterm_t dqs_t term_en term_en term_en term_en term_en vdd 0 rx_term
 Xterm_c dqs_c term_en term_en term_en term_en term_en vdd 0 rx_term
 Cpad_t dqs_t 0 200f

@@ -34,11 +34,14 @@ Rarm arm_src gate_arm 200
 Rclr clr_src strobe_clr 200
 
 * receiver
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
 Xlane dq_pad dqs_t_pad dqs_c_pad term_en4 term_en3 term_en2 term_en1 term_en0
 + vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0
 + dqs_code5 dqs_code4 dqs_code3 dqs_code2 dqs_code1 dqs_code0
 + deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0
-+ gate_arm strobe_clr bias_en q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd_rx 0 rx_lane
++ gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd_rx 0 rx_lane
 
 * FIFO inputs in the logic
 Cq7 q7 0 10f

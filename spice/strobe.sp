@@ -56,10 +56,13 @@ Vdsk1 dsk1 0 {vdd*(floor(dsk/2)-2*floor(dsk/4))}
 Vdsk0 dsk0 0 {vdd*(dsk-2*floor(dsk/2))}
 
 * receiver, DQ undriven
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
 Xlane dq_pad dqs_t_pad dqs_c_pad term_en term_en term_en term_en term_en
 + vref5 vref0 vref0 vref0 vref0 vref0
 + dqs5 dqs4 dqs3 dqs2 dqs1 dqs0 dsk4 dsk3 dsk2 dsk1 dsk0
-+ gate_arm strobe_clr bias_en q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd 0 rx_lane
++ gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd 0 rx_lane
 Cwclk wclk 0 20f
 Cq q0 0 10f
 

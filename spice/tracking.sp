@@ -71,11 +71,14 @@ Vvref3 vref3 0 {vdd*(floor(vref_code/8)-2*floor(vref_code/16))}
 Vvref2 vref2 0 {vdd*(floor(vref_code/4)-2*floor(vref_code/8))}
 Vvref1 vref1 0 {vdd*(floor(vref_code/2)-2*floor(vref_code/4))}
 Vvref0 vref0 0 {vdd*(vref_code-2*floor(vref_code/2))}
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
 Xlane dq_pad dqs_t_pad dqs_c_pad term_en term_en term_en term_en term_en
 + vref5 vref4 vref3 vref2 vref1 vref0
 + code_mid code_zero code_zero code_zero code_zero code_zero
 + code_mid code_zero code_zero code_zero code_zero
-+ gate_arm strobe_clr bias_en q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd 0 rx_lane
++ gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd 0 rx_lane
 Cwclk wclk 0 20f
 Cq q0 0 10f
 

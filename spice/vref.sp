@@ -29,7 +29,10 @@ Xvref code5 code4 code3 code2 code1 code0 vref vdd vss rx_vref
 * the byte's eight DQ CTLEs and their bias, on a supply of their own
 Vload_supply load_vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
-Xbias bias_en vbp_ctle vbn_dly vbp_dly load_vdd vss rx_bias
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
+Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly load_vdd vss rx_bias
 
 * DQ idles low, then all eight bits toggle together from 4 us (40 ohm driver into 40 ohm termination)
 Vdq dq_src 0 pwl(0 0 4u 0 4.00005u 0.36 4.0025u 0.36 4.00255u 0 4.00315u 0 4.0032u 0.36 4.0038u 0.36
