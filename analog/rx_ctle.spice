@@ -20,6 +20,13 @@ XCS source_p source_n sky130_fd_pr__cap_mim_m3_1 W=38 L=38 $ 2.9 pF, zero near 1
 XRL1 outn vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm for 0.4 V at 1 mA, wide for the current density
 XRL2 outp vss vss sky130_fd_pr__res_high_po w=5.73 l=5.77 $ matches RL1
 
+* neutralization
+* Each output feeds back to the other side's gate. On the VREF side this returns most of the charge
+* that every DQ edge pulls through the gate of M2 (Cgs as its source follows DQ, and Cgd), which would
+* otherwise land on the bit's VREF filter in phase with the data.
+XCN1 inn outn sky130_fd_pr__cap_mim_m3_1 W=5.75 L=5.75 $ 70 fF, near Cgs/(gm*RL) + Cgd of M2, trimmed over corners
+XCN2 inp outp sky130_fd_pr__cap_mim_m3_1 W=5.75 L=5.75 $ matches CN1
+
 * wire estimates
 CWSP source_p vss 5f
 CWSN source_n vss 5f

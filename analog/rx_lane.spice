@@ -14,9 +14,12 @@ Xterm_dq dq term_en4 term_en3 term_en2 term_en1 term_en0 vdd vss rx_term
 Xterm_t dqs_t term_en4 term_en3 term_en2 term_en1 term_en0 vdd vss rx_term
 Xterm_c dqs_c term_en4 term_en3 term_en2 term_en1 term_en0 vdd vss rx_term
 
-* The byte's other seven CTLE inputs load vref. Each is a gate of about the 140 fF that one CTLE input
-* shows at 800 MHz, held in inversion.
-XMvref_load vdd vref vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 m=7
+* The byte's other seven DQ fronts load vref, each through its own filter. They are lumped here as one
+* filter of seven in parallel, and each CTLE input as a gate of about the 140 fF that it shows at
+* 800 MHz, held in inversion.
+XRvref_load vref vref_load vss sky130_fd_pr__res_high_po w=0.35 l=5 m=7 $ seven copies of RF in rx_dq_front
+XCvref_load vref_load vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=28 $ seven copies of CF
+XMvref_load vdd vref_load vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 m=7
 
 * data path
 Xfront dq vref clk clkb vbp_ctle d_even d_odd vdd vss rx_dq_front

@@ -72,7 +72,7 @@ def netlist():
     lines += [f"XMG{group} group{group} group_sel{group} vref vss sky130_fd_pr__nfet_01v8 {SWITCH}" for group in range(8)]
     lines.append("")
     lines += ["* decap",
-              "XC1 vref vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=8 $ 10 pF, about 5 mV of kick for each CTLE input edge",
+              "XC1 vref vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2 $ 2.5 pF for the mux edges, the bits' own filters carry the rest",
               ""]
 
     lines.append("* wire estimates")

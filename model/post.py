@@ -43,26 +43,56 @@ def table(name):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def both_edges(time, voltage, level):
-    return np.sort(np.concatenate([measure.crossings(time, voltage, level, rising) for rising in (True, False)]))
+# Each path runs from its own pad crossing to its own output crossing, so the drivers and lines that
+# feed the pads stay out of the comparison.
+PATHS = {"dq": ("v(dq)", "v(xfront.vref_filtered)", "v(xfront.outp)", "v(xfront.outn)"),
+         "dqs": ("v(dqs_t)", "v(dqs_c)", "v(amp_p)", "v(amp_n)")}
+SETTLED = 10e-9
+
+
+def paired_delay(time, source, output, start, until):
+    """Mean and spread of the delay from each crossing of source between start and until to the output's.
+
+    Each input crossing is paired with the nearest output crossing of the same direction. Those come at least
+    two UIs apart, so a pad crossing that channel loss moves by a large part of a UI still finds its own. The
+    delay may be negative, because an equalised output can cross before a slow pad tail reaches its level.
+    """
+    delays = []
+    for rising in (True, False):
+        launches = measure.crossings(time, source, 0.0, rising)
+        launches = launches[(launches >= start) & (launches <= until)]
+        arrivals = measure.crossings(time, output, 0.0, rising)
+        if launches.size < 2 or arrivals.size == 0:
+            raise MeasureError("a delay needs launches and arrivals in both directions")
+        nearest = np.argmin(np.abs(arrivals[None, :] - launches[:, None]), axis=1)
+        if np.any(np.abs(arrivals[nearest] - launches) > UNIT) or np.unique(nearest).size != nearest.size:
+            raise MeasureError("the output crossings do not follow the input crossings one for one")
+        if nearest[-1] - nearest[0] + 1 != nearest.size:
+            raise MeasureError("an output crosses with no input crossing to cause it")
+        delays.append(arrivals[nearest] - launches)
+    delays = np.concatenate(delays)
+    return float(delays.mean()), float(delays.max() - delays.min())
 
 
 def tracking():
-    """DQS amplifier delay less DQ CTLE delay, each from its driver's input, over every transition."""
+    """DQS amplifier delay less DQ CTLE delay, each from the crossing of its own inputs, over every transition.
+
+    Also the differential swing of each output, from its 1st to its 99th percentile.
+    """
     data = table("tracking.txt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise MeasureError("SIGNOFF_VDD is not set")
+    missing = [name for names in PATHS.values() for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"tracking.txt has no column {', '.join(missing)}")
     time = data["time"]
-    until = time[-1] - 1e-9
-    delays = {}
-    for name, launch, positive, negative in (("dq", "v(dq_data)", "v(xlane.xfront.outp)", "v(xlane.xfront.outn)"),
-                                             ("dqs", "v(dqs_t_data)", "v(xlane.amp_p)", "v(xlane.amp_n)")):
-        launches = both_edges(time, data[launch], vdd / 2)
-        arrivals = both_edges(time, data[positive] - data[negative], 0.0)
-        delays[name] = measure.matched_delay(launches[launches < until], arrivals, UNIT, until=until)
+    delays, swings = {}, {}
+    for name, (positive_in, negative_in, positive_out, negative_out) in PATHS.items():
+        delays[name] = paired_delay(time, data[positive_in] - data[negative_in],
+                                    data[positive_out] - data[negative_out], SETTLED, time[-1] - UNIT)
+        output = (data[positive_out] - data[negative_out])[time > SETTLED]
+        swings[name] = np.percentile(output, 99) - np.percentile(output, 1)
     return {"dq_dqs_ps": (delays["dqs"][0] - delays["dq"][0]) * 1e12, "dq_delay_ps": delays["dq"][0] * 1e12,
-            "dqs_delay_ps": delays["dqs"][0] * 1e12, "dq_spread_ps": delays["dq"][1] * 1e12}
+            "dqs_delay_ps": delays["dqs"][0] * 1e12, "dq_spread_ps": delays["dq"][1] * 1e12,
+            "dq_swing_mv": swings["dq"] * 1e3, "dqs_swing_mv": swings["dqs"] * 1e3}
 
 
 def complex_table(name):

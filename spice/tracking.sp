@@ -1,12 +1,10 @@
-* tracking: DQS amplifier delay less DQ CTLE delay, PRBS7 on DQ and the strobe clock on DQS
+* tracking: DQ CTLE and DQS amplifier delays, each from its own pad crossing to its output crossing
 .include ../analog/rx_dq_front.spice
-.include ../analog/rx_lane.spice
 .include ../dram/dram_driver.spice
 .include ../dram/dram_channel.spice
 
 * supplies
 Vdd vdd 0 {vdd}
-Vvdd_ref vdd_ref 0 {vdd}
 Vdd_dram vdd_dram 0 {vdd}
 Vddq vddq 0 {vddq}
 
@@ -28,11 +26,11 @@ Aout [lfsr7] [dq_src] to_volts
 .model tap d_xor(rise_delay=1p fall_delay=1p)
 .model to_volts dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
-* strobe clock at 800 MHz, edges on the bit boundaries
+* strobe clock at 800 MHz
 Vdqs_t dqs_t_src 0 pulse(0 {vdd} 2.26n 50p 50p 575p 1.25n)
 Vdqs_c dqs_c_src 0 pulse({vdd} 0 2.26n 50p 50p 575p 1.25n)
 
-* far end, drivers at one code for both paths (calibration moves them alike)
+* far end: three drivers at one code and three plain lines of the same model
 Vcode_hi code_hi 0 {vdd}
 Vcode_lo code_lo 0 0
 Rdq dq_src dq_data 100
@@ -44,57 +42,67 @@ Xdriver_t dqs_t_data dqs_t_tx code_hi code_lo code_lo code_lo code_lo code_hi co
 + vddq vdd_dram 0 dram_driver
 Xdriver_c dqs_c_data dqs_c_tx code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo
 + vddq vdd_dram 0 dram_driver
-Xchannel_dq dq_tx near1_tx near2_tx dq_pad near1_pad near2_pad dram_channel_dq
-Xchannel_t dqs_t_tx dqs_t_pad dram_channel_line
-Xchannel_c dqs_c_tx dqs_c_pad dram_channel_line
-Rnear1_src near1_tx 0 40
-Rnear2_src near2_tx 0 40
-Rnear1_term near1_pad 0 40
-Rnear2_term near2_pad 0 40
+Xchannel_dq dq_tx dq dram_channel_line
+Xchannel_t dqs_t_tx dqs_t dram_channel_line
+Xchannel_c dqs_c_tx dqs_c dram_channel_line
 
-* logic: clear, then arm
-Vclr clr_src 0 pwl(0 0 0.2n 0 0.3n {vdd} 0.8n {vdd} 0.9n 0)
-Varm arm_src 0 pwl(0 0 1.2n 0 1.3n {vdd})
-Rclr clr_src strobe_clr 200
-Rarm arm_src gate_arm 200
-
-* receiver: VREF at the tap nearest the DQ mid-level (found below from the operating point, where the
-* seeded LFSR holds DQ high), and the strobe lines at mid codes
-.param vref_code=24
+* pads
 Vterm term_en 0 {vdd}
+Xterm_dq dq term_en term_en term_en term_en term_en vdd 0 rx_term
+Xterm_t dqs_t term_en term_en term_en term_en term_en vdd 0 rx_term
+Xterm_c dqs_c term_en term_en term_en term_en term_en vdd 0 rx_term
+
+* bias
+* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
 Vbias bias_en 0 {vdd}
-Vcode_mid code_mid 0 {vdd}
-Vcode_zero code_zero 0 0
+Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+Rref_clk ref_clk_src ref_clk 200
+Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
+
+* VREF at the tap nearest the DQ mid-level, found below from the operating point, where the seeded
+* LFSR holds DQ high
+.param vref_code=24
 Vvref5 vref5 0 {vdd*(floor(vref_code/32)-2*floor(vref_code/64))}
 Vvref4 vref4 0 {vdd*(floor(vref_code/16)-2*floor(vref_code/32))}
 Vvref3 vref3 0 {vdd*(floor(vref_code/8)-2*floor(vref_code/16))}
 Vvref2 vref2 0 {vdd*(floor(vref_code/4)-2*floor(vref_code/8))}
 Vvref1 vref1 0 {vdd*(floor(vref_code/2)-2*floor(vref_code/4))}
 Vvref0 vref0 0 {vdd*(vref_code-2*floor(vref_code/2))}
-* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
-Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-Rref_clk ref_clk_src ref_clk 200
-Xlane dq_pad dqs_t_pad dqs_c_pad term_en term_en term_en term_en term_en
-+ vref5 vref4 vref3 vref2 vref1 vref0
-+ code_mid code_zero code_zero code_zero code_zero code_zero
-+ code_mid code_zero code_zero code_zero code_zero
-+ gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd 0 rx_lane
-Cwclk wclk 0 20f
-Cq q0 0 10f
+Xvref vref5 vref4 vref3 vref2 vref1 vref0 vref vdd 0 rx_vref
+Cw_vref vref 0 40f
+
+* the byte's other seven filtered CTLE inputs, lumped as in the lane
+XRvref_load vref vref_load 0 sky130_fd_pr__res_high_po w=0.35 l=5 m=7
+XCvref_load vref_load 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=28
+XMvref_load vdd vref_load vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 m=7
+
+* The slicers on both amplifiers sit in the same states, one in reset and one evaluating, so that
+* both CTLEs carry the same load.
+Vclock_low clock_low 0 0
+Xfront dq vref clock_low vdd vbp_ctle d_even d_odd vdd 0 rx_dq_front
+
+* DQS amplifier, loaded as in the lane
+Xdqs_amp dqs_t dqs_c amp_p amp_n vbp_ctle vdd 0 rx_ctle
+Xsquarer amp_p amp_n strobe strobe_b vdd 0 rx_dqs_squarer
+Xload_slicer_a amp_p amp_n clock_low load_qa load_qa_b vdd 0 rx_slicer
+Xload_slicer_b amp_p amp_n vdd load_qb load_qb_b vdd 0 rx_slicer
+Cw_amp_p amp_p 0 12f
+Cw_amp_n amp_n 0 12f
+Cw_strobe strobe 0 8f
 
 .control
 op
-let supply = v(vdd_ref)
-let tap = floor((v(dq_pad) / 2 - supply / 20) / (supply / 630) + 0.5)
+let supply = v(vdd)
+let tap = floor((v(dq) / 2 - supply / 20) / (supply / 630) + 0.5)
 alterparam vref_code = $&tap
 echo vref_code = $&tap
 reset
 
-save dq_data dqs_t_data xlane.xfront.outp xlane.xfront.outn xlane.amp_p xlane.amp_n
+save dq xfront.vref_filtered dqs_t dqs_c xfront.outp xfront.outn amp_p amp_n
 tran 2p 83n 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tracking.txt v(dq_data) v(dqs_t_data) v(xlane.xfront.outp) v(xlane.xfront.outn) v(xlane.amp_p) v(xlane.amp_n)
+wrdata tracking.txt v(dq) v(xfront.vref_filtered) v(dqs_t) v(dqs_c) v(xfront.outp) v(xfront.outn) v(amp_p) v(amp_n)
 .endc
 .end

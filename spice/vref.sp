@@ -1,22 +1,35 @@
-* vref: VREF ladder transfer, step uniformity, supply current, settling and kickback
+* vref: VREF ladder, settling after a code change, and the kick that a byte of driven CTLE inputs leaves on each bit's VREF
+.include ../analog/rx_dq_front.spice
+
+.param ui=625p
+.param step_start=100n data_start=1
+.param step_fall={step_start+2.5u} step_mid={step_fall+2.5u} step_one={step_mid+1.5u}
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* Codes from the logic, a stepped source for the transient in series with a static one for the sweep.
-* The steps are 0 to 63 at 100 ns, back to 0 at 1.6 us, 0 to 31 at 2.6 us and 31 to 32 at 3.4 us.
-Vstep5 code5_step 0 pwl(0 0 100n 0 100.1n {vdd} 1.6u {vdd} 1.6001u 0 3.4u 0 3.4001u {vdd})
-Vstep4 code4_step 0 pwl(0 0 100n 0 100.1n {vdd} 1.6u {vdd} 1.6001u 0 2.6u 0 2.6001u {vdd} 3.4u {vdd} 3.4001u 0)
-Vstep3 code3_step 0 pwl(0 0 100n 0 100.1n {vdd} 1.6u {vdd} 1.6001u 0 2.6u 0 2.6001u {vdd} 3.4u {vdd} 3.4001u 0)
-Vstep2 code2_step 0 pwl(0 0 100n 0 100.1n {vdd} 1.6u {vdd} 1.6001u 0 2.6u 0 2.6001u {vdd} 3.4u {vdd} 3.4001u 0)
-Vstep1 code1_step 0 pwl(0 0 100n 0 100.1n {vdd} 1.6u {vdd} 1.6001u 0 2.6u 0 2.6001u {vdd} 3.4u {vdd} 3.4001u 0)
-Vstep0 code0_step 0 pwl(0 0 100n 0 100.1n {vdd} 1.6u {vdd} 1.6001u 0 2.6u 0 2.6001u {vdd} 3.4u {vdd} 3.4001u 0)
-Vstatic5 code5_src code5_step 0
-Vstatic4 code4_src code4_step 0
-Vstatic3 code3_src code3_step 0
-Vstatic2 code2_src code2_step 0
-Vstatic1 code1_src code1_step 0
-Vstatic0 code0_src code0_step 0
+* Codes from the logic. A swept code value sets the static levels for the ladder's transfer, and a stepped
+* source in series makes the code changes of the transient: 0 to 63, back to 0, 0 to 31, and 31 to 32,
+* which carries through every bit.
+Vcode code 0 0
+Bstatic5 code5_src code5_step V = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+Bstatic4 code4_src code4_step V = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+Bstatic3 code3_src code3_step V = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+Bstatic2 code2_src code2_step V = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+Bstatic1 code1_src code1_step V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+Bstatic0 code0_src code0_step V = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
+Vstep5 code5_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
++ {step_one} 0 {step_one+0.1n} {vdd})
+Vstep4 code4_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
++ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
+Vstep3 code3_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
++ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
+Vstep2 code2_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
++ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
+Vstep1 code1_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
++ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
+Vstep0 code0_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
++ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
 Rcode5 code5_src code5 500
 Rcode4 code4_src code4 500
 Rcode3 code3_src code3 500
@@ -25,8 +38,9 @@ Rcode1 code1_src code1 500
 Rcode0 code0_src code0 500
 
 Xvref code5 code4 code3 code2 code1 code0 vref vdd vss rx_vref
+Cw_vref vref vss 40f
 
-* the byte's eight DQ CTLEs and their bias, on a supply of their own
+* the byte's eight DQ fronts and their bias, on a supply of their own
 Vload_supply load_vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
 * logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
@@ -34,55 +48,91 @@ Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rref_clk ref_clk_src ref_clk 200
 Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly load_vdd vss rx_bias
 
-* DQ idles low, then all eight bits toggle together from 4 us (40 ohm driver into 40 ohm termination)
-Vdq dq_src 0 pwl(0 0 4u 0 4.00005u 0.36 4.0025u 0.36 4.00255u 0 4.00315u 0 4.0032u 0.36 4.0038u 0.36
-+ 4.00385u 0 4.00445u 0 4.0045u 0.36 4.0051u 0.36 4.00515u 0 4.01u 0 4.01005u 0.36)
-Rdq dq_src dq 20
-Xctle1 dq vref out1p out1n vbp_ctle load_vdd vss rx_ctle
-Xctle2 dq vref out2p out2n vbp_ctle load_vdd vss rx_ctle
-Xctle3 dq vref out3p out3n vbp_ctle load_vdd vss rx_ctle
-Xctle4 dq vref out4p out4n vbp_ctle load_vdd vss rx_ctle
-Xctle5 dq vref out5p out5n vbp_ctle load_vdd vss rx_ctle
-Xctle6 dq vref out6p out6n vbp_ctle load_vdd vss rx_ctle
-Xctle7 dq vref out7p out7n vbp_ctle load_vdd vss rx_ctle
-Xctle8 dq vref out8p out8n vbp_ctle load_vdd vss rx_ctle
+* Eight PRBS7 streams from one generator. Each bit takes a sum of LFSR stages, which is the same
+* sequence shifted by 0, 16, 30, 44, 59, 75, 88 and 105 bits, so no two bits run in step.
+Vbit bit_clock 0 pulse(0 1 {data_start} 10p 10p 302.5p 625p)
+Vseed seed 0 pwl(0 1 0.5n 1 0.51n 0)
+Venable enable_level 0 pwl(0 0 {data_start+10p} 0 {data_start+20p} 1)
+Abridge [bit_clock seed enable_level] [clock preset enable] to_logic
+Astage1 feedback clock preset null lfsr1 lfsr1_b stage
+Astage2 lfsr1 clock preset null lfsr2 lfsr2_b stage
+Astage3 lfsr2 clock preset null lfsr3 lfsr3_b stage
+Astage4 lfsr3 clock preset null lfsr4 lfsr4_b stage
+Astage5 lfsr4 clock preset null lfsr5 lfsr5_b stage
+Astage6 lfsr5 clock preset null lfsr6 lfsr6_b stage
+Astage7 lfsr6 clock preset null lfsr7 lfsr7_b stage
+Atap [lfsr6 lfsr7] feedback sum
+Asum1 [lfsr7 enable] data1 both
+Asum2 [lfsr3 lfsr5] shifted2 sum
+Asum3 [lfsr1 lfsr5] shifted3 sum
+Asum4 [lfsr1 lfsr3 lfsr6] shifted4 sum
+Asum5 [lfsr2 lfsr3 lfsr4] shifted5 sum
+Asum6 [lfsr1 lfsr2 lfsr4 lfsr6] shifted6 sum
+Asum7 [lfsr1 lfsr2 lfsr6] shifted7 sum
+Asum8 [lfsr1 lfsr2 lfsr3 lfsr6] shifted8 sum
+Agate2 [shifted2 enable] data2 both
+Agate3 [shifted3 enable] data3 both
+Agate4 [shifted4 enable] data4 both
+Agate5 [shifted5 enable] data5 both
+Agate6 [shifted6 enable] data6 both
+Agate7 [shifted7 enable] data7 both
+Agate8 [shifted8 enable] data8 both
+Adrive [data1 data2 data3 data4 data5 data6 data7 data8] [drive1 drive2 drive3 drive4 drive5 drive6 drive7 drive8]
++ to_volts
+.model to_logic adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+.model stage d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p)
+.model sum d_xor(rise_delay=1p fall_delay=1p)
+.model both d_and(rise_delay=1p fall_delay=1p)
+* DRAM drivers from VDDQ, 150 ps edges as after the channel
+.model to_volts dac_bridge(out_low=0 out_high={vddq} t_rise=150p t_fall=150p)
+
+* slicer clocks, both edges at the bit centres, clk low and clkb high while idle
+Vclk clk_src 0 pulse(0 {vdd} {data_start+375p} 50p 50p 575p 1.25n)
+Vclkb clkb_src 0 pulse({vdd} 0 {data_start+375p} 50p 50p 575p 1.25n)
+Rclk clk_src clk 200
+Rclkb clkb_src clkb 200
+
+* pads, each 40 ohm from its driver into the termination
+Rdrive1 drive1 dq1 40
+Rdrive2 drive2 dq2 40
+Rdrive3 drive3 dq3 40
+Rdrive4 drive4 dq4 40
+Rdrive5 drive5 dq5 40
+Rdrive6 drive6 dq6 40
+Rdrive7 drive7 dq7 40
+Rdrive8 drive8 dq8 40
+Cpad1 dq1 vss 200f
+Cpad2 dq2 vss 200f
+Cpad3 dq3 vss 200f
+Cpad4 dq4 vss 200f
+Cpad5 dq5 vss 200f
+Cpad6 dq6 vss 200f
+Cpad7 dq7 vss 200f
+Cpad8 dq8 vss 200f
+Xterm1 dq1 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+Xterm2 dq2 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+Xterm3 dq3 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+Xterm4 dq4 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+Xterm5 dq5 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+Xterm6 dq6 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+Xterm7 dq7 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+Xterm8 dq8 load_vdd load_vdd load_vdd load_vdd load_vdd load_vdd vss rx_term
+
+Xfront1 dq1 vref clk clkb vbp_ctle d_even1 d_odd1 load_vdd vss rx_dq_front
+Xfront2 dq2 vref clk clkb vbp_ctle d_even2 d_odd2 load_vdd vss rx_dq_front
+Xfront3 dq3 vref clk clkb vbp_ctle d_even3 d_odd3 load_vdd vss rx_dq_front
+Xfront4 dq4 vref clk clkb vbp_ctle d_even4 d_odd4 load_vdd vss rx_dq_front
+Xfront5 dq5 vref clk clkb vbp_ctle d_even5 d_odd5 load_vdd vss rx_dq_front
+Xfront6 dq6 vref clk clkb vbp_ctle d_even6 d_odd6 load_vdd vss rx_dq_front
+Xfront7 dq7 vref clk clkb vbp_ctle d_even7 d_odd7 load_vdd vss rx_dq_front
+Xfront8 dq8 vref clk clkb vbp_ctle d_even8 d_odd8 load_vdd vss rx_dq_front
 
 .control
 
 * every code at dc
-op
-setplot const
-let supply = op1.v(vdd)
-let vref_mv = vector(64)
-let idd_ua = 0
-let code = 0
-while code < 64
-  let bit5 = floor(code/32)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  let level5 = bit5*supply
-  let level4 = bit4*supply
-  let level3 = bit3*supply
-  let level2 = bit2*supply
-  let level1 = bit1*supply
-  let level0 = bit0*supply
-  alter Vstatic5 dc = $&level5
-  alter Vstatic4 dc = $&level4
-  alter Vstatic3 dc = $&level3
-  alter Vstatic2 dc = $&level2
-  alter Vstatic1 dc = $&level1
-  alter Vstatic0 dc = $&level0
-  op
-  let const.vref_mv[code] = 1000*v(vref)
-  if code = 32
-    let const.idd_ua = -1e6*i(Vsupply)
-  end
-  let code = code + 1
-end
-setplot const
+dc Vcode 0 63 1
+let vref_mv = 1000*v(vref)
+let idd_ua = -1e6*i(Vsupply)[32]
 
 let vref_code0_mv = vref_mv[0]
 let vref_code32_mv = vref_mv[32]
@@ -101,33 +151,73 @@ echo "vref_code63_mv = $&vref_code63_mv"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "idd_ua = $&idd_ua"
 
-* code steps, then kickback
-alter Vstatic5 dc = 0
-alter Vstatic4 dc = 0
-alter Vstatic3 dc = 0
-alter Vstatic2 dc = 0
-alter Vstatic1 dc = 0
-alter Vstatic0 dc = 0
-let band_rise = (vref_code63_mv - mean_step_mv/2)/1000
-let band_fall = (vref_code0_mv + mean_step_mv/2)/1000
-let band_step = (vref_code32_mv - mean_step_mv/2)/1000
-tran 1n 4.012u
-meas tran rise_done when v(vref)=$&band_rise cross=last from=100n to=1.6u
-meas tran fall_done when v(vref)=$&band_fall cross=last from=1.6u to=2.6u
-meas tran step_done when v(vref)=$&band_step cross=last from=3.4u to=4u
-meas tran kick_high max v(vref) from=4u to=4.012u
-meas tran kick_low min v(vref) from=4u to=4.012u
+* Code steps, with the byte idle: the DQ inputs low, clk low and clkb high. Settling is read on one bit's
+* filtered VREF, which is what its CTLE compares against.
+let const.mean_step_mv = mean_step_mv
+let const.band_rise = (vref_code63_mv - mean_step_mv/2)/1000
+let const.band_fall = (vref_code0_mv + mean_step_mv/2)/1000
+let const.band_step = (vref_code32_mv - mean_step_mv/2)/1000
+tran 1n 8.1u
+meas tran rise_done when v(xfront1.vref_filtered)=$&band_rise cross=last from=100n to=2.6u
+meas tran fall_done when v(xfront1.vref_filtered)=$&band_fall cross=last from=2.6u to=5.1u
+meas tran step_done when v(xfront1.vref_filtered)=$&band_step cross=last from=6.6u to=8.1u
 let settle_rise_ns = (rise_done - 100.05e-9)*1e9
-let settle_fall_ns = (fall_done - 1.60005e-6)*1e9
+let settle_fall_ns = (fall_done - 2.60005e-6)*1e9
 let settle_ns = settle_rise_ns
 if settle_fall_ns > settle_rise_ns
   let settle_ns = settle_fall_ns
 end
-let settle_step_ns = (step_done - 3.40005e-6)*1e9
-let kick_mv = 1000*(kick_high - kick_low)
+let settle_step_ns = (step_done - 6.60005e-6)*1e9
 echo "settle_ns = $&settle_ns"
 echo "settle_step_ns = $&settle_step_ns"
+
+* Kick at code 32: the byte idles for 20 ns, then every bit runs its own PRBS7 for 136 bits. Each bit's
+* VREF is read at the clock edges, which fall at the bit centres, against its own level at 20 ns
+* (point 800 of the 25 ps grid).
+alterparam step_start = 1
+alterparam data_start = 20n
+reset
+alter Vcode dc = 32
+tran 25p 105n
+linearize v(vref) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
+let first = 20.4e-9
+let position = (time - first) / 625e-12
+let instants = (abs(position - floor(position + 0.5)) lt 0.01) * (time gt first - 1e-12)
+let quiet = 800
+let filtered1 = v(xfront1.vref_filtered)
+let filtered2 = v(xfront2.vref_filtered)
+let filtered3 = v(xfront3.vref_filtered)
+let filtered4 = v(xfront4.vref_filtered)
+let filtered5 = v(xfront5.vref_filtered)
+let filtered6 = v(xfront6.vref_filtered)
+let filtered7 = v(xfront7.vref_filtered)
+let filtered8 = v(xfront8.vref_filtered)
+let kick = 0
+let kick_pp = 0
+let bit = 1
+while bit < 9
+  let level = filtered$&bit
+  let deviation = (level - level[quiet]) * instants
+  let worst = vecmax(abs(deviation))
+  let spread = vecmax(deviation) - vecmin(deviation)
+  if worst > kick
+    let kick = worst
+  end
+  if spread > kick_pp
+    let kick_pp = spread
+  end
+  let bit = bit + 1
+end
+let kick_mv = 1000*kick
+let kick_steps = kick_mv/const.mean_step_mv
+let kick_pp_mv = 1000*kick_pp
+let shared_kick_mv = 1000*(vecmax(v(vref)) - vecmin(v(vref)))
+let instant_count = mean(instants)*length(instants)
+echo "instant_count = $&instant_count"
 echo "kick_mv = $&kick_mv"
+echo "kick_steps = $&kick_steps"
+echo "kick_pp_mv = $&kick_pp_mv"
+echo "shared_kick_mv = $&shared_kick_mv"
 .endc
 
 .end

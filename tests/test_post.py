@@ -27,19 +27,28 @@ def smooth(time, voltage, width=30e-12):
     return np.convolve(voltage, np.ones(kernel) / kernel, mode="same")
 
 
-def tracking_table(folder, dq_delay, dqs_delay):
+def tracking_table(folder, dq_delay, dqs_delay, vref=0.18, drop=None, lost=None):
+    """DQ at the pad's swing against a VREF level, and a strobe pair, each followed by its output pair."""
     time = np.arange(0, 40e-9, 2e-12)
     bits = measure.prbs7(60)
     changes = [1e-9 + index * UNIT for index in range(1, bits.size) if bits[index] != bits[index - 1]]
     launches = np.array(([1e-9] if bits[0] else []) + changes)
-    dq = smooth(time, square(time, launches))
-    out = smooth(time, square(time, launches + dq_delay, 0.4)) - 0.2
+    dq = smooth(time, square(time, launches, 0.36))
+    crossings = launches + (vref / 0.36 - 0.5) * 30e-12 * np.where(np.arange(launches.size) % 2 == 0, 1, -1)
+    arrivals = crossings + dq_delay
+    if lost is not None:
+        arrivals = np.delete(arrivals, [lost, lost + 1])
+    out = smooth(time, square(time, arrivals, 0.4)) - 0.2
     strobe = np.array([2e-9 + index * UNIT for index in range(55)])
-    dqs = smooth(time, square(time, strobe))
-    amp = smooth(time, square(time, strobe + dqs_delay, 0.4)) - 0.2
-    columns = [time, dq, dqs, 0.4 + out / 2, 0.4 - out / 2, 0.4 + amp / 2, 0.4 - amp / 2]
-    names = "time v(dq_data) v(dqs_t_data) v(xlane.xfront.outp) v(xlane.xfront.outn) v(xlane.amp_p) v(xlane.amp_n)"
-    np.savetxt(folder / "tracking.txt", np.column_stack(columns), header=names, comments="")
+    dqs = smooth(time, square(time, strobe, 0.36))
+    amp = smooth(time, square(time, strobe + dqs_delay, 0.6)) - 0.3
+    columns = {"time": time, "v(dq)": dq, "v(xfront.vref_filtered)": np.full(time.size, vref), "v(dqs_t)": dqs,
+               "v(dqs_c)": 0.36 - dqs, "v(xfront.outp)": 0.4 + out / 2, "v(xfront.outn)": 0.4 - out / 2,
+               "v(amp_p)": 0.4 + amp / 2, "v(amp_n)": 0.4 - amp / 2}
+    if drop:
+        del columns[drop]
+    np.savetxt(folder / "tracking.txt", np.column_stack(list(columns.values())), header=" ".join(columns),
+               comments="")
 
 
 def post(folder, bench):
@@ -79,6 +88,9 @@ class Tracking(Refuses, unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["dq_dqs_ps"], 20, delta=1.0)
             self.assertAlmostEqual(figures["dq_delay_ps"], 300, delta=2.0)
+            self.assertAlmostEqual(figures["dqs_delay_ps"], 320, delta=2.0)
+            self.assertAlmostEqual(figures["dq_swing_mv"], 400, delta=5)
+            self.assertAlmostEqual(figures["dqs_swing_mv"], 600, delta=5)
 
     def test_sign(self):
         with tempfile.TemporaryDirectory() as place:
@@ -87,8 +99,41 @@ class Tracking(Refuses, unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["dq_dqs_ps"], -20, delta=1.0)
 
+    def test_negative_delay(self):
+        with tempfile.TemporaryDirectory() as place:
+            tracking_table(Path(place), -150e-12, 40e-12)
+            code, figures = post(Path(place), "tracking")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["dq_delay_ps"], -150, delta=2.0)
+            self.assertAlmostEqual(figures["dq_dqs_ps"], 190, delta=2.0)
+
+    def test_lost_output_pulse(self):
+        with tempfile.TemporaryDirectory() as place:
+            tracking_table(Path(place), 300e-12, 320e-12, lost=20)
+            code, figures = post(Path(place), "tracking")
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures, {})
+
+    def test_dq_timed_from_its_vref_crossing(self):
+        # VREF at a quarter of the swing moves the input crossing 7.5 ps earlier on rising edges and later on
+        # falling ones; the outputs follow those crossings, so a fixed delay must come out either way.
+        with tempfile.TemporaryDirectory() as place:
+            tracking_table(Path(place), 300e-12, 300e-12, vref=0.09)
+            code, figures = post(Path(place), "tracking")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["dq_delay_ps"], 300, delta=2.0)
+            self.assertLess(figures["dq_spread_ps"], 4)
+
     def test_missing_and_garbled(self):
-        self.assert_refuses("tracking", "tracking.txt", "time v(dq_data)\n0 1\n1 garbled\n")
+        self.assert_refuses("tracking", "tracking.txt", "time v(dq)\n0 1\n1 garbled\n")
+
+    def test_missing_column(self):
+        for name in ("v(xfront.vref_filtered)", "v(dqs_c)"):
+            with tempfile.TemporaryDirectory() as place:
+                tracking_table(Path(place), 300e-12, 320e-12, drop=name)
+                code, figures = post(Path(place), "tracking")
+                self.assertNotEqual(code, 0)
+                self.assertEqual(figures, {})
 
 
 class Generated(unittest.TestCase):
