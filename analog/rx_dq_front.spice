@@ -2,10 +2,10 @@
 .subckt rx_dq_front dq vref clk clkb vbp d_even d_odd vdd vss
 
 * VREF filter
-* The CTLE's neutralization leaves up to about 9 fC of kick a DQ edge, mostly in the bits after each
+* The CTLE's neutralization leaves up to about 8 fC of kick a DQ edge, mostly in the bits after each
 * transition. The filter capacitor turns that into under 2 mV, and the resistor keeps the other bits'
 * edges and the mux off this node.
-XRF vref vref_filtered vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5k, 25 ns with CF
+XRF vref vref_filtered vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5.9k, 30 ns with CF
 XCF vref_filtered vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=4 $ 5 pF
 Cw_vref_filtered vref_filtered vss 8f
 

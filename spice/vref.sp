@@ -1,35 +1,20 @@
 * vref: VREF ladder, settling after a code change, and the kick that a byte of driven CTLE inputs leaves on each bit's VREF
 .include ../analog/rx_dq_front.spice
 
-.param ui=625p
-.param step_start=100n data_start=1
-.param step_fall={step_start+2.5u} step_mid={step_fall+2.5u} step_one={step_mid+1.5u}
+.param code_from=0 code_to=0 step_at=20n data_start=1
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 
-* Codes from the logic. A swept code value sets the static levels for the ladder's transfer, and a stepped
-* source in series makes the code changes of the transient: 0 to 63, back to 0, 0 to 31, and 31 to 32,
-* which carries through every bit.
-Vcode code 0 0
-Bstatic5 code5_src code5_step V = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
-Bstatic4 code4_src code4_step V = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-Bstatic3 code3_src code3_step V = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-Bstatic2 code2_src code2_step V = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-Bstatic1 code1_src code1_step V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-Bstatic0 code0_src code0_step V = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
-Vstep5 code5_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
-+ {step_one} 0 {step_one+0.1n} {vdd})
-Vstep4 code4_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
-+ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
-Vstep3 code3_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
-+ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
-Vstep2 code2_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
-+ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
-Vstep1 code1_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
-+ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
-Vstep0 code0_step 0 pwl(0 0 {step_start} 0 {step_start+0.1n} {vdd} {step_fall} {vdd} {step_fall+0.1n} 0
-+ {step_mid} 0 {step_mid+0.1n} {vdd} {step_one} {vdd} {step_one+0.1n} 0)
+* Codes from the logic. One code value, swept for the ladder's transfer and stepped in the transient, is split
+* into six bit levels.
+Vcode code 0 pwl(0 {code_from} {step_at} {code_from} {step_at+0.1n} {code_to})
+Bcode5 code5_src 0 V = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
+Bcode4 code4_src 0 V = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
+Bcode3 code3_src 0 V = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
+Bcode2 code2_src 0 V = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
+Bcode1 code1_src 0 V = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
+Bcode0 code0_src 0 V = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
 Rcode5 code5_src code5 500
 Rcode4 code4_src code4 500
 Rcode3 code3_src code3 500
@@ -151,33 +136,53 @@ echo "vref_code63_mv = $&vref_code63_mv"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "idd_ua = $&idd_ua"
 
-* Code steps, with the byte idle: the DQ inputs low, clk low and clkb high. Settling is read on one bit's
-* filtered VREF, which is what its CTLE compares against.
-let const.mean_step_mv = mean_step_mv
-let const.band_rise = (vref_code63_mv - mean_step_mv/2)/1000
-let const.band_fall = (vref_code0_mv + mean_step_mv/2)/1000
-let const.band_step = (vref_code32_mv - mean_step_mv/2)/1000
-tran 1n 8.1u
-meas tran rise_done when v(xfront1.vref_filtered)=$&band_rise cross=last from=100n to=2.6u
-meas tran fall_done when v(xfront1.vref_filtered)=$&band_fall cross=last from=2.6u to=5.1u
-meas tran step_done when v(xfront1.vref_filtered)=$&band_step cross=last from=6.6u to=8.1u
-let settle_rise_ns = (rise_done - 100.05e-9)*1e9
-let settle_fall_ns = (fall_done - 2.60005e-6)*1e9
-let settle_ns = settle_rise_ns
-if settle_fall_ns > settle_rise_ns
-  let settle_ns = settle_fall_ns
+* Code steps, each from a settled code, with the byte idle: the DQ inputs low, clk low and clkb high. Settling
+* is read on one bit's filtered VREF, which is what its CTLE compares against. Each reset starts a new plot,
+* so levels and times are carried across in variables.
+let band_rise = (vref_code63_mv - mean_step_mv/2)/1000
+let band_fall = (vref_code0_mv + mean_step_mv/2)/1000
+let band_step = (vref_code32_mv - mean_step_mv/2)/1000
+set band_rise = $&band_rise
+set band_fall = $&band_fall
+set band_step = $&band_step
+set mean_step = $&mean_step_mv
+alterparam code_from = 0
+alterparam code_to = 63
+reset
+tran 5n 2.02u
+meas tran rise_done when v(xfront1.vref_filtered)=$band_rise cross=last from=20n to=2.02u
+let settle_rise_ns = (rise_done - 20.05e-9)*1e9
+set settle_rise = $&settle_rise_ns
+
+alterparam code_from = 63
+alterparam code_to = 0
+reset
+tran 5n 2.02u
+meas tran fall_done when v(xfront1.vref_filtered)=$band_fall cross=last from=20n to=2.02u
+let settle_fall_ns = (fall_done - 20.05e-9)*1e9
+set settle_fall = $&settle_fall_ns
+
+alterparam code_from = 31
+alterparam code_to = 32
+reset
+tran 5n 1.02u
+meas tran step_done when v(xfront1.vref_filtered)=$band_step cross=last from=20n to=1.02u
+
+let settle_ns = $settle_rise
+if $settle_fall > settle_ns
+  let settle_ns = $settle_fall
 end
-let settle_step_ns = (step_done - 6.60005e-6)*1e9
+let settle_step_ns = (step_done - 20.05e-9)*1e9
 echo "settle_ns = $&settle_ns"
 echo "settle_step_ns = $&settle_step_ns"
 
 * Kick at code 32: the byte idles for 20 ns, then every bit runs its own PRBS7 for 136 bits. Each bit's
 * VREF is read at the clock edges, which fall at the bit centres, against its own level at 20 ns
 * (point 800 of the 25 ps grid).
-alterparam step_start = 1
+alterparam code_from = 32
+alterparam code_to = 32
 alterparam data_start = 20n
 reset
-alter Vcode dc = 32
 tran 25p 105n
 linearize v(vref) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
 let first = 20.4e-9
@@ -209,7 +214,7 @@ while bit < 9
   let bit = bit + 1
 end
 let kick_mv = 1000*kick
-let kick_steps = kick_mv/const.mean_step_mv
+let kick_steps = kick_mv/$mean_step
 let kick_pp_mv = 1000*kick_pp
 let shared_kick_mv = 1000*(vecmax(v(vref)) - vecmin(v(vref)))
 let instant_count = mean(instants)*length(instants)
