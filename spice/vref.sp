@@ -149,16 +149,16 @@ set mean_step = $&mean_step_mv
 alterparam code_from = 0
 alterparam code_to = 63
 reset
-tran 5n 2.02u
-meas tran rise_done when v(xfront1.vref_filtered)=$band_rise cross=last from=20n to=2.02u
+tran 5n 2.52u
+meas tran rise_done when v(xfront1.vref_filtered)=$band_rise cross=last from=20n to=2.52u
 let settle_rise_ns = (rise_done - 20.05e-9)*1e9
 set settle_rise = $&settle_rise_ns
 
 alterparam code_from = 63
 alterparam code_to = 0
 reset
-tran 5n 2.02u
-meas tran fall_done when v(xfront1.vref_filtered)=$band_fall cross=last from=20n to=2.02u
+tran 5n 2.52u
+meas tran fall_done when v(xfront1.vref_filtered)=$band_fall cross=last from=20n to=2.52u
 let settle_fall_ns = (fall_done - 20.05e-9)*1e9
 set settle_fall = $&settle_fall_ns
 
@@ -184,7 +184,7 @@ alterparam code_to = 32
 alterparam data_start = 20n
 reset
 tran 25p 105n
-linearize v(vref) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
+linearize v(vref) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
 let first = 20.4e-9
 let position = (time - first) / 625e-12
 let instants = (abs(position - floor(position + 0.5)) lt 0.01) * (time gt first - 1e-12)
@@ -197,10 +197,28 @@ let filtered5 = v(xfront5.vref_filtered)
 let filtered6 = v(xfront6.vref_filtered)
 let filtered7 = v(xfront7.vref_filtered)
 let filtered8 = v(xfront8.vref_filtered)
+let pad1 = v(dq1)
+let pad2 = v(dq2)
+let pad3 = v(dq3)
+let pad4 = v(dq4)
+let pad5 = v(dq5)
+let pad6 = v(dq6)
+let pad7 = v(dq7)
+let pad8 = v(dq8)
+let instant_count = mean(instants)*length(instants)
 let kick = 0
 let kick_pp = 0
+let ones_least = 1
+let ones_most = 0
 let bit = 1
 while bit < 9
+  let ones = mean((pad$&bit gt 0.09)*instants)*length(instants)/instant_count
+  if ones < ones_least
+    let ones_least = ones
+  end
+  if ones > ones_most
+    let ones_most = ones
+  end
   let level = filtered$&bit
   let deviation = (level - level[quiet]) * instants
   let worst = vecmax(abs(deviation))
@@ -217,12 +235,17 @@ let kick_mv = 1000*kick
 let kick_steps = kick_mv/$mean_step
 let kick_pp_mv = 1000*kick_pp
 let shared_kick_mv = 1000*(vecmax(v(vref)) - vecmin(v(vref)))
-let instant_count = mean(instants)*length(instants)
-echo "instant_count = $&instant_count"
-echo "kick_mv = $&kick_mv"
-echo "kick_steps = $&kick_steps"
-echo "kick_pp_mv = $&kick_pp_mv"
-echo "shared_kick_mv = $&shared_kick_mv"
+
+* A kick read at the wrong instants or on idle pads would read small, so it is printed only when all 136
+* instants were found and every pad carried about half ones.
+if instant_count = 136 & ones_least > 0.4 & ones_most < 0.6
+  echo "kick_mv = $&kick_mv"
+  echo "kick_steps = $&kick_steps"
+  echo "kick_pp_mv = $&kick_pp_mv"
+  echo "shared_kick_mv = $&shared_kick_mv"
+else
+  echo "kick not read: $&instant_count instants, ones from $&ones_least to $&ones_most of them"
+end
 .endc
 
 .end
