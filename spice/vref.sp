@@ -28,8 +28,9 @@ Cw_vref vref vss 40f
 * the byte's eight DQ fronts and their bias, on a supply of their own
 Vload_supply load_vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
-* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
-Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+* ref_clk held low: only the CTLE bias is used here, and a running clock would cost the long settling runs
+* about a thousand edges each
+Vref_clk ref_clk_src 0 0
 Rref_clk ref_clk_src ref_clk 200
 Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly load_vdd vss rx_bias
 
