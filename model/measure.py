@@ -225,3 +225,157 @@ def matched_delay(launches, arrivals, unit, until=None):
     if arrivals.size < due.size:
         raise MeasureError(f"{due.size - arrivals.size} launches are missing their arrivals")
     return float(delays.mean()), float(delays.max() - delays.min())
+
+
+# Strobe pulses and their pairing
+
+def transitions(time, voltage, level, band):
+    """Rising and falling crossings of level by swings that pass level + band and level - band.
+
+    A wiggle that stays inside the band is no transition. Each time is the crossing of level that lies
+    between the two excursions. Returns (rises, falls).
+    """
+    time, voltage = _finite("time", time), _finite("voltage", voltage)
+    if time.size != voltage.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly and match the voltage samples")
+    if not band > 0:
+        raise MeasureError("the band must be positive")
+    state = np.where(voltage > level + band, 1, np.where(voltage < level - band, -1, 0))
+    known = np.nonzero(state)[0]
+    turns = np.nonzero(np.diff(state[known]) != 0)[0]
+    rises, falls = [], []
+    for start, stop in zip(known[turns], known[turns + 1]):
+        segment = voltage[start:stop + 1] - level
+        index = start + np.nonzero(segment[:-1] * segment[1:] <= 0)[0][-1]
+        fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        (rises if state[stop] > 0 else falls).append(moment)
+    return np.array(rises), np.array(falls)
+
+
+def pulses(time, voltage, level, band):
+    """(rises, falls) of whole pulses: a rise followed by a fall, within the trace."""
+    rises, falls = transitions(time, voltage, level, band)
+    whole = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+    return np.array([pair[0] for pair in whole]), np.array([pair[1] for pair in whole])
+
+
+def regular_train(rises, unit, period=2):
+    """Indices of the longest run of pulses that follow each other by one period, give or take a UI.
+
+    The strobe pulses of a burst follow each other by one tCK. A pulse after a longer gap, such as the
+    one the release of the strobe can make, stands outside the run.
+    """
+    rises = _finite("rises", rises)
+    gaps = np.diff(rises)
+    breaks = np.concatenate(([0], np.nonzero(np.abs(gaps - period * unit) >= unit)[0] + 1, [rises.size]))
+    lengths = np.diff(breaks)
+    best = int(np.argmax(lengths))
+    if np.sum(lengths == lengths[best]) > 1:
+        raise MeasureError("the strobe pulses form no single train")
+    return np.arange(breaks[best], breaks[best + 1])
+
+
+def pair_strobe(sent, inputs, outputs, unit):
+    """Match strobe pulses sent, at the amplifier (in) and at the slicer clock (out).
+
+    sent, inputs and outputs are (rises, falls) pairs. The amplifier is linear, so its pulses follow the
+    sent ones one for one from the first. Pulses out are paired from the end of the burst, where the
+    lines run steadily, so a pulse lost after the idle strobe leaves the first pulse in unpaired
+    instead of shifting every pair by one tCK. Returns a dict: sent_index (of each pulse out), lost,
+    extra, rise and fall (delay of each pulse out from its pulse in).
+    """
+    sent_rises, sent_falls = (_finite("sent", side) for side in sent)
+    in_rises, in_falls = (_finite("pulses in", side) for side in inputs)
+    out_rises, out_falls = (np.asarray(side, dtype=float) for side in outputs)
+    if sent_rises.size < 4 or in_rises.size != sent_rises.size or in_falls.size != in_rises.size:
+        raise MeasureError(f"{in_rises.size} pulses at the amplifier against {sent_rises.size} sent")
+    lag = in_rises - sent_rises
+    if lag[0] < 0 or np.any(np.abs(lag - lag[0]) > 0.5 * unit):
+        raise MeasureError("the amplifier pulses do not follow the sent ones")
+    if out_rises.size == 0 or out_falls.size != out_rises.size:
+        return {"sent_index": np.array([], dtype=int), "lost": int(in_rises.size), "extra": 0,
+                "rise": np.array([]), "fall": np.array([])}
+    train = regular_train(out_rises, unit)
+    count = train.size
+    if count > in_rises.size:
+        raise MeasureError(f"{count} pulses out against {in_rises.size} in")
+    index = np.arange(in_rises.size - count, in_rises.size)
+    rise = out_rises[train] - in_rises[index]
+    fall = out_falls[train] - in_falls[index]
+    steady = rise[1:] if count > 2 else rise
+    if np.any(rise < 0) or np.any(np.abs(steady - np.median(steady)) > 0.25 * unit):
+        raise MeasureError("the pulses out do not follow the pulses in one for one")
+    return {"sent_index": index, "lost": int(in_rises.size - count), "extra": int(out_rises.size - count),
+            "rise": rise, "fall": fall}
+
+
+def write_faults(write_rises, clock_rises, sent_index, unit, count, first=2, every=4, period=2):
+    """Write edges missing, extra or caused by the wrong strobe edge, and the sent edge behind each.
+
+    Each write edge is caused by the last paired clock rise less than one tCK before it, and the k-th must
+    come from sent rising edge first + k * every (counted from 0, the first preamble edge). A write edge
+    with no such clock rise has cause -1.
+    """
+    write_rises = np.sort(np.asarray(write_rises, dtype=float))
+    clock_rises, sent_index = np.asarray(clock_rises, dtype=float), np.asarray(sent_index, dtype=int)
+    if clock_rises.size != sent_index.size or not count >= 1 or not unit > 0:
+        raise MeasureError("write edges need the paired clock rises, the UI and a count")
+    expected = first + every * np.arange(count)
+    causes = []
+    for moment in write_rises:
+        before = np.nonzero((clock_rises < moment) & (clock_rises > moment - period * unit))[0]
+        causes.append(int(sent_index[before[-1]]) if before.size else -1)
+    faults = abs(write_rises.size - count) + sum(cause != want for cause, want in zip(causes, expected))
+    return int(faults), causes
+
+
+# Channel pulse response in both domains
+
+def pulse_from_response(time, source, frequency, response, points=2 ** 15):
+    """Far-end pulse response from the channel's transfer function, by inverse FFT.
+
+    time and source are the open source voltage of a transient run, which must start and end at rest.
+    frequency is a uniform sweep from 0 or from its own step (the DC point is then the first point's
+    real part), and response is the far-end voltage over the source voltage at each frequency. Above
+    the sweep the response is taken as zero. Returns the far-end voltage at time.
+    """
+    time, source = _finite("time", time), _finite("source", source)
+    frequency = _finite("frequency", frequency)
+    response = np.asarray(response, dtype=complex)
+    if time.size != source.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly and match the source samples")
+    if response.shape != frequency.shape or frequency.size < 16 or not np.all(np.isfinite(response)):
+        raise MeasureError("the response needs a finite value at each of at least 16 frequencies")
+    step = frequency[1] - frequency[0]
+    if not step > 0 or np.any(np.abs(np.diff(frequency) - step) > 1e-6 * step) or \
+            not (abs(frequency[0]) < 1e-6 * step or abs(frequency[0] - step) < 1e-6 * step):
+        raise MeasureError("the sweep must be uniform and start at zero or at its own step")
+    peak = np.max(np.abs(source))
+    if not peak > 0 or abs(source[0]) > 1e-3 * peak or abs(source[-1]) > 1e-3 * peak:
+        raise MeasureError("the source pulse must start and end at rest")
+    span = 1 / step
+    if time[-1] - time[0] > span:
+        raise MeasureError("the transient run is longer than the sweep step resolves")
+    grid = time[0] + np.arange(points) * span / points
+    spectrum = np.fft.rfft(np.interp(grid, time, source, right=0.0))
+    bins = np.arange(spectrum.size) * step
+    inside = bins <= frequency[-1]
+    gain = np.zeros(spectrum.size, dtype=complex)
+    gain[inside] = np.interp(bins[inside], frequency, response.real) + 1j * np.interp(bins[inside], frequency,
+                                                                                       response.imag)
+    if frequency[0] > 0:
+        gain[0] = response[0].real
+    far = np.fft.irfft(spectrum * gain, n=points)
+    return np.interp(time, grid, far)
+
+
+def domain_error(time, far_end, predicted):
+    """Largest difference between two far-end waveforms, as a share of the first one's peak."""
+    far_end, predicted = _finite("far end", far_end), _finite("predicted", predicted)
+    if far_end.shape != predicted.shape or far_end.shape != np.shape(time):
+        raise MeasureError("both waveforms need a sample at each time")
+    peak = np.max(np.abs(far_end))
+    if not peak > 0:
+        raise MeasureError("the far end shows no pulse")
+    return float(np.max(np.abs(far_end - predicted)) / peak)

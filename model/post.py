@@ -77,15 +77,28 @@ def complex_table(name):
 
 
 def channel():
-    """Loss and far-end crosstalk at 800 MHz. The ac sources are 2 V behind 40 ohm, 40 ohm loads."""
+    """Loss and far-end crosstalk at 800 MHz, and the pulse response in both domains.
+
+    The ac sources are 2 V behind 40 ohm, with 40 ohm loads.
+    """
     data = complex_table("channel.txt")
     frequency = data["frequency"]
 
     def s21(name):
         return measure.at_frequency(frequency, measure.s21_db(data[name], np.full(frequency.size, 2.0)), 800e6)
 
+    # the transient pulse against the inverse FFT of the same source's through response
+    sweep = complex_table("channel_lin.txt")
+    pulse = table("pulse.txt")
+    for name, place in (("v(thru_out)", sweep), ("v(thru_src)", pulse), ("v(thru_out)", pulse)):
+        if name not in place:
+            raise MeasureError(f"the channel tables have no column {name}")
+    predicted = measure.pulse_from_response(pulse["time"], pulse["v(thru_src)"], sweep["frequency"],
+                                            sweep["v(thru_out)"] / 2.0)
+    error = measure.domain_error(pulse["time"], pulse["v(thru_out)"], predicted)
+
     return {"loss_db": -s21("v(thru_out)"), "fext_db": [s21("v(agg1_out)"), s21("v(agg2_out)")],
-            "line_loss_db": -s21("v(line_out)")}
+            "line_loss_db": -s21("v(line_out)"), "pulse_ifft_error_pct": 100 * error}
 
 
 def delay_line():

@@ -4,8 +4,9 @@
 
 * The ac sources are 2 V so that the far-end voltage reads directly as S21.
 
-* DQ through, neighbours quiet
-Vthru thru_src 0 dc 0 ac 2
+* DQ through, neighbours quiet. In the transient the same source sends one 625 ps pulse, which the post
+* script checks against the inverse FFT of the through response.
+Vthru thru_src 0 dc 0 ac 2 pwl(0 0 1n 0 1.05n 2 1.625n 2 1.675n 0)
 Rthru_src thru_src thru_in 40
 Rthru_n1_src thru_n1_in 0 40
 Rthru_n2_src thru_n2_in 0 40
@@ -58,6 +59,10 @@ set wr_vecnames
 option numdgt=7
 wrdata channel.txt v(thru_out) v(agg1_out) v(agg2_out) v(line_out)
 
+* through response on a uniform grid for the inverse FFT, 10 MHz apart
+ac lin 4001 0 40g
+wrdata channel_lin.txt v(thru_out)
+
 * delay between the 50% points, the far end against its settled level
 tran 1p 20n
 meas tran out_final find v(step_out) at=19n
@@ -66,6 +71,7 @@ meas tran t_src when v(step_src)=0.36 rise=1
 meas tran t_out when v(step_out)=$&out_half rise=1
 let delay_ps = (t_out-t_src)*1e12
 echo "delay_ps = $&delay_ps"
+wrdata pulse.txt v(thru_src) v(thru_out)
 .endc
 
 .end

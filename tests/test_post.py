@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
+from tests.test_channel import lowpass, sweep, trapezoid
 
 ROOT = Path(__file__).resolve().parents[1]
 UNIT = 625e-12
@@ -97,7 +98,7 @@ class Generated(unittest.TestCase):
         self.assertEqual(done.returncode, 0, "analog/rx_vref.spice differs from what analog/rx_vref.py writes")
 
 
-def channel_table(folder, through_db, near_db):
+def channel_table(folder, through_db, near_db, pulse_gain=1.0):
     frequency = np.logspace(7, 9.7, 60)
     columns, names = [frequency], ["frequency"]
     for name, level in (("v(thru_out)", through_db), ("v(agg1_out)", near_db[0]), ("v(agg2_out)", near_db[1]),
@@ -106,6 +107,15 @@ def channel_table(folder, through_db, near_db):
         columns += [value.real, value.imag]
         names += [name, name]
     np.savetxt(folder / "channel.txt", np.column_stack(columns), header=" ".join(names), comments="")
+
+    # an RC low-pass stands in for the through path in both domains; the ac source is 2 V
+    frequency, response = sweep()
+    np.savetxt(folder / "channel_lin.txt", np.column_stack((frequency, 2 * response.real, 2 * response.imag)),
+               header="frequency v(thru_out) v(thru_out)", comments="")
+    time = np.arange(0, 20e-9, 1e-12)
+    source = trapezoid(time)
+    np.savetxt(folder / "pulse.txt", np.column_stack((time, source, pulse_gain * lowpass(time, source))),
+               header="time v(thru_src) v(thru_out)", comments="")
 
 
 class Channel(Refuses, unittest.TestCase):
@@ -116,6 +126,24 @@ class Channel(Refuses, unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["loss_db"], 10.5, places=6)
             self.assertAlmostEqual(figures["line_loss_db"], 10.5, places=6)
+            self.assertLess(figures["pulse_ifft_error_pct"], 1)
+
+    def test_pulse_against_the_sweep(self):
+        with tempfile.TemporaryDirectory() as place:
+            channel_table(Path(place), -10.5, (-28.0, -31.0), pulse_gain=0.5)
+            code, figures = post(Path(place), "channel")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["pulse_ifft_error_pct"], 100, delta=1)
+
+    def test_garbled_sweep_or_pulse(self):
+        for name, text in (("channel_lin.txt", "frequency v(thru_out) v(thru_out)\n0 1 0\n1e7 0.9 -0.1\n3e7 0.8 -0.2\n"),
+                           ("pulse.txt", "time v(thru_src) v(thru_out)\n0 0 0\n1e-12 2 garbled\n")):
+            with tempfile.TemporaryDirectory() as place:
+                channel_table(Path(place), -10.5, (-28.0, -31.0))
+                (Path(place) / name).write_text(text)
+                code, figures = post(Path(place), "channel")
+                self.assertNotEqual(code, 0)
+                self.assertEqual(figures, {})
 
     def test_every_neighbour_printed(self):
         for pair in ((-28.0, -31.0), (-31.0, -28.0)):
