@@ -122,7 +122,125 @@ def delay_line():
     return result
 
 
-BENCHES = {"tracking": tracking, "channel": channel, "delay": delay_line}
+def strobe_run(data, vdd):
+    """Pulses, pairing, delays and write edges of one strobe run."""
+    for name in ("time", "sent", "amp", "v(xlane.gate_open)", "v(xlane.clk)", "v(wclk)"):
+        if name not in data:
+            raise MeasureError(f"a strobe table has no column {name}")
+    time = data["time"]
+    sent = measure.pulses(time, data["sent"], 0.0, 0.25 * np.max(np.abs(data["sent"])))
+
+    # pulses in: the amplifier's first pulses after the gate opens, one for each pulse sent
+    opened, closed = measure.transitions(time, data["v(xlane.gate_open)"], vdd / 2, 0.3 * vdd)
+    if opened.size == 0:
+        raise MeasureError("the gate never opened")
+    start = opened[0]
+    stop = closed[closed > start][0] if np.any(closed > start) else time[-1]
+    window = (time >= start) & (time <= stop)
+    amp = measure.pulses(time, data["amp"], 0.0, 0.25 * np.max(np.abs(data["amp"][window])))
+    inside = (amp[0] > start) & (amp[0] < stop)
+    count = sent[0].size
+    inputs = (amp[0][inside][:count], amp[1][inside][:count])
+
+    outputs = measure.pulses(time, data["v(xlane.clk)"], vdd / 2, 0.3 * vdd)
+    pairs = measure.pair_strobe(sent, inputs, outputs, UNIT)
+    writes = measure.transitions(time, data["v(wclk)"], vdd / 2, 0.3 * vdd)[0]
+    faults, causes = measure.write_faults(writes, pairs["clock"], pairs["sent_index"], UNIT,
+                                          len(range(2, count, 4)))
+
+    # delays of the steady pulses; the first pulse after the idle strobe is judged by the line benches
+    rise = float(np.median(pairs["rise"][1:])) if pairs["rise"].size > 1 else float("nan")
+    fall = float(np.median(pairs["fall"][1:])) if pairs["fall"].size > 1 else float("nan")
+    index = pairs["sent_index"]
+    return {"lost": pairs["lost"], "extra": pairs["extra"], "faults": faults, "causes": causes,
+            "rise": rise, "fall": fall, "delay": (rise + fall) / 2, "m": int(np.floor(max(rise, fall) / UNIT)),
+            "out_rise": pairs["clock"] - sent[0][index], "out_fall": outputs[1][np.isin(outputs[0], pairs["clock"])]
+            - sent[1][index], "index": index}
+
+
+def strobe():
+    """Strobe path delay and whole-UI offset at the code corners, pulses lost, write edges, and the short start.
+
+    Each run's table holds its own codes. The run with settle > 0 is the long one that settled the bias, and
+    the short run with the same settings must repeat its timing.
+    """
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    names = sorted(folder().glob("strobe_*.txt"))
+    if not names:
+        raise MeasureError("no strobe run wrote its table")
+    runs = []
+    for path in names:
+        data = table(path.name)
+        settings = {}
+        for key, name in (("dqs", "dqs_code"), ("dsk", "deskew_code"), ("drop", "drop"), ("start_high", "start_high"),
+                          ("settle", "settle_time"), ("runs", "run_count")):
+            if name not in data or np.ptp(data[name]) != 0:
+                raise MeasureError(f"{path.name} has no constant column {name}")
+            settings[key] = float(data[name][0])
+        result = strobe_run(data, vdd)
+        result.update(settings)
+        runs.append(result)
+        print(f"run {path.stem}: dqs {settings['dqs']:.0f} deskew {settings['dsk']:.0f} drop_ns "
+              f"{settings['drop'] * 1e9:.0f} start_high {settings['start_high']:.0f} settle_ns {settings['settle'] * 1e9:.0f}"
+              f" lost {result['lost']} extra {result['extra']} write_faults {result['faults']} write_causes "
+              f"{result['causes']} delay_ps {result['delay'] * 1e12:.1f} m {result['m']}")
+    if len(runs) != runs[0]["runs"]:
+        raise MeasureError(f"{len(runs)} strobe tables against {runs[0]['runs']:.0f} runs")
+
+    figures = {"pulses_lost": sum(run["lost"] for run in runs), "pulses_extra": sum(run["extra"] for run in runs),
+               "wclk_faults": sum(run["faults"] for run in runs)}
+    short = [run for run in runs if run["settle"] == 0]
+
+    # whole-UI offset at each code corner, and the largest
+    corners = {}
+    for run in short:
+        key = (int(run["dqs"]), int(run["dsk"]))
+        if not np.isfinite(run["delay"]):
+            raise MeasureError(f"no steady pulse came through at DQS code {key[0]}, deskew code {key[1]}")
+        corners.setdefault(key, []).append(run)
+    if set(corners) != {(0, 0), (63, 0), (0, 31), (63, 31)}:
+        raise MeasureError(f"the runs cover the code corners {sorted(corners)}, not the four")
+    for (dqs, dsk), group in sorted(corners.items()):
+        figures[f"m_dqs{dqs}_dsk{dsk}"] = max(run["m"] for run in group)
+    figures["m"] = max(figures[f"m_dqs{dqs}_dsk{dsk}"] for dqs, dsk in corners)
+
+    # joint reach of the DQS line and the deskew, and room for 100 ps of skew around the mid-eye target
+    delay = {key: float(np.mean([run["delay"] for run in group])) for key, group in corners.items()}
+    low, high = delay[(0, 0)], delay[(63, 31)]
+    middle_m = np.floor((low + high) / 2 / UNIT)
+    target = (middle_m + 0.5) * UNIT
+    room = min(target - 100e-12 - low, high - target - 100e-12)
+    figures.update({"delay0_ps": low * 1e12, "line_range_ps": (delay[(63, 0)] - low) * 1e12,
+                    "deskew_range_ps": (delay[(0, 31)] - low) * 1e12, "reach_ps": (high - low) * 1e12,
+                    "target_place": (target - low) / (high - low), "skew_room_ps": room * 1e12})
+
+    # first write edge of the burst started from a strobe driven high, in UI from the third sent edge
+    started = [run for run in short if run["start_high"] > 0]
+    if len(started) != 1:
+        raise MeasureError("one run must start with the strobe driven high")
+    causes = started[0]["causes"]
+    if not causes or causes[0] < 0:
+        raise MeasureError("the run started high made no write edge that follows a strobe pulse")
+    figures["first_wclk_shift_ui"] = 2 * abs(causes[0] - 2)
+
+    # the short start from the settled bias against the long run
+    longs = [run for run in runs if run["settle"] > 0]
+    if len(longs) != 1:
+        raise MeasureError("one run must be the long settling run")
+    twins = [run for run in short if all(run[name] == longs[0][name] for name in ("dqs", "dsk", "drop", "start_high"))]
+    if len(twins) != 1:
+        raise MeasureError("the long run has no short twin with the same settings")
+    common, in_long, in_short = np.intersect1d(longs[0]["index"], twins[0]["index"], return_indices=True)
+    if common.size == 0:
+        raise MeasureError("the long run and its short twin share no paired pulse")
+    figures["start_error_ps"] = 1e12 * max(np.max(np.abs(twins[0][side][in_short] - longs[0][side][in_long]))
+                                           for side in ("out_rise", "out_fall"))
+    return figures
+
+
+BENCHES = {"tracking": tracking, "channel": channel, "delay": delay_line, "strobe": strobe}
 
 
 def main(argv):

@@ -1,33 +1,37 @@
-* dqs_idle: idle margin of the DQS amplifier and squarer with the strobe undriven
+* dqs_idle: idle margin, duty-cycle error and delay of the DQS amplifier and squarer
+.include ../dram/dram_channel.spice
+
+.param tck=1250p
 
 * supplies and enables
 Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
 Vterm_en term_en 0 {vdd}
 
-* bias and pad terminations, all five legs on
-* logic's free-running 100 MHz clock, 200 ohm like the other logic outputs
+* bias, with the logic's free-running 100 MHz clock through 200 ohm like the other logic outputs
 Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rref_clk ref_clk_src ref_clk 200
 Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
+
+* DRAM legs of 40 ohm from VDDQ through the strobe channels, into the pad terminations. Both legs rest
+* at 0 V, the undriven strobe. DQS_t first ramps to about 140 mV at the pad and back, at 3.5 mV/ns,
+* which is slow against the amplifier and squarer. Then both legs run an 800 MHz strobe, after half a
+* tCK driven low.
+.param clock_start=100n
+Vramp_t drive_t clock_t pwl(0 0 5n 0 45n 0.3 50n 0.3 90n 0)
+Vclock_t clock_t 0 pulse(0 {vddq} {clock_start} 50p 50p {tck/2-50p} {tck} 12)
+Vclock_c drive_c 0 pulse(0 {vddq} {clock_start-tck/2} 50p 50p {tck/2-50p} {tck} 13)
+Rdrive_t drive_t line_t 40
+Rdrive_c drive_c line_c 40
+Xline_t line_t dqs_t dram_channel_line
+Xline_c line_c dqs_c dram_channel_line
 Xterm_t dqs_t term_en term_en term_en term_en term_en vdd 0 rx_term
 Xterm_c dqs_c term_en term_en term_en term_en term_en vdd 0 rx_term
-Cpad_t dqs_t 0 200f
-Cpad_c dqs_c 0 200f
 
-* probes of 40 ohm like a driver leg, so the terminations hold both pads at 0 V at rest.
-* DQS_t rises to about 140 mV over 300 ns and comes back, then DQS_c does the same, so a part
-* that idles high still shows where it falls. The ramps are slow against every time constant
-* in the path.
-Vprobe_t probe_t 0 pwl(0 0 20n 0 320n 0.3 340n 0.3 640n 0)
-Rprobe_t probe_t dqs_t 40
-Vprobe_c probe_c 0 pwl(0 0 660n 0 960n 0.3 980n 0.3 1280n 0)
-Rprobe_c probe_c dqs_c 40
-
-* DQS amplifier and its load in the lane, with the dummy slicer pair clocked low
+* DQS amplifier and its load in the lane, with the dummy slicer pair held one in each clock state
 Xamp dqs_t dqs_c amp_p amp_n vbp_ctle vdd 0 rx_ctle
 Xload_slicer_a amp_p amp_n 0 load_qa load_qa_b vdd 0 rx_slicer
-Xload_slicer_b amp_p amp_n 0 load_qb load_qb_b vdd 0 rx_slicer
+Xload_slicer_b amp_p amp_n vdd load_qb load_qb_b vdd 0 rx_slicer
 Cw_amp_p amp_p 0 12f
 Cw_amp_n amp_n 0 12f
 
@@ -37,29 +41,55 @@ Cw_strobe strobe 0 8f
 Xgate strobe 0 vdd strobe_gated gate_open vdd 0 rx_dqs_gate
 
 .control
-tran 0.1n 1300n 0 0.1n
+* Step by the local truncation error with a tight trtol, so the slow ramps take long steps and the
+* strobe edges still land within about 1 ps.
+option trtol=1
+tran 5p 118n 0 200p
 let pad = v(dqs_t) - v(dqs_c)
-meas tran supply find v(vdd) at=15n
-let half = supply/2
+let half = v(vdd)[0] / 2
+let idle_out_v = v(strobe)[0]
 
-* output level at idle
-meas tran idle_out_v find v(strobe) at=15n
-
-* trip up from idle, then back down. A part that is already high at idle has no margin.
+* Trip points of the pad voltage, upward from idle and back down. Both must lie above 0 V for an
+* undriven strobe to read low whatever the squarer's state before. A part that idles high has no margin.
+meas tran trip_up_at when v(strobe)=$&half rise=1
+meas tran trip_down_at when v(strobe)=$&half fall=1 td=$&trip_up_at
+meas tran trip_up_v find pad at=$&trip_up_at
+meas tran trip_down_v find pad at=$&trip_down_at
+let trip_up_mv = trip_up_v * 1000
+let trip_down_mv = trip_down_v * 1000
+let margin_mv = (trip_up_mv + trip_down_mv - abs(trip_up_mv - trip_down_mv)) / 2
 if idle_out_v > half
   let margin_mv = 0
-  meas tran trip_down when v(strobe)=$&half fall=1
-else
-  meas tran trip_up when v(strobe)=$&half rise=1
-  meas tran pad_up find pad at=trip_up
-  let margin_mv = pad_up*1000
-  meas tran trip_down when v(strobe)=$&half fall=1 td=trip_up
 end
-meas tran pad_down find pad at=trip_down
-let trip_down_mv = pad_down*1000
+
+* Duty-cycle error at the squarer output and the squarer's own delay, over four cycles once the channel
+* has settled. Rising and falling delays are averaged, so the designed offset cancels out of the delay.
+let amp = v(amp_p) - v(amp_n)
+let settled = 107n
+meas tran rise_1 when v(strobe)=$&half rise=1 td=$&settled
+meas tran rise_2 when v(strobe)=$&half rise=2 td=$&settled
+meas tran rise_3 when v(strobe)=$&half rise=3 td=$&settled
+meas tran rise_4 when v(strobe)=$&half rise=4 td=$&settled
+meas tran rise_5 when v(strobe)=$&half rise=5 td=$&settled
+meas tran fall_1 when v(strobe)=$&half fall=1 td=$&rise_1
+meas tran fall_2 when v(strobe)=$&half fall=2 td=$&rise_1
+meas tran fall_3 when v(strobe)=$&half fall=3 td=$&rise_1
+meas tran fall_4 when v(strobe)=$&half fall=4 td=$&rise_1
+let high = (fall_1 - rise_1 + fall_2 - rise_2 + fall_3 - rise_3 + fall_4 - rise_4) / 4
+let period = (rise_5 - rise_1) / 4
+let dce_ps = abs(high - period / 2) * 1e12
+let early = rise_1 - 600p
+meas tran amp_rise when amp=0 rise=1 td=$&early
+let early = fall_1 - 600p
+meas tran amp_fall when amp=0 fall=1 td=$&early
+let squarer_delay_ps = (rise_1 - amp_rise + fall_1 - amp_fall) / 2 * 1e12
+
 echo "idle_out_v = $&idle_out_v"
-echo "margin_mv = $&margin_mv"
+echo "trip_up_mv = $&trip_up_mv"
 echo "trip_down_mv = $&trip_down_mv"
+echo "margin_mv = $&margin_mv"
+echo "dce_ps = $&dce_ps"
+echo "squarer_delay_ps = $&squarer_delay_ps"
 .endc
 
 .end
