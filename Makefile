@@ -4,7 +4,7 @@ CONFIG := signoff/damrx.toml
 CORNER ?= tt
 LANE_RUN = build/signoff/damrx.sim.lane/spec/lane/$(CORNER)
 
-.PHONY: setup test lane bench drift signoff plots clean
+.PHONY: setup test lane bench drift crossed signoff plots clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv build/venv
@@ -28,6 +28,10 @@ bench: $(PYTHON)
 # strobe path drift at fixed codes over temperature and supply, at the slow process corner
 drift: $(PYTHON)
 	signoff sim $(CONFIG) strobe --corner ss --at temp=-40,105 --at vdd=1.71,1.89
+
+# each block's shortest bench at the crossed corners, outside CI, e.g. make crossed BENCHES="term dqs_idle"
+crossed: $(PYTHON)
+	$(PYTHON) model/crossed.py $(if $(BENCHES),--benches $(BENCHES))
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)

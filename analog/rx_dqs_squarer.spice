@@ -7,19 +7,19 @@ XMB bias bias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.
 XRB bias vss vss sky130_fd_pr__res_high_po w=0.35 l=47.7 $ 45k from vdd less one Vsg
 
 * input stage tails
-* The inp side gets 56 um against 40. With the inputs equal, the extra 50 uA through RS puts the
-* trip point about 45 mV above zero, four sigma of the squarer's own offset, so an undriven strobe
-* reads low.
-XMT1 source_inp bias vdd vdd sky130_fd_pr__pfet_01v8 W=56 L=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 $ one wide device, since m= copies would share a single mismatch draw
-XMT2 source_inn bias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* The inp side gets 68 um against 28. With the inputs equal, the imbalance through RS puts the trip
+* point near 68 mV at tt and 49 mV at ss, -40 C, 1.71 V, where the local bias current is lowest. That
+* is over five sigma of the amplifier and squarer offsets, so an undriven strobe reads low.
+XMT1 source_inp bias vdd vdd sky130_fd_pr__pfet_01v8 W=68 L=1 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ one wide device, since m= copies would share a single mismatch draw
+XMT2 source_inn bias vdd vdd sky130_fd_pr__pfet_01v8 W=28 L=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 
 * input pair
-XM1 drain_inp inp source_inp source_inp sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 mV sigma, wells on the sources for headroom at 0.5 V input
-XM2 drain_inn inn source_inn source_inn sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM1 drain_inp inp source_inp source_inp sky130_fd_pr__pfet_01v8 W=20 L=0.2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 3.5 mV sigma, wells on the sources for headroom at 0.5 V input
+XM2 drain_inn inn source_inn source_inn sky130_fd_pr__pfet_01v8 W=20 L=0.2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ matches M1
 
 * degeneration
-XRS source_inp source_inn vss sky130_fd_pr__res_high_po w=0.69 l=4 $ 2.3k, turns the tail imbalance into the offset
-XCS source_inp source_inn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, zero near 350 MHz trims the offset's cost at 800 MHz
+XRS source_inp source_inn vss sky130_fd_pr__res_high_po w=0.69 l=2 $ 1.5k, turns the tail imbalance into the offset and leaves the first stage gain over the OTA offset
+XCS source_inp source_inn sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 390 fF, zero near 280 MHz trims the offset's cost at 800 MHz
 
 * loads
 XRL1 drain_inp vss vss sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.5k, about 0.25 V on the OTA gates
@@ -34,9 +34,9 @@ XMN2 ota_out mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.
 
 * output inverters
 * The first inverter trips low on ota_out. That advances the rising edge and delays the falling edge
-* by about 45 ps in all, which is what the designed offset costs at ss with the DQS amplifier's swing.
+* by about what the designed offset costs at ss with the DQS amplifier's swing, leaving 5 ps.
 XMPA stage_a ota_out vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNA stage_a ota_out vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNA stage_a ota_out vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB out stage_a vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives the gate and its wire
 XMNB out stage_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPC outb out vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -283,7 +283,7 @@ def pair_strobe(sent, inputs, outputs, unit):
     sent ones one for one from the first. Pulses out are paired from the end of the burst, where the
     lines run steadily, so a pulse lost after the idle strobe leaves the first pulse in unpaired
     instead of shifting every pair by one tCK. Returns a dict: sent_index (of each pulse out), lost,
-    extra, rise and fall (delay of each pulse out from its pulse in).
+    extra, clock (rises of the paired pulses out), rise and fall (delay of each pulse out from its pulse in).
     """
     sent_rises, sent_falls = (_finite("sent", side) for side in sent)
     in_rises, in_falls = (_finite("pulses in", side) for side in inputs)
@@ -295,7 +295,7 @@ def pair_strobe(sent, inputs, outputs, unit):
         raise MeasureError("the amplifier pulses do not follow the sent ones")
     if out_rises.size == 0 or out_falls.size != out_rises.size:
         return {"sent_index": np.array([], dtype=int), "lost": int(in_rises.size), "extra": 0,
-                "rise": np.array([]), "fall": np.array([])}
+                "clock": np.array([]), "rise": np.array([]), "fall": np.array([])}
     train = regular_train(out_rises, unit)
     count = train.size
     if count > in_rises.size:
@@ -307,7 +307,7 @@ def pair_strobe(sent, inputs, outputs, unit):
     if np.any(rise < 0) or np.any(np.abs(steady - np.median(steady)) > 0.25 * unit):
         raise MeasureError("the pulses out do not follow the pulses in one for one")
     return {"sent_index": index, "lost": int(in_rises.size - count), "extra": int(out_rises.size - count),
-            "rise": rise, "fall": fall}
+            "clock": out_rises[train], "rise": rise, "fall": fall}
 
 
 def write_faults(write_rises, clock_rises, sent_index, unit, count, first=2, every=4, period=2):
