@@ -153,7 +153,8 @@ def strobe_run(data, vdd):
     fall = float(np.median(pairs["fall"][1:])) if pairs["fall"].size > 1 else float("nan")
     index = pairs["sent_index"]
     return {"lost": pairs["lost"], "extra": pairs["extra"], "faults": faults, "causes": causes,
-            "rise": rise, "fall": fall, "delay": (rise + fall) / 2, "m": int(np.floor(max(rise, fall) / UNIT)),
+            "rise": rise, "fall": fall, "delay": (rise + fall) / 2,
+            "m": int(np.floor(max(rise, fall) / UNIT)) if np.isfinite(rise + fall) else -1,
             "out_rise": pairs["clock"] - sent[0][index], "out_fall": outputs[1][np.isin(outputs[0], pairs["clock"])]
             - sent[1][index], "index": index}
 
