@@ -32,13 +32,14 @@ def square(time, rises, falls, low, high, edge=40e-12):
 class Burst:
     """One isolated burst: 11 toggles sent, the amplifier 1.2 ns later, the slicer clock delay later."""
 
-    def __init__(self, delay=2.1e-9, first_late=0.0, drop_first=False, release=False, write_from=2, start=10e-9):
+    def __init__(self, delay=2.1e-9, first_late=0.0, drop_first=False, release=False, write_from=2, start=10e-9,
+                 fall_extra=0.0):
         self.time = np.arange(0, start + 22e-9, STEP)
         self.sent_rises = start + 2 * UNIT * np.arange(11)
         self.sent_falls = self.sent_rises + UNIT
         self.delay = delay
         amp_rises, amp_falls = self.sent_rises + 1.2e-9, self.sent_falls + 1.2e-9
-        out_rises, out_falls = amp_rises + delay, amp_falls + delay
+        out_rises, out_falls = amp_rises + delay, amp_falls + delay + fall_extra
         out_rises[0] += first_late
         if drop_first:
             out_rises, out_falls = out_rises[1:], out_falls[1:]
@@ -98,6 +99,11 @@ class Pairing(unittest.TestCase):
         self.assertEqual(list(pairs["sent_index"]), list(range(11)))
         self.assertTrue(np.allclose(pairs["rise"], 2.1e-9, atol=1e-13))
         self.assertTrue(np.allclose(pairs["fall"], 2.1e-9, atol=1e-13))
+
+    def test_edges_kept_apart(self):
+        pairs = Burst(delay=2.1e-9, fall_extra=40e-12).pair()
+        self.assertTrue(np.allclose(pairs["rise"], 2.1e-9, atol=1e-13))
+        self.assertTrue(np.allclose(pairs["fall"], 2.14e-9, atol=1e-13))
 
     def test_first_pulse_removed(self):
         # paired by count this would read 2.1 ns plus one tCK
@@ -166,7 +172,7 @@ def write_run(folder, name, burst, dqs, dsk, drop=6e-9, start_high=0, settle=0.0
     np.savetxt(folder / f"strobe_{name}.txt", np.column_stack(columns), header=names, comments="")
 
 
-def strobe_folder(folder, delays, lose_first=None, start_late=0.0):
+def strobe_folder(folder, delays, lose_first=None, start_late=0.0, fall_extra=0.0):
     """The bench's eight runs, with the strobe path delay of each code corner."""
     plan = [("0", (63, 31), {"settle": 200e-9, "drop": 4e-9}), ("1", (63, 31), {"drop": 4e-9}),
             ("2", (0, 0), {"start_high": 1}), ("3", (63, 0), {}), ("4", (0, 31), {}), ("5", (63, 31), {"drop": 0}),
@@ -174,7 +180,7 @@ def strobe_folder(folder, delays, lose_first=None, start_late=0.0):
     for name, codes, extra in plan:
         late = start_late if name == "1" else 0.0
         burst = Burst(delay=delays[codes] + late, drop_first=(codes == lose_first and name == "1"),
-                      start=10e-9 + (3e-9 if "settle" in extra else 0))
+                      start=10e-9 + (3e-9 if "settle" in extra else 0), fall_extra=fall_extra)
         write_run(folder, name, burst, *codes, **extra)
 
 
@@ -221,6 +227,14 @@ class Post(unittest.TestCase):
                 self.assertEqual(code, 0)
                 self.assertEqual(figures["m"], 4)
                 self.assertEqual(figures[f"m_dqs{slow[0]}_dsk{slow[1]}"], 4)
+
+    def test_later_edge_sets_the_offset(self):
+        delays = dict(DELAYS)
+        delays[(63, 31)] = 2.48e-9
+        for fall_extra, expected in ((0.0, 3), (40e-12, 4), (-40e-12, 3)):
+            with tempfile.TemporaryDirectory() as place:
+                strobe_folder(Path(place), delays, fall_extra=fall_extra)
+                self.assertEqual(post(Path(place))[1]["m"], expected)
 
     def test_first_pulse_lost(self):
         with tempfile.TemporaryDirectory() as place:
