@@ -313,21 +313,26 @@ def pair_strobe(sent, inputs, outputs, unit):
 def write_faults(write_rises, clock_rises, sent_index, unit, count, first=2, every=4, period=2):
     """Write edges missing, extra or caused by the wrong strobe edge, and the sent edge behind each.
 
-    Each write edge is caused by the last paired clock rise less than one tCK before it, and the k-th must
-    come from sent rising edge first + k * every (counted from 0, the first preamble edge). A write edge
-    with no such clock rise has cause -1.
+    Each write edge is caused by the last paired clock rise less than one tCK before it, and the burst
+    must have exactly one from each sent rising edge first + k * every (counted from 0, the first preamble
+    edge). A write edge with no such clock rise has cause -1. A write edge on the wrong strobe edge is one
+    fault, and so is each edge missing or extra.
     """
     write_rises = np.sort(np.asarray(write_rises, dtype=float))
     clock_rises, sent_index = np.asarray(clock_rises, dtype=float), np.asarray(sent_index, dtype=int)
     if clock_rises.size != sent_index.size or not count >= 1 or not unit > 0:
         raise MeasureError("write edges need the paired clock rises, the UI and a count")
-    expected = first + every * np.arange(count)
+    expected = list(first + every * np.arange(count))
     causes = []
     for moment in write_rises:
         before = np.nonzero((clock_rises < moment) & (clock_rises > moment - period * unit))[0]
         causes.append(int(sent_index[before[-1]]) if before.size else -1)
-    faults = abs(write_rises.size - count) + sum(cause != want for cause, want in zip(causes, expected))
-    return int(faults), causes
+    matched = 0
+    for cause in causes:
+        if cause in expected:
+            expected.remove(cause)
+            matched += 1
+    return int(max(len(causes), count) - matched), causes
 
 
 # Channel pulse response in both domains

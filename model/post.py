@@ -124,7 +124,7 @@ def delay_line():
 
 def strobe_run(data, vdd):
     """Pulses, pairing, delays and write edges of one strobe run."""
-    for name in ("time", "sent", "amp", "v(xlane.gate_open)", "v(xlane.clk)", "v(wclk)"):
+    for name in ("time", "sent", "amp", "v(xlane.gate_open)", "v(xlane.clk)", "v(wclk)", "clear"):
         if name not in data:
             raise MeasureError(f"a strobe table has no column {name}")
     time = data["time"]
@@ -144,8 +144,13 @@ def strobe_run(data, vdd):
 
     outputs = measure.pulses(time, data["v(xlane.clk)"], vdd / 2, 0.3 * vdd)
     pairs = measure.pair_strobe(sent, inputs, outputs, UNIT)
+    # Write edges count from the end of the clear. The first clear after power-up can raise wclk, and the
+    # FIFO holds its write side in reset until that clear is over.
+    cleared = measure.transitions(time, data["clear"], vdd / 2, 0.3 * vdd)[1]
+    if cleared.size == 0:
+        raise MeasureError("the clear pulse never ended")
     writes = measure.transitions(time, data["v(wclk)"], vdd / 2, 0.3 * vdd)[0]
-    faults, causes = measure.write_faults(writes, pairs["clock"], pairs["sent_index"], UNIT,
+    faults, causes = measure.write_faults(writes[writes > cleared[-1]], pairs["clock"], pairs["sent_index"], UNIT,
                                           len(range(2, count, 4)))
 
     # delays of the steady pulses; the first pulse after the idle strobe is judged by the line benches
@@ -153,6 +158,7 @@ def strobe_run(data, vdd):
     fall = float(np.median(pairs["fall"][1:])) if pairs["fall"].size > 1 else float("nan")
     index = pairs["sent_index"]
     return {"lost": pairs["lost"], "extra": pairs["extra"], "faults": faults, "causes": causes,
+            "clear_writes": int(np.sum(writes <= cleared[-1])),
             "rise": rise, "fall": fall, "delay": (rise + fall) / 2,
             "m": int(np.floor(max(rise, fall) / UNIT)) if np.isfinite(rise + fall) else -1,
             "out_rise": pairs["clock"] - sent[0][index], "out_fall": outputs[1][np.isin(outputs[0], pairs["clock"])]
@@ -185,7 +191,8 @@ def strobe():
         runs.append(result)
         print(f"run {path.stem}: dqs {settings['dqs']:.0f} deskew {settings['dsk']:.0f} drop_ns "
               f"{settings['drop'] * 1e9:.0f} start_high {settings['start_high']:.0f} settle_ns {settings['settle'] * 1e9:.0f}"
-              f" lost {result['lost']} extra {result['extra']} write_faults {result['faults']} write_causes "
+              f" lost {result['lost']} extra {result['extra']} write_faults {result['faults']} write_edges_in_clear "
+              f"{result['clear_writes']} write_causes "
               f"{result['causes']} delay_ps {result['delay'] * 1e12:.1f} m {result['m']}")
     if len(runs) != runs[0]["runs"]:
         raise MeasureError(f"{len(runs)} strobe tables against {runs[0]['runs']:.0f} runs")
@@ -221,8 +228,8 @@ def strobe():
     started = [run for run in short if run["start_high"] > 0]
     if len(started) != 1:
         raise MeasureError("one run must start with the strobe driven high")
-    causes = started[0]["causes"]
-    if not causes or causes[0] < 0:
+    causes = [cause for cause in started[0]["causes"] if cause >= 0]
+    if not causes:
         raise MeasureError("the run started high made no write edge that follows a strobe pulse")
     figures["first_wclk_shift_ui"] = 2 * abs(causes[0] - 2)
 
@@ -234,10 +241,15 @@ def strobe():
     if len(twins) != 1:
         raise MeasureError("the long run has no short twin with the same settings")
     common, in_long, in_short = np.intersect1d(longs[0]["index"], twins[0]["index"], return_indices=True)
-    if common.size == 0:
-        raise MeasureError("the long run and its short twin share no paired pulse")
-    figures["start_error_ps"] = 1e12 * max(np.max(np.abs(twins[0][side][in_short] - longs[0][side][in_long]))
-                                           for side in ("out_rise", "out_fall"))
+    if common.size < 3:
+        raise MeasureError("the long run and its short twin share too few paired pulses")
+
+    # the first pulse after idle and the steady pulses, each edge, timed from the edges sent
+    def timing(run, chosen):
+        return np.array([run[side][chosen][0] for side in ("out_rise", "out_fall")] +
+                        [np.median(run[side][chosen][1:]) for side in ("out_rise", "out_fall")])
+
+    figures["start_error_ps"] = 1e12 * float(np.max(np.abs(timing(twins[0], in_short) - timing(longs[0], in_long))))
     return figures
 
 

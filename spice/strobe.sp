@@ -127,7 +127,7 @@ while run < runs
   alterparam start_high = $&start_now
   alterparam lead = $&lead_now
   reset
-  save dqs_t_src dqs_c_src xlane.amp_p xlane.amp_n xlane.gate_open xlane.clk wclk
+  save dqs_t_src dqs_c_src xlane.amp_p xlane.amp_n xlane.gate_open xlane.clk wclk strobe_clr
   save xlane.vbp_ctle xlane.vbn_dly xlane.vbp_dly xlane.xbias.core_gate xlane.xbias.core_mirror
   save xlane.xbias.core_source xlane.xbias.pass_gate xlane.xbias.ref_top xlane.xbias.amp_mirror xlane.xbias.divider
   tran 5p $&stop 0 200p
@@ -140,7 +140,8 @@ while run < runs
   let start_high = time * 0 + start_now
   let settle_time = time * 0 + settle_now
   let run_count = time * 0 + runs
-  wrdata strobe_{$&run}.txt sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) dqs_code deskew_code drop start_high settle_time run_count
+  let clear = v(strobe_clr)
+  wrdata strobe_{$&run}.txt sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear dqs_code deskew_code drop start_high settle_time run_count
   echo run $&run dqs $&dqs_now deskew $&dsk_now drop $&drop_now start_high $&start_now settle $&settle_now
 
   * bias node voltages at the end of the settling, at the same ref_clk phase as a short run's start

@@ -51,6 +51,7 @@ class Burst:
         self.amp = square(self.time, amp_rises, amp_falls, -0.3, 0.3)
         self.amp[self.time < start + 1.2e-9 - UNIT] = 0.005 * np.sin(self.time[self.time < start + 1.2e-9 - UNIT] / 1e-10)
         self.gate = square(self.time, [start - 2e-9], [self.time[-1] - 1e-9], 0, VDD)
+        self.clear = square(self.time, [start - 4e-9], [start - 3e-9], 0, VDD)
         self.clk = square(self.time, out_rises, out_falls, 0, VDD)
         counted = out_rises[write_from::4]
         self.wclk = square(self.time, counted + 400e-12, counted + 400e-12 + 4 * UNIT, 0, VDD)
@@ -156,6 +157,7 @@ class WriteEdges(unittest.TestCase):
         self.assertEqual(Burst(write_from=1).faults(), (3, [1, 5, 9]))
         self.assertEqual(measure.write_faults([1e-9], [5e-9], [2], UNIT, 1), (1, [-1]))
         self.assertEqual(measure.write_faults([5.4e-9, 9e-9], [5e-9], [2], UNIT, 1), (1, [2, -1]))
+        self.assertEqual(measure.write_faults([1e-9, 5.4e-9], [5e-9], [2], UNIT, 1), (1, [-1, 2]))
 
     def test_garbled(self):
         with self.assertRaises(MeasureError):
@@ -165,14 +167,15 @@ class WriteEdges(unittest.TestCase):
 
 
 def write_run(folder, name, burst, dqs, dsk, drop=6e-9, start_high=0, settle=0.0, runs=7):
-    columns = [burst.time, burst.sent, burst.amp, burst.gate, burst.clk, burst.wclk]
+    columns = [burst.time, burst.sent, burst.amp, burst.gate, burst.clk, burst.wclk, burst.clear]
     for value in (dqs, dsk, drop, start_high, settle, runs):
         columns.append(np.full(burst.time.size, float(value)))
-    names = "time sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) dqs_code deskew_code drop start_high settle_time run_count"
+    names = ("time sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear dqs_code deskew_code drop start_high settle_time "
+             "run_count")
     np.savetxt(folder / f"strobe_{name}.txt", np.column_stack(columns), header=names, comments="")
 
 
-def strobe_folder(folder, delays, lose_first=None, start_late=0.0, fall_extra=0.0):
+def strobe_folder(folder, delays, lose_first=None, start_late=0.0, fall_extra=0.0, early_write=None):
     """The bench's eight runs, with the strobe path delay of each code corner."""
     plan = [("0", (63, 31), {"settle": 200e-9, "drop": 4e-9}), ("1", (63, 31), {"drop": 4e-9}),
             ("2", (0, 0), {"start_high": 1}), ("3", (63, 0), {}), ("4", (0, 31), {}), ("5", (63, 31), {"drop": 0}),
@@ -181,6 +184,9 @@ def strobe_folder(folder, delays, lose_first=None, start_late=0.0, fall_extra=0.
         late = start_late if name == "1" else 0.0
         burst = Burst(delay=delays[codes] + late, drop_first=(codes == lose_first and name == "1"),
                       start=10e-9 + (3e-9 if "settle" in extra else 0), fall_extra=fall_extra)
+        if early_write is not None:
+            shift = 3e-9 if "settle" in extra else 0
+            burst.wclk += square(burst.time, [early_write + shift], [early_write + shift + 0.5e-9], 0, VDD)
         write_run(folder, name, burst, *codes, **extra)
 
 
@@ -235,6 +241,14 @@ class Post(unittest.TestCase):
             with tempfile.TemporaryDirectory() as place:
                 strobe_folder(Path(place), delays, fall_extra=fall_extra)
                 self.assertEqual(post(Path(place))[1]["m"], expected)
+
+    def test_write_edge_of_the_clear(self):
+        for moment, faults in ((5.5e-9, 0), (8.0e-9, 1)):
+            with tempfile.TemporaryDirectory() as place:
+                strobe_folder(Path(place), DELAYS, early_write=moment)
+                code, figures = post(Path(place))
+                self.assertEqual(code, 0)
+                self.assertEqual(figures["wclk_faults"], faults * 7)
 
     def test_first_pulse_lost(self):
         with tempfile.TemporaryDirectory() as place:
