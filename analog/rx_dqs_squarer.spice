@@ -7,11 +7,11 @@ XMB bias bias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.
 XRB bias vss vss sky130_fd_pr__res_high_po w=0.35 l=47.7 $ 45k from vdd less one Vsg
 
 * input stage tails
-* The inp side gets 68 um against 28. With the inputs equal, the imbalance through RS puts the trip
-* point near 68 mV at tt and 49 mV at ss, -40 C, 1.71 V, where the local bias current is lowest. That
-* is over five sigma of the amplifier and squarer offsets, so an undriven strobe reads low.
-XMT1 source_inp bias vdd vdd sky130_fd_pr__pfet_01v8 W=68 L=1 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22 $ one wide device, since m= copies would share a single mismatch draw
-XMT2 source_inn bias vdd vdd sky130_fd_pr__pfet_01v8 W=28 L=1 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+* The inp side gets 72 um against 24. With the inputs equal, the imbalance through RS puts the trip
+* point near 85 mV at tt and 60 mV at ss, -40 C, 1.71 V, where the local bias current is lowest. That
+* is about five sigma of the amplifier and squarer offsets there, so an undriven strobe reads low.
+XMT1 source_inp bias vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=1 nf=18 ad=10.44 as=11.6 pd=77.22 ps=85.8 $ one wide device, since m= copies would share a single mismatch draw
+XMT2 source_inn bias vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * input pair
 XM1 drain_inp inp source_inp source_inp sky130_fd_pr__pfet_01v8 W=20 L=0.2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 3.5 mV sigma, wells on the sources for headroom at 0.5 V input
@@ -34,9 +34,9 @@ XMN2 ota_out mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.3 nf=1 ad=1.16 as=1.
 
 * output inverters
 * The first inverter trips low on ota_out. That advances the rising edge and delays the falling edge
-* by about what the designed offset costs at ss with the DQS amplifier's swing, leaving 5 ps.
+* by about what the designed offset costs at ss with the DQS amplifier's swing, leaving 1 ps.
 XMPA stage_a ota_out vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNA stage_a ota_out vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA stage_a ota_out vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMPB out stage_a vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ drives the gate and its wire
 XMNB out stage_a vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPC outb out vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,7 +10,8 @@
 .param post_end={t0+19*ui}
 
 * The bias starts from the node voltages that the long run settled to, because ngspice's operating point
-* sees a switched-capacitor reference as open. The node list is kept here and in both foreach loops below.
+* sees a switched-capacitor reference as open. The nodes are listed here and in bias_ports and bias_inner
+* in the control block.
 .param start_vbp_ctle=0 start_vbn_dly=0 start_vbp_dly=0 start_core_gate=0 start_core_mirror=0
 .param start_core_source=0 start_pass_gate=0 start_ref_top=0 start_amp_mirror=0 start_divider=0
 .ic v(xlane.vbp_ctle)={start_vbp_ctle} v(xlane.vbn_dly)={start_vbn_dly}
@@ -89,8 +90,8 @@ option numdgt=10
 
 * Run 0 settles the bias for settle, then runs the case that run 1 repeats from the settled node
 * voltages, so the post script can check the short start. Runs 2 to 4 reach the other code corners, run
-* 2 with the strobe driven high at the start. Runs 5 and 6 close the gate 0 and 2 ns after the postamble
-* with the longest lines, while edges are still in them.
+* 2 with the strobe driven high at the start. Runs 0, 1, 5 and 6 use the longest lines and drop the arm
+* 4, 4, 0 and 2 ns after the postamble, while edges are still in them.
 * Vectors made before the first analysis stay in the constants plot, so they outlive destroy all.
 compose dqs_codes values 63 63 0 63 0 63 63
 compose dsk_codes values 31 31 0 0 31 31 31
@@ -100,14 +101,16 @@ let runs = length(dqs_codes)
 let settle = 200e-9
 let run = 0
 let found = 0
+set bias_ports = ( vbp_ctle vbn_dly vbp_dly )
+set bias_inner = ( core_gate core_mirror core_source pass_gate ref_top amp_mirror divider )
 
 * the long run starts from the bias block's own operating point
 op
-foreach node vbp_ctle vbn_dly vbp_dly
+foreach node $bias_ports
   let found = v(xlane.$node)
   alterparam start_$node = $&found
 end
-foreach node core_gate core_mirror core_source pass_gate ref_top amp_mirror divider
+foreach node $bias_inner
   let found = v(xlane.xbias.$node)
   alterparam start_$node = $&found
 end
@@ -128,8 +131,12 @@ while run < runs
   alterparam lead = $&lead_now
   reset
   save dqs_t_src dqs_c_src xlane.amp_p xlane.amp_n xlane.gate_open xlane.clk wclk strobe_clr
-  save xlane.vbp_ctle xlane.vbn_dly xlane.vbp_dly xlane.xbias.core_gate xlane.xbias.core_mirror
-  save xlane.xbias.core_source xlane.xbias.pass_gate xlane.xbias.ref_top xlane.xbias.amp_mirror xlane.xbias.divider
+  foreach node $bias_ports
+    save xlane.$node
+  end
+  foreach node $bias_inner
+    save xlane.xbias.$node
+  end
   tran 5p $&stop 0 200p
 
   let sent = v(dqs_t_src) - v(dqs_c_src)
@@ -146,11 +153,11 @@ while run < runs
 
   * bias node voltages at the end of the settling, at the same ref_clk phase as a short run's start
   if run = 0
-    foreach node vbp_ctle vbn_dly vbp_dly
+    foreach node $bias_ports
       meas tran bias_node_v find v(xlane.$node) at=$&settle_now
       alterparam start_$node = $&bias_node_v
     end
-    foreach node core_gate core_mirror core_source pass_gate ref_top amp_mirror divider
+    foreach node $bias_inner
       meas tran bias_node_v find v(xlane.xbias.$node) at=$&settle_now
       alterparam start_$node = $&bias_node_v
     end

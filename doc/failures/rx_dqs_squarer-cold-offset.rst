@@ -3,9 +3,9 @@ Idle offset short of four sigma, and smallest when cold
 
 The dqs_idle bench with 30 mismatch samples put the squarer's trip point at 45.9 mV on average with a sigma of
 12.8 mV at tt, and 46.3 mV with 12.9 mV at ss, which is 3.6 sigma against the four that the plan asks for
-(``signoff sim signoff/damrx.toml dqs_idle -j 2`` of 2026-12-20, stopped after the tt and ss samples). A 30-seed scratch run at
-ss, -40 C and 1.71 V, with the CTLE tail bias held at its nominal value, gave 30.2 mV and 11.1 mV, and one seed
-tripped at 5.9 mV (``mc.py sscold`` in build/work/sq).
+(``signoff sim signoff/damrx.toml dqs_idle -j 2`` of 2026-12-20, stopped after the tt and ss samples). A 30-seed
+scratch run at ss, -40 C and 1.71 V, with the CTLE tail bias held at its nominal value, gave 30.2 mV and 11.1 mV,
+and one seed tripped at 5.9 mV (``mc.py sscold`` in build/work/sq).
 
 The designed offset is the tail imbalance times RS, and the tails mirror a local bias of (vdd - Vsg) over 45 kohm,
 which drops by about 30% at the slow corner cold and at low supply. The spread came mostly from the input pair and
@@ -13,8 +13,12 @@ from the OTA, whose offset reaches the input through a first stage with a gain n
 Longer tails changed nothing, while a four times larger OTA pair and mirror cut the sigma to 9.3 mV but made the
 squarer 123 ps slower at ss.
 
-We doubled the tail imbalance (68 against 28 um) and lowered RS from 2.4 to 1.5 kohm, which raises the offset and
-the first-stage gain together, and took the input pair to W=20 L=0.2. The first output inverter's NMOS went from 1.5 to 2 um to
-take back the duty cycle. The scratch runs now give 67.8 mV with a sigma of 9.4 mV at tt, 66.0 and 9.7 at ss, 67.8
-and 9.4 at ff, and 49.5 and 8.7 at ss cold. On the nominal part at ss the duty-cycle error is 5.2 ps and the
-squarer delay 296 ps, against 278 ps before.
+We raised the tail imbalance from 56 against 40 um to 72 against 24 and lowered RS from 2.4 to 1.5 kohm, which
+raises the offset and the first-stage gain together, and took the input pair to W=20 L=0.2. The first output
+inverter's NMOS went from 1.5 to 2.6 um to take back the duty cycle. The scratch runs now give 60.4 mV with a sigma
+of 8.8 mV at ss cold, and on the nominal part the duty-cycle error is 0.8 ps at ss, 6.7 ps at tt and 7.4 ps at ff,
+with a squarer delay of 301, 235 and 183 ps, against 278 ps at ss before.
+
+A first version with 68 against 28 um held only 4.0 sigma at ss cold in the bench (sigma over mean 0.249 against
+0.25, ``signoff sim signoff/damrx.toml dqs_idle -j 2`` of 2026-12-20), because the bias block's own mismatch and
+the CTLE tails add to the spread that the scratch runs see.
