@@ -153,7 +153,7 @@ def strobe_run(data, vdd):
     faults, causes = measure.write_faults(writes[writes > cleared[-1]], pairs["clock"], pairs["sent_index"], UNIT,
                                           len(range(2, count, 4)))
 
-    # delays of the steady pulses; the first pulse after the idle strobe is judged by the line benches
+    # delays of the steady pulses, since the line benches judge the first pulse after idle
     rise = float(np.median(pairs["rise"][1:])) if pairs["rise"].size > 1 else float("nan")
     fall = float(np.median(pairs["fall"][1:])) if pairs["fall"].size > 1 else float("nan")
     index = pairs["sent_index"]

@@ -15,9 +15,11 @@ squarer 123 ps slower at ss.
 
 We raised the tail imbalance from 56 against 40 um to 72 against 24 and lowered RS from 2.4 to 1.5 kohm, which
 raises the offset and the first-stage gain together, and took the input pair to W=20 L=0.2. The first output
-inverter's NMOS went from 1.5 to 2.6 um to take back the duty cycle. The scratch runs now give 60.4 mV with a sigma
-of 8.8 mV at ss cold, and on the nominal part the duty-cycle error is 0.8 ps at ss, 6.7 ps at tt and 7.4 ps at ff,
-with a squarer delay of 301, 235 and 183 ps, against 278 ps at ss before.
+inverter's NMOS went from 1.5 to 2.6 um to take back the duty cycle. Over 30 samples the bench now gives a mean of
+83.5 mV with a sigma of 12.0 mV at tt, 80.7 and 14.0 at ss, 84.0 and 11.8 at ff, and 58.9 and 12.7 at ss cold, so
+the least ratio of mean to sigma is 4.6 and the least margin 34.7 mV (``signoff sim signoff/damrx.toml dqs_idle
+-j 1`` of 2026-12-20). On the nominal part at ss the duty-cycle error is 2.3 ps and the squarer delay 302 ps,
+against 278 ps before.
 
 A first version with 68 against 28 um held only 4.0 sigma at ss cold in the bench (sigma over mean 0.249 against
 0.25, ``signoff sim signoff/damrx.toml dqs_idle -j 2`` of 2026-12-20), because the bias block's own mismatch and
