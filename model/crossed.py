@@ -52,9 +52,9 @@ def figures(output, bench):
     """The figures that signoff sim printed for the bench, as text, by name."""
     found = {}
     for line in output.split("\n"):
-        match = re.match(rf"{re.escape(bench)} \S+: (.*)$", line)
+        match = re.match(rf"{re.escape(bench)} ([^:]+): (.*)$", line)
         if match:
-            for pair in match.group(1).split(", "):
+            for pair in match.group(2).split(", "):
                 name, _, value = pair.partition("=")
                 found[name.strip()] = value.strip()
     return found
