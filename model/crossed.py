@@ -70,9 +70,7 @@ def run(config, bench, corner, settings, cores):
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
     (ROOT / folder / "sim.log").write_text(done.stdout + done.stderr)
     found = figures(done.stdout, bench)
-    if done.returncode != 0 or not found:
-        return None, " ".join(command)
-    return found, " ".join(command)
+    return (found or None), done.returncode, " ".join(command), folder / "sim.log"
 
 
 def main(argv=None):
@@ -91,7 +89,7 @@ def main(argv=None):
             "Each block's shortest bench once at each crossing, nominal sample, schematic netlists. The resistor "
             f"and capacitor crossings run on the corners tt_rc_high and tt_rc_low of {config}, which "
             "model/crossed.py writes from the project's configuration.", ""]
-    failed = []
+    failed, missed = [], []
     for block, bench in wanted:
         results = {}
         for name, corner, settings in CROSSINGS:
@@ -100,9 +98,11 @@ def main(argv=None):
                 failed.append(f"{bench}: no such bench in {CONFIG}")
                 continue
             print(f"{bench} at {name}", flush=True)
-            results[name], command = run(config, bench, corner, settings, args.cores)
+            results[name], code, command, log = run(config, bench, corner, settings, args.cores)
             if results[name] is None:
-                failed.append(f"{bench} at {name}: {command} failed")
+                failed.append(f"{bench} at {name}: {command} printed no figures (exit {code}, {log})")
+            elif code != 0:
+                missed.append(f"{bench} at {name}: signoff sim exited {code}, see {log}")
         names = sorted({figure for found in results.values() if found for figure in found})
         text += [f"## {bench} ({block})", "", "| Figure | " + " | ".join(name for name, _, _ in CROSSINGS) + " |",
                  "|---" * (len(CROSSINGS) + 1) + "|"]
@@ -113,6 +113,8 @@ def main(argv=None):
         if not names:
             text.append("| (none) | " + " | ".join("failed" for _ in CROSSINGS) + " |")
         text.append("")
+    if missed:
+        text += ["## Runs with a row missed or an error", ""] + [f"- {line}" for line in missed] + [""]
     if failed:
         text += ["## Runs that failed", ""] + [f"- {line}" for line in failed] + [""]
     (ROOT / OUT / "crossed.md").write_text("\n".join(text))
