@@ -4,9 +4,14 @@
 + dqs_code5 dqs_code4 dqs_code3 dqs_code2 dqs_code1 dqs_code0
 + deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0
 + gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd vss
++ params: bias_ref_top=1.1891 bias_amp_out=1.3736 bias_vbn_raw=0.89391 bias_vbn_dly=0.89281
 
 * bias and reference, shared by the byte
+* The operating point sees the delay reference's switched capacitor as open and would start the
+* lines dead, so the slow nodes start from a settling run at the deck's corner (the defaults are
+* the settled values at tt) and need 50 ns of ref_clk before the first strobe edge.
 Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd vss rx_bias
+.ic v(xbias.ref_top)={bias_ref_top} v(xbias.amp_out)={bias_amp_out} v(xbias.vbn_raw)={bias_vbn_raw} v(vbn_dly)={bias_vbn_dly}
 Xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref vdd vss rx_vref
 
 * pad terminations
@@ -33,10 +38,15 @@ Xload_slicer_b amp_p amp_n vdd load_qb load_qb_b vdd vss rx_slicer
 Xgate strobe gate_arm strobe_clr strobe_gated gate_open vdd vss rx_dqs_gate
 Xdelay strobe_gated dqs_code5 dqs_code4 dqs_code3 dqs_code2 dqs_code1 dqs_code0 vbn_dly vbp_dly
 + strobe_delayed vdd vss rx_dqs_delay
-* The byte's other seven deskew lines load the DQS line with copies of their input inverter.
-XMdeskew_load_p deskew_load strobe_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
-XMdeskew_load_n deskew_load strobe_delayed vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
-Cw_deskew_load deskew_load vss 6f
+* The byte's other seven deskew lines load the DQS line with copies of their inputs (the rise
+* cell's trigger gates and the input inverter), and the bias with the gates of their sources.
+XMdeskew_trigger vss strobe_delayed vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7
+XMdeskew_edge_p deskew_edge strobe_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+XMdeskew_edge_n deskew_edge strobe_delayed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
+XMdeskew_input_p deskew_input strobe_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=7
+XMdeskew_input_n deskew_input strobe_delayed vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=7
+XMdeskew_sources vss vbn_dly vss vss sky130_fd_pr__nfet_01v8 W=47 L=0.25 nf=47 m=14 ad=6.815 as=7.105 pd=94 ps=96
+Cw_deskew_load deskew_input vss 6f
 Xdeskew strobe_delayed deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0 vbn_dly vbp_dly
 + clk clkb vdd vss rx_deskew
 

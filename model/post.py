@@ -89,12 +89,13 @@ def channel():
 
 
 def delay_line():
-    """Steps, reversals and range of a delay line over every code, both edges, and its duty-cycle distortion.
+    """Steps, reversals and range of a delay line over every code, both edges, its duty-cycle distortion, its
+    supply current and the worst first pulse after idle.
 
     Both edges are judged because slicer A samples on the rising strobe edge and slicer B on the falling one.
     """
     data = table("delays.txt")
-    for name in ("code", "rise_ps", "fall_ps"):
+    for name in ("code", "rise_ps", "fall_ps", "idd_ua"):
         if name not in data:
             raise MeasureError(f"delays.txt has no column {name}")
     codes = data["code"]
@@ -103,10 +104,24 @@ def delay_line():
     figures = measure.edge_step_figures(data["rise_ps"], data["fall_ps"])
     skew = data["rise_ps"] - data["fall_ps"]
     result = {"step_max_ps": figures["step_max"], "reversals": figures["reversals"], "range_ps": figures["range"],
-              "delay0_ps": (data["rise_ps"][0] + data["fall_ps"][0]) / 2, "dcd_ps": measure.worst(np.abs(skew[[0, -1]]))}
+              "mean_step_ps": figures["range"] / (codes.size - 1),
+              "delay0_ps": (data["rise_ps"][0] + data["fall_ps"][0]) / 2, "dcd_ps": measure.worst(np.abs(skew[[0, -1]])),
+              "line_current_ua": measure.worst(data["idd_ua"])}
     if "skew_up_ps" in data and "skew_down_ps" in data:
         result["clk_skew_ps"] = measure.worst(np.abs(np.concatenate((data["skew_up_ps"], data["skew_down_ps"]))))
+    result["first_pulse_loss_ps"] = first_pulse_loss()
     return result
+
+
+def first_pulse_loss():
+    """The first-pulse loss of largest size, sign kept, from the bursts after idle in first.txt."""
+    data = table("first.txt")
+    if "loss_ps" not in data:
+        raise MeasureError("first.txt has no column loss_ps")
+    losses = data["loss_ps"]
+    if not np.all(np.isfinite(losses)):
+        raise MeasureError("first.txt holds a loss that is not a number")
+    return float(losses[np.argmax(np.abs(losses))])
 
 
 BENCHES = {"tracking": tracking, "channel": channel, "delay": delay_line}

@@ -1,6 +1,26 @@
-* dqs_delay: DQS delay line at all 64 codes, biased from rx_bias
+* dqs_delay: DQS delay line at all 64 codes, biased from the switched-capacitor reference
 
 .csparam vhigh = {vdd}
+
+* The ramps are timed on a tighter truncation-error bound than ngspice's default, which leaves
+* a few picoseconds of noise from code to code and between the runs.
+.options trtol=2
+
+* Settled bias for the short run. The long run measures these and alterparam puts them in,
+* because the operating point sees the switched capacitor as open and starts with dead lines.
+.param ref_top_start = 1.2
+.param amp_start = 1.5
+.param raw_start = 0.83
+.param vbn_start = 0.83
+.ic v(xbias.ref_top)={ref_top_start} v(xbias.amp_out)={amp_start} v(xbias.vbn_raw)={raw_start} v(vbn_dly)={vbn_start}
+
+* Run plan, in ns from the start of a short run (the long run is 790 ns later). The check run
+* has 50 ns of ref_clk alone, then four-pulse bursts after idle at codes 63, 0, 31 and 32 from
+* 50, 75, 100 and 125 ns. The sweep run has a steady strobe from 50 ns, the code counting up
+* every 5 ns (four periods).
+.param shift = 0
+.param burst = {50n+shift}
+.param sweep = 1
 
 * supplies, the line on its own source so its current can be read
 Vdd vdd 0 {vdd}
@@ -12,101 +32,180 @@ Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rref_clk ref_clk_src ref_clk 200
 Xbias en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
 
-* 800 MHz strobe through 50 ohm into a CMOS buffer whose last stage matches the rx_dqs_gate output
-Vclk clk_src 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)
+* 800 MHz strobe gated into bursts, through 50 ohm into a CMOS buffer like the rx_dqs_gate output
+Vtrain train 0 pulse(0 {vdd} {burst+0.2n} 50p 50p 575p 1.25n)
+Vwindow window 0 pwl(0 0 {burst-0.4n} 0 {burst-0.1n} 1 {burst+4.9n} 1 {burst+5n} 0 {burst+24.6n} 0
++ {burst+24.9n} 1 {burst+29.9n} 1 {burst+30n} 0 {burst+49.6n} 0 {burst+49.9n} 1 {burst+54.9n} 1 {burst+55n} 0
++ {burst+74.6n} 0 {burst+74.9n} 1 {burst+79.9n} 1 {burst+80n} 0)
+Vsteady steady 0 pwl(0 0 49.6n 0 49.9n 1 369.7n 1 370n 0)
+Bstrobe clk_src 0 V = v(train) * (sweep ? v(steady) : v(window))
 Rsrc clk_src clk_in 50
 XMpb1 clk_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnb1 clk_b clk_in 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpb2 dqs clk_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMnb2 dqs clk_b 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* code inputs, set by the loop below
-Vcode5 code5 0 0
-Vcode4 code4 0 0
-Vcode3 code3 0 0
-Vcode2 code2 0 0
-Vcode1 code1 0 0
-Vcode0 code0 0 0
+* Codes: the burst codes in the check runs, or a count that changes in the middle of a strobe low
+* phase in the sweep run
+.param change = 51.1n
+Vcount0 count0 0 pulse(0 {vdd} {change+5n} 20p 20p {5n-20p} 10n)
+Vcount1 count1 0 pulse(0 {vdd} {change+10n} 20p 20p {10n-20p} 20n)
+Vcount2 count2 0 pulse(0 {vdd} {change+20n} 20p 20p {20n-20p} 40n)
+Vcount3 count3 0 pulse(0 {vdd} {change+40n} 20p 20p {40n-20p} 80n)
+Vcount4 count4 0 pulse(0 {vdd} {change+80n} 20p 20p {80n-20p} 160n)
+Vcount5 count5 0 pulse(0 {vdd} {change+160n} 20p 20p {160n-20p} 320n)
+Bcode5 code5 0 V = sweep ? v(count5) : vdd*(time < burst+15n ? 1 : time < burst+65n ? 0 : 1)
+Bcode4 code4 0 V = sweep ? v(count4) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode3 code3 0 V = sweep ? v(count3) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode2 code2 0 V = sweep ? v(count2) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode1 code1 0 V = sweep ? v(count1) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode0 code0 0 V = sweep ? v(count0) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
 
 Xdut dqs code5 code4 code3 code2 code1 code0 vbn_dly vbp_dly out vdd_line 0 rx_dqs_delay
 
-* Eight inverters of the deskew input size stand in for rx_deskew and its seven dummy inputs
-* until that cell exists, with 30 fF for the wire that runs across the byte.
-XMpl1 load1 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl1 load1 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpl2 load2 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl2 load2 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpl3 load3 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl3 load3 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpl4 load4 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl4 load4 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpl5 load5 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl5 load5 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpl6 load6 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl6 load6 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpl7 load7 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl7 load7 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpl8 load8 out vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnl8 load8 out 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cwire out 0 30f
+* The byte's eight deskew inputs (the first cell's trigger gates and the input inverter) and
+* 60 fF for the wire that runs across it
+Xdeskew_load out vdd 0 dqs_delay_deskew_inputs
+Cwire out 0 60f
+.subckt dqs_delay_deskew_inputs in vdd vss
+XMt vss in vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgp edge in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.3 nf=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgn edge in vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMip in_b in vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMin in_b in vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 m=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends
 
 .control
 let half = vhigh/2
 let rise = vector(64)
 let fall = vector(64)
 let idd = vector(64)
+let first = vector(4)
+compose burst_codes values 63 0 31 32
 let failed = 0
-save dqs out vline#branch
+let settled = vector(4)
+let long = vector(2)
+save dqs out vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly
 
-* We measure the third strobe period, so the line has settled from its operating point, and
-* pair the third rising and falling edges at in and out. The line never inverts, so its k-th
-* output edge belongs to the k-th input edge whatever the delay.
+* long run: the bias settles, then the reference burst at code 63
+alterparam sweep = 0
+alterparam shift = 790n
+reset
+tran 5p 860n 0 100p
+meas tran ref_top_settled find v(xbias.ref_top) at=790n
+meas tran amp_settled find v(xbias.amp_out) at=790n
+meas tran raw_settled find v(xbias.vbn_raw) at=790n
+meas tran vbn_settled find v(vbn_dly) at=790n
+let long_rise = -1
+let long_fall = -1
+meas tran long_rise trig v(dqs) val=$&half td=839n rise=3 targ v(out) val=$&half td=839n rise=3
+meas tran long_fall trig v(dqs) val=$&half td=839n fall=3 targ v(out) val=$&half td=839n fall=3
+if long_rise < 0 | long_fall < 0
+  let failed = failed + 1
+end
+let settled[0] = ref_top_settled
+let settled[1] = amp_settled
+let settled[2] = raw_settled
+let settled[3] = vbn_settled
+let long[0] = long_rise
+let long[1] = long_fall
+destroy all
+
+* check run from the settled nodes: the same burst, then the other first-pulse bursts
+alterparam shift = 0
+let value = settled[0]
+alterparam ref_top_start = $&value
+let value = settled[1]
+alterparam amp_start = $&value
+let value = settled[2]
+alterparam raw_start = $&value
+let value = settled[3]
+alterparam vbn_start = $&value
+reset
+tran 5p 152n 0 100p
+let short_rise = -1
+let short_fall = -1
+meas tran short_rise trig v(dqs) val=$&half td=49n rise=3 targ v(out) val=$&half td=49n rise=3
+meas tran short_fall trig v(dqs) val=$&half td=49n fall=3 targ v(out) val=$&half td=49n fall=3
+if short_rise < 0 | short_fall < 0
+  let failed = failed + 1
+end
+let start_error_ps = max(abs(short_rise - long[0]), abs(short_fall - long[1])) * 1e12
+print start_error_ps
+
+* First pulse of each burst after 20 ns of idle, against the burst's third pulse. It must leave
+* within half a period of the third pulse's delay, or it counts as lost.
+* The ends and the middle codes are the worst, because there the most units move between the
+* two cells of a side and the ramps are longest or shortest.
+let index = 0
+while index < 4
+  let start = 50e-9 + 25e-9*index
+  let input_width = -1
+  let steady_width = -1
+  let first_width = -1
+  let first_delay = -1
+  let steady = -1
+  meas tran input_width trig v(dqs) val=$&half td=$&start rise=1 targ v(dqs) val=$&half td=$&start fall=1
+  meas tran steady_width trig v(out) val=$&half td=$&start rise=3 targ v(out) val=$&half td=$&start fall=3
+  meas tran first_width trig v(out) val=$&half td=$&start rise=1 targ v(out) val=$&half td=$&start fall=1
+  meas tran first_delay trig v(dqs) val=$&half td=$&start rise=1 targ v(out) val=$&half td=$&start rise=1
+  meas tran steady trig v(dqs) val=$&half td=$&start rise=3 targ v(out) val=$&half td=$&start rise=3
+  if input_width < 0 | steady_width < 0 | first_width < 0 | first_delay < 0 | steady < 0
+    let failed = failed + 1
+  else
+    if abs(first_delay - steady) > 625e-12
+      let first_width = 0
+    end
+    let first[index] = (steady_width - first_width)*1e12
+  end
+  let index = index + 1
+end
+let input_pulse_ps = input_width*1e12
+print input_pulse_ps
+destroy all
+
+* sweep run: the ramps are timed on a tighter truncation-error bound
+alterparam sweep = 1
+reset
+tran 5p 372n 0 200p
+
+* Every rising strobe edge must leave the line once, so edges pair by count from 49 ns. Each
+* code is read on the second pulse of its window, whose edges leave the line before the next
+* code change even at ss.
+let late = time gt 49e-9
+let above = (v(out) gt half) * late
+let count = length(above)
+let rises = (above[1,count-1] - above[0,count-2]) gt 0.5
+let edges_out = floor(mean(rises) * length(rises) + 0.5)
+let above = (v(dqs) gt half) * late
+let rises = (above[1,count-1] - above[0,count-2]) gt 0.5
+let edges_in = floor(mean(rises) * length(rises) + 0.5)
+if edges_in ne edges_out
+  echo "$&edges_in strobe edges in, $&edges_out out"
+  let failed = failed + 1
+end
 let code = 0
 while code < 64
-  let rest = code
-  let level5 = floor(rest/32)*vhigh
-  let rest = rest - 32*floor(rest/32)
-  let level4 = floor(rest/16)*vhigh
-  let rest = rest - 16*floor(rest/16)
-  let level3 = floor(rest/8)*vhigh
-  let rest = rest - 8*floor(rest/8)
-  let level2 = floor(rest/4)*vhigh
-  let rest = rest - 4*floor(rest/4)
-  let level1 = floor(rest/2)*vhigh
-  let rest = rest - 2*floor(rest/2)
-  let level0 = rest*vhigh
-  alter vcode5 dc = $&level5
-  alter vcode4 dc = $&level4
-  alter vcode3 dc = $&level3
-  alter vcode2 dc = $&level2
-  alter vcode1 dc = $&level1
-  alter vcode0 dc = $&level0
-
-  tran 2p 6.5n 0 4p
-
+  let edge = 3 + 4*code
   let delay_rise = -1
   let delay_fall = -1
   let current = 1
-  meas tran delay_rise trig v(dqs) val=$&half rise=3 targ v(out) val=$&half rise=3
-  meas tran delay_fall trig v(dqs) val=$&half fall=3 targ v(out) val=$&half fall=3
-  meas tran current avg i(vline) from=2.7n to=3.95n
-  if delay_rise < 0
-    let failed = failed + 1
-  end
-  if delay_fall < 0
-    let failed = failed + 1
-  end
-  if current > 0
+  meas tran delay_rise trig v(dqs) val=$&half td=49n rise=$&edge targ v(out) val=$&half td=49n rise=$&edge
+  meas tran delay_fall trig v(dqs) val=$&half td=49n fall=$&edge targ v(out) val=$&half td=49n fall=$&edge
+  let window_start = 51.1e-9 + 5e-9*code + 1.5e-9
+  let window_end = window_start + 2.5e-9
+  meas tran current avg i(vline) from=$&window_start to=$&window_end
+  if delay_rise < 0 | delay_fall < 0 | current > 0
     let failed = failed + 1
   end
   let rise[code] = delay_rise*1e12
   let fall[code] = delay_fall*1e12
   let idd[code] = -current*1e6
-  destroy all
   let code = code + 1
 end
 
-* table for the post script, which takes the steps, reversals and range; nothing if a measure failed
+* tables for the post script, which takes the steps, reversals, range and the worst first pulse;
+* nothing if a measure failed
 if failed = 0
   echo "code rise_ps fall_ps idd_ua" > delays.txt
   let code = 0
@@ -117,54 +216,16 @@ if failed = 0
     echo "$&code $&rise_ps $&fall_ps $&idd_ua" >> delays.txt
     let code = code + 1
   end
+  echo "code loss_ps" > first.txt
+  let index = 0
+  while index < 4
+    let code = burst_codes[index]
+    let loss_ps = first[index]
+    echo "$&code $&loss_ps" >> first.txt
+    let index = index + 1
+  end
 else
   echo "no table written, $&failed measurements failed"
-end
-
-* First pulse of a burst. The operating point is the line after a long idle with the strobe low,
-* and each run holds the strobe low for 20 ns more. A first output edge more than half a period
-* away from the code's settled delay belongs to a later input pulse, so the first one was lost.
-let hold = 20.2e-9
-alter @vclk[pulse] = [ 0 $&vhigh $&hold 50p 50p 575p 1.25n ]
-let pass = 0
-while pass < 2
-  let code = 63*pass
-  let level = pass*vhigh
-  alter vcode5 dc = $&level
-  alter vcode4 dc = $&level
-  alter vcode3 dc = $&level
-  alter vcode2 dc = $&level
-  alter vcode1 dc = $&level
-  alter vcode0 dc = $&level
-
-  tran 2p 25n 0 4p
-
-  let input_width = -1
-  let first_width = -1
-  let first_delay = -1
-  meas tran input_width trig v(dqs) val=$&half td=20n rise=1 targ v(dqs) val=$&half td=20n fall=1
-  meas tran first_width trig v(out) val=$&half td=20n rise=1 targ v(out) val=$&half td=20n fall=1
-  meas tran first_delay trig v(dqs) val=$&half td=20n rise=1 targ v(out) val=$&half td=20n rise=1
-  if input_width < 0 | first_width < 0 | first_delay < 0
-    echo "first pulse not measured at code $&code"
-  else
-    let settled = rise[code]*1e-12
-    if abs(first_delay - settled) > 625e-12
-      echo "first pulse lost at code $&code"
-      let first_pulse_ps = 0
-    else
-      let first_pulse_ps = first_width*1e12
-    end
-    let first_pulse_loss_ps = input_width*1e12 - first_pulse_ps
-    echo "first_pulse_ps = $&first_pulse_ps"
-    echo "first_pulse_loss_ps = $&first_pulse_loss_ps"
-    if pass = 0
-      let input_pulse_ps = input_width*1e12
-      echo "input_pulse_ps = $&input_pulse_ps"
-    end
-  end
-  destroy all
-  let pass = pass + 1
 end
 .endc
 

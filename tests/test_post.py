@@ -130,9 +130,12 @@ class Channel(Refuses, unittest.TestCase):
         self.assert_refuses("channel", "channel.txt", "frequency v(thru_out)\n1e7 0.5\n1e8 0.4\n")
 
 
-def delay_table(folder, rise, fall):
-    lines = ["code rise_ps fall_ps idd_ua"] + [f"{code} {up} {down} 500" for code, (up, down) in enumerate(zip(rise, fall))]
+def delay_table(folder, rise, fall, losses=(4.0, -2.0)):
+    lines = ["code rise_ps fall_ps idd_ua"] + [f"{code} {up} {down} {500 + 10 * code}"
+                                               for code, (up, down) in enumerate(zip(rise, fall))]
     (folder / "delays.txt").write_text("\n".join(lines) + "\n")
+    first = ["code loss_ps"] + [f"{code} {loss}" for code, loss in enumerate(losses)]
+    (folder / "first.txt").write_text("\n".join(first) + "\n")
 
 
 class DelayLine(Refuses, unittest.TestCase):
@@ -146,8 +149,11 @@ class DelayLine(Refuses, unittest.TestCase):
             self.assertEqual(figures["step_max_ps"], 21)
             self.assertEqual(figures["reversals"], 1)
             self.assertEqual(figures["range_ps"], 32)
+            self.assertEqual(figures["mean_step_ps"], 8)
             self.assertEqual(figures["delay0_ps"], 102)
             self.assertEqual(figures["dcd_ps"], 4)
+            self.assertEqual(figures["line_current_ua"], 540)
+            self.assertEqual(figures["first_pulse_loss_ps"], 4)
 
     def test_worst_duty_either_end(self):
         for rise, fall in (([100, 120], [90, 118]), ([100, 120], [98, 110])):
@@ -155,9 +161,28 @@ class DelayLine(Refuses, unittest.TestCase):
                 delay_table(Path(place), rise, fall)
                 self.assertEqual(post(Path(place), "delay")[1]["dcd_ps"], 10)
 
+    def test_worst_first_pulse_keeps_its_sign(self):
+        for losses, expected in (((3.0, -12.0, 8.0), -12.0), ((-3.0, 12.0, -8.0), 12.0), ((12.0, -3.0), 12.0)):
+            with tempfile.TemporaryDirectory() as place:
+                delay_table(Path(place), [100, 110], [100, 110], losses)
+                self.assertEqual(post(Path(place), "delay")[1]["first_pulse_loss_ps"], expected)
+
     def test_missing_code_and_garbled(self):
-        self.assert_refuses("delay", "delays.txt", "code rise_ps fall_ps\n0 100 100\n2 120 120\n",
-                            "code rise_ps fall_ps\n0 100 100\n1 nan 120\n")
+        self.assert_refuses("delay", "delays.txt", "code rise_ps fall_ps idd_ua\n0 100 100 5\n2 120 120 5\n",
+                            "code rise_ps fall_ps idd_ua\n0 100 100 5\n1 nan 120 5\n")
+
+    def test_missing_or_garbled_first_pulses(self):
+        with tempfile.TemporaryDirectory() as place:
+            delay_table(Path(place), [100, 110], [100, 110])
+            (Path(place) / "first.txt").unlink()
+            code, figures = post(Path(place), "delay")
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures, {})
+            for text in ("code loss_ps\n0 4\n1 nan\n", "code width_ps\n0 4\n1 5\n", "code loss_ps\n0 4\n"):
+                (Path(place) / "first.txt").write_text(text)
+                code, figures = post(Path(place), "delay")
+                self.assertNotEqual(code, 0)
+                self.assertEqual(figures, {})
 
 
 if __name__ == "__main__":
