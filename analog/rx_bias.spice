@@ -81,7 +81,7 @@ XCT ref_top vss sky130_fd_pr__cap_mim_m3_1 W=54 L=54 $ 6 pF, 33 mV steps from ea
 
 * ref_top drains into the reference diode through a PMOS follower, so the current follows the
 * packets at once. The amplifier only trims the follower gate to hold ref_top at 2/3 vdd.
-XMF vbn_raw follower_gate ref_top ref_top sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ low Vt, well on its source, so the gate sits near 0.4 V
+XMF vbn_raw follower_gate ref_top ref_top sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32 $ low Vt, well on its source, so the gate sits near 0.6 V
 XMN3 vbn_raw vbn_raw vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=2 ad=0.29 as=0.58 pd=3.16 ps=6.32 $ the delay cells' source unit, 40 uA
 XCR vbn_raw vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF, with the diode a pole near 40 MHz
 
@@ -90,7 +90,7 @@ XMA1 amp_mirror divider amp_tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.5
 XMA2 amp_out ref_top amp_tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MA1
 XMA3 amp_tail core_mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of MN2, 3 uA
 XMA4 amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches MA5
-XMA5 amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt leaves room for amp_out near 1.2 V
+XMA5 amp_out amp_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt leaves room for amp_out near 1.4 V
 XCC amp_out vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF, loop crossing near 4 MHz, 5 V/us of slew
 
 * level shift from the amplifier down to the follower gate
@@ -101,7 +101,7 @@ XMLS follower_gate core_mirror vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0
 XRF vbn_raw vbn_dly vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5k, with CD and the cell gates a pole near 9 MHz
 XCD vbn_dly vss sky130_fd_pr__cap_mim_m3_1 W=38 L=38 $ 3 pF, also holds vbn_dly against the cells' gate-charge kick
 
-* PMOS reference for the port vbp_dly
+* PMOS reference on the port vbp_dly, which the one-shot lines do not use
 XMN4 vbp_dly vbn_dly vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of MN3, 20 uA
 XMP4 vbp_dly vbp_dly vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode, fixed size
 XCPD vbp_dly vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ holds vbp_dly

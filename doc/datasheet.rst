@@ -28,8 +28,9 @@ Blocks
      - 64-tap res_high_po ladder from 90 to 270 mV (vdd/20 to 0.15 vdd), two-level 8x8 NMOS mux, 10 pF decap
      - 630 identical 65 ohm units, 44 uA
    * - rx_bias
-     - Constant-gm bias for the CTLE tails, and a vdd/R reference for the delay cells
-     - 20 uA delay reference, 82 uA in all at tt
+     - Constant-gm bias for the CTLE tails, and a switched-capacitor reference for the delay cells, clocked by
+       ref_clk
+     - 40 uA delay reference from two banks of 48 MIM units, 120 uA in all at tt
    * - rx_ctle
      - Pseudo-differential CTLE, PMOS pair with n-well on the source, RS and CS between the sources, poly loads
      - W=180 L=0.2 pair, RS 560 ohm, CS 2.9 pF, RL 400 ohm, 1 mA a side
@@ -43,12 +44,12 @@ Blocks
      - Latch that takes arm only while the strobe is low, then an AND gate; clr closes it at once
      - minimum-size logic
    * - rx_dqs_delay
-     - Six current-starved stages with switched MIM loads (NMOS to vss on nodes that idle low, PMOS to vdd on
-       nodes that idle high), 3 thermometer bits over 3 binary bits
-     - unit 1.5 x 1.95 um MIM
+     - Two one-shot ramp cells for each strobe edge with switched MIM loads, an output latch set by the rising
+       side and cleared by the falling side, 3 thermometer bits over 3 binary bits
+     - unit 1.5 x 1.95 um MIM, 63 units a side, W=32 L=0.25 sources
    * - rx_deskew
-     - Per-bit 5-bit switched-load line ending in a complementary buffer (clk, clkb)
-     - input inverter W=2/1
+     - Per-bit 5-bit line of one one-shot ramp cell for each edge, ending in a complementary buffer (clk, clkb)
+     - same unit, 31 units a side, W=47 L=0.25 sources
    * - rx_clkdiv
      - div2 and div4 of the deskewed strobe, cleared by clr
      - static master-slave flops
@@ -114,6 +115,80 @@ writes the last group. With a group written on wclk, the bit slip is 8 - m.
 The divider is cleared by strobe_clr only. An earlier version held it in reset while the gate was closed, but at ss with long
 codes the postamble's write edge is still in the delay lines when the gate closes (see the failure notes).
 
+Delay lines and their reference
+-------------------------------
+
+A delay step is a switched MIM unit charged through the swing of a ramp by a mirrored current. The current comes
+from a switched-capacitor resistor in rx_bias: two banks of 48 of the lines' own MIM units move C (vdd - ref_top)
+each ref_clk period, and a PMOS follower drains them into the reference diode, so the current is C_ref times vdd/3
+times f_ref. A step then goes as (C_unit / C_ref) times (swing / vdd) over f_ref, and the MIM spread, the poly
+spread and the supply cancel. A slow amplifier holds ref_top at 2/3 vdd by trimming the follower gate, and a 5 kohm
+and 3 pF filter takes the 100 MHz packets out of vbn_dly.
+
+Each line cell is a one-shot. A rising edge on its trigger sets a run latch, which lets the ramp discharge into the
+current source past the switched units. When the reader trips, its done pulse clears the latch and precharges the
+ramp at once. So every edge starts from a full ramp, whatever the code or the time the strobe was idle, and a cell
+can take a delay longer than the strobe's half period. Rising strobe edges run through their own cells and falling
+edges through a second set behind an inverter, and an output latch is set by the one and cleared by the other. The
+DQS line has two cells a side, the first with the odd segments and the second with the even segments and the
+binary bits. The deskew has one cell a side and makes clk and clkb with a transmission gate against an inverter.
+
+The lines need ref_clk running. When it stops, the current collapses within a few hundred nanoseconds and the lines
+swallow the strobe, and after a start or a restart the reference settles within 0.5 us (bias bench below). The
+logic must hold training and reads for twice that, counted in ref_clk cycles. ngspice's operating point sees the
+switched capacitor as open, so every deck that uses the lines starts the slow nodes of rx_bias (ref_top, amp_out,
+vbn_raw and vbn_dly) from a settling run at its corner and lets ref_clk run for 50 ns before the first strobe edge.
+rx_lane takes these four start values as parameters, whose defaults are the settled values at tt.
+
+.. list-table:: Delay lines and reference (``signoff sim signoff/damrx.toml`` with dqs_delay, deskew and bias at each corner, 2026-12-20)
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss
+     - ff
+   * - DQS line: code-0 delay, range, largest step, ps; reversals (dqs_delay)
+     - 648, 748, 15.6; 0
+     - 792, 738, 16.8; 0
+     - 569, 734, 15.8; 0
+   * - DQS line: rise less fall delay at code 0 and 63, ps; supply current at code 0 and 63, mA (dqs_delay)
+     - 13.1, 4.5; 1.13, 2.21
+     - 14.0, 6.6; 1.09, 2.30
+     - 2.1, 7.1; 1.18, 2.09
+   * - Deskew: code-0 delay, range, largest step, ps; reversals (deskew)
+     - 411, 256, 9.8; 0
+     - 524, 281, 10.7; 0
+     - 336, 247, 9.6; 0
+   * - Deskew: duty error, clk against clkb, ps; supply current at code 31, mA (deskew)
+     - 1.6, 4.0; 1.34
+     - 4.0, 5.0; 1.36
+     - 8.7, 3.4; 1.28
+   * - First pulse after 20 ns idle, width lost against the third pulse, worst code, ps (dqs_delay; deskew)
+     - 6.5; 1.8
+     - 3.7; 0.9
+     - 15.8; 1.8
+   * - Settled-bias start against the long run, ps (dqs_delay; deskew)
+     - 0.79; 0.31
+     - 0.63; 0.89
+     - 0.77; 0.17
+   * - Reference current, uA; bias supply current, uA (bias)
+     - 41.6; 120
+     - 47.6; 127
+     - 35.8; 114
+   * - Reference settling after a start and after a restart, ns; ripple, % (bias)
+     - 280, 360; 0.092
+     - 350, 400; 0.053
+     - 270, 310; 0.218
+
+The mean step at ss is 1.005 times the mean step at ff in the DQS line and 1.137 times in the deskew, against 2.2
+for the first lane's vdd/R reference. At ss, -40 C and 1.71 V the reference settles in 490 and 500 ns with 0.079%
+of ripple, and at ff, 105 C and 1.71 V in 210 and 280 ns with 0.091% (``signoff sim ... bias --corner ss --at
+temp=-40 --at vdd=1.71`` and ``--corner ff --at temp=105 --at vdd=1.71``). CROSSED
+
+From the device sizes (an estimate, not a simulation), the fixed capacitance on a ramp node is about 40 fF: the
+precharge and switch drains, the reader and kicker, the off units' residue and the wire. That is a fifth of the
+222 fF switched at the largest code of a DQS cell and of the 215 fF in a deskew cell.
+
 Code choice in this release
 ---------------------------
 
@@ -176,18 +251,6 @@ layout is extracted yet).
      - 9.23; 111
      - 9.35; 85
      - 8.87; 149
-   * - DQS line: code-0 delay, range, largest step, ps (dqs_delay)
-     - 701, 658, 13.5
-     - 927, 933, 19.3
-     - 536, 425, 9.2
-   * - Deskew: code-0 delay, range, largest step, ps (deskew)
-     - 521, 347, 15.4
-     - 667, 468, 18.6
-     - 412, 237, 12.5
-   * - First pulse after 20 ns idle, width lost at the shortest and longest code, ps (dqs_delay; deskew)
-     - 6, 28; 2, 23
-     - 8, 249; 8, 55
-     - 9, 9; 1, 4
    * - DQS amplifier less DQ CTLE delay, ps (tracking)
      - -11.8
      - -31.4
@@ -220,15 +283,13 @@ These are open in this release, and each stands in the pending list of the sign-
 
 - **Codes are not trained.** The sequencer, register block, model and flow are not built, so the lane runs on the
   stand-in code rule above, and every row of the logic, the model and the flow is open.
-- **Strobe path at the slow corner.** At ss the first strobe pulse after an idle strobe loses 249 ps in the DQS
-  line at code 63 and 55 ps in the deskew at code 31, and with DQS code 63 the burst is framed one strobe edge
-  late (dqs_delay, deskew and strobe benches in the signoff run of 2026-12-20). A code scan of the DQS line alone
-  at ss keeps the loss within 30 ps up to about code 32 (a scratch run, see the failure notes), and the lane at ss
-  runs clean at DQS code 18 (same signoff run). The
-  strobe path is also five UIs longer than the data path at the middle of its reach at ss, against the three that
-  the preamble allows, so the lane at ss takes a target off the middle of the reach. At ss, -40 C and 1.71 V with
-  the longest codes (a point inside the operating range but not a sign-off corner) the lines swallow the strobe
-  altogether (``make drift``).
+- **Strobe path length.** The one-shot lines settle every edge, so the first pulse after idle now leaves within
+  16 ps of the rest at every corner, but at ss they are 792 ps (DQS line) and 524 ps (deskew) long at code 0,
+  against 550 ps for both in the insertion budget (dqs_delay and deskew benches above). Their ranges keep to the
+  budget. The strobe bench was not run with these lines, so the strobe path's length and m at the code corners,
+  and the lines at ss, -40 C and 1.71 V with the longest codes, stand as they were last measured.
+- **Settled-bias start.** The start from the settled bias agrees with the long run within 0.17 to 0.89 ps, against
+  0.5 ps (table above).
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
   1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
   Until the controller can request retraining, training must be repeated after a temperature change of 40 C or a
