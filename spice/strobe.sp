@@ -12,13 +12,10 @@
 * The bias starts from the node voltages that the long run settled to, because ngspice's operating point
 * sees a switched-capacitor reference as open. The nodes are listed here and in bias_ports and bias_inner
 * in the control block.
-.param start_vbp_ctle=0 start_vbn_dly=0 start_vbp_dly=0 start_core_gate=0 start_core_mirror=0
-.param start_core_source=0 start_pass_gate=0 start_ref_top=0 start_amp_mirror=0 start_divider=0
-.ic v(xlane.vbp_ctle)={start_vbp_ctle} v(xlane.vbn_dly)={start_vbn_dly}
-.ic v(xlane.vbp_dly)={start_vbp_dly} v(xlane.xbias.core_gate)={start_core_gate}
-.ic v(xlane.xbias.core_mirror)={start_core_mirror} v(xlane.xbias.core_source)={start_core_source}
-.ic v(xlane.xbias.pass_gate)={start_pass_gate} v(xlane.xbias.ref_top)={start_ref_top}
-.ic v(xlane.xbias.amp_mirror)={start_amp_mirror} v(xlane.xbias.divider)={start_divider}
+.param start_vbp_ctle=0 start_vbn_dly=0 start_vbp_dly=0 start_ref_top=0 start_amp_out=0 start_vbn_raw=0
+.ic v(xlane.vbp_ctle)={start_vbp_ctle} v(xlane.vbn_dly)={start_vbn_dly} v(xlane.vbp_dly)={start_vbp_dly}
+.ic v(xlane.xbias.ref_top)={start_ref_top} v(xlane.xbias.amp_out)={start_amp_out}
+.ic v(xlane.xbias.vbn_raw)={start_vbn_raw}
 
 * Step by the local truncation error with a tight trtol, and no small tmax: the idle lead and the
 * settling then cost little, and the burst edges still land within 1 ps of a 10 ps tmax run.
@@ -98,11 +95,11 @@ compose dsk_codes values 31 31 0 0 31 31 31
 compose drops values 4e-9 4e-9 6e-9 6e-9 6e-9 0 2e-9
 compose starts values 0 0 1 0 0 0 0
 let runs = length(dqs_codes)
-let settle = 200e-9
+let settle = 790e-9
 let run = 0
 let found = 0
 set bias_ports = ( vbp_ctle vbn_dly vbp_dly )
-set bias_inner = ( core_gate core_mirror core_source pass_gate ref_top amp_mirror divider )
+set bias_inner = ( ref_top amp_out vbn_raw )
 
 * the long run starts from the bias block's own operating point
 op
