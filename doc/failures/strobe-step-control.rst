@@ -7,6 +7,6 @@ build/work/strobe). The 10 ps limit, which the bench used, also made every nanos
 nanosecond of burst, and a short run from a settled bias needs 50 ns of ref_clk before its burst.
 
 The bench now sets trtol=1 and a 200 ps step limit. The same run lands within 1 ps of the 10 ps limit, the idle
-lead costs about 30 points a 5 ns, and the run from the settled bias repeats the long run to 0.07 ps at tt and
-0.02 ps at ss (``signoff sim signoff/damrx.toml strobe``, 2026-12-20). A trtol of 2 or 3 saved only 10 to 20% of
-the points and moved the delays by 1.7 and 3.2 ps.
+lead costs about 30 points a 5 ns, and with the vdd/R reference the run from the settled bias repeated the long run
+to 0.07 ps at tt and 0.02 ps at ss (``signoff sim signoff/damrx.toml strobe``, 2026-12-20). A trtol of 2 or 3
+saved only 10 to 20% of the points and moved the delays by 1.7 and 3.2 ps.
