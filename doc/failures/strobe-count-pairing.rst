@@ -11,6 +11,7 @@ The measurement moved to Python (``post.py strobe``). It counts the pulses at th
 and at the slicer clock, pairs them from the end of the burst, where the lines run steadily, and reports a pulse
 that never came out as lost. Each write edge is traced to the clock edge before it and from there to the pulse
 sent, and must come from the third, seventh and eleventh rising edge sent.
-With the first lane's lines at ss the bench then read a joint reach of 1385 ps, against ranges of 927 and 466 ps, four pulses lost at DQS code
-63, and each burst at DQS code 63 framed one strobe edge late, also in one run where the first clock pulse came out
-but was too narrow for the divider (``signoff sim signoff/damrx.toml strobe --corner ss`` of 2026-12-20).
+With the first lane's lines at ss the bench then read a joint reach of 1385 ps, against ranges of 927 and 466 ps,
+four pulses lost at DQS code 63, and each burst at DQS code 63 framed one strobe edge late, also in one run where
+the first clock pulse came out but was too narrow for the divider (``signoff sim signoff/damrx.toml strobe --corner
+ss`` of 2026-12-20).
