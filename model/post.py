@@ -107,24 +107,38 @@ def complex_table(name):
 
 
 def channel():
-    """Loss and far-end crosstalk at 800 MHz. The ac sources are 2 V behind 40 ohm, 40 ohm loads."""
+    """Loss and far-end crosstalk at 800 MHz, and the pulse response in both domains.
+
+    The ac sources are 2 V behind 40 ohm, with 40 ohm loads.
+    """
     data = complex_table("channel.txt")
     frequency = data["frequency"]
 
     def s21(name):
         return measure.at_frequency(frequency, measure.s21_db(data[name], np.full(frequency.size, 2.0)), 800e6)
 
+    # the transient pulse against the inverse FFT of the same source's through response
+    sweep = complex_table("channel_lin.txt")
+    pulse = table("pulse.txt")
+    for name, place in (("v(thru_out)", sweep), ("v(thru_src)", pulse), ("v(thru_out)", pulse)):
+        if name not in place:
+            raise MeasureError(f"the channel tables have no column {name}")
+    predicted = measure.pulse_from_response(pulse["time"], pulse["v(thru_src)"], sweep["frequency"],
+                                            sweep["v(thru_out)"] / 2.0)
+    error = measure.domain_error(pulse["time"], pulse["v(thru_out)"], predicted)
+
     return {"loss_db": -s21("v(thru_out)"), "fext_db": [s21("v(agg1_out)"), s21("v(agg2_out)")],
-            "line_loss_db": -s21("v(line_out)")}
+            "line_loss_db": -s21("v(line_out)"), "pulse_ifft_error_pct": 100 * error}
 
 
 def delay_line():
-    """Steps, reversals and range of a delay line over every code, both edges, and its duty-cycle distortion.
+    """Steps, reversals and range of a delay line over every code, both edges, its duty-cycle distortion, its
+    supply current and the worst first pulse after idle.
 
     Both edges are judged because slicer A samples on the rising strobe edge and slicer B on the falling one.
     """
     data = table("delays.txt")
-    for name in ("code", "rise_ps", "fall_ps"):
+    for name in ("code", "rise_ps", "fall_ps", "idd_ua"):
         if name not in data:
             raise MeasureError(f"delays.txt has no column {name}")
     codes = data["code"]
@@ -133,13 +147,158 @@ def delay_line():
     figures = measure.edge_step_figures(data["rise_ps"], data["fall_ps"])
     skew = data["rise_ps"] - data["fall_ps"]
     result = {"step_max_ps": figures["step_max"], "reversals": figures["reversals"], "range_ps": figures["range"],
-              "delay0_ps": (data["rise_ps"][0] + data["fall_ps"][0]) / 2, "dcd_ps": measure.worst(np.abs(skew[[0, -1]]))}
+              "mean_step_ps": figures["range"] / (codes.size - 1),
+              "delay0_ps": (data["rise_ps"][0] + data["fall_ps"][0]) / 2, "dcd_ps": measure.worst(np.abs(skew[[0, -1]])),
+              "line_current_ua": measure.worst(data["idd_ua"])}
     if "skew_up_ps" in data and "skew_down_ps" in data:
         result["clk_skew_ps"] = measure.worst(np.abs(np.concatenate((data["skew_up_ps"], data["skew_down_ps"]))))
+    result["first_pulse_loss_ps"] = first_pulse_loss()
     return result
 
 
-BENCHES = {"tracking": tracking, "channel": channel, "delay": delay_line}
+def first_pulse_loss():
+    """The first-pulse loss of largest size, sign kept, from the bursts after idle in first.txt."""
+    data = table("first.txt")
+    if "loss_ps" not in data:
+        raise MeasureError("first.txt has no column loss_ps")
+    losses = data["loss_ps"]
+    if not np.all(np.isfinite(losses)):
+        raise MeasureError("first.txt holds a loss that is not a number")
+    return float(losses[np.argmax(np.abs(losses))])
+
+
+def strobe_run(data, vdd):
+    """Pulses, pairing, delays and write edges of one strobe run."""
+    for name in ("time", "sent", "amp", "v(xlane.gate_open)", "v(xlane.clk)", "v(wclk)", "clear"):
+        if name not in data:
+            raise MeasureError(f"a strobe table has no column {name}")
+    time = data["time"]
+    sent = measure.pulses(time, data["sent"], 0.0, 0.25 * np.max(np.abs(data["sent"])))
+
+    # pulses in: the amplifier's first pulses after the gate opens, one for each pulse sent
+    opened, closed = measure.transitions(time, data["v(xlane.gate_open)"], vdd / 2, 0.3 * vdd)
+    if opened.size == 0:
+        raise MeasureError("the gate never opened")
+    start = opened[0]
+    stop = closed[closed > start][0] if np.any(closed > start) else time[-1]
+    window = (time >= start) & (time <= stop)
+    amp = measure.pulses(time, data["amp"], 0.0, 0.25 * np.max(np.abs(data["amp"][window])))
+    inside = (amp[0] > start) & (amp[0] < stop)
+    count = sent[0].size
+    inputs = (amp[0][inside][:count], amp[1][inside][:count])
+
+    outputs = measure.pulses(time, data["v(xlane.clk)"], vdd / 2, 0.3 * vdd)
+    pairs = measure.pair_strobe(sent, inputs, outputs, UNIT)
+    # Write edges count from the end of the clear. The first clear after power-up can raise wclk, and the
+    # FIFO holds its write side in reset until that clear is over.
+    cleared = measure.transitions(time, data["clear"], vdd / 2, 0.3 * vdd)[1]
+    if cleared.size == 0:
+        raise MeasureError("the clear pulse never ended")
+    writes = measure.transitions(time, data["v(wclk)"], vdd / 2, 0.3 * vdd)[0]
+    faults, causes = measure.write_faults(writes[writes > cleared[-1]], pairs["clock"], pairs["sent_index"], UNIT,
+                                          len(range(2, count, 4)))
+
+    # delays of the steady pulses, since the line benches judge the first pulse after idle
+    rise = float(np.median(pairs["rise"][1:])) if pairs["rise"].size > 1 else float("nan")
+    fall = float(np.median(pairs["fall"][1:])) if pairs["fall"].size > 1 else float("nan")
+    index = pairs["sent_index"]
+    return {"lost": pairs["lost"], "extra": pairs["extra"], "faults": faults, "causes": causes,
+            "clear_writes": int(np.sum(writes <= cleared[-1])),
+            "rise": rise, "fall": fall, "delay": (rise + fall) / 2,
+            "m": int(np.floor(max(rise, fall) / UNIT)) if np.isfinite(rise + fall) else -1,
+            "out_rise": pairs["clock"] - sent[0][index], "out_fall": outputs[1][np.isin(outputs[0], pairs["clock"])]
+            - sent[1][index], "index": index}
+
+
+def strobe():
+    """Strobe path delay and whole-UI offset at the code corners, pulses lost, write edges, and the short start.
+
+    Each run's table holds its own codes. The run with settle > 0 is the long one that settled the bias, and
+    the short run with the same settings must repeat its timing.
+    """
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    names = sorted(folder().glob("strobe_*.txt"))
+    if not names:
+        raise MeasureError("no strobe run wrote its table")
+    runs = []
+    for path in names:
+        data = table(path.name)
+        settings = {}
+        for key, name in (("dqs", "dqs_code"), ("dsk", "deskew_code"), ("drop", "drop"), ("start_high", "start_high"),
+                          ("settle", "settle_time"), ("runs", "run_count")):
+            if name not in data or np.ptp(data[name]) != 0:
+                raise MeasureError(f"{path.name} has no constant column {name}")
+            settings[key] = float(data[name][0])
+        result = strobe_run(data, vdd)
+        result.update(settings)
+        runs.append(result)
+        print(f"run {path.stem}: dqs {settings['dqs']:.0f} deskew {settings['dsk']:.0f} drop_ns "
+              f"{settings['drop'] * 1e9:.0f} start_high {settings['start_high']:.0f} settle_ns {settings['settle'] * 1e9:.0f}"
+              f" lost {result['lost']} extra {result['extra']} write_faults {result['faults']} write_edges_in_clear "
+              f"{result['clear_writes']} write_causes "
+              f"{result['causes']} delay_ps {result['delay'] * 1e12:.1f} m {result['m']}")
+    if len(runs) != runs[0]["runs"]:
+        raise MeasureError(f"{len(runs)} strobe tables against {runs[0]['runs']:.0f} runs")
+
+    figures = {"pulses_lost": sum(run["lost"] for run in runs), "pulses_extra": sum(run["extra"] for run in runs),
+               "wclk_faults": sum(run["faults"] for run in runs)}
+    short = [run for run in runs if run["settle"] == 0]
+
+    # whole-UI offset at each code corner, and the largest
+    corners = {}
+    for run in short:
+        key = (int(run["dqs"]), int(run["dsk"]))
+        if not np.isfinite(run["delay"]):
+            raise MeasureError(f"no steady pulse came through at DQS code {key[0]}, deskew code {key[1]}")
+        corners.setdefault(key, []).append(run)
+    if set(corners) != {(0, 0), (63, 0), (0, 31), (63, 31)}:
+        raise MeasureError(f"the runs cover the code corners {sorted(corners)}, not the four")
+    for (dqs, dsk), group in sorted(corners.items()):
+        figures[f"m_dqs{dqs}_dsk{dsk}"] = max(run["m"] for run in group)
+    figures["m"] = max(figures[f"m_dqs{dqs}_dsk{dsk}"] for dqs, dsk in corners)
+
+    # joint reach of the DQS line and the deskew, and room for 100 ps of skew around the mid-eye target
+    delay = {key: float(np.mean([run["delay"] for run in group])) for key, group in corners.items()}
+    low, high = delay[(0, 0)], delay[(63, 31)]
+    middle_m = np.floor((low + high) / 2 / UNIT)
+    target = (middle_m + 0.5) * UNIT
+    room = min(target - 100e-12 - low, high - target - 100e-12)
+    figures.update({"delay0_ps": low * 1e12, "line_range_ps": (delay[(63, 0)] - low) * 1e12,
+                    "deskew_range_ps": (delay[(0, 31)] - low) * 1e12, "reach_ps": (high - low) * 1e12,
+                    "target_place": (target - low) / (high - low), "skew_room_ps": room * 1e12})
+
+    # first write edge of the burst started from a strobe driven high, in UI from the third sent edge
+    started = [run for run in short if run["start_high"] > 0]
+    if len(started) != 1:
+        raise MeasureError("one run must start with the strobe driven high")
+    causes = [cause for cause in started[0]["causes"] if cause >= 0]
+    if not causes:
+        raise MeasureError("the run started high made no write edge that follows a strobe pulse")
+    figures["first_wclk_shift_ui"] = 2 * abs(causes[0] - 2)
+
+    # the short start from the settled bias against the long run
+    longs = [run for run in runs if run["settle"] > 0]
+    if len(longs) != 1:
+        raise MeasureError("one run must be the long settling run")
+    twins = [run for run in short if all(run[name] == longs[0][name] for name in ("dqs", "dsk", "drop", "start_high"))]
+    if len(twins) != 1:
+        raise MeasureError("the long run has no short twin with the same settings")
+    common, in_long, in_short = np.intersect1d(longs[0]["index"], twins[0]["index"], return_indices=True)
+    if common.size < 3:
+        raise MeasureError("the long run and its short twin share too few paired pulses")
+
+    # the first pulse after idle and the steady pulses, each edge, timed from the edges sent
+    def timing(run, chosen):
+        return np.array([run[side][chosen][0] for side in ("out_rise", "out_fall")] +
+                        [np.median(run[side][chosen][1:]) for side in ("out_rise", "out_fall")])
+
+    figures["start_error_ps"] = 1e12 * float(np.max(np.abs(timing(twins[0], in_short) - timing(longs[0], in_long))))
+    return figures
+
+
+BENCHES = {"tracking": tracking, "channel": channel, "delay": delay_line, "strobe": strobe}
 
 
 def main(argv):

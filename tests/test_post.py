@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import measure
+from tests.test_channel import lowpass, sweep, trapezoid
 
 ROOT = Path(__file__).resolve().parents[1]
 UNIT = 625e-12
@@ -142,7 +143,7 @@ class Generated(unittest.TestCase):
         self.assertEqual(done.returncode, 0, "analog/rx_vref.spice differs from what analog/rx_vref.py writes")
 
 
-def channel_table(folder, through_db, near_db):
+def channel_table(folder, through_db, near_db, pulse_gain=1.0):
     frequency = np.logspace(7, 9.7, 60)
     columns, names = [frequency], ["frequency"]
     for name, level in (("v(thru_out)", through_db), ("v(agg1_out)", near_db[0]), ("v(agg2_out)", near_db[1]),
@@ -151,6 +152,15 @@ def channel_table(folder, through_db, near_db):
         columns += [value.real, value.imag]
         names += [name, name]
     np.savetxt(folder / "channel.txt", np.column_stack(columns), header=" ".join(names), comments="")
+
+    # an RC low-pass stands in for the through path in both domains; the ac source is 2 V
+    frequency, response = sweep()
+    np.savetxt(folder / "channel_lin.txt", np.column_stack((frequency, 2 * response.real, 2 * response.imag)),
+               header="frequency v(thru_out) v(thru_out)", comments="")
+    time = np.arange(0, 20e-9, 1e-12)
+    source = trapezoid(time)
+    np.savetxt(folder / "pulse.txt", np.column_stack((time, source, pulse_gain * lowpass(time, source))),
+               header="time v(thru_src) v(thru_out)", comments="")
 
 
 class Channel(Refuses, unittest.TestCase):
@@ -161,6 +171,24 @@ class Channel(Refuses, unittest.TestCase):
             self.assertEqual(code, 0)
             self.assertAlmostEqual(figures["loss_db"], 10.5, places=6)
             self.assertAlmostEqual(figures["line_loss_db"], 10.5, places=6)
+            self.assertLess(figures["pulse_ifft_error_pct"], 1)
+
+    def test_pulse_against_the_sweep(self):
+        with tempfile.TemporaryDirectory() as place:
+            channel_table(Path(place), -10.5, (-28.0, -31.0), pulse_gain=0.5)
+            code, figures = post(Path(place), "channel")
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["pulse_ifft_error_pct"], 100, delta=1)
+
+    def test_garbled_sweep_or_pulse(self):
+        for name, text in (("channel_lin.txt", "frequency v(thru_out) v(thru_out)\n0 1 0\n1e7 0.9 -0.1\n3e7 0.8 -0.2\n"),
+                           ("pulse.txt", "time v(thru_src) v(thru_out)\n0 0 0\n1e-12 2 garbled\n")):
+            with tempfile.TemporaryDirectory() as place:
+                channel_table(Path(place), -10.5, (-28.0, -31.0))
+                (Path(place) / name).write_text(text)
+                code, figures = post(Path(place), "channel")
+                self.assertNotEqual(code, 0)
+                self.assertEqual(figures, {})
 
     def test_every_neighbour_printed(self):
         for pair in ((-28.0, -31.0), (-31.0, -28.0)):
@@ -175,9 +203,12 @@ class Channel(Refuses, unittest.TestCase):
         self.assert_refuses("channel", "channel.txt", "frequency v(thru_out)\n1e7 0.5\n1e8 0.4\n")
 
 
-def delay_table(folder, rise, fall):
-    lines = ["code rise_ps fall_ps idd_ua"] + [f"{code} {up} {down} 500" for code, (up, down) in enumerate(zip(rise, fall))]
+def delay_table(folder, rise, fall, losses=(4.0, -2.0)):
+    lines = ["code rise_ps fall_ps idd_ua"] + [f"{code} {up} {down} {500 + 10 * code}"
+                                               for code, (up, down) in enumerate(zip(rise, fall))]
     (folder / "delays.txt").write_text("\n".join(lines) + "\n")
+    first = ["code loss_ps"] + [f"{code} {loss}" for code, loss in enumerate(losses)]
+    (folder / "first.txt").write_text("\n".join(first) + "\n")
 
 
 class DelayLine(Refuses, unittest.TestCase):
@@ -191,8 +222,11 @@ class DelayLine(Refuses, unittest.TestCase):
             self.assertEqual(figures["step_max_ps"], 21)
             self.assertEqual(figures["reversals"], 1)
             self.assertEqual(figures["range_ps"], 32)
+            self.assertEqual(figures["mean_step_ps"], 8)
             self.assertEqual(figures["delay0_ps"], 102)
             self.assertEqual(figures["dcd_ps"], 4)
+            self.assertEqual(figures["line_current_ua"], 540)
+            self.assertEqual(figures["first_pulse_loss_ps"], 4)
 
     def test_worst_duty_either_end(self):
         for rise, fall in (([100, 120], [90, 118]), ([100, 120], [98, 110])):
@@ -200,9 +234,28 @@ class DelayLine(Refuses, unittest.TestCase):
                 delay_table(Path(place), rise, fall)
                 self.assertEqual(post(Path(place), "delay")[1]["dcd_ps"], 10)
 
+    def test_worst_first_pulse_keeps_its_sign(self):
+        for losses, expected in (((3.0, -12.0, 8.0), -12.0), ((-3.0, 12.0, -8.0), 12.0), ((12.0, -3.0), 12.0)):
+            with tempfile.TemporaryDirectory() as place:
+                delay_table(Path(place), [100, 110], [100, 110], losses)
+                self.assertEqual(post(Path(place), "delay")[1]["first_pulse_loss_ps"], expected)
+
     def test_missing_code_and_garbled(self):
-        self.assert_refuses("delay", "delays.txt", "code rise_ps fall_ps\n0 100 100\n2 120 120\n",
-                            "code rise_ps fall_ps\n0 100 100\n1 nan 120\n")
+        self.assert_refuses("delay", "delays.txt", "code rise_ps fall_ps idd_ua\n0 100 100 5\n2 120 120 5\n",
+                            "code rise_ps fall_ps idd_ua\n0 100 100 5\n1 nan 120 5\n")
+
+    def test_missing_or_garbled_first_pulses(self):
+        with tempfile.TemporaryDirectory() as place:
+            delay_table(Path(place), [100, 110], [100, 110])
+            (Path(place) / "first.txt").unlink()
+            code, figures = post(Path(place), "delay")
+            self.assertNotEqual(code, 0)
+            self.assertEqual(figures, {})
+            for text in ("code loss_ps\n0 4\n1 nan\n", "code width_ps\n0 4\n1 5\n", "code loss_ps\n0 4\n"):
+                (Path(place) / "first.txt").write_text(text)
+                code, figures = post(Path(place), "delay")
+                self.assertNotEqual(code, 0)
+                self.assertEqual(figures, {})
 
 
 if __name__ == "__main__":
