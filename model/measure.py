@@ -225,3 +225,230 @@ def matched_delay(launches, arrivals, unit, until=None):
     if arrivals.size < due.size:
         raise MeasureError(f"{due.size - arrivals.size} launches are missing their arrivals")
     return float(delays.mean()), float(delays.max() - delays.min())
+
+
+# Characterisation
+
+def step_response(time, signal, launch, length, step, reference=None, before=200e-12):
+    """Change of signal after a transition launched at launch, on a grid of step from 0 to length.
+
+    The level is taken as the mean over the before seconds ahead of the launch. A reference launch, where
+    nothing changes, gives the periodic ripple that a clocked load leaves on the signal, and it is taken out.
+    """
+    time, signal = _finite("time", time), _finite("signal", signal)
+    if time.size != signal.size or not step > 0 or not length > step:
+        raise MeasureError("a step response needs matching samples, a positive step and a longer length")
+    grid = np.arange(int(round(length / step))) * step
+
+    def window(start):
+        if start - before < time[0] or start + grid[-1] > time[-1]:
+            raise MeasureError(f"the run does not cover {start - before:.4g} s to {start + grid[-1]:.4g} s")
+        level = np.interp(np.linspace(start - before, start, 21), time, signal).mean()
+        return np.interp(start + grid, time, signal) - level
+
+    response = window(launch)
+    if reference is not None:
+        response = response - window(reference)
+    return grid, response
+
+
+def paired_delays(launches, arrivals, longest):
+    """Delay from each launch to its own arrival, pairing them in order.
+
+    Every launch must have exactly one arrival, each within longest of it and before the next arrival, so
+    a lost or extra edge fails instead of shifting the pairing by one.
+    """
+    launches, arrivals = np.sort(_finite("launches", launches)), np.sort(_finite("arrivals", arrivals))
+    if launches.size != arrivals.size:
+        raise MeasureError(f"{launches.size} edges launched and {arrivals.size} arrived")
+    delays = arrivals - launches
+    if np.any(delays <= 0) or np.any(delays > longest):
+        raise MeasureError(f"a delay lies outside 0 to {longest:.3g} s, so an edge is lost or extra")
+    return delays
+
+
+def settling_time(time, value, start, period, tolerance):
+    """Time after start from which every period's mean stays within tolerance of the last period's mean.
+
+    The run must stay settled over its second half at least, or it is too short to tell.
+    """
+    time, value = _finite("time", time), _finite("value", value)
+    edges = np.arange(start, time[-1] - period / 2, period)
+    if edges.size < 4:
+        raise MeasureError("the run holds fewer than four periods after the start")
+    means = []
+    for left in edges:
+        grid = np.linspace(left, min(left + period, time[-1]), 41)
+        means.append(np.interp(grid, time, value).mean())
+    means = np.array(means)
+    outside = np.nonzero(np.abs(means - means[-1]) > tolerance)[0]
+    settled = 0.0 if outside.size == 0 else edges[outside[-1]] + period - start
+    if settled > (time[-1] - start) / 2:
+        raise MeasureError(f"still moving {settled:.3g} s after the start, past half the run")
+    return float(settled)
+
+
+def noise_rms(frequency, density):
+    """Total rms from a noise density in units per root hertz, trapezoidal in frequency."""
+    frequency, density = _finite("frequency", frequency), _finite("density", density)
+    if frequency.size != density.size or frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasureError("a noise spectrum needs rising frequencies and non-negative densities")
+    power = density ** 2
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
+def first_crossing_after(time, signal, level, start, rising):
+    """The first crossing of level after start."""
+    found = crossings(time, signal, level, rising)
+    found = found[found > start]
+    if not found.size:
+        raise MeasureError(f"no crossing of {level:g} after {start:.4g} s")
+    return float(found[0])
+
+
+def slot_delays(launches, through, arrivals, slots, offset, longest):
+    """Per-code delays of two delay lines in series whose codes step in slots.
+
+    launches are the input edges, through their crossings between the lines and arrivals the output edges,
+    every one of them paired in order. slots gives, for each code slot, its start and a time at or just
+    before the launch to time, and the second line's code changes offset after the first's. An edge is used only if it crossed each
+    line while that line's code held. Returns (first line delays, second line delays), one for each slot.
+    """
+    launches = np.sort(_finite("launches", launches))
+    through = launches + paired_delays(launches, through, longest)
+    arrivals = through + paired_delays(through, arrivals, longest)
+    starts = [start for start, _ in slots] + [np.inf]
+    first, second = [], []
+    for index, (start, launch) in enumerate(slots):
+        later = np.nonzero(launches >= launch)[0]
+        if not later.size or launches[later[0]] - launch > 0.25 * (starts[index + 1] - start):
+            raise MeasureError(f"no edge was launched soon after {launch:.4g} s")
+        which = int(later[0])
+        if not start <= launches[which] < through[which] < starts[index + 1]:
+            raise MeasureError(f"the edge of slot {index} was in the first line while its code changed")
+        if not start + offset <= through[which] < arrivals[which] < starts[index + 1] + offset:
+            raise MeasureError(f"the edge of slot {index} was in the second line while its code changed")
+        first.append(through[which] - launches[which])
+        second.append(arrivals[which] - through[which])
+    return np.array(first), np.array(second)
+
+
+# Bit compare of the lane
+
+def compare_read(sent, groups, slip):
+    """(errors, bits, missing) of one read against the groups written, framed at the slip.
+
+    Every bit sent is compared. A bit that falls past the last group written is missing, and a missing
+    bit counts as an error.
+    """
+    sent = list(sent)
+    if not 0 <= slip <= 15:
+        raise MeasureError(f"slip {slip} lies outside 0 to 15")
+    stream = groups_to_stream(groups)
+    if any(a not in (0, 1) for a in sent) or any(b not in (0, 1) for b in stream):
+        raise MeasureError("bits must be 0 or 1")
+    received = unslip(stream, slip, len(sent))
+    missing = sum(b is None for b in received)
+    wrong = sum(a != b for a, b in zip(sent, received) if b is not None)
+    return wrong + missing, len(sent), missing
+
+
+def groups_expected(bits):
+    """Groups that a read of so many bits writes: 3 for an isolated BL16 burst, 2k + 1 for k seamless bursts."""
+    if bits <= 0 or bits % 16:
+        raise MeasureError("a read is a whole number of BL16 bursts")
+    return bits // 8 + 1
+
+
+# Lane timing and framing
+
+def transition_launches(start, bits, unit, skew=0.0):
+    """Launch times of the transitions of an NRZ burst that starts from 0 and returns to 0 after it."""
+    levels = np.concatenate(([0], np.asarray(bits, dtype=int), [0]))
+    if not np.isin(levels, (0, 1)).all():
+        raise MeasureError("bits must be 0 or 1")
+    changes = np.nonzero(np.diff(levels))[0]
+    return start + skew + changes * unit
+
+
+def data_delay(time, signal, launches, longest):
+    """Mean delay from each DQ transition's launch to its crossing of zero at the CTLE output.
+
+    Every transition must show exactly one crossing, so an output that misses or adds one fails.
+    """
+    launches = _finite("launches", launches)
+    if launches.size < 4:
+        raise MeasureError("a data delay needs four transitions or more")
+    both = np.sort(np.concatenate([crossings(time, signal, 0.0, rising) for rising in (True, False)]))
+    inside = both[(both > launches[0]) & (both < launches[-1] + longest)]
+    return float(np.mean(paired_delays(launches, inside, longest)))
+
+
+def strobe_delay(launches, arrivals, unit):
+    """Mean delay from each strobe edge sent to its slicer clock edge.
+
+    The arrivals are counted from the first launch to the last launch's delay and half a UI more, and every
+    launch must have one, so a lost or extra pulse fails instead of pairing the edges one period off.
+    """
+    launches = np.sort(_finite("launches", launches))
+    arrivals = np.sort(np.asarray(arrivals, dtype=float))
+    arrivals = arrivals[arrivals > launches[0]]
+    if not arrivals.size:
+        raise MeasureError("no clock edge follows the first strobe edge")
+    first = arrivals[0] - launches[0]
+    arrivals = arrivals[arrivals < launches[-1] + first + unit / 2]
+    delays = paired_delays(launches, arrivals, first + unit)
+    if delays.max() - delays.min() > unit / 4:
+        raise MeasureError("the strobe delays spread over more than a quarter UI, so the edges don't pair")
+    return float(np.mean(delays))
+
+
+def sample_groups(time, write_clock, bits, level, window, delay=0.5e-9, hold=2.0e-9):
+    """The groups that a FIFO would take: q0..q7 read delay after each write clock rise in the window.
+
+    bits is the list of the eight q waveforms, q0 first. Returns (edges, groups, unsteady), where unsteady
+    counts the q samples that moved within 0.2 ns before to hold after their write edge.
+    """
+    if len(bits) != 8:
+        raise MeasureError("a group has eight bits")
+    time = _finite("time", time)
+    edges = crossings(time, write_clock, level, True)
+    edges = edges[(edges > window[0]) & (edges < window[1])]
+    groups, unsteady = [], 0
+    for edge in edges:
+        group = []
+        for wave in bits:
+            value = np.interp(edge + delay, time, wave) > level
+            group.append(int(value))
+            near = (time > edge - 0.2e-9) & (time < edge + hold)
+            unsteady += int(np.any((wave[near] > level) != value))
+        groups.append(group)
+    return edges, groups, unsteady
+
+
+def placement(edges, best, unit):
+    """Mean place of clock edges against the best sampling phase, in UI wrapped to -0.5 to 0.5."""
+    edges = _finite("edges", edges)
+    offsets = ((edges - best) / unit + 0.5) % 1 - 0.5
+    return float(np.mean(offsets))
+
+
+def lane_codes(trained, bit=7):
+    """The codes of the lane's bit among those that training found for the byte."""
+    try:
+        codes = {"term_en": 31, "vref_code": int(trained["vref_code"]), "dqs_code": int(trained["dqs_code"]),
+                 "deskew_code": int(trained[f"deskew_code_{bit}"]), "slip": int(trained[f"slip_{bit}"])}
+    except KeyError as missing:
+        raise MeasureError(f"training gave no {missing}") from None
+    limits = {"vref_code": 63, "dqs_code": 63, "deskew_code": 31, "slip": 15}
+    for name, top in limits.items():
+        if not 0 <= codes[name] <= top:
+            raise MeasureError(f"{name} = {codes[name]} lies outside 0 to {top}")
+    return codes
+
+
+def error_pct(model, reference):
+    """Model against reference, in percent of the reference."""
+    if not reference > 0:
+        raise MeasureError("the reference must be positive")
+    return float(100.0 * abs(model - reference) / reference)

@@ -1,0 +1,461 @@
+"""Block simulations at one corner that give every parameter of the real-number model."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import measure, ngspice, params
+from model.ngspice import ROOT, RunError
+from model.stimulus import EDGE, LOGIC_EDGE, UNIT, code_sources, driver_sources, levels_to_points, pwl
+
+PERIOD = 2 * UNIT
+VREF_CODE = 32
+STEP = 5e-12
+WINDOW = 5 * PERIOD
+SLOT = 3 * PERIOD
+BIAS_RUN = 2e-6
+REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
+
+# Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random
+# jitter is the plan's timing budget. Neither is measured here.
+OFFSET_SIGMA = 7e-3
+JITTER_RMS = 3e-12
+
+
+def lane_text():
+    return (ROOT / "analog" / "rx_lane.spice").read_text()
+
+
+def front_text():
+    return (ROOT / "analog" / "rx_dq_front.spice").read_text()
+
+
+def net_in(parent_ports, path, net):
+    """The deck's name of a net inside an instance at path: a port of the parent is the net outside it."""
+    return parent_ports[net] if net in parent_ports else f"{path}.{net}"
+
+
+# Settled bias
+
+@dataclass
+class Bias:
+    ports: list
+    nodes: list
+    values: dict = field(default_factory=dict)
+    outputs: dict = field(default_factory=dict)
+    settle: float = 0.0
+
+    def start(self, path, nets):
+        """.param and .ic lines that start rx_bias at path from its settled voltages.
+
+        nets maps the block's ports to the deck's nets; supplies, enable and clock are driven and left out.
+        """
+        lines = []
+        for index, node in enumerate(self.nodes):
+            lines += [f".param bias_node{index}={self.values[node]:.6g}",
+                      f".ic v({path}.{node})={{bias_node{index}}}"]
+        for port, net in nets.items():
+            if port in self.outputs:
+                lines += [f".param bias_{port}={self.outputs[port]:.6g}", f".ic v({net})={{bias_{port}}}"]
+        return "\n".join(lines)
+
+
+DRIVEN = ("en", "ref_clk", "vdd", "vss")
+
+
+def bias_deck(corner):
+    """rx_bias alone, switched on 10 ns in and run long with ref_clk, saving every node."""
+    ports, nodes = ngspice.internal_nodes(corner.netlist.read_text(), "rx_bias")
+    if [port for port in DRIVEN if port not in ports]:
+        raise RunError(f"rx_bias has ports {ports}, not en, ref_clk, vdd and vss among them")
+    nets = ["0" if port == "vss" else port for port in ports]
+    vectors = [f"v(xbias.{node})" for node in nodes] + [f"v({port})" for port in ports if port not in DRIVEN]
+    body = [corner.cells(), "Vdd vdd 0 {vdd}", "Ven en 0 pwl(0 0 10n 0 10.1n {vdd})", REF_CLOCK,
+            f"Xbias {' '.join(nets)} rx_bias", ".control", f"save {' '.join(vectors)}",
+            f"tran 1n {BIAS_RUN:.4g} 0 1n", ngspice.wrdata("bias.txt", vectors), ".endc"]
+    ngspice.write_deck(corner, "bias", "\n".join(body))
+    return Bias(ports, nodes)
+
+
+def read_bias(corner, bias):
+    """Node voltages at the end of the long run, and how long the delay-cell reference took to settle.
+
+    The run ends on a whole number of ref_clk periods, so a deck that starts from these voltages starts in
+    the same clock phase.
+    """
+    table = ngspice.read_table(corner.folder / "bias.txt")
+    time = table["time"]
+    if abs(time[-1] - BIAS_RUN) > 1e-12:
+        raise RunError("the bias run stopped early")
+    bias.values = {node: float(table[f"v(xbias.{node})"][-1]) for node in bias.nodes}
+    outputs = [port for port in bias.ports if port not in DRIVEN]
+    bias.outputs = {port: float(table[f"v({port})"][-1]) for port in outputs}
+    bias.settle = max(measure.settling_time(time, table[f"v({port})"], 10e-9, 10e-9, 1e-3 * corner.vdd)
+                      for port in outputs)
+    return bias
+
+
+def lane_bias_start(bias, top, text=None):
+    """Start lines for the lane's bias block inside the instance top of a subcircuit like rx_lane."""
+    text = text or lane_text()
+    ports, _ = ngspice.subckt(text, "rx_lane")
+    outside = {port: port for port in ports}
+    name, nets = ngspice.instance(text, "rx_lane", "rx_bias")
+    mapped = {port: net_in(outside, top, net) for port, net in zip(bias.ports, nets)}
+    return bias.start(f"{top}.{name.lower()}", mapped)
+
+
+# Data path and strobe path in the whole lane
+
+@dataclass
+class DataRun:
+    launches: dict
+    strobe_on: float
+    strobe_off: float
+    reference: float
+
+
+def data_deck(corner, bias, driver_code):
+    """The whole lane at codes 0 and 0 with the strobe running, one DQ or neighbour transition a window.
+
+    Window 0 is quiet and gives the ripple of the clocked slicers. Every window is a whole number of strobe
+    periods, so the ripple lines up in each.
+    """
+    first = 5e-9
+    order = ["dq_rise", "dq_fall", "below_rise", "below_fall", "above_rise", "above_fall"]
+    launches = {name: first + (index + 1) * WINDOW for index, name in enumerate(order)}
+    end_windows = first + (len(order) + 1) * WINDOW
+    strobe_on, strobe_off = first - 2 * PERIOD, end_windows
+    stop = strobe_off + 4e-9
+
+    true, complement = [], [(0.0, 1)]
+    edge_time = strobe_on
+    while edge_time < strobe_off - 1e-13:
+        true += [(edge_time, 1), (edge_time + UNIT, 0)]
+        complement += [(edge_time, 0), (edge_time + UNIT, 1)]
+        edge_time += PERIOD
+    dq = [(launches["dq_rise"], 1), (launches["dq_fall"], 0)]
+    below = [(launches["below_rise"], 1), (launches["below_fall"], 0)]
+    above = [(launches["above_rise"], 1), (launches["above_fall"], 0)]
+    codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
+    vdd = corner.vdd
+    lines = [
+        ".include " + str(ROOT / "analog" / "rx_dq_front.spice"), ".include " + str(ROOT / "analog" / "rx_lane.spice"),
+        *[f".include {path}" for path in corner.farend], ".include " + str(ROOT / "spice" / "lane.sp"),
+        pwl("dq", "dq_src", levels_to_points(dq, 0, EDGE), vdd),
+        pwl("dqs_t", "dqs_t_src", levels_to_points(true, 0, EDGE), vdd),
+        pwl("dqs_c", "dqs_c_src", levels_to_points(complement, 1, EDGE), vdd),
+        pwl("near1", "near1_src", levels_to_points(below, 0, EDGE), corner.vddq),
+        pwl("near2", "near2_src", levels_to_points(above, 0, EDGE), corner.vddq),
+        pwl("arm", "arm_src", levels_to_points([(1.0e-9, 1)], 0, LOGIC_EDGE), vdd),
+        pwl("clr", "clr_src", levels_to_points([(0.3e-9, 1), (0.8e-9, 0)], 0, LOGIC_EDGE), vdd),
+        f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
+        lane_bias_start(bias, "xlane"),
+    ]
+    vectors = ["v(dq_data)", "v(dqs_t_data)", "v(dq_pad)", "v(dqs_t_pad)", "v(dqs_c_pad)", "v(xlane.xfront.outp)",
+               "v(xlane.xfront.outn)", "v(xlane.strobe)", "v(xlane.clk)", "v(xlane.clkb)", "v(wclk)"]
+    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+              ngspice.wrdata("data.txt", vectors), ".endc"]
+    ngspice.write_deck(corner, "data", "\n".join([corner.cells()] + lines))
+    return DataRun(launches, strobe_on, strobe_off, first)
+
+
+def read_data(corner, run):
+    """Step responses of the CTLE output, the strobe path at codes 0 and 0, and the write clock's delay."""
+    table = ngspice.read_table(corner.folder / "data.txt")
+    time, half = table["time"], corner.vdd / 2
+    out = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
+    found = {}
+    for name, launch in run.launches.items():
+        _, found[f"step_{name}"] = measure.step_response(time, out, launch, WINDOW, STEP, reference=run.reference)
+    level = np.interp(np.linspace(run.reference - 200e-12, run.reference, 21), time, out).mean()
+    found["out_low_v"] = float(level)
+
+    # strobe launches and where they arrive
+    rises = np.arange(run.strobe_on, run.strobe_off - 1e-13, PERIOD)
+    falls = rises + UNIT
+    longest = 8 * UNIT
+
+    def arrivals(vector, rising, level=half):
+        edges = measure.crossings(time, table[vector], level, rising)
+        return edges[edges > run.strobe_on]
+
+    pad = table["v(dqs_t_pad)"] - table["v(dqs_c_pad)"]
+    pad_edges = measure.crossings(time, pad, 0.0, True)
+    found["strobe_pad_ps"] = 1e12 * np.mean(measure.paired_delays(rises, pad_edges[pad_edges > run.strobe_on], longest))
+    for edge, launched, clock in (("rise", rises, "v(xlane.clk)"), ("fall", falls, "v(xlane.clkb)")):
+        squarer = arrivals("v(xlane.strobe)", edge == "rise")
+        found[f"gate_{edge}_ps"] = 1e12 * np.mean(measure.paired_delays(launched, squarer, longest))
+        found[f"strobe_{edge}_ps"] = 1e12 * np.mean(measure.paired_delays(launched, arrivals(clock, True), longest))
+
+    # write clock behind the slicer clock
+    clock = arrivals("v(xlane.clk)", True)
+    writes = arrivals("v(wclk)", True)
+    if writes.size < 2 or writes.size * 4 + 4 < clock.size:
+        raise RunError(f"{writes.size} write clock edges for {clock.size} slicer clock edges")
+    delays = [write - clock[clock < write][-1] for write in writes]
+    found["wclk_ps"] = 1e12 * float(np.mean(delays))
+
+    # data path, for the print only: DQ pad crossing and CTLE output crossing after the DQ rise
+    launch = run.launches["dq_rise"]
+    pad_high = np.interp(launch + WINDOW - 0.1e-9, time, table["v(dq_pad)"])
+    pad_low = np.interp(launch, time, table["v(dq_pad)"])
+    found["data_pad_ps"] = 1e12 * (measure.first_crossing_after(time, table["v(dq_pad)"], (pad_high + pad_low) / 2,
+                                                                launch, True) - launch)
+    swing = found["step_dq_rise"][-1]
+    found["data_path_ps"] = 1e12 * (measure.first_crossing_after(time, out, level + swing / 2, launch, True)
+                                    - launch) - found["data_pad_ps"]
+    found["dq_pad_swing_v"] = float(pad_high - pad_low)
+    return found
+
+
+# Delay lines code by code
+
+def lines_subckt():
+    """rx_lane without the strobe's pads, amplifier and squarer, with the squarer's output net as a port."""
+    ports, body = ngspice.subckt(lane_text(), "rx_lane")
+    dropped = {"dqs_t", "dqs_c", "amp_p", "amp_n"}
+    kept = [line for line in body if line.startswith(".") or not dropped & set(ngspice.instance_nodes(line))]
+    used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
+    if "strobe" not in used:
+        raise RunError("rx_lane has no net strobe between the squarer and the gate")
+    ports = [port for port in ports if port in used] + ["strobe"]
+    return ports, "\n".join([f".subckt lane_lines {' '.join(ports)}", *kept, ".ends lane_lines"])
+
+
+@dataclass
+class LinesRun:
+    slots: list
+    offset: float
+    strobe_on: float
+    strobe_off: float
+
+
+def lines_deck(corner, bias):
+    """Both delay lines in the lane's wiring and loads, their codes stepped together slot by slot.
+
+    Slot k holds DQS code k and deskew code k mod 32, the deskew code changing a strobe period after the
+    DQS code, and one more slot repeats codes 0 and 0 to check the settled bias start. A CMOS buffer with
+    the squarer's output stage drives the gate.
+    """
+    ports, text = lines_subckt()
+    vdd = corner.vdd
+    strobe_on = 2e-9
+    count = 65
+    slot_start = [strobe_on + index * SLOT - 0.3e-9 for index in range(count)]
+    slots = [(start, start + 0.3e-9 + PERIOD) for start in slot_start]
+    offset = PERIOD
+    strobe_off = strobe_on + count * SLOT
+    stop = strobe_off + 4e-9
+
+    def code_changes(codes, width, delay):
+        waves = {bit: [] for bit in range(width)}
+        for start, code in zip(slot_start, codes):
+            for bit in range(width):
+                waves[bit].append((start + delay, (code >> bit) & 1))
+        return waves
+
+    dqs = code_changes([index % 64 for index in range(count)], 6, 0.0)
+    deskew = code_changes([index % 32 for index in range(count)], 5, offset)
+    strobe = []
+    edge_time = strobe_on
+    while edge_time < strobe_off - 1e-13:
+        strobe += [(edge_time, 1), (edge_time + UNIT, 0)]
+        edge_time += PERIOD
+
+    nets = {"vdd": "vdd_rx", "vss": "0"}
+    lines = [corner.cells(), text, "Vdd_rx vdd_rx 0 {vdd}", REF_CLOCK, f"Vbias_en bias_en 0 {vdd}",
+             "Rdq dq 0 40",
+             pwl("strobe", "strobe_src", levels_to_points(strobe, 0, EDGE), vdd),
+             "* source buffer, its last stage as the squarer's output stage",
+             "XMsp strobe_mid strobe_src vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "XMsn strobe_mid strobe_src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "XMbp strobe_drive strobe_mid vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
+             "XMbn strobe_drive strobe_mid 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+             "Rstrobe strobe_drive strobe 1",
+             pwl("arm", "arm_src", levels_to_points([(1.0e-9, 1)], 0, LOGIC_EDGE), vdd),
+             pwl("clr", "clr_src", levels_to_points([(0.3e-9, 1), (0.8e-9, 0)], 0, LOGIC_EDGE), vdd),
+             "Rarm arm_src gate_arm 200", "Rclr clr_src strobe_clr 200"]
+    static = {"term_en": (31, 5), "vref_code": (VREF_CODE, 6)}
+    for name, (code, width) in static.items():
+        for bit in range(width):
+            lines.append(f"V{name}{bit} {name}{bit} 0 {((code >> bit) & 1) * vdd}")
+    for name, waves in (("dqs_code", dqs), ("deskew_code", deskew)):
+        for bit, changes in waves.items():
+            lines.append(pwl(f"{name}{bit}", f"{name}{bit}", levels_to_points(changes, 0, LOGIC_EDGE), vdd))
+    loads = [f"C{port} {port} 0 10f" for port in ports if port.startswith("q")] + ["Cwclk wclk 0 20f"]
+    lines += loads
+    lines.append(f"Xl {' '.join(nets.get(port, port) for port in ports)} lane_lines")
+    lines.append(lines_bias_start(bias))
+    vectors = ["v(strobe)", "v(xl.strobe_delayed)", "v(xl.clk)", "v(xl.clkb)"]
+    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+              ngspice.wrdata("lines.txt", vectors), ".endc"]
+    ngspice.write_deck(corner, "lines", "\n".join(lines))
+    return LinesRun(slots, offset, strobe_on, strobe_off)
+
+
+def lines_bias_start(bias):
+    ports, body = ngspice.subckt(lane_text(), "rx_lane")
+    name, nets = ngspice.instance(lane_text(), "rx_lane", "rx_bias")
+    outside = {port: port for port in ports}
+    mapped = {port: net_in(outside, "xl", net) for port, net in zip(bias.ports, nets)}
+    return bias.start(f"xl.{name.lower()}", mapped)
+
+
+def read_lines(corner, run):
+    """DQS and deskew delay per code, both edges, relative to code 0, and the drift of the code-0 delay."""
+    table = ngspice.read_table(corner.folder / "lines.txt")
+    time, half = table["time"], corner.vdd / 2
+    longest = 6e-9
+    found = {}
+    for edge, rising, clock in (("rise", True, "v(xl.clk)"), ("fall", False, "v(xl.clkb)")):
+        launches = measure.crossings(time, table["v(strobe)"], half, rising)
+        through = measure.crossings(time, table["v(xl.strobe_delayed)"], half, rising)
+        arrivals = measure.crossings(time, table[clock], half, True)
+        launches, through, arrivals = (edges[edges > run.strobe_on - 0.1e-9] for edges in (launches, through, arrivals))
+        slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
+        line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
+        found[f"dqs_{edge}_ps"] = 1e12 * (line[:64] - line[0])
+        repeat = deskew[:64].reshape(2, 32)
+        found[f"deskew_{edge}_ps"] = 1e12 * (repeat.mean(axis=0) - repeat.mean(axis=0)[0])
+        found[f"deskew_repeat_{edge}_ps"] = 1e12 * float(np.max(np.abs(repeat[0] - repeat[1])))
+        found[f"bias_drift_{edge}_ps"] = 1e12 * float(abs(line[64] + deskew[64] - line[0] - deskew[0]))
+    return found
+
+
+# VREF ladder, its filter and the CTLE's gain from it
+
+def vref_deck(corner):
+    """VREF at every code, the CTLE's output against VREF near the middle, and settling after a code step."""
+    lane_ports, lane_body = ngspice.subckt(lane_text(), "rx_lane")
+    loads = [line for line in lane_body if not line.startswith(".") and "vref" in ngspice.instance_nodes(line)
+             and line.split()[-1].lower() not in ("rx_vref", "rx_dq_front")]
+    loads = [" ".join("0" if word == "vss" else word for word in line.split()) for line in loads]
+    front_ports, _ = ngspice.subckt(front_text(), "rx_dq_front")
+    ctle_name, ctle_nets = ngspice.instance(front_text(), "rx_dq_front", "rx_ctle")
+    vref_node = net_in({port: port for port in front_ports}, "xfront", ctle_nets[1])
+    vdd = corner.vdd
+    lines = [corner.cells(), ".include " + str(ROOT / "analog" / "rx_dq_front.spice"),
+             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", REF_CLOCK,
+             "Xbias en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias",
+             "Vdq dq 0 0", "Vclk clk 0 0", f"Vclkb clkb 0 0",
+             "Xvref code5 code4 code3 code2 code1 code0 vref vdd 0 rx_vref",
+             "Xfront dq vref clk clkb vbp_ctle d_even d_odd vdd 0 rx_dq_front", *loads]
+    lines += [f"Vcode{bit} code{bit} 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})" for bit in range(6)]
+    lines += [".control", "let levels = vector(64)", "let gain_points = vector(4)", "let code = 0", "while code < 64"]
+    for bit in range(6):
+        lines.append(f"  let level{bit} = {vdd}*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))")
+        lines.append(f"  alter vcode{bit} dc = $&level{bit}")
+    lines += ["  op", f"  let levels[code] = v({vref_node})", "  destroy all", "  let code = code + 1", "end"]
+    lines += ['echo "code vref" > vref_codes.txt', "let code = 0", "while code < 64", "  let level = levels[code]",
+              '  echo "$&code $&level" >> vref_codes.txt', "  let code = code + 1", "end"]
+    # gain around the middle code, DQ held at that code's VREF
+    lines += [f"let middle = levels[{VREF_CODE}]", "alter vdq dc = $&middle"]
+    for index, code in enumerate((VREF_CODE - 4, VREF_CODE + 4)):
+        for bit in range(6):
+            lines.append(f"alter vcode{bit} dc = {((code >> bit) & 1) * vdd}")
+        lines += ["op", f"let gain_points[{2 * index}] = v(xfront.{front_out(0)}) - v(xfront.{front_out(1)})",
+                  f"let gain_points[{2 * index + 1}] = v({vref_node})", "destroy all"]
+    lines += ["let vref_gain = -(gain_points[2] - gain_points[0]) / (gain_points[3] - gain_points[1])", "print vref_gain"]
+    # settling from code 0 to code 63, 10 ns in
+    lines += [f"save v({vref_node})", "tran 1n 1.5u 0 1n", ngspice.wrdata("vref_step.txt", [f"v({vref_node})"]), ".endc"]
+    ngspice.write_deck(corner, "vref", "\n".join(lines))
+    return vref_node
+
+
+def front_out(index):
+    _, nets = ngspice.instance(front_text(), "rx_dq_front", "rx_ctle")
+    return nets[2 + index]
+
+
+def read_vref(corner, text, node):
+    path = corner.folder / "vref_codes.txt"
+    if not path.is_file():
+        raise RunError(f"{path} was not written")
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape != (64, 2) or not np.array_equal(table[:, 0], np.arange(64)):
+        raise RunError(f"{path} does not hold every code")
+    step = ngspice.read_table(corner.folder / "vref_step.txt")
+    time, level = step["time"], step[f"v({node})"]
+    steps = np.diff(table[:, 1])
+    settle = measure.settling_time(time, level, 10e-9, 10e-9, float(np.mean(steps)) / 2)
+    start, final = table[0, 1], table[-1, 1]
+    tau = measure.first_crossing_after(time, level, start + (1 - np.exp(-1)) * (final - start), 10e-9, final > start) - 10e-9
+    return {"vref_v": table[:, 1], "vref_gain": ngspice.printed(text, "vref_gain"), "vref_settle_ns": settle * 1e9,
+            "vref_tau_ns": tau * 1e9}
+
+
+# Noise at the CTLE output
+
+def noise_deck(corner, driver_code):
+    """.noise of the whole lane at its operating point with DQ low, output across the CTLE."""
+    vdd = corner.vdd
+    codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
+    output = f"v(xlane.xfront.{front_out(0)}, xlane.xfront.{front_out(1)})"
+    lines = [corner.cells(), ".include " + str(ROOT / "analog" / "rx_dq_front.spice"),
+             ".include " + str(ROOT / "analog" / "rx_lane.spice"), *[f".include {path}" for path in corner.farend],
+             ".include " + str(ROOT / "spice" / "lane.sp"),
+             "Vdq dq_src 0 dc 0 ac 1", "Vdqs_t dqs_t_src 0 0", f"Vdqs_c dqs_c_src 0 {vdd}", "Vnear1 near1_src 0 0",
+             "Vnear2 near2_src 0 0", "Varm arm_src 0 0", "Vclr clr_src 0 0", f"Vbias_en bias_en 0 {vdd}",
+             *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
+             ".options sparse", ".control", f"noise {output} Vdq dec 20 1e6 2e10", "setplot noise1",
+             ngspice.wrdata("noise.txt", ["onoise_spectrum"]), ".endc"]
+    ngspice.write_deck(corner, "noise", "\n".join(lines))
+
+
+def read_noise(corner):
+    table = ngspice.read_table(corner.folder / "noise.txt")
+    return {"noise_mv": 1e3 * measure.noise_rms(table["frequency"], table["onoise_spectrum"])}
+
+
+# Whole characterisation
+
+def driver_codes(corner):
+    """The DRAM driver's own calibration, run from its bench at this corner."""
+    text = ngspice.ngspice(corner, "driver", ngspice.deck_body(ROOT / "spice" / "driver.sp"))
+    return [int(ngspice.printed(text, "code_pu")), int(ngspice.printed(text, "code_pd"))]
+
+
+@dataclass
+class Characterisation:
+    parameters: params.Parameters
+    bias: Bias
+    driver_code: list
+
+
+def characterise(corner, run_name):
+    """Every block run at the corner, in turn, and the parameter set they give."""
+    driver_code = driver_codes(corner)
+    bias = bias_deck(corner)
+    ngspice.run_decks(corner, ["bias"])
+    read_bias(corner, bias)
+
+    data = data_deck(corner, bias, driver_code)
+    lines = lines_deck(corner, bias)
+    vref_node = vref_deck(corner)
+    noise_deck(corner, driver_code)
+    texts = ngspice.run_decks(corner, ["data", "lines", "vref", "noise"])
+
+    found = read_data(corner, data) | read_lines(corner, lines) | read_vref(corner, texts["vref"], vref_node)
+    found |= read_noise(corner)
+    found |= {"unit_ps": UNIT * 1e12, "step_ps": STEP * 1e12, "vref_char_code": VREF_CODE,
+              "offset_sigma_mv": OFFSET_SIGMA * 1e3, "jitter_ps": JITTER_RMS * 1e12, "bias_settle_ns": bias.settle * 1e9,
+              "vdd": corner.vdd, "driver_code_pu": driver_code[0], "driver_code_pd": driver_code[1]}
+    parameters = params.Parameters(found, f"model/characterise.py at {corner.name} ({run_name})")
+    return Characterisation(parameters, bias, driver_code)
+
+
+def figures(parameters):
+    """The characterisation's own figures for the bench's output."""
+    steps = {name: measure.edge_step_figures(parameters[f"{name}_rise_ps"], parameters[f"{name}_fall_ps"])
+             for name in ("dqs", "deskew")}
+    return {
+        "strobe_path_ps": parameters["strobe_rise_ps"], "strobe_path_fall_ps": parameters["strobe_fall_ps"],
+        "data_path_ps": parameters["data_path_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
+        "dqs_step_max_ps": steps["dqs"]["step_max"], "dqs_range_ps": steps["dqs"]["range"],
+        "deskew_step_max_ps": steps["deskew"]["step_max"], "deskew_range_ps": steps["deskew"]["range"],
+        "deskew_repeat_ps": max(parameters["deskew_repeat_rise_ps"], parameters["deskew_repeat_fall_ps"]),
+        "bias_start_error_ps": max(parameters["bias_drift_rise_ps"], parameters["bias_drift_fall_ps"]),
+        "bias_settle_ns": parameters["bias_settle_ns"], "vref_settle_ns": parameters["vref_settle_ns"],
+        "vref_gain": parameters["vref_gain"], "noise_mv": parameters["noise_mv"],
+    }

@@ -1,0 +1,152 @@
+"""The transistor lane at one corner with the trained codes, and the model run on the same pattern."""
+
+import numpy as np
+
+from model import characterise, measure, ngspice, training
+from model.ngspice import ROOT, RunError
+from model.stimulus import (EDGE, LOGIC_EDGE, SEED_NEAR1, SEED_NEAR2, SKEW, UNIT, Pattern, code_sources,
+                            driver_sources, levels_to_points, pwl)
+
+SAVED = ["v(dqs_t_data)", "v(xlane.xfront.outp)", "v(xlane.xfront.outn)", "v(xlane.clk)", "v(xlane.clkb)",
+         "v(wclk)"] + [f"v(q{index})" for index in range(8)] + ["i(vdd_rx)"]
+MODEL_BIT = 6
+
+
+def stimulus(corner, pattern, codes, driver_code):
+    vdd = corner.vdd
+    true, complement = pattern.strobe()
+    arm, clear = pattern.control()
+    return "\n".join([
+        pwl("dq", "dq_src", levels_to_points(pattern.data(), 0, EDGE), vdd),
+        pwl("dqs_t", "dqs_t_src", levels_to_points(true, 0, EDGE), vdd),
+        pwl("dqs_c", "dqs_c_src", levels_to_points(complement, 0, EDGE), vdd),
+        # Neighbours swing as DQ does: VDDQ behind the 40 ohm of the testbench into 40 ohm at the pad.
+        pwl("near1", "near1_src", levels_to_points(pattern.neighbour(SEED_NEAR1), 0, EDGE), corner.vddq),
+        pwl("near2", "near2_src", levels_to_points(pattern.neighbour(SEED_NEAR2), 0, EDGE), corner.vddq),
+        pwl("arm", "arm_src", levels_to_points(arm, 0, LOGIC_EDGE), vdd),
+        pwl("clr", "clr_src", levels_to_points(clear, 0, LOGIC_EDGE), vdd),
+        f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd)])
+
+
+def deck(corner, pattern, codes, found):
+    parts = [ROOT / "analog" / "rx_dq_front.spice", ROOT / "analog" / "rx_lane.spice", *corner.farend,
+             ROOT / "spice" / "lane.sp"]
+    return "\n".join([corner.cells(), *[f".include {path}" for path in parts],
+                      stimulus(corner, pattern, codes, found.driver_code),
+                      characterise.lane_bias_start(found.bias, "xlane"),
+                      ".control", f"save {' '.join(SAVED)}", f"tran 2p {pattern.end:.4e} 0 10p",
+                      ngspice.wrdata("lane.txt", SAVED), ".endc"])
+
+
+# Model on the lane's pattern
+
+def model_events(pattern, codes, start):
+    """Events for the model's lane bench: the lane's DQ on bit 6, its neighbours on bits 5 and 7."""
+    events = []
+    true, _ = pattern.strobe()
+    arm, clear = pattern.control()
+    for time, level in pattern.data():
+        events.append((time, f"dq{MODEL_BIT}", level))
+    for name, seed in ((f"dq{MODEL_BIT - 1}", SEED_NEAR1), (f"dq{MODEL_BIT + 1}", SEED_NEAR2)):
+        events += [(time, name, level) for time, level in pattern.neighbour(seed)]
+    events += [(time, "dqs", level) for time, level in true]
+    for burst_start, bits in pattern.bursts:
+        events += [(burst_start - 5 * UNIT, "drive", 1), (burst_start + (len(bits) + 3) * UNIT, "drive", 0)]
+    events += [(time, "arm", level) for time, level in arm] + [(time, "clr", level) for time, level in clear]
+    events.sort(key=lambda event: event[0])
+    return "\n".join(f"{1e9 * (start + time):.6f} {name} {level}" for time, name, level in events) + "\n"
+
+
+def run_model(corner, params_path, pattern, codes, settle_ns):
+    """The model on the lane's pattern and codes: CTLE output of its bit, its clock edges and its groups."""
+    start = 10e-9 * np.ceil((settle_ns + 100) / 10)
+    (corner.folder / "model_events.txt").write_text(model_events(pattern, codes, start))
+    arguments = [f"+params={params_path}", "+events=model_events.txt", f"+start={1e9 * start:.3f}",
+                 f"+stop={1e9 * (start + pattern.end):.3f}", f"+vref={codes['vref_code']}",
+                 f"+dqs={codes['dqs_code']}", f"+deskew={codes['deskew_code']}", f"+bit={MODEL_BIT}"]
+    code, _ = training.icarus(corner, "model_lane", [ROOT / "model" / "tb_lane_model.sv", training.MODEL],
+                              arguments, "tb_lane_model")
+    if code != 0:
+        raise RunError(f"the model's lane bench failed; see {corner.folder / 'model_lane.log'}")
+    samples = np.loadtxt(corner.folder / "model_samples.txt", ndmin=2)
+    edges = np.loadtxt(corner.folder / "model_edges.txt", ndmin=1)
+    groups = np.loadtxt(corner.folder / "model_groups.txt", ndmin=2, dtype=int)
+    if samples.shape[1] != 2 or groups.shape[1] != 9:
+        raise RunError("the model's lane bench wrote garbled tables")
+    shift = 1e9 * start
+    return {"time": (samples[:, 0] - shift) * 1e-9, "signal": samples[:, 1], "edges": (edges - shift) * 1e-9,
+            "group_times": (groups[:, 0] - 0) * 1e-12 - start, "groups": groups[:, 1:].tolist()}
+
+
+# The lane
+
+def lane(corner, found, trained):
+    codes = measure.lane_codes(trained)
+    pattern = Pattern()
+    ngspice.ngspice(corner, "lane", deck(corner, pattern, codes, found))
+    table = ngspice.read_table(corner.folder / "lane.txt")
+    time, half = table["time"], corner.vdd / 2
+    model = run_model(corner, corner.folder / "params.txt", pattern, codes, found.parameters["bias_settle_ns"])
+
+    # every bit sent, at the FIFO of the lane and of the model
+    errors = bits = missing = unsteady = model_errors = 0
+    written, leading = [], []
+    clock = measure.crossings(time, table["v(xlane.clk)"], half, True)
+    for start, sent in pattern.bursts:
+        window = (start - 6 * UNIT, start + (len(sent) + 8) * UNIT + 3e-9)
+        edges, groups, shaky = measure.sample_groups(time, table["v(wclk)"], [table[f"v(q{index})"] for index in range(8)],
+                                                     half, window)
+        wrong, compared, lost = measure.compare_read(sent, groups, codes["slip"])
+        errors, bits, missing, unsteady = errors + wrong, bits + compared, missing + lost, unsteady + shaky
+        written.append(len(groups))
+        leading.append(int(np.sum((clock > window[0]) & (clock < edges[0]))) if edges.size else 0)
+        inside = [group for when, group in zip(model["group_times"], model["groups"]) if window[0] < when < window[1]]
+        model_errors += measure.compare_read(sent, inside, codes["slip"])[0]
+
+    # eye at the CTLE output over both bursts at the best phase, transistors and model
+    signal = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
+    start, burst_bits = pattern.bursts[1]
+    delay = measure.data_delay(time, signal, measure.transition_launches(start, burst_bits, UNIT, SKEW), 4e-9)
+    centers, sent = [], []
+    for burst_start, burst_bits in pattern.bursts:
+        centers.append(burst_start + SKEW + delay + (np.arange(1, len(burst_bits)) + 0.5) * UNIT)
+        sent.append(burst_bits[1:])
+    centers, sent = np.concatenate(centers), np.concatenate(sent)
+    opening = measure.eye(time, signal, centers, sent, UNIT)
+    model_opening = measure.eye(model["time"], model["signal"], centers, sent, UNIT)
+
+    # where the slicer clocks fall in the lane's eye, and where the model put them
+    start, burst_bits = pattern.bursts[1]
+    best = start + SKEW + delay + 0.5 * UNIT + opening["phase"] * UNIT
+    inside = lambda edges: edges[(edges > start) & (edges < start + len(burst_bits) * UNIT)]
+    lane_rises = inside(clock)
+    lane_falls = inside(measure.crossings(time, table["v(xlane.clkb)"], half, True))
+    model_rises = inside(model["edges"])
+    launches = np.array(pattern.strobe_launches(1))
+    lane_path = measure.strobe_delay(launches, clock, UNIT)
+    model_path = measure.strobe_delay(launches, model["edges"], UNIT)
+
+    burst_time = len(burst_bits) * UNIT
+    energy = measure.energy_per_bit(time, -table["i(vdd_rx)"], corner.vdd, start, start + burst_time, len(burst_bits))
+    simulated = sum(len(bits_sent) for _, bits_sent in pattern.bursts)
+    np.savez_compressed(corner.folder / "eye.npz", time=time, signal=signal, centers=centers, bits=sent,
+                        heights=opening["heights"], height=opening["height"], phase=opening["phase"], unit=UNIT,
+                        corner=corner.name, model_time=model["time"], model_signal=model["signal"],
+                        model_height=model_opening["height"])
+    return {
+        "errors": errors, "bits": bits, "bits_missing": missing, "groups_isolated": written[0],
+        "groups_seamless": written[1], "q_unsteady": unsteady,
+        "clock_edges_before_write": max(leading, key=lambda count: abs(count - 3)),
+        "eye_height_mv": opening["height"] * 1e3, "eye_width_ui": opening["width"],
+        "model_eye_height_mv": model_opening["height"] * 1e3,
+        "eye_model_error_pct": measure.error_pct(model_opening["height"], opening["height"]),
+        "energy_pj": energy * 1e12,
+        "clk_offset_ui": measure.placement(lane_rises, best, UNIT),
+        "clkb_offset_ui": measure.placement(lane_falls, best + UNIT, UNIT),
+        "model_clk_offset_ui": measure.placement(model_rises, best, UNIT),
+        "lane_strobe_path_ps": lane_path * 1e12, "model_strobe_path_ps": model_path * 1e12,
+        "model_errors": model_errors, "vref_code": codes["vref_code"], "dqs_code": codes["dqs_code"],
+        "deskew_code": codes["deskew_code"], "slip": codes["slip"], "data_delay_ps": delay * 1e12,
+        "code_pu": found.driver_code[0], "code_pd": found.driver_code[1], "bits_simulated": simulated,
+        "cpu_s_per_bit": corner.cpu_seconds["lane"] / simulated,
+    }

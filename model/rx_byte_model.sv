@@ -1,0 +1,438 @@
+`timescale 1ns / 1fs
+
+// Eight damrx bit slices and their channels as real-number equations, with every figure read from a parameter
+// file that the block simulations of one corner wrote. Each bit's CTLE output is the sum of the step responses
+// of its own transitions and its two neighbours', sampled at the instants that the strobe path sets, against
+// the VREF of the code, a seeded noise term and each slicer's offset. Strobe edges pass the preamble gate,
+// both delay lines and the divider one by one, so an edge that the lane would lose is lost here too.
+module rx_byte_model (
+  input  logic [7:0]  dram_dq,
+  input  logic        dram_dqs,
+  input  logic        dram_dqs_drive,
+  input  logic        bias_en,
+  input  logic        ref_clk,
+  input  logic [4:0]  term_en,
+  input  logic [5:0]  vref_code,
+  input  logic [5:0]  dqs_code,
+  input  logic [39:0] deskew_code,
+  input  logic        gate_arm,
+  input  logic        strobe_clr,
+  output logic [63:0] q,
+  output logic [7:0]  wclk
+);
+
+  localparam int Bits = 8;
+  localparam int History = 64;
+  localparam int MaxSteps = 8192;
+  localparam int Kinds = 6;
+  localparam real ClockGapNs = 25.0;
+
+  // step response kinds: own, lower neighbour, upper neighbour, each rising and falling
+  localparam int OwnRise = 0, OwnFall = 1, BelowRise = 2, BelowFall = 3, AboveRise = 4, AboveFall = 5;
+
+  // parameters from the file
+  real unit_ps, step_ps, out_low_v, vref_gain, vref_tau_ns, noise_mv, offset_sigma_mv, jitter_ps;
+  real gate_rise_ps, gate_fall_ps, strobe_rise_ps, strobe_fall_ps, wclk_ps, bias_settle_ns;
+  int  vref_char_code, step_count;
+  real step_table [0:Kinds*MaxSteps-1];
+  real step_final [0:Kinds-1];
+  real vref_table [0:63];
+  real dqs_rise_ps [0:63];
+  real dqs_fall_ps [0:63];
+  real deskew_rise_ps [0:31];
+  real deskew_fall_ps [0:31];
+  bit  loaded = 0;
+
+  // bench knobs
+  real skew_ps [0:Bits-1];
+  real strobe_offset_ps = 0.0;
+  int unsigned random_state = 32'h1234_5678;
+  real offset_a_v [0:Bits-1];
+  real offset_b_v [0:Bits-1];
+
+  // DQ transitions at the DRAM, skew included
+  real history_time [0:Bits*History-1];
+  bit  history_rise [0:Bits*History-1];
+  int  history_head [0:Bits-1];
+  int  history_count [0:Bits-1];
+  bit  dq_level [0:Bits-1];
+  logic [7:0] dq_seen;
+
+  // strobe path and framing state
+  logic strobe_at_gate = 1'b0;
+  logic armed = 1'b0;
+  logic gated;
+  logic [Bits-1:0] clk;
+  logic [Bits-1:0] clk_wave;
+  real  last_arrival_ns [0:Bits-1];
+  logic [Bits-1:0] div2, div4;
+  logic [Bits-1:0] d_even, d_odd;
+  logic [7:0] slots [0:Bits-1];
+  int   edges_lost = 0;
+  int   clock_faults = 0;
+  real  vref_from, vref_to, vref_changed_ns;
+  real  last_ref_ns = -1.0e9;
+  real  ref_run_start_ns = 0.0;
+
+  // Random numbers
+
+  function automatic real uniform();
+    random_state = random_state ^ (random_state << 13);
+    random_state = random_state ^ (random_state >> 17);
+    random_state = random_state ^ (random_state << 5);
+    return (real'(random_state) + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real gaussian();
+    real first, second;
+    first = uniform();
+    second = uniform();
+    return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+  endfunction
+
+  task automatic set_seed(input int seed);
+    random_state = 32'h9E37_79B9 ^ seed;
+    if (random_state == 0) random_state = 1;
+    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+      offset_a_v[bit_index] = 1.0e-3 * offset_sigma_mv * gaussian();
+      offset_b_v[bit_index] = 1.0e-3 * offset_sigma_mv * gaussian();
+    end
+  endtask
+
+  task automatic set_skew(input int bit_index, input real ps);
+    if (bit_index < 0 || bit_index >= Bits) $fatal(1, "rx_byte_model: no bit %0d", bit_index);
+    if (ps < -unit_ps || ps > unit_ps) $fatal(1, "rx_byte_model: skew %0.1f ps is more than a UI", ps);
+    skew_ps[bit_index] = ps;
+  endtask
+
+  task automatic set_strobe_offset(input real ps);
+    strobe_offset_ps = ps;
+  endtask
+
+  task automatic set_divider_start(input bit high);
+    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+      div4[bit_index] = high;
+      div2[bit_index] = 1'b1;
+      wclk[bit_index] = high;
+    end
+  endtask
+
+  // Parameter file
+
+  task automatic store(input logic [8*40-1:0] name, input int index, input int count, input real value);
+    if (name == "unit_ps") unit_ps = value;
+    else if (name == "step_ps") step_ps = value;
+    else if (name == "out_low_v") out_low_v = value;
+    else if (name == "vref_char_code") vref_char_code = int'(value);
+    else if (name == "vref_gain") vref_gain = value;
+    else if (name == "vref_tau_ns") vref_tau_ns = value;
+    else if (name == "noise_mv") noise_mv = value;
+    else if (name == "offset_sigma_mv") offset_sigma_mv = value;
+    else if (name == "jitter_ps") jitter_ps = value;
+    else if (name == "gate_rise_ps") gate_rise_ps = value;
+    else if (name == "gate_fall_ps") gate_fall_ps = value;
+    else if (name == "strobe_rise_ps") strobe_rise_ps = value;
+    else if (name == "strobe_fall_ps") strobe_fall_ps = value;
+    else if (name == "wclk_ps") wclk_ps = value;
+    else if (name == "bias_settle_ns") bias_settle_ns = value;
+    else if (name == "vref_v") vref_table[index] = value;
+    else if (name == "dqs_rise_ps") dqs_rise_ps[index] = value;
+    else if (name == "dqs_fall_ps") dqs_fall_ps[index] = value;
+    else if (name == "deskew_rise_ps") deskew_rise_ps[index] = value;
+    else if (name == "deskew_fall_ps") deskew_fall_ps[index] = value;
+    else if (name == "step_dq_rise") store_step(OwnRise, index, count, value);
+    else if (name == "step_dq_fall") store_step(OwnFall, index, count, value);
+    else if (name == "step_below_rise") store_step(BelowRise, index, count, value);
+    else if (name == "step_below_fall") store_step(BelowFall, index, count, value);
+    else if (name == "step_above_rise") store_step(AboveRise, index, count, value);
+    else if (name == "step_above_fall") store_step(AboveFall, index, count, value);
+  endtask
+
+  task automatic store_step(input int kind, input int index, input int count, input real value);
+    if (count > MaxSteps) $fatal(1, "rx_byte_model: %0d points a step response, at most %0d", count, MaxSteps);
+    if (index == 0 && kind != OwnRise && count != step_count)
+      $fatal(1, "rx_byte_model: step responses of %0d and %0d points", step_count, count);
+    if (kind == OwnRise) step_count = count;
+    step_table[kind * MaxSteps + index] = value;
+    if (index == count - 1) step_final[kind] = value;
+  endtask
+
+  function automatic int expected_count(input logic [8*40-1:0] name);
+    if (name == "vref_v" || name == "dqs_rise_ps" || name == "dqs_fall_ps") return 64;
+    if (name == "deskew_rise_ps" || name == "deskew_fall_ps") return 32;
+    if (name == "step_dq_rise" || name == "step_dq_fall" || name == "step_below_rise" || name == "step_below_fall"
+        || name == "step_above_rise" || name == "step_above_fall") return -1;
+    return 1;
+  endfunction
+
+  task automatic load(input string file);
+    int handle, count, status, found;
+    logic [8*40-1:0] name;
+    logic [8*400-1:0] line;
+    real value;
+
+    handle = $fopen(file, "r");
+    if (handle == 0) $fatal(1, "rx_byte_model: can't open %s", file);
+    status = $fgets(line, handle);
+    found = 0;
+    step_count = 0;
+    while (!$feof(handle)) begin
+      status = $fscanf(handle, "%s %d", name, count);
+      if (status == -1) break;
+      if (status != 2) $fatal(1, "rx_byte_model: %s is garbled after %0d entries", file, found);
+      if (expected_count(name) > 0 && count != expected_count(name))
+        $fatal(1, "rx_byte_model: %0s holds %0d values", name, count);
+      for (int index = 0; index < count; index++) begin
+        status = $fscanf(handle, "%f", value);
+        if (status != 1) $fatal(1, "rx_byte_model: %s ends inside %0s", file, name);
+        store(name, index, count, value);
+      end
+      found++;
+    end
+    $fclose(handle);
+    check_parameters(file);
+    vref_from = vref_table[vref_code];
+    vref_to = vref_from;
+    vref_changed_ns = $realtime;
+    loaded = 1;
+    set_seed(1);
+  endtask
+
+  // Input guards: the tables must be monotonic and every figure present.
+  task automatic check_parameters(input string file);
+    if (!(unit_ps > 0.0 && step_ps > 0.0 && step_count >= 2 && vref_tau_ns > 0.0 && wclk_ps > 0.0))
+      $fatal(1, "rx_byte_model: %s lacks a figure (unit, step, tau or write clock delay)", file);
+    for (int code = 1; code < 64; code++) begin
+      if (!(dqs_rise_ps[code] > dqs_rise_ps[code - 1] && dqs_fall_ps[code] > dqs_fall_ps[code - 1]))
+        $fatal(1, "rx_byte_model: DQS delay table not monotonic at code %0d", code);
+      if (!(vref_table[code] > vref_table[code - 1]))
+        $fatal(1, "rx_byte_model: VREF table not monotonic at code %0d", code);
+    end
+    for (int code = 1; code < 32; code++)
+      if (!(deskew_rise_ps[code] > deskew_rise_ps[code - 1] && deskew_fall_ps[code] > deskew_fall_ps[code - 1]))
+        $fatal(1, "rx_byte_model: deskew table not monotonic at code %0d", code);
+  endtask
+
+  // DQ transitions
+
+  initial begin
+    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+      skew_ps[bit_index] = 0.0;
+      history_head[bit_index] = 0;
+      history_count[bit_index] = 0;
+      dq_level[bit_index] = 1'b0;
+      last_arrival_ns[bit_index] = -1.0;
+      slots[bit_index] = 8'h00;
+    end
+    clk = '0;
+    clk_wave = '0;
+    d_even = '0;
+    d_odd = '0;
+    q = '0;
+    div2 = '1;
+    div4 = '1;
+    wclk = '1;
+    dq_seen = 8'h00;
+  end
+
+  always @(dram_dq) begin
+    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+      if (dram_dq[bit_index] !== dq_seen[bit_index]) begin
+        if ($isunknown(dram_dq[bit_index])) begin
+          if (loaded) $error("rx_byte_model: dram_dq[%0d] is unknown at %0.3f ns", bit_index, $realtime);
+        end else if (dram_dq[bit_index] != dq_level[bit_index]) begin
+          history_head[bit_index] = (history_head[bit_index] + 1) % History;
+          history_time[bit_index * History + history_head[bit_index]] = $realtime + 1.0e-3 * skew_ps[bit_index];
+          history_rise[bit_index * History + history_head[bit_index]] = dram_dq[bit_index];
+          if (history_count[bit_index] < History) history_count[bit_index]++;
+          dq_level[bit_index] = dram_dq[bit_index];
+        end
+        dq_seen[bit_index] = dram_dq[bit_index];
+      end
+    end
+  end
+
+  // CTLE output: sum of step responses
+
+  function automatic real step_at(input int kind, input real ps);
+    real position, fraction;
+    int index;
+    if (ps <= 0.0) return 0.0;
+    position = ps / step_ps;
+    index = int'($floor(position));
+    if (index >= step_count - 1) return step_final[kind];
+    fraction = position - index;
+    return (1.0 - fraction) * step_table[kind * MaxSteps + index] + fraction * step_table[kind * MaxSteps + index + 1];
+  endfunction
+
+  // One line's share: its settled level, plus what its recent transitions still owe to that level.
+  function automatic real line_share(input int line, input int rise_kind, input real now_ns);
+    real total, age_ps, length_ps;
+    int slot;
+    total = dq_level[line] ? 0.5 * (step_final[rise_kind] - step_final[rise_kind + 1]) : 0.0;
+    length_ps = step_ps * (step_count - 1);
+    for (int back = 0; back < history_count[line]; back++) begin
+      slot = line * History + (history_head[line] - back + History) % History;
+      age_ps = 1.0e3 * (now_ns - history_time[slot]);
+      if (age_ps >= length_ps) break;
+      if (history_rise[slot]) total += step_at(rise_kind, age_ps) - step_final[rise_kind];
+      else total += step_at(rise_kind + 1, age_ps) - step_final[rise_kind + 1];
+    end
+    return total;
+  endfunction
+
+  function automatic real ctle_out(input int bit_index);
+    real now_ns, total;
+    now_ns = $realtime;
+    total = out_low_v + line_share(bit_index, OwnRise, now_ns);
+    if (bit_index > 0) total += line_share(bit_index - 1, BelowRise, now_ns);
+    if (bit_index < Bits - 1) total += line_share(bit_index + 1, AboveRise, now_ns);
+    return total;
+  endfunction
+
+  // VREF of the code, through its filter
+
+  function automatic real vref_now();
+    return vref_to + (vref_from - vref_to) * $exp(-($realtime - vref_changed_ns) / vref_tau_ns);
+  endfunction
+
+  always @(vref_code) begin
+    if (loaded) begin
+      if ($isunknown(vref_code)) $error("rx_byte_model: vref_code is unknown at %0.3f ns", $realtime);
+      else begin
+        vref_from = vref_now();
+        vref_to = vref_table[vref_code];
+        vref_changed_ns = $realtime;
+      end
+    end
+  end
+
+  // Slicer input: CTLE output less the VREF change from the characterised code, noise and offset.
+  function automatic bit slice(input int bit_index, input bit odd);
+    real level;
+    level = ctle_out(bit_index) - vref_gain * (vref_now() - vref_table[vref_char_code])
+            + 1.0e-3 * noise_mv * gaussian() - (odd ? offset_b_v[bit_index] : offset_a_v[bit_index]);
+    return level > 0.0;
+  endfunction
+
+  // Bias: the lines pass edges only after ref_clk has run for the settling time
+
+  always @(posedge ref_clk) begin
+    if (!bias_en || $realtime - last_ref_ns > ClockGapNs) ref_run_start_ns = $realtime;
+    last_ref_ns = $realtime;
+  end
+
+  always @(posedge bias_en) ref_run_start_ns = $realtime;
+
+  function automatic bit lines_alive();
+    return bias_en === 1'b1 && $realtime - last_ref_ns <= ClockGapNs
+           && $realtime - ref_run_start_ns >= bias_settle_ns;
+  endfunction
+
+  // Strobe to the gate: DRAM launch to squarer output. An undriven strobe reads low.
+
+  logic strobe_driven;
+  assign strobe_driven = dram_dqs_drive === 1'b1 && dram_dqs === 1'b1;
+
+  always @(strobe_driven)
+    if (loaded) strobe_at_gate <= #(1.0e-3 * (strobe_driven ? gate_rise_ps : gate_fall_ps)) strobe_driven;
+
+  // Preamble gate: arm is taken only while the strobe is low, clr closes it at once.
+  always @(strobe_at_gate or gate_arm or strobe_clr) begin
+    if (strobe_clr === 1'b1) armed = 1'b0;
+    else if (strobe_at_gate === 1'b0) armed = gate_arm === 1'b1;
+  end
+
+  assign gated = strobe_at_gate & armed;
+
+  // Lines and deskew, one copy of the strobe a bit
+
+  function automatic real line_delay_ns(input int bit_index, input logic level);
+    int deskew;
+    deskew = deskew_code[5 * bit_index +: 5];
+    if (level)
+      return 1.0e-3 * (strobe_rise_ps - gate_rise_ps + dqs_rise_ps[dqs_code] + deskew_rise_ps[deskew]
+                       + strobe_offset_ps + jitter_ps * gaussian());
+    return 1.0e-3 * (strobe_fall_ps - gate_fall_ps + dqs_fall_ps[dqs_code] + deskew_fall_ps[deskew]
+                     + strobe_offset_ps + jitter_ps * gaussian());
+  endfunction
+
+  always @(gated) begin
+    if (loaded && !$isunknown(gated)) begin
+      if ($isunknown(dqs_code) || $isunknown(deskew_code))
+        $error("rx_byte_model: strobe edge with unknown codes at %0.3f ns", $realtime);
+      else if (!lines_alive()) begin
+        edges_lost++;
+        if (edges_lost <= 8)
+          $display("rx_byte_model: strobe edge lost at %0.3f ns, the bias has not settled (%0d lost so far)",
+                   $realtime, edges_lost);
+      end else
+        for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+          real delay_ns;
+          delay_ns = line_delay_ns(bit_index, gated);
+          if ($realtime + delay_ns <= last_arrival_ns[bit_index]) begin
+            clock_faults++;
+            $error("rx_byte_model: bit %0d strobe edge at %0.3f ns overtakes the one before it", bit_index, $realtime);
+          end
+          last_arrival_ns[bit_index] = $realtime + delay_ns;
+          clk_wave[bit_index] <= #(delay_ns) gated;
+        end
+    end
+  end
+
+  always @(dqs_code or deskew_code) begin
+    for (int bit_index = 0; bit_index < Bits; bit_index++)
+      if ($realtime < last_arrival_ns[bit_index])
+        $display("rx_byte_model: codes changed at %0.3f ns with a strobe edge in bit %0d's lines",
+                 $realtime, bit_index);
+  end
+
+  // Slicer clocks, divider and demultiplexer
+  //
+  // Window w of a group is open while clk is low after a rising edge that leaves (div4, div2) at
+  // (1,0), (1,1), (0,0) or (0,1). It takes slicer A's sample of that edge and slicer B's of the
+  // falling edge into slots 2w and 2w+1, and the output latches follow while window 3 is open.
+
+  function automatic int window(input int bit_index);
+    case ({div4[bit_index], div2[bit_index]})
+      2'b10: return 0;
+      2'b11: return 1;
+      2'b00: return 2;
+      default: return 3;
+    endcase
+  endfunction
+
+  task automatic clock_edge(input int bit_index, input logic level);
+    logic next4;
+    clk[bit_index] = level;
+    if (level) begin
+      d_even[bit_index] = slice(bit_index, 1'b0);
+      if (strobe_clr !== 1'b1) begin
+        next4 = div4[bit_index] ^ div2[bit_index];
+        div2[bit_index] = ~div2[bit_index];
+        if (next4 !== div4[bit_index]) wclk[bit_index] <= #(1.0e-3 * wclk_ps) next4;
+        div4[bit_index] = next4;
+      end
+      slots[bit_index][2 * window(bit_index)] = d_even[bit_index];
+    end else begin
+      d_odd[bit_index] = slice(bit_index, 1'b1);
+      slots[bit_index][2 * window(bit_index) + 1] = d_odd[bit_index];
+      if (window(bit_index) == 3) q[8 * bit_index +: 8] = slots[bit_index];
+    end
+  endtask
+
+  for (genvar slice_index = 0; slice_index < Bits; slice_index++) begin : slice_clock
+    always @(clk_wave[slice_index]) clock_edge(slice_index, clk_wave[slice_index]);
+  end
+
+  // The clear sets (div4, div2) to (1, 1) at once, so a divider that powered up with div4 low makes one
+  // write clock edge on the first clear.
+  always @(posedge strobe_clr) begin
+    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+      if (div4[bit_index] !== 1'b1) wclk[bit_index] <= #(1.0e-3 * wclk_ps) 1'b1;
+      div4[bit_index] = 1'b1;
+      div2[bit_index] = 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+`timescale 1ns / 1fs
+
+// The model run on the transistor lane's own events: its CTLE output every 5 ps, its slicer clock edges
+// and the groups it writes, for one bit.
+module tb_lane_model;
+
+  logic ref_clk = 1'b0;
+  logic [7:0] dram_dq = '0;
+  logic dram_dqs = 1'b0, dram_dqs_drive = 1'b0;
+  logic gate_arm = 1'b0, strobe_clr = 1'b0;
+  logic [5:0] vref_code, dqs_code;
+  logic [39:0] deskew_code;
+  logic [63:0] q;
+  logic [7:0] wclk;
+  int bit_index;
+
+  rx_byte_model dut (
+    .dram_dq, .dram_dqs, .dram_dqs_drive, .bias_en(1'b1), .ref_clk, .term_en(5'h1f), .vref_code, .dqs_code,
+    .deskew_code, .gate_arm, .strobe_clr, .q, .wclk
+  );
+
+  always #5.0 ref_clk = ~ref_clk;
+
+  int edges_file, groups_file;
+
+  always @(posedge dut.clk[bit_index]) $fwrite(edges_file, "%.6f\n", $realtime);
+
+  always @(posedge wclk[bit_index]) begin
+    $fwrite(groups_file, "%.6f", $realtime);
+    for (int index = 0; index < 8; index++) $fwrite(groups_file, " %0d", q[8 * bit_index + index]);
+    $fwrite(groups_file, "\n");
+  end
+
+  initial begin
+    string params_file, events_name, name, digit;
+    int vref, dqs, deskew, events, samples, status, level;
+    real start, stop, when;
+
+    if (!($value$plusargs("params=%s", params_file) && $value$plusargs("events=%s", events_name)
+          && $value$plusargs("start=%f", start) && $value$plusargs("stop=%f", stop)
+          && $value$plusargs("vref=%d", vref) && $value$plusargs("dqs=%d", dqs)
+          && $value$plusargs("deskew=%d", deskew) && $value$plusargs("bit=%d", bit_index)))
+      $fatal(1, "tb_lane_model: +params +events +start +stop +vref +dqs +deskew +bit are all needed");
+    vref_code = 6'(vref);
+    dqs_code = 6'(dqs);
+    deskew_code = {8{5'd16}};
+    deskew_code[5 * bit_index +: 5] = 5'(deskew);
+    dut.load(params_file);
+    dut.set_seed(1);
+    edges_file = $fopen("model_edges.txt", "w");
+    groups_file = $fopen("model_groups.txt", "w");
+    samples = $fopen("model_samples.txt", "w");
+    events = $fopen(events_name, "r");
+    if (events == 0) $fatal(1, "tb_lane_model: can't open %s", events_name);
+
+    fork
+      begin
+        #(start);
+        while ($realtime < stop) begin
+          $fwrite(samples, "%.6f %.6e\n", $realtime, dut.ctle_out(bit_index));
+          #0.005;
+        end
+      end
+      begin
+        while (!$feof(events)) begin
+          status = $fscanf(events, "%f %s %d", when, name, level);
+          if (status == 3) begin
+            if (when > $realtime) #(when - $realtime);
+            case (name)
+              "dqs": dram_dqs = level;
+              "drive": dram_dqs_drive = level;
+              "arm": gate_arm = level;
+              "clr": strobe_clr = level;
+              default: begin
+                digit = name.substr(2, 2);
+                if (name.len() != 3 || name.substr(0, 1) != "dq") $fatal(1, "tb_lane_model: no signal %s", name);
+                dram_dq[digit.atoi()] = level;
+              end
+            endcase
+          end else if (status != -1) $fatal(1, "tb_lane_model: %s is garbled", events_name);
+        end
+      end
+    join
+    $fclose(samples);
+    $fclose(edges_file);
+    $fclose(groups_file);
+    $finish;
+  end
+
+endmodule

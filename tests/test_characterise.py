@@ -1,0 +1,124 @@
+"""Known-answer tests of the characterisation's measurements."""
+
+import math
+import unittest
+
+import numpy as np
+
+from model import measure
+from model.measure import MeasureError
+
+UNIT = 625e-12
+
+
+class StepResponse(unittest.TestCase):
+    time = np.arange(0, 30e-9, 2e-12)
+
+    def test_known_step_and_ripple(self):
+        ripple = 0.01 * np.sin(2 * np.pi * self.time / 1.25e-9)
+        step = 0.3 * np.clip((self.time - 11e-9) / 1e-9, 0, 1)
+        grid, found = measure.step_response(self.time, 0.1 + ripple + step, 10e-9, 5e-9, 5e-12, reference=5e-9)
+        expected = 0.3 * np.clip((grid - 1e-9) / 1e-9, 0, 1)
+        self.assertLess(np.max(np.abs(found - expected)), 1e-3)
+        self.assertEqual(grid.size, 1000)
+
+    def test_falling_step_is_negative(self):
+        signal = 0.3 - 0.3 * np.clip((self.time - 11e-9) / 1e-9, 0, 1)
+        _, found = measure.step_response(self.time, signal, 10e-9, 5e-9, 5e-12)
+        self.assertTrue(math.isclose(found[-1], -0.3, abs_tol=1e-6))
+
+    def test_outside_the_run(self):
+        with self.assertRaises(MeasureError):
+            measure.step_response(self.time, self.time, 28e-9, 5e-9, 5e-12)
+        with self.assertRaises(MeasureError):
+            measure.step_response(self.time, self.time, 0.1e-9, 5e-9, 5e-12)
+        with self.assertRaises(MeasureError):
+            measure.step_response(self.time, self.time[:-1], 10e-9, 5e-9, 5e-12)
+
+
+class PairedDelays(unittest.TestCase):
+    launches = np.arange(10) * 1.25e-9
+
+    def test_known(self):
+        found = measure.paired_delays(self.launches, self.launches + 2.1e-9, 5e-9)
+        self.assertTrue(np.allclose(found, 2.1e-9))
+
+    def test_lost_or_extra_edge_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.paired_delays(self.launches, self.launches[1:] + 2.1e-9, 5e-9)
+        with self.assertRaises(MeasureError):
+            measure.paired_delays(self.launches, np.append(self.launches + 2.1e-9, 20e-9), 5e-9)
+        with self.assertRaises(MeasureError):
+            measure.paired_delays(self.launches, self.launches - 0.1e-9, 5e-9)
+
+
+class StrobeDelay(unittest.TestCase):
+    launches = 10e-9 + np.arange(11) * 2 * UNIT
+
+    def test_known(self):
+        delay = measure.strobe_delay(self.launches, self.launches + 1.9e-9, UNIT)
+        self.assertTrue(math.isclose(delay, 1.9e-9, rel_tol=1e-9))
+
+    def test_first_pulse_removed_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.strobe_delay(self.launches, self.launches[1:] + 1.9e-9, UNIT)
+
+    def test_first_pulse_removed_with_a_release_pulse_fails(self):
+        arrivals = np.append(self.launches[1:], self.launches[-1] + 3 * UNIT) + 1.9e-9
+        with self.assertRaises(MeasureError):
+            measure.strobe_delay(self.launches, arrivals, UNIT)
+
+    def test_release_pulse_after_the_burst_is_left_out(self):
+        arrivals = np.append(self.launches, self.launches[-1] + 3 * UNIT) + 1.9e-9
+        self.assertTrue(math.isclose(measure.strobe_delay(self.launches, arrivals, UNIT), 1.9e-9, rel_tol=1e-9))
+
+
+class Settling(unittest.TestCase):
+    def test_exponential(self):
+        time = np.arange(0, 2e-6, 1e-9)
+        value = 0.8 * (1 - np.exp(-np.clip(time - 10e-9, 0, None) / 50e-9))
+        settled = measure.settling_time(time, value, 10e-9, 10e-9, 1e-3)
+        self.assertTrue(300e-9 < settled < 340e-9, settled)
+
+    def test_still_moving_fails(self):
+        time = np.arange(0, 1e-6, 1e-9)
+        with self.assertRaises(MeasureError):
+            measure.settling_time(time, time * 1e6, 10e-9, 10e-9, 1e-3)
+
+
+class Noise(unittest.TestCase):
+    def test_white(self):
+        frequency = np.linspace(0, 1e9, 1001)
+        self.assertTrue(math.isclose(measure.noise_rms(frequency, np.full(1001, 1e-8)), 1e-8 * math.sqrt(1e9)))
+
+    def test_garbled(self):
+        with self.assertRaises(MeasureError):
+            measure.noise_rms([1, 2, 2], [1, 1, 1])
+        with self.assertRaises(MeasureError):
+            measure.noise_rms([1, 2], [1, math.nan])
+
+
+class SlotDelays(unittest.TestCase):
+    def run_slots(self, first, second, offset=1.25e-9):
+        period, slot = 1.25e-9, 3.75e-9
+        launches = np.arange(0, 3 * slot, period)
+        slots = [(index * slot - 0.3e-9, index * slot + period) for index in range(3)]
+        which = np.floor((launches + 0.3e-9) / slot).astype(int)
+        through = launches + np.array(first)[which]
+        arrivals = through + np.array(second)[which]
+        return measure.slot_delays(launches, through, arrivals, slots, offset, 5e-9)
+
+    def test_known(self):
+        line, deskew = self.run_slots([0.5e-9, 0.6e-9, 0.7e-9], [0.4e-9, 0.3e-9, 0.45e-9])
+        self.assertTrue(np.allclose(line, [0.5e-9, 0.6e-9, 0.7e-9]))
+        self.assertTrue(np.allclose(deskew, [0.4e-9, 0.3e-9, 0.45e-9]))
+
+    def test_edge_over_a_code_change_fails(self):
+        with self.assertRaises(MeasureError):
+            self.run_slots([0.5e-9, 2.7e-9, 0.7e-9], [0.4e-9, 0.3e-9, 0.45e-9])
+        with self.assertRaises(MeasureError):
+            self.run_slots([0.5e-9, 0.6e-9, 0.7e-9], [0.4e-9, 0.3e-9, 0.45e-9], offset=2.1e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
