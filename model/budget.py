@@ -105,6 +105,10 @@ class Estimate:
     def margin(self):
         return max(self.width - 2 * self.quantisation, 0.0) / self.unit
 
+    def save(self, path, corner):
+        np.savez_compressed(path, phases=self.phases, bathtub=self.bathtub, unit=self.unit, margin=self.margin,
+                            noise=self.noise, jitter=self.jitter, corner=corner)
+
     def figures(self):
         return {"margin_ui": self.margin, "eye_width_1e12_ui": self.width / self.unit,
                 "budget_noise_mv": self.noise * 1e3, "budget_jitter_ps": self.jitter * 1e12,

@@ -11,7 +11,7 @@ from model.stimulus import EDGE, LOGIC_EDGE, UNIT, code_sources, driver_sources,
 PERIOD = 2 * UNIT
 VREF_CODE = 32
 STEP = 5e-12
-WINDOW = 5 * PERIOD
+WINDOW = 4 * PERIOD
 SLOT = 3 * PERIOD
 BIAS_RUN = 2e-6
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
@@ -105,65 +105,95 @@ def lane_bias_start(bias, top, text=None):
     return bias.start(f"{top}.{name.lower()}", mapped)
 
 
-# Data path and strobe path in the whole lane
+# Data path: DQ and its neighbours into the lane's front
+
+STROBE_NETS = {"dqs_t", "dqs_c", "amp_p", "amp_n", "strobe", "strobe_b", "strobe_gated", "strobe_delayed",
+               "deskew_load", "div2", "div2b", "div4", "div4b"}
+FAR_STROBE = {"dqs_t_src", "dqs_c_src", "dqs_t_data", "dqs_c_data", "dqs_t_tx", "dqs_c_tx", "dqs_t_pad",
+              "dqs_c_pad", "arm_src", "clr_src", "gate_arm", "strobe_clr"}
+
+
+def front_subckt():
+    """rx_lane without its strobe path: pads, termination, VREF, bias and the DQ front, the slicer clocks as ports."""
+    ports, body = ngspice.subckt(lane_text(), "rx_lane")
+    kept = [line for line in body if line.startswith(".") or not STROBE_NETS & set(ngspice.instance_nodes(line))]
+    used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
+    if not {"clk", "clkb", "vref"} <= used:
+        raise RunError("the lane's front has no clk, clkb or vref")
+    ports = [port for port in ports if port in used] + ["clk", "clkb"]
+    return ports, "\n".join([f".subckt lane_front {' '.join(ports)}", *kept, ".ends lane_front"])
+
+
+def far_end_for_data():
+    """The lane testbench's far end, supplies and loads, without the strobe's drivers and channels."""
+    outputs = {f"q{index}" for index in range(8)} | {"wclk"}
+    kept = []
+    for line in ngspice.logical_lines((ROOT / "spice" / "lane.sp").read_text()):
+        nodes = set(ngspice.instance_nodes(line)) if not line.startswith(".") else set()
+        if line.lower().startswith("xlane") or nodes & (FAR_STROBE | outputs):
+            continue
+        kept.append(line)
+    return kept
+
 
 @dataclass
 class DataRun:
     launches: dict
-    strobe_on: float
-    strobe_off: float
     reference: float
 
 
 def data_deck(corner, bias, driver_code):
-    """The whole lane at codes 0 and 0 with the strobe running, one DQ or neighbour transition a window.
+    """DQ and both neighbours into the lane's front with the slicers clocked at 800 MHz, one transition a window.
 
-    Window 0 is quiet and gives the ripple of the clocked slicers. Every window is a whole number of strobe
-    periods, so the ripple lines up in each.
+    Window 0 is quiet and gives the ripple of the clocked slicers. Every window is four strobe periods, the
+    period of the divider, so the ripple lines up in each.
     """
     first = 5e-9
     order = ["dq_rise", "dq_fall", "below_rise", "below_fall", "above_rise", "above_fall"]
     launches = {name: first + (index + 1) * WINDOW for index, name in enumerate(order)}
-    end_windows = first + (len(order) + 1) * WINDOW
-    strobe_on, strobe_off = first - 2 * PERIOD, end_windows
-    stop = strobe_off + 4e-9
-
-    true, complement = [], [(0.0, 1)]
-    edge_time = strobe_on
-    while edge_time < strobe_off - 1e-13:
-        true += [(edge_time, 1), (edge_time + UNIT, 0)]
-        complement += [(edge_time, 0), (edge_time + UNIT, 1)]
-        edge_time += PERIOD
-    dq = [(launches["dq_rise"], 1), (launches["dq_fall"], 0)]
-    below = [(launches["below_rise"], 1), (launches["below_fall"], 0)]
-    above = [(launches["above_rise"], 1), (launches["above_fall"], 0)]
-    codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
+    stop = first + (len(order) + 1) * WINDOW + 0.1e-9
+    ports, text = front_subckt()
     vdd = corner.vdd
-    lines = [
-        ".include " + str(ROOT / "analog" / "rx_dq_front.spice"), ".include " + str(ROOT / "analog" / "rx_lane.spice"),
-        *[f".include {path}" for path in corner.farend], ".include " + str(ROOT / "spice" / "lane.sp"),
-        pwl("dq", "dq_src", levels_to_points(dq, 0, EDGE), vdd),
-        pwl("dqs_t", "dqs_t_src", levels_to_points(true, 0, EDGE), vdd),
-        pwl("dqs_c", "dqs_c_src", levels_to_points(complement, 1, EDGE), vdd),
-        pwl("near1", "near1_src", levels_to_points(below, 0, EDGE), corner.vddq),
-        pwl("near2", "near2_src", levels_to_points(above, 0, EDGE), corner.vddq),
-        pwl("arm", "arm_src", levels_to_points([(1.0e-9, 1)], 0, LOGIC_EDGE), vdd),
-        pwl("clr", "clr_src", levels_to_points([(0.3e-9, 1), (0.8e-9, 0)], 0, LOGIC_EDGE), vdd),
-        f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
-        lane_bias_start(bias, "xlane"),
-    ]
-    vectors = ["v(dq_data)", "v(dqs_t_data)", "v(dq_pad)", "v(dqs_t_pad)", "v(dqs_c_pad)", "v(xlane.xfront.outp)",
-               "v(xlane.xfront.outn)", "v(xlane.strobe)", "v(xlane.clk)", "v(xlane.clkb)", "v(wclk)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+    codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
+    clock = []
+    edge_time = first - 2 * PERIOD
+    while edge_time < stop:
+        clock += [(edge_time, 1), (edge_time + UNIT, 0)]
+        edge_time += PERIOD
+    lines = [corner.cells("rx_dq_front"), *[f".include {path}" for path in corner.farend], text,
+             *far_end_for_data(),
+             pwl("dq", "dq_src", levels_to_points([(launches["dq_rise"], 1), (launches["dq_fall"], 0)], 0, EDGE), vdd),
+             pwl("near1", "near1_src", levels_to_points([(launches["below_rise"], 1), (launches["below_fall"], 0)], 0,
+                                                        EDGE), corner.vddq),
+             pwl("near2", "near2_src", levels_to_points([(launches["above_rise"], 1), (launches["above_fall"], 0)], 0,
+                                                        EDGE), corner.vddq),
+             pwl("clock", "clock_src", levels_to_points(clock, 0, EDGE), vdd),
+             pwl("clockb", "clockb_src", levels_to_points([(time, 1 - level) for time, level in clock], 1, EDGE), vdd),
+             "* slicer clocks from CMOS buffers, their last stage as the squarer's output stage",
+             *clock_buffer("clk", "clock_src", "vdd_rx"), *clock_buffer("clkb", "clockb_src", "vdd_rx"),
+             f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
+             f"Xlane {' '.join({'vdd': 'vdd_rx', 'vss': '0', 'dq': 'dq_pad'}.get(port, port) for port in ports)} lane_front",
+             lane_bias_start(bias, "xlane")]
+    vectors = ["v(dq_pad)", "v(xlane.xfront.outp)", "v(xlane.xfront.outn)"]
+    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 20p",
               ngspice.wrdata("data.txt", vectors), ".endc"]
-    ngspice.write_deck(corner, "data", "\n".join([corner.cells()] + lines))
-    return DataRun(launches, strobe_on, strobe_off, first)
+    ngspice.write_deck(corner, "data", "\n".join(lines))
+    return DataRun(launches, first)
+
+
+def clock_buffer(output, source, supply):
+    """Two inverters from source to output."""
+    middle = f"{output}_mid"
+    return [f"XM{output}ap {middle} {source} {supply} {supply} sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"XM{output}an {middle} {source} 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            f"XM{output}bp {output} {middle} {supply} {supply} sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
+            f"XM{output}bn {output} {middle} 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58"]
 
 
 def read_data(corner, run):
-    """Step responses of the CTLE output, the strobe path at codes 0 and 0, and the write clock's delay."""
+    """Step responses of the CTLE output, and the data path from DQ's launch to its pad and to the output."""
     table = ngspice.read_table(corner.folder / "data.txt")
-    time, half = table["time"], corner.vdd / 2
+    time = table["time"]
     out = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
     found = {}
     for name, launch in run.launches.items():
@@ -171,55 +201,100 @@ def read_data(corner, run):
     level = np.interp(np.linspace(run.reference - 200e-12, run.reference, 21), time, out).mean()
     found["out_low_v"] = float(level)
 
-    # strobe launches and where they arrive
-    rises = np.arange(run.strobe_on, run.strobe_off - 1e-13, PERIOD)
-    falls = rises + UNIT
-    longest = 8 * UNIT
+    launch = run.launches["dq_rise"]
+    pad = table["v(dq_pad)"]
+    pad_low, pad_high = np.interp([launch, launch + WINDOW - 0.1e-9], time, pad)
+    swing = found["step_dq_rise"][-1]
+    found["data_pad_ps"] = 1e12 * (measure.first_crossing_after(time, pad, (pad_high + pad_low) / 2, launch, True) - launch)
+    found["data_ps"] = 1e12 * (measure.first_crossing_after(time, out, level + swing / 2, launch, True) - launch)
+    found["dq_pad_swing_v"] = float(pad_high - pad_low)
+    return found
 
-    def arrivals(vector, rising, level=half):
-        edges = measure.crossings(time, table[vector], level, rising)
-        return edges[edges > run.strobe_on]
+
+# Strobe path in the whole lane
+
+@dataclass
+class StrobeRun:
+    rises: np.ndarray
+    start: float
+
+
+def strobe_deck(corner, bias, driver_code):
+    """The whole lane at codes 0 and 0, DQ idle, eight strobe periods after the gate is armed."""
+    start = 2.5e-9
+    rises = start + PERIOD * np.arange(8)
+    true, complement = [], [(0.0, 1)]
+    for rise in rises:
+        true += [(rise, 1), (rise + UNIT, 0)]
+        complement += [(rise, 0), (rise + UNIT, 1)]
+    stop = rises[-1] + PERIOD + 3.5e-9
+    codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
+    vdd = corner.vdd
+    lines = [corner.cells("rx_dq_front", "rx_lane"), *[f".include {path}" for path in corner.farend],
+             ".include " + str(ROOT / "spice" / "lane.sp"),
+             "Vdq dq_src 0 0", "Vnear1 near1_src 0 0", "Vnear2 near2_src 0 0",
+             pwl("dqs_t", "dqs_t_src", levels_to_points(true, 0, EDGE), vdd),
+             pwl("dqs_c", "dqs_c_src", levels_to_points(complement, 1, EDGE), vdd),
+             pwl("arm", "arm_src", levels_to_points([(1.0e-9, 1)], 0, LOGIC_EDGE), vdd),
+             pwl("clr", "clr_src", levels_to_points([(0.3e-9, 1), (0.8e-9, 0)], 0, LOGIC_EDGE), vdd),
+             f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
+             lane_bias_start(bias, "xlane")]
+    vectors = ["v(dqs_t_pad)", "v(dqs_c_pad)", "v(xlane.strobe)", "v(xlane.clk)", "v(xlane.clkb)", "v(wclk)"]
+    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+              ngspice.wrdata("strobe.txt", vectors), ".endc"]
+    ngspice.write_deck(corner, "strobe", "\n".join(lines))
+    return StrobeRun(rises, start)
+
+
+def read_strobe(corner, run):
+    """DQS launch to pad, to the squarer's output and to the slicer clocks at codes 0 and 0, and wclk behind clk."""
+    table = ngspice.read_table(corner.folder / "strobe.txt")
+    time, half = table["time"], corner.vdd / 2
+    falls = run.rises + UNIT
+
+    def after(vector, rising, level=half, signal=None):
+        edges = measure.crossings(time, table[vector] if signal is None else signal, level, rising)
+        return edges[edges > run.start - 0.1e-9]
 
     pad = table["v(dqs_t_pad)"] - table["v(dqs_c_pad)"]
-    pad_edges = measure.crossings(time, pad, 0.0, True)
-    found["strobe_pad_ps"] = 1e12 * np.mean(measure.paired_delays(rises, pad_edges[pad_edges > run.strobe_on], longest))
-    for edge, launched, clock in (("rise", rises, "v(xlane.clk)"), ("fall", falls, "v(xlane.clkb)")):
-        squarer = arrivals("v(xlane.strobe)", edge == "rise")
-        found[f"gate_{edge}_ps"] = 1e12 * np.mean(measure.paired_delays(launched, squarer, longest))
-        found[f"strobe_{edge}_ps"] = 1e12 * np.mean(measure.paired_delays(launched, arrivals(clock, True), longest))
+    found = {"strobe_pad_ps": 1e12 * measure.strobe_delay(run.rises, after(None, True, 0.0, pad), UNIT)}
+    for edge, launches, clock in (("rise", run.rises, "v(xlane.clk)"), ("fall", falls, "v(xlane.clkb)")):
+        found[f"gate_{edge}_ps"] = 1e12 * measure.strobe_delay(launches, after("v(xlane.strobe)", edge == "rise"), UNIT)
+        found[f"strobe_{edge}_ps"] = 1e12 * measure.strobe_delay(launches, after(clock, True), UNIT)
 
-    # write clock behind the slicer clock
-    clock = arrivals("v(xlane.clk)", True)
-    writes = arrivals("v(wclk)", True)
-    if writes.size < 2 or writes.size * 4 + 4 < clock.size:
-        raise RunError(f"{writes.size} write clock edges for {clock.size} slicer clock edges")
-    delays = [write - clock[clock < write][-1] for write in writes]
-    found["wclk_ps"] = 1e12 * float(np.mean(delays))
-
-    # data path, for the print only: DQ pad crossing and CTLE output crossing after the DQ rise
-    launch = run.launches["dq_rise"]
-    pad_high = np.interp(launch + WINDOW - 0.1e-9, time, table["v(dq_pad)"])
-    pad_low = np.interp(launch, time, table["v(dq_pad)"])
-    found["data_pad_ps"] = 1e12 * (measure.first_crossing_after(time, table["v(dq_pad)"], (pad_high + pad_low) / 2,
-                                                                launch, True) - launch)
-    swing = found["step_dq_rise"][-1]
-    found["data_path_ps"] = 1e12 * (measure.first_crossing_after(time, out, level + swing / 2, launch, True)
-                                    - launch) - found["data_pad_ps"]
-    found["dq_pad_swing_v"] = float(pad_high - pad_low)
+    clock = after("v(xlane.clk)", True)
+    writes = after("v(wclk)", True)
+    if writes.size != 2:
+        raise RunError(f"{writes.size} write clock edges for eight strobe periods, not 2")
+    found["wclk_ps"] = 1e12 * float(np.mean([write - clock[clock < write][-1] for write in writes]))
     return found
 
 
 # Delay lines code by code
 
 def lines_subckt():
-    """rx_lane without the strobe's pads, amplifier and squarer, with the squarer's output net as a port."""
+    """rx_lane with only its strobe path from the squarer's output on, and the DQ front that loads the clocks.
+
+    The strobe's pads, amplifier and squarer go, and so do the terminations and the VREF ladder with its
+    loads, which only load static nets here. The squarer's output net and vref become ports.
+    """
     ports, body = ngspice.subckt(lane_text(), "rx_lane")
-    dropped = {"dqs_t", "dqs_c", "amp_p", "amp_n"}
-    kept = [line for line in body if line.startswith(".") or not dropped & set(ngspice.instance_nodes(line))]
+    dropped_nets = {"dqs_t", "dqs_c", "amp_p", "amp_n"}
+    dropped_cells = {"rx_vref", "rx_term"}
+    kept = []
+    for line in body:
+        if line.startswith("."):
+            kept.append(line)
+            continue
+        nodes = set(ngspice.instance_nodes(line))
+        cell = line.split()[-1].lower() if line[0].lower() == "x" else ""
+        if nodes & dropped_nets or cell in dropped_cells or ("vref" in nodes and cell != "rx_dq_front"):
+            continue
+        kept.append(line)
     used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
-    if "strobe" not in used:
-        raise RunError("rx_lane has no net strobe between the squarer and the gate")
-    ports = [port for port in ports if port in used] + ["strobe"]
+    if "strobe" not in used or "vref" not in used:
+        raise RunError("rx_lane has no net strobe between the squarer and the gate, or no vref into its front")
+    ports = [port for port in ports if port in used] + ["strobe", "vref"]
     return ports, "\n".join([f".subckt lane_lines {' '.join(ports)}", *kept, ".ends lane_lines"])
 
 
@@ -228,20 +303,24 @@ class LinesRun:
     slots: list
     offset: float
     strobe_on: float
-    strobe_off: float
+
+
+# Codes stepped in the lines run. Both lines are thermometer segments over three binary bits, so each
+# table is built from code 0, the three binary codes and every segment; the other codes check the sum.
+DQS_CODES = [0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 7, 63, 37, 0]
+DESKEW_CODES = [0, 1, 2, 4, 8, 16, 24, 7, 31, 21, 13, 27, 5, 19, 0]
 
 
 def lines_deck(corner, bias):
     """Both delay lines in the lane's wiring and loads, their codes stepped together slot by slot.
 
-    Slot k holds DQS code k and deskew code k mod 32, the deskew code changing a strobe period after the
-    DQS code, and one more slot repeats codes 0 and 0 to check the settled bias start. A CMOS buffer with
-    the squarer's output stage drives the gate.
+    The deskew code changes a strobe period after the DQS code, and the last slot repeats codes 0 and 0 to
+    check the settled bias start. A CMOS buffer with the squarer's output stage drives the gate.
     """
     ports, text = lines_subckt()
     vdd = corner.vdd
     strobe_on = 2e-9
-    count = 65
+    count = len(DQS_CODES)
     slot_start = [strobe_on + index * SLOT - 0.3e-9 for index in range(count)]
     slots = [(start, start + 0.3e-9 + PERIOD) for start in slot_start]
     offset = PERIOD
@@ -255,8 +334,6 @@ def lines_deck(corner, bias):
                 waves[bit].append((start + delay, (code >> bit) & 1))
         return waves
 
-    dqs = code_changes([index % 64 for index in range(count)], 6, 0.0)
-    deskew = code_changes([index % 32 for index in range(count)], 5, offset)
     strobe = []
     edge_time = strobe_on
     while edge_time < strobe_off - 1e-13:
@@ -264,42 +341,49 @@ def lines_deck(corner, bias):
         edge_time += PERIOD
 
     nets = {"vdd": "vdd_rx", "vss": "0"}
-    lines = [corner.cells(), text, "Vdd_rx vdd_rx 0 {vdd}", REF_CLOCK, f"Vbias_en bias_en 0 {vdd}",
-             "Rdq dq 0 40",
+    lines = [corner.cells("rx_dq_front"), text, "Vdd_rx vdd_rx 0 {vdd}", REF_CLOCK, f"Vbias_en bias_en 0 {vdd}",
+             "Rdq dq 0 40", f"Vvref vref 0 {0.1 * vdd}",
              pwl("strobe", "strobe_src", levels_to_points(strobe, 0, EDGE), vdd),
              "* source buffer, its last stage as the squarer's output stage",
-             "XMsp strobe_mid strobe_src vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "XMsn strobe_mid strobe_src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "XMbp strobe_drive strobe_mid vdd_rx vdd_rx sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16",
-             "XMbn strobe_drive strobe_mid 0 0 sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-             "Rstrobe strobe_drive strobe 1",
+             *clock_buffer("strobe_drive", "strobe_src", "vdd_rx"), "Rstrobe strobe_drive strobe 1",
              pwl("arm", "arm_src", levels_to_points([(1.0e-9, 1)], 0, LOGIC_EDGE), vdd),
              pwl("clr", "clr_src", levels_to_points([(0.3e-9, 1), (0.8e-9, 0)], 0, LOGIC_EDGE), vdd),
              "Rarm arm_src gate_arm 200", "Rclr clr_src strobe_clr 200"]
-    static = {"term_en": (31, 5), "vref_code": (VREF_CODE, 6)}
-    for name, (code, width) in static.items():
-        for bit in range(width):
-            lines.append(f"V{name}{bit} {name}{bit} 0 {((code >> bit) & 1) * vdd}")
-    for name, waves in (("dqs_code", dqs), ("deskew_code", deskew)):
-        for bit, changes in waves.items():
+    for name, codes, width, delay in (("dqs_code", DQS_CODES, 6, 0.0), ("deskew_code", DESKEW_CODES, 5, offset)):
+        for bit, changes in code_changes(codes, width, delay).items():
             lines.append(pwl(f"{name}{bit}", f"{name}{bit}", levels_to_points(changes, 0, LOGIC_EDGE), vdd))
-    loads = [f"C{port} {port} 0 10f" for port in ports if port.startswith("q")] + ["Cwclk wclk 0 20f"]
-    lines += loads
+    lines += [f"C{port} {port} 0 10f" for port in ports if port.startswith("q")] + ["Cwclk wclk 0 20f"]
     lines.append(f"Xl {' '.join(nets.get(port, port) for port in ports)} lane_lines")
-    lines.append(lines_bias_start(bias))
+    lines.append(lane_bias_start(bias, "xl"))
     vectors = ["v(strobe)", "v(xl.strobe_delayed)", "v(xl.clk)", "v(xl.clkb)"]
     lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
               ngspice.wrdata("lines.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "lines", "\n".join(lines))
-    return LinesRun(slots, offset, strobe_on, strobe_off)
+    return LinesRun(slots, offset, strobe_on)
 
 
-def lines_bias_start(bias):
-    ports, body = ngspice.subckt(lane_text(), "rx_lane")
-    name, nets = ngspice.instance(lane_text(), "rx_lane", "rx_bias")
-    outside = {port: port for port in ports}
-    mapped = {port: net_in(outside, "xl", net) for port, net in zip(bias.ports, nets)}
-    return bias.start(f"xl.{name.lower()}", mapped)
+def code_table(codes, delays, width, segment_bits=3):
+    """Delay at every code from the delays at code 0, at each binary code and at each thermometer segment.
+
+    Returns (table relative to code 0, largest miss of the sum at the codes measured twice or as checks).
+    """
+    measured = {}
+    for code, delay in zip(codes, delays):
+        measured.setdefault(code, []).append(delay)
+    mean = {code: float(np.mean(values)) for code, values in measured.items()}
+    binary = [1 << bit for bit in range(segment_bits)]
+    segments = [segment << segment_bits for segment in range(1, 1 << (width - segment_bits))]
+    missing = [code for code in [0, *binary, *segments] if code not in mean]
+    if missing:
+        raise RunError(f"no delay measured at codes {missing}")
+    table = np.zeros(1 << width)
+    for code in range(1 << width):
+        low, high = code & ((1 << segment_bits) - 1), code >> segment_bits
+        total = mean[high << segment_bits] if high else mean[0]
+        total += sum(mean[weight] - mean[0] for weight in binary if low & weight)
+        table[code] = total - mean[0]
+    miss = max(abs(value - mean[0] - table[code]) for code, values in measured.items() for value in values)
+    return table, miss
 
 
 def read_lines(corner, run):
@@ -308,18 +392,18 @@ def read_lines(corner, run):
     time, half = table["time"], corner.vdd / 2
     longest = 6e-9
     found = {}
+    misses = []
     for edge, rising, clock in (("rise", True, "v(xl.clk)"), ("fall", False, "v(xl.clkb)")):
-        launches = measure.crossings(time, table["v(strobe)"], half, rising)
-        through = measure.crossings(time, table["v(xl.strobe_delayed)"], half, rising)
-        arrivals = measure.crossings(time, table[clock], half, True)
-        launches, through, arrivals = (edges[edges > run.strobe_on - 0.1e-9] for edges in (launches, through, arrivals))
+        edges = [measure.crossings(time, table[vector], half, direction) for vector, direction in
+                 (("v(strobe)", rising), ("v(xl.strobe_delayed)", rising), (clock, True))]
+        launches, through, arrivals = (found_edges[found_edges > run.strobe_on - 0.1e-9] for found_edges in edges)
         slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
-        found[f"dqs_{edge}_ps"] = 1e12 * (line[:64] - line[0])
-        repeat = deskew[:64].reshape(2, 32)
-        found[f"deskew_{edge}_ps"] = 1e12 * (repeat.mean(axis=0) - repeat.mean(axis=0)[0])
-        found[f"deskew_repeat_{edge}_ps"] = 1e12 * float(np.max(np.abs(repeat[0] - repeat[1])))
-        found[f"bias_drift_{edge}_ps"] = 1e12 * float(abs(line[64] + deskew[64] - line[0] - deskew[0]))
+        found[f"dqs_{edge}_ps"], line_miss = code_table(DQS_CODES, 1e12 * line, 6)
+        found[f"deskew_{edge}_ps"], deskew_miss = code_table(DESKEW_CODES, 1e12 * deskew, 5, segment_bits=3)
+        misses += [line_miss, deskew_miss]
+        found[f"bias_drift_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
+    found["table_miss_ps"] = max(misses)
     return found
 
 
@@ -431,12 +515,14 @@ def characterise(corner, run_name):
     read_bias(corner, bias)
 
     data = data_deck(corner, bias, driver_code)
+    strobe = strobe_deck(corner, bias, driver_code)
     lines = lines_deck(corner, bias)
     vref_node = vref_deck(corner)
     noise_deck(corner, driver_code)
-    texts = ngspice.run_decks(corner, ["data", "lines", "vref", "noise"])
+    texts = ngspice.run_decks(corner, ["data", "strobe", "lines", "vref", "noise"])
 
-    found = read_data(corner, data) | read_lines(corner, lines) | read_vref(corner, texts["vref"], vref_node)
+    found = read_data(corner, data) | read_strobe(corner, strobe) | read_lines(corner, lines)
+    found |= read_vref(corner, texts["vref"], vref_node)
     found |= read_noise(corner)
     found |= {"unit_ps": UNIT * 1e12, "step_ps": STEP * 1e12, "vref_char_code": VREF_CODE,
               "offset_sigma_mv": OFFSET_SIGMA * 1e3, "jitter_ps": JITTER_RMS * 1e12, "bias_settle_ns": bias.settle * 1e9,
@@ -451,10 +537,9 @@ def figures(parameters):
              for name in ("dqs", "deskew")}
     return {
         "strobe_path_ps": parameters["strobe_rise_ps"], "strobe_path_fall_ps": parameters["strobe_fall_ps"],
-        "data_path_ps": parameters["data_path_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
+        "data_path_ps": parameters["data_ps"], "table_miss_ps": parameters["table_miss_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
         "dqs_step_max_ps": steps["dqs"]["step_max"], "dqs_range_ps": steps["dqs"]["range"],
         "deskew_step_max_ps": steps["deskew"]["step_max"], "deskew_range_ps": steps["deskew"]["range"],
-        "deskew_repeat_ps": max(parameters["deskew_repeat_rise_ps"], parameters["deskew_repeat_fall_ps"]),
         "bias_start_error_ps": max(parameters["bias_drift_rise_ps"], parameters["bias_drift_fall_ps"]),
         "bias_settle_ns": parameters["bias_settle_ns"], "vref_settle_ns": parameters["vref_settle_ns"],
         "vref_gain": parameters["vref_gain"], "noise_mv": parameters["noise_mv"],

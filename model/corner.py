@@ -31,6 +31,7 @@ def model_stage(corner, stage):
     show({name: value for name, value in trained.items() if name != "trace"})
     estimate = budget.estimate(found.parameters, trained)
     show(estimate.figures())
+    estimate.save(corner.folder / "bathtub.npz", corner.name)
     return found, trained
 
 

@@ -178,7 +178,7 @@ module rx_byte_model (
     step_count = 0;
     while (!$feof(handle)) begin
       status = $fscanf(handle, "%s %d", name, count);
-      if (status == -1) break;
+      if (status != 2 && $feof(handle)) break;
       if (status != 2) $fatal(1, "rx_byte_model: %s is garbled after %0d entries", file, found);
       if (expected_count(name) > 0 && count != expected_count(name))
         $fatal(1, "rx_byte_model: %0s holds %0d values", name, count);
