@@ -3,8 +3,10 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/damrx.toml
 CORNER ?= tt
 LANE_RUN = build/signoff/damrx.sim.lane/spec/lane/$(CORNER)
+MODEL_RUN = build/signoff/damrx.sim.model/spec/model/$(CORNER)
+DATE := $(shell date +%Y-%m-%d)
 
-.PHONY: setup test lane bench drift signoff plots clean
+.PHONY: setup test lane model model-plots dqs-sweep bench drift signoff plots clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv build/venv
@@ -20,6 +22,24 @@ test: $(PYTHON)
 lane: $(PYTHON)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 	$(PYTHON) model/plot_eye.py $(LANE_RUN)/eye.npz doc/plots/lane_eye_$(CORNER).png --label "make lane CORNER=$(CORNER)"
+
+# characterisation, training on the model and the budget at one corner, with the training trace and bathtub
+model: $(PYTHON)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(MAKE) model-plots
+
+model-plots: $(PYTHON)
+	$(PYTHON) model/plot_training.py $(MODEL_RUN)/trace.txt doc/plots/training_$(CORNER).png \
+		--label "make model CORNER=$(CORNER), $(DATE)"
+	$(PYTHON) model/plot_bathtub.py $(MODEL_RUN)/bathtub.npz doc/plots/bathtub_$(CORNER).png \
+		--label "make model CORNER=$(CORNER), $(DATE)"
+
+# the transistor lane with the trained DQS code and three steps either way of it, at tt; about two hours
+dqs-sweep: $(PYTHON)
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/corner.py sweep --header build/signoff/damrx.sim.model/spec/model/tt/header.spice \
+		--netlist build/signoff/damrx.sim.model/spec/model/tt/cells.spice --folder build/sweep/tt \
+		--steps 3 --out doc/sweeps/dqs_sweep_tt.rst
 
 # one bench at one corner, e.g. make bench BENCH=ctle_ac CORNER=ss
 bench: $(PYTHON)

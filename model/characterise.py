@@ -257,10 +257,13 @@ def read_strobe(corner, run):
         return edges[edges > run.start - 0.1e-9]
 
     pad = table["v(dqs_t_pad)"] - table["v(dqs_c_pad)"]
-    found = {"strobe_pad_ps": 1e12 * measure.strobe_delay(run.rises, after(None, True, 0.0, pad), UNIT)}
+    settle = run.rises.size // 2
+    found = {"strobe_pad_ps": 1e12 * measure.strobe_delay(run.rises, after(None, True, 0.0, pad), UNIT, settle)}
     for edge, launches, clock in (("rise", run.rises, "v(xlane.clk)"), ("fall", falls, "v(xlane.clkb)")):
-        found[f"gate_{edge}_ps"] = 1e12 * measure.strobe_delay(launches, after("v(xlane.strobe)", edge == "rise"), UNIT)
-        found[f"strobe_{edge}_ps"] = 1e12 * measure.strobe_delay(launches, after(clock, True), UNIT)
+        found[f"gate_{edge}_ps"] = 1e12 * measure.strobe_delay(launches, after("v(xlane.strobe)", edge == "rise"),
+                                                               UNIT, settle)
+        found[f"strobe_{edge}_ps"] = 1e12 * measure.strobe_delay(launches, after(clock, True), UNIT, settle)
+        found[f"first_{edge}_ps"] = 1e12 * measure.strobe_delay(launches[:1], after(clock, True), UNIT)
 
     clock = after("v(xlane.clk)", True)
     writes = after("v(wclk)", True)
@@ -273,14 +276,14 @@ def read_strobe(corner, run):
 # Delay lines code by code
 
 def lines_subckt():
-    """rx_lane with only its strobe path from the squarer's output on, and the DQ front that loads the clocks.
+    """rx_lane's strobe path from the squarer's output to the deskew, with the bias and the lane's own loads.
 
-    The strobe's pads, amplifier and squarer go, and so do the terminations and the VREF ladder with its
-    loads, which only load static nets here. The squarer's output net and vref become ports.
+    The slicers, divider and demultiplexer on clk and clkb are left out: they add the same delay at every
+    code, and the strobe deck measures the whole path at codes 0 and 0.
     """
     ports, body = ngspice.subckt(lane_text(), "rx_lane")
-    dropped_nets = {"dqs_t", "dqs_c", "amp_p", "amp_n"}
-    dropped_cells = {"rx_vref", "rx_term"}
+    dropped_nets = {"dqs_t", "dqs_c", "amp_p", "amp_n", "vref"}
+    dropped_cells = {"rx_vref", "rx_term", "rx_dq_front", "rx_clkdiv", "rx_demux"}
     kept = []
     for line in body:
         if line.startswith("."):
@@ -288,13 +291,12 @@ def lines_subckt():
             continue
         nodes = set(ngspice.instance_nodes(line))
         cell = line.split()[-1].lower() if line[0].lower() == "x" else ""
-        if nodes & dropped_nets or cell in dropped_cells or ("vref" in nodes and cell != "rx_dq_front"):
-            continue
-        kept.append(line)
+        if not (nodes & dropped_nets or cell in dropped_cells):
+            kept.append(line)
     used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
-    if "strobe" not in used or "vref" not in used:
-        raise RunError("rx_lane has no net strobe between the squarer and the gate, or no vref into its front")
-    ports = [port for port in ports if port in used] + ["strobe", "vref"]
+    if not {"strobe", "clk", "clkb"} <= used:
+        raise RunError("rx_lane has no net strobe between the squarer and the gate, or no clk and clkb")
+    ports = [port for port in ports if port in used] + ["strobe"]
     return ports, "\n".join([f".subckt lane_lines {' '.join(ports)}", *kept, ".ends lane_lines"])
 
 
@@ -306,9 +308,10 @@ class LinesRun:
 
 
 # Codes stepped in the lines run. Both lines are thermometer segments over three binary bits, so each
-# table is built from code 0, the three binary codes and every segment; the other codes check the sum.
-DQS_CODES = [0, 1, 2, 4, 8, 16, 24, 32, 40, 48, 56, 7, 63, 37, 0]
-DESKEW_CODES = [0, 1, 2, 4, 8, 16, 24, 7, 31, 21, 13, 27, 5, 19, 0]
+# table is built from every segment and from every binary pattern at the lowest and highest segment; the
+# other codes check it. Code 0 comes again last, to see how far the line moved during the run.
+DQS_CODES = [*range(8), 8, 16, 24, 32, 40, 48, *range(56, 64), 37, 21, 45, 0]
+DESKEW_CODES = [*range(8), 8, 16, *range(24, 32), 13, 21, 11, 19, 15, 9, 18, 0]
 
 
 def lines_deck(corner, bias):
@@ -341,8 +344,7 @@ def lines_deck(corner, bias):
         edge_time += PERIOD
 
     nets = {"vdd": "vdd_rx", "vss": "0"}
-    lines = [corner.cells("rx_dq_front"), text, "Vdd_rx vdd_rx 0 {vdd}", REF_CLOCK, f"Vbias_en bias_en 0 {vdd}",
-             "Rdq dq 0 40", f"Vvref vref 0 {0.1 * vdd}",
+    lines = [corner.cells(), text, "Vdd_rx vdd_rx 0 {vdd}", REF_CLOCK, f"Vbias_en bias_en 0 {vdd}",
              pwl("strobe", "strobe_src", levels_to_points(strobe, 0, EDGE), vdd),
              "* source buffer, its last stage as the squarer's output stage",
              *clock_buffer("strobe_drive", "strobe_src", "vdd_rx"), "Rstrobe strobe_drive strobe 1",
@@ -352,7 +354,6 @@ def lines_deck(corner, bias):
     for name, codes, width, delay in (("dqs_code", DQS_CODES, 6, 0.0), ("deskew_code", DESKEW_CODES, 5, offset)):
         for bit, changes in code_changes(codes, width, delay).items():
             lines.append(pwl(f"{name}{bit}", f"{name}{bit}", levels_to_points(changes, 0, LOGIC_EDGE), vdd))
-    lines += [f"C{port} {port} 0 10f" for port in ports if port.startswith("q")] + ["Cwclk wclk 0 20f"]
     lines.append(f"Xl {' '.join(nets.get(port, port) for port in ports)} lane_lines")
     lines.append(lane_bias_start(bias, "xl"))
     vectors = ["v(strobe)", "v(xl.strobe_delayed)", "v(xl.clk)", "v(xl.clkb)"]
@@ -360,30 +361,6 @@ def lines_deck(corner, bias):
               ngspice.wrdata("lines.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "lines", "\n".join(lines))
     return LinesRun(slots, offset, strobe_on)
-
-
-def code_table(codes, delays, width, segment_bits=3):
-    """Delay at every code from the delays at code 0, at each binary code and at each thermometer segment.
-
-    Returns (table relative to code 0, largest miss of the sum at the codes measured twice or as checks).
-    """
-    measured = {}
-    for code, delay in zip(codes, delays):
-        measured.setdefault(code, []).append(delay)
-    mean = {code: float(np.mean(values)) for code, values in measured.items()}
-    binary = [1 << bit for bit in range(segment_bits)]
-    segments = [segment << segment_bits for segment in range(1, 1 << (width - segment_bits))]
-    missing = [code for code in [0, *binary, *segments] if code not in mean]
-    if missing:
-        raise RunError(f"no delay measured at codes {missing}")
-    table = np.zeros(1 << width)
-    for code in range(1 << width):
-        low, high = code & ((1 << segment_bits) - 1), code >> segment_bits
-        total = mean[high << segment_bits] if high else mean[0]
-        total += sum(mean[weight] - mean[0] for weight in binary if low & weight)
-        table[code] = total - mean[0]
-    miss = max(abs(value - mean[0] - table[code]) for code, values in measured.items() for value in values)
-    return table, miss
 
 
 def read_lines(corner, run):
@@ -399,10 +376,15 @@ def read_lines(corner, run):
         launches, through, arrivals = (found_edges[found_edges > run.strobe_on - 0.1e-9] for found_edges in edges)
         slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
-        found[f"dqs_{edge}_ps"], line_miss = code_table(DQS_CODES, 1e12 * line, 6)
-        found[f"deskew_{edge}_ps"], deskew_miss = code_table(DESKEW_CODES, 1e12 * deskew, 5, segment_bits=3)
+        found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
+        # The lines slow down while the strobe runs, about evenly in time, so the tables are taken back to the
+        # middle of the run along the straight line through the two code-0 slots.
+        share = np.arange(line.size) / (line.size - 1) - 0.5
+        line = line - share * (line[-1] - line[0])
+        deskew = deskew - share * (deskew[-1] - deskew[0])
+        found[f"dqs_{edge}_ps"], line_miss = measure.code_table(DQS_CODES, 1e12 * line, 6)
+        found[f"deskew_{edge}_ps"], deskew_miss = measure.code_table(DESKEW_CODES, 1e12 * deskew, 5)
         misses += [line_miss, deskew_miss]
-        found[f"bias_drift_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
     found["table_miss_ps"] = max(misses)
     return found
 
@@ -540,7 +522,7 @@ def figures(parameters):
         "data_path_ps": parameters["data_ps"], "table_miss_ps": parameters["table_miss_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
         "dqs_step_max_ps": steps["dqs"]["step_max"], "dqs_range_ps": steps["dqs"]["range"],
         "deskew_step_max_ps": steps["deskew"]["step_max"], "deskew_range_ps": steps["deskew"]["range"],
-        "bias_start_error_ps": max(parameters["bias_drift_rise_ps"], parameters["bias_drift_fall_ps"]),
+        "line_repeat_ps": max(parameters["line_repeat_rise_ps"], parameters["line_repeat_fall_ps"]),
         "bias_settle_ns": parameters["bias_settle_ns"], "vref_settle_ns": parameters["vref_settle_ns"],
         "vref_gain": parameters["vref_gain"], "noise_mv": parameters["noise_mv"],
     }

@@ -35,19 +35,44 @@ def model_stage(corner, stage):
     return found, trained
 
 
+def sweep(corner, found, trained, steps, out):
+    """The transistor lane at the trained DQS code and steps codes either way, recorded as a table."""
+    rows = []
+    for step in range(-steps, steps + 1):
+        code = int(trained["dqs_code"]) + step
+        if not 0 <= code <= 63:
+            continue
+        figures = lane.lane(corner, found, trained | {"dqs_code": code}, name=f"lane_dqs{code}")
+        rows.append((step, code, figures["errors"], figures["bits"], figures["bits_missing"], figures["clk_offset_ui"]))
+        print(f"dqs_step {step}: code {code}, {figures['errors']} errors in {figures['bits']} bits", flush=True)
+    header = ["DQS code step", "DQS code", "errors", "bits compared", "bits missing", "clk against eye centre, UI"]
+    lines = [f"Transistor lane at {corner.name} around the trained DQS code ({corner.name}, "
+             f"model/corner.py sweep, {datetime.date.today().isoformat()}).", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {value:.3f}" if isinstance(value, float) else f"     - {value}" for value in row[1:]]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("stage", choices=["model", "lane"])
+    parser.add_argument("stage", choices=["model", "lane", "sweep"])
     parser.add_argument("--header")
     parser.add_argument("--netlist")
     parser.add_argument("--folder")
     parser.add_argument("--farend", nargs="*", help="far-end netlists in place of dram/")
+    parser.add_argument("--steps", type=int, default=3, help="DQS code steps either way of the trained code")
+    parser.add_argument("--out", help="table of the sweep")
     args = parser.parse_args(argv)
     try:
         corner = Corner(args.header, args.netlist, args.folder, args.farend)
         found, trained = model_stage(corner, args.stage)
         if args.stage == "lane":
             show(lane.lane(corner, found, trained))
+        if args.stage == "sweep":
+            sweep(corner, found, trained, args.steps, args.out or corner.folder / "dqs_sweep.rst")
         show({"characterise_cpu_s": sum(corner.cpu_seconds.values())})
     except (RunError, MeasureError, ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -28,14 +28,14 @@ def stimulus(corner, pattern, codes, driver_code):
         f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd)])
 
 
-def deck(corner, pattern, codes, found):
+def deck(corner, pattern, codes, found, table):
     parts = [ROOT / "analog" / "rx_dq_front.spice", ROOT / "analog" / "rx_lane.spice", *corner.farend,
              ROOT / "spice" / "lane.sp"]
     return "\n".join([corner.cells(), *[f".include {path}" for path in parts],
                       stimulus(corner, pattern, codes, found.driver_code),
                       characterise.lane_bias_start(found.bias, "xlane"),
                       ".control", f"save {' '.join(SAVED)}", f"tran 2p {pattern.end:.4e} 0 10p",
-                      ngspice.wrdata("lane.txt", SAVED), ".endc"])
+                      ngspice.wrdata(table, SAVED), ".endc"])
 
 
 # Model on the lane's pattern
@@ -80,11 +80,11 @@ def run_model(corner, params_path, pattern, codes, settle_ns):
 
 # The lane
 
-def lane(corner, found, trained):
+def lane(corner, found, trained, name="lane"):
     codes = measure.lane_codes(trained)
     pattern = Pattern()
-    ngspice.ngspice(corner, "lane", deck(corner, pattern, codes, found))
-    table = ngspice.read_table(corner.folder / "lane.txt")
+    ngspice.ngspice(corner, name, deck(corner, pattern, codes, found, f"{name}.txt"))
+    table = ngspice.read_table(corner.folder / f"{name}.txt")
     time, half = table["time"], corner.vdd / 2
     model = run_model(corner, corner.folder / "params.txt", pattern, codes, found.parameters["bias_settle_ns"])
 
@@ -148,5 +148,5 @@ def lane(corner, found, trained):
         "model_errors": model_errors, "vref_code": codes["vref_code"], "dqs_code": codes["dqs_code"],
         "deskew_code": codes["deskew_code"], "slip": codes["slip"], "data_delay_ps": delay * 1e12,
         "code_pu": found.driver_code[0], "code_pd": found.driver_code[1], "bits_simulated": simulated,
-        "cpu_s_per_bit": corner.cpu_seconds["lane"] / simulated,
+        "cpu_s_per_bit": corner.cpu_seconds[name] / simulated,
     }

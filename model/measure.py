@@ -333,6 +333,34 @@ def slot_delays(launches, through, arrivals, slots, offset, longest):
     return np.array(first), np.array(second)
 
 
+def code_table(codes, delays, width, segment_bits=3):
+    """Delay at every code, relative to code 0, from the codes measured.
+
+    Every thermometer segment is measured, and every binary pattern at the lowest and at the highest
+    segment; a pattern's share is taken as moving in a straight line between the two. Returns the table
+    and the largest miss of the table at the codes measured.
+    """
+    measured = {}
+    for code, delay in zip(codes, delays):
+        measured.setdefault(code, []).append(delay)
+    mean = {code: float(np.mean(values)) for code, values in measured.items()}
+    patterns = 1 << segment_bits
+    top = (1 << (width - segment_bits)) - 1
+    needed = [*range(patterns), *[segment * patterns for segment in range(1, top + 1)],
+              *[top * patterns + low for low in range(patterns)]]
+    missing = [code for code in needed if code not in mean]
+    if missing:
+        raise MeasureError(f"no delay measured at codes {missing}")
+    table = np.zeros(1 << width)
+    for code in range(1 << width):
+        segment, low = divmod(code, patterns)
+        bottom = mean[low] - mean[0]
+        upper = mean[top * patterns + low] - mean[top * patterns]
+        table[code] = mean[segment * patterns] - mean[0] + bottom + (upper - bottom) * segment / top
+    miss = max(abs(value - mean[0] - table[code]) for code, values in measured.items() for value in values)
+    return table, miss
+
+
 # Bit compare of the lane
 
 def compare_read(sent, groups, slip):
@@ -384,11 +412,13 @@ def data_delay(time, signal, launches, longest):
     return float(np.mean(paired_delays(launches, inside, longest)))
 
 
-def strobe_delay(launches, arrivals, unit):
-    """Mean delay from each strobe edge sent to its slicer clock edge.
+def strobe_delay(launches, arrivals, unit, settle=0):
+    """Mean delay from each strobe edge sent to its slicer clock edge, leaving out the first settle edges.
 
     The arrivals are counted from the first launch to the last launch's delay and half a UI more, and every
-    launch must have one, so a lost or extra pulse fails instead of pairing the edges one period off.
+    launch must have one, so a lost or extra pulse fails instead of pairing the edges one period off. The
+    first edges after an idle strobe come late through the channel's long tail, so they can be left out of
+    the mean and of the spread check.
     """
     launches = np.sort(_finite("launches", launches))
     arrivals = np.sort(np.asarray(arrivals, dtype=float))
@@ -397,7 +427,9 @@ def strobe_delay(launches, arrivals, unit):
         raise MeasureError("no clock edge follows the first strobe edge")
     first = arrivals[0] - launches[0]
     arrivals = arrivals[arrivals < launches[-1] + first + unit / 2]
-    delays = paired_delays(launches, arrivals, first + unit)
+    delays = paired_delays(launches, arrivals, first + unit)[settle:]
+    if not delays.size:
+        raise MeasureError("no edge is left after the settling ones")
     if delays.max() - delays.min() > unit / 4:
         raise MeasureError("the strobe delays spread over more than a quarter UI, so the edges don't pair")
     return float(np.mean(delays))

@@ -19,8 +19,15 @@ class Corner:
     """Where and at what corner the decks run, from signoff's environment or the command line."""
 
     def __init__(self, header=None, netlist=None, folder=None, farend=None):
+        # Outside signoff, the corner's name and levels come from a header that signoff wrote.
+        written = {}
+        if header and Path(header).is_file():
+            text = Path(header).read_text()
+            written = dict(re.findall(r"(?m)^\.param (vdd|vddq)=(\S+)$", text))
+            written["corner"] = text.split("\n")[0].lstrip("* ").split()[0] if text.startswith("*") else None
+
         def given(name):
-            value = os.environ.get(f"SIGNOFF_{name.upper()}")
+            value = os.environ.get(f"SIGNOFF_{name.upper()}", written.get(name))
             if value is None:
                 raise RunError(f"SIGNOFF_{name.upper()} is not set; run this through signoff or give its value")
             return value

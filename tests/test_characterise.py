@@ -120,5 +120,25 @@ class SlotDelays(unittest.TestCase):
             self.run_slots([0.5e-9, 0.6e-9, 0.7e-9], [0.4e-9, 0.3e-9, 0.45e-9], offset=2.1e-9)
 
 
+class CodeTable(unittest.TestCase):
+    codes = [*range(8), 8, 16, *range(24, 32), 13, 21, 0]
+
+    def test_segments_and_binary_weights_that_grow(self):
+        truth = np.array([10.0 * code + 0.5 * (code % 8) * (code // 8) + 3.0 * (code % 8 == 7) for code in range(32)])
+        table, miss = measure.code_table(self.codes, truth[self.codes], 5)
+        self.assertTrue(np.allclose(table, truth - truth[0]))
+        self.assertLess(miss, 1e-9)
+
+    def test_miss_is_reported(self):
+        truth = np.array([10.0 * code for code in range(32)])
+        measured = truth[self.codes]
+        measured[18] += 7.0
+        self.assertTrue(math.isclose(measure.code_table(self.codes, measured, 5)[1], 7.0))
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.code_table([*range(7), 8, 16, *range(24, 32)], np.arange(17.0), 5)
+
+
 if __name__ == "__main__":
     unittest.main()
