@@ -1,5 +1,6 @@
 """The model's parameter file: one line a figure, its name, its count of values and the values."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -91,4 +92,20 @@ def closed_channel(parameters, span_units=8, generator=None):
     for name in STEPS:
         if name not in ("step_dq_rise", "step_dq_fall"):
             values[name] = np.concatenate((parameters[name], np.full(extra, parameters[name][-1])))
-    return Parameters(values, generator or f"model/params.py closed_channel, from {parameters.generator}")
+    return Parameters(values, generator or f"model/params.py closed, from {parameters.generator}")
+
+
+def main(argv):
+    if len(argv) != 3 or argv[0] != "closed":
+        print("usage: params.py closed PARAMS OUT", file=sys.stderr)
+        return 2
+    try:
+        closed_channel(Parameters.read(argv[1])).write(argv[2])
+    except ParameterError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

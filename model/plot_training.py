@@ -14,8 +14,12 @@ from PIL import Image  # noqa: E402
 
 
 def read_trace(path):
-    """Columns of a training trace: word clock, step name, VREF code, DQS code, eight deskew codes."""
-    lines = [line.split() for line in Path(path).read_text().split("\n")[1:] if line.strip()]
+    """Columns of a training trace: word clock, step, VREF code, DQS code, eight deskew codes.
+
+    Lines that don't start with a number are headings.
+    """
+    lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
+    lines = [words for words in lines if words[0].lstrip("-").isdigit()]
     if not lines or any(len(words) != 12 for words in lines):
         raise ValueError(f"{path} is not a training trace")
     clocks = np.array([int(words[0]) for words in lines])
