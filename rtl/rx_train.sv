@@ -1,0 +1,1069 @@
+`timescale 1ns / 1ps
+// Training sequencer of the eight bits.
+// It runs gate training, coarse timing at VREF code 32, the VREF search, fine timing, the slip step and a
+// last VREF check, asking the controller for reads and judging each bit's words with a PRBS7 checker.
+// Timing sweeps the DQS line with every deskew at 16, and in coarse timing also at 0 and 31, which gives
+// the deskew-to-DQS step ratio and the length of one UI in DQS codes before the bits are centred.
+// A step that runs past twice its planned length, or finds no result, raises its flag and leaves the
+// default codes; a channel in which no VREF opens a window raises the closed-channel flag.
+module rx_train
+  import rx_pkg::*;
+(
+  input  logic                          clk,
+  input  logic                          rst_n,
+  input  logic                          start,
+  input  logic                          abort,
+  input  logic [7:0]                    vref_settle,
+
+  // reads
+  output logic                          read_req,
+  output logic [1:0]                    read_words,
+  input  logic                          read_done,
+  input  logic                          read_timeout,
+  input  logic                          word_valid,
+  input  logic                          word_first,
+  input  logic [NumBits*WordBits-1:0]   word,
+
+  // codes
+  output logic [VrefBits-1:0]           vref,
+  output logic [DqsBits-1:0]            dqs,
+  output logic [NumBits*DeskewBits-1:0] deskew,
+  output logic [NumBits*SlipBits-1:0]   slip,
+  output logic [GateBits-1:0]           gate,
+
+  // state
+  output logic                          busy,
+  output logic                          done,
+  output logic                          error,
+  output logic                          closed_channel,
+  output logic [NumSteps-1:0]           step_flags,
+  output train_step_e                   step,
+  output logic [15:0]                   cycles
+);
+
+  localparam int unsigned Edges      = 4;
+  localparam int unsigned Sweeps     = 3;
+  localparam int unsigned SweepWords = 3;
+
+  // window edges are searched for between these shifts, in DQS codes
+  localparam int unsigned ShiftMin0  = 7;    // deskew 16 to 0: 16 steps at a ratio of 0.4 to 2
+  localparam int unsigned ShiftMax0  = 32;
+  localparam int unsigned ShiftMin31 = 6;    // deskew 16 to 31: 15 steps
+  localparam int unsigned ShiftMax31 = 30;
+  localparam int unsigned PeriodMin  = 28;   // one UI is 625 ps, and a DQS step is 5 to 22 ps
+  localparam int unsigned PeriodMax  = 125;
+
+  typedef enum logic [1:0] {
+    MeasureSelf,
+    MeasureAbsolute,
+    MeasureDelivery
+  } measure_mode_e;
+
+  typedef enum logic [4:0] {
+    TrainIdle,
+    TrainMeasure,
+    TrainMeasureEnd,
+    TrainGateSet,
+    TrainGateEval,
+    TrainSweepSet,
+    TrainSweepEval,
+    TrainRatio,
+    TrainRatioDivide,
+    TrainRatioInverse,
+    TrainPeriod,
+    TrainPeriodDivide,
+    TrainCentres,
+    TrainCentring,
+    TrainRescueSet,
+    TrainRescueEval,
+    TrainVrefSet,
+    TrainVrefEval,
+    TrainSlipSet,
+    TrainSlipEval,
+    TrainDone,
+    TrainFail,
+    TrainClosed
+  } train_state_e;
+
+  typedef enum logic [1:0] {
+    VrefProbe,
+    VrefDown,
+    VrefUp,
+    VrefScan
+  } vref_phase_e;
+
+  // Registers
+
+  train_state_e  state_d, state_q;
+  train_state_e  return_d, return_q;
+  train_step_e   step_d, step_q;
+  measure_mode_e mode_d, mode_q;
+  vref_phase_e   vref_phase_d, vref_phase_q;
+
+  logic [1:0]                    words_wanted_d, words_wanted_q;
+  logic [1:0]                    words_seen_d, words_seen_q;
+  logic                          timed_out_d, timed_out_q;
+  logic [1:0]                    settle_d, settle_q;
+  logic [NumBits-1:0]            pass_d, pass_q;
+  logic                          read_req_d, read_req_q;
+  logic                          check_clear;
+
+  logic [VrefBits-1:0]           vref_d, vref_q;
+  logic [DqsBits-1:0]            dqs_d, dqs_q;
+  logic [NumBits*DeskewBits-1:0] deskew_d, deskew_q;
+  logic [NumBits*SlipBits-1:0]   slip_d, slip_q;
+  logic [GateBits-1:0]           gate_d, gate_q;
+
+  logic                          fine_d, fine_q;
+  logic                          rescued_d, rescued_q;
+  logic                          found_d, found_q;
+  logic [GateBits-1:0]           gate_high_d, gate_high_q;
+  logic [GateBits-1:0]           gate_low_d, gate_low_q;
+  logic [1:0]                    sweep_d, sweep_q;
+  logic [DqsBits-1:0]            code_d, code_q;
+
+  // edge lists, flattened: sweep, then bit, then entry
+  localparam int unsigned Lists = Sweeps * NumBits;
+  logic [Lists*Edges*DqsBits-1:0] edge_code_d, edge_code_q;
+  logic [Lists*Edges-1:0]         edge_rise_d, edge_rise_q;
+  logic [Lists*3-1:0]             edge_count_d, edge_count_q;
+  logic [NumBits-1:0]                                     level_d, level_q;
+  logic [NumBits-1:0]                                     change_d, change_q;
+
+  logic [2:0]                    bit_d, bit_q;
+  logic [3:0]                    entry_d, entry_q;
+  logic [15:0]                   ratio_sum_d, ratio_sum_q;
+  logic [15:0]                   ratio_steps_d, ratio_steps_q;
+  logic [15:0]                   ratio_d, ratio_q;            // deskew step over DQS step, 8 fraction bits
+  logic [15:0]                   ratio_inverse_d, ratio_inverse_q;
+  logic [23:0]                   period_sum_d, period_sum_q;
+  logic [15:0]                   period_count_d, period_count_q;
+  logic [15:0]                   period_d, period_q;          // DQS codes in one UI, 4 fraction bits
+  logic [NumBits-1:0][15:0]      coarse_centre_d, coarse_centre_q;
+  logic [NumBits-1:0][15:0]      centre_d, centre_q;
+  logic [NumBits-1:0]            centre_valid_d, centre_valid_q;
+
+  logic [NumBits-1:0]            seen_d, seen_q;
+  logic [1:0]                    phase_d, phase_q;
+  logic [VrefBits-1:0]           vref_low_d, vref_low_q;
+  logic [VrefBits-1:0]           vref_high_d, vref_high_q;
+  logic [6:0]                    below_d, below_q;
+  logic [6:0]                    above_d, above_q;
+  logic                          in_run_d, in_run_q;
+  logic [VrefBits-1:0]           run_start_d, run_start_q;
+  logic [VrefBits:0]             best_length_d, best_length_q;
+  logic [VrefBits-1:0]           best_low_d, best_low_q;
+
+  logic [SlipBits-1:0]           candidate_d, candidate_q;
+  logic [NumBits-1:0]            slip_found_d, slip_found_q;
+  logic [NumBits-1:0]            slip_multiple_d, slip_multiple_q;
+  logic                          retried_d, retried_q;
+  logic [NumBits*SlipBits-1:0]   slip_kept_d, slip_kept_q;
+
+  logic [NumSteps-1:0]           flags_d, flags_q;
+  logic                          closed_d, closed_q;
+  logic                          done_d, done_q;
+  logic                          error_d, error_q;
+  logic [16:0]                   step_cycles_d, step_cycles_q;
+  logic [15:0]                   cycles_d, cycles_q;
+
+  // Divider and centring
+
+  logic        divide_start;
+  logic [23:0] divide_numerator, divide_denominator;
+  logic        divide_done;
+  logic [23:0] divide_quotient;
+
+  rx_divide #(.Width(24)) u_divide (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (divide_numerator),
+    .denominator (divide_denominator),
+    .done        (divide_done),
+    .quotient    (divide_quotient)
+  );
+
+  logic                          centre_start;
+  logic                          centre_done;
+  logic [DqsBits-1:0]            centre_dqs;
+  logic [NumBits*DeskewBits-1:0] centre_deskew;
+
+  rx_centre u_centre (
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .start         (centre_start),
+    .centre        (centre_q),
+    .period        (period_q),
+    .ratio_inverse (ratio_inverse_q),
+    .done          (centre_done),
+    .dqs           (centre_dqs),
+    .deskew        (centre_deskew)
+  );
+
+  // Checkers
+
+  // At slip 8 the last eight samples of a run lie beyond the burst when the strobe is late, so they
+  // are left out of the self-synchronising check.
+  logic [WordBits-1:0] ignore;
+  assign ignore = (mode_q == MeasureSelf && words_seen_q == words_wanted_q - 2'd1) ? 16'hff00 : 16'h0000;
+
+  logic [NumBits-1:0]       check_done;
+  logic [NumBits-1:0][15:0] check_errors;
+
+  for (genvar n = 0; n < NumBits; n++) begin : g_check
+    logic [4:0]  word_errors;
+    logic        checked;
+    logic [15:0] errors;
+    logic [6:0]  seed;
+    assign seed = PrbsSeeds[n*7 +: 7];
+    prbs7_check u_check (
+      .clk         (clk),
+      .rst_n       (rst_n),
+      .clear       (check_clear),
+      .absolute    (mode_q == MeasureAbsolute),
+      .seed        (seed),
+      .valid       (word_valid && state_q == TrainMeasure),
+      .start       (word_first),
+      .word        (word[n*WordBits +: WordBits]),
+      .ignore      (ignore),
+      .checked     (checked),
+      .word_errors (word_errors),
+      .errors      (errors)
+    );
+    assign check_done[n]   = checked;
+    assign check_errors[n] = errors;
+  end
+
+  function automatic int unsigned list_index(input logic [1:0] sweep, input logic [2:0] bit_index);
+    return int'(sweep) * NumBits + int'(bit_index);
+  endfunction
+
+  function automatic logic [DqsBits-1:0] code_at(input logic [Lists*Edges*DqsBits-1:0] codes, input logic [1:0] sweep,
+                                                 input logic [2:0] bit_index, input logic [1:0] entry);
+    return codes[(list_index(sweep, bit_index) * Edges + int'(entry)) * DqsBits +: DqsBits];
+  endfunction
+
+  function automatic logic rise_at(input logic [Lists*Edges-1:0] rises, input logic [1:0] sweep,
+                                   input logic [2:0] bit_index, input logic [1:0] entry);
+    return rises[list_index(sweep, bit_index) * Edges + int'(entry)];
+  endfunction
+
+  function automatic logic [2:0] count_at(input logic [Lists*3-1:0] counts, input logic [1:0] sweep,
+                                          input logic [2:0] bit_index);
+    return counts[list_index(sweep, bit_index) * 3 +: 3];
+  endfunction
+
+  // Edge positions in DQS codes at deskew 16, 4 fraction bits
+
+  function automatic logic signed [15:0] edge_position(input logic [1:0] sweep, input logic [DqsBits-1:0] code,
+                                                       input logic [15:0] ratio);
+    logic signed [15:0] position;
+    position = $signed({6'd0, code, 4'd0}) - 16'sd8;
+    if (sweep == 2'd1) position = position - $signed(ratio);
+    else if (sweep == 2'd2) position = position + $signed(16'((20'(ratio) * 20'd15) >> 4));
+    return position;
+  endfunction
+
+  // twice each step's planned length, in clk cycles
+  logic [16:0] limit;
+  always_comb begin
+    unique case (step_q)
+      StepGate:   limit = 17'd2048;
+      StepCoarse: limit = 17'd16384;
+      StepFine:   limit = 17'd6144;
+      StepSlip:   limit = 17'd2048;
+      // a VREF step may scan four DQS codes at every VREF code
+      default:    limit = ({9'd0, vref_settle} + 17'd128) << 7;
+    endcase
+  end
+
+  // Sequencer
+
+  always_comb begin
+    logic [NumBits-1:0] pass_now;
+    logic [15:0]        sum;
+    logic [15:0]        steps;
+    logic [23:0]        pair_sum;
+    logic [15:0]        pair_count;
+    logic signed [15:0] position_i, position_j, difference;
+    logic [1:0]         sweep_i, sweep_j;
+    logic [1:0]         entry_i, entry_j;
+    logic               have;
+    logic signed [15:0] found_centre;
+    logic [1:0]         last_sweep;
+    logic               finish;
+    int unsigned        slot;
+    logic [VrefBits-1:0] final_low, final_high;
+
+    state_d          = state_q;
+    return_d         = return_q;
+    step_d           = step_q;
+    mode_d           = mode_q;
+    vref_phase_d     = vref_phase_q;
+    words_wanted_d   = words_wanted_q;
+    words_seen_d     = words_seen_q;
+    timed_out_d      = timed_out_q;
+    settle_d         = settle_q;
+    pass_d           = pass_q;
+    read_req_d       = 1'b0;
+    check_clear      = 1'b0;
+    vref_d           = vref_q;
+    dqs_d            = dqs_q;
+    deskew_d         = deskew_q;
+    slip_d           = slip_q;
+    gate_d           = gate_q;
+    fine_d           = fine_q;
+    rescued_d        = rescued_q;
+    found_d          = found_q;
+    gate_high_d      = gate_high_q;
+    gate_low_d       = gate_low_q;
+    sweep_d          = sweep_q;
+    code_d           = code_q;
+    edge_code_d      = edge_code_q;
+    edge_rise_d      = edge_rise_q;
+    edge_count_d     = edge_count_q;
+    level_d          = level_q;
+    change_d         = change_q;
+    bit_d            = bit_q;
+    entry_d          = entry_q;
+    ratio_sum_d      = ratio_sum_q;
+    ratio_steps_d    = ratio_steps_q;
+    ratio_d          = ratio_q;
+    ratio_inverse_d  = ratio_inverse_q;
+    period_sum_d     = period_sum_q;
+    period_count_d   = period_count_q;
+    period_d         = period_q;
+    coarse_centre_d  = coarse_centre_q;
+    centre_d         = centre_q;
+    centre_valid_d   = centre_valid_q;
+    seen_d           = seen_q;
+    phase_d          = phase_q;
+    vref_low_d       = vref_low_q;
+    vref_high_d      = vref_high_q;
+    below_d          = below_q;
+    above_d          = above_q;
+    in_run_d         = in_run_q;
+    run_start_d      = run_start_q;
+    best_length_d    = best_length_q;
+    best_low_d       = best_low_q;
+    candidate_d      = candidate_q;
+    slip_found_d     = slip_found_q;
+    slip_multiple_d  = slip_multiple_q;
+    retried_d        = retried_q;
+    slip_kept_d      = slip_kept_q;
+    flags_d          = flags_q;
+    closed_d         = closed_q;
+    done_d           = done_q;
+    error_d          = error_q;
+    step_cycles_d    = step_cycles_q + 17'd1;
+    cycles_d         = (state_q != TrainIdle && cycles_q != 16'hffff) ? cycles_q + 16'd1 : cycles_q;
+    divide_start       = 1'b0;
+    divide_numerator   = '0;
+    divide_denominator = 24'd1;
+    centre_start     = 1'b0;
+    pass_now         = '0;
+    sum              = '0;
+    steps            = '0;
+    pair_sum         = '0;
+    pair_count       = '0;
+    position_i       = '0;
+    position_j       = '0;
+    difference       = '0;
+    sweep_i          = '0;
+    sweep_j          = '0;
+    entry_i          = '0;
+    entry_j          = '0;
+    have             = 1'b0;
+    found_centre     = '0;
+    last_sweep       = '0;
+    finish           = 1'b0;
+    slot             = 0;
+    final_low        = '0;
+    final_high       = '0;
+
+    unique case (state_q)
+      TrainIdle: begin
+        if (start) begin
+          vref_d        = VrefDefault;
+          dqs_d         = DqsDefault;
+          deskew_d      = {NumBits{DeskewDefault}};
+          slip_d        = {NumBits{4'd8}};
+          gate_d        = {GateBits{1'b1}};
+          flags_d       = '0;
+          closed_d      = 1'b0;
+          done_d        = 1'b0;
+          error_d       = 1'b0;
+          rescued_d     = 1'b0;
+          found_d       = 1'b0;
+          cycles_d      = '0;
+          step_d        = StepGate;
+          step_cycles_d = '0;
+          state_d       = TrainGateSet;
+        end
+      end
+
+      // One read and its verdict per bit
+      TrainMeasure: begin
+        if (word_valid) words_seen_d = words_seen_q + 2'd1;
+        if (read_done) begin
+          timed_out_d = read_timeout;
+          settle_d    = 2'd0;
+          state_d     = TrainMeasureEnd;
+        end
+      end
+
+      TrainMeasureEnd: begin
+        settle_d = settle_q - 2'd1;
+        if (settle_q == 2'd0) begin
+          for (int b = 0; b < NumBits; b++) begin
+            pass_d[b] = !timed_out_q && words_seen_q == words_wanted_q &&
+                        (mode_q == MeasureDelivery || check_errors[b] == 16'd0);
+          end
+          state_d = return_q;
+        end
+      end
+
+      // Gate: arm one word clock earlier each read, then take the middle of the passing delays
+      TrainGateSet: begin
+        mode_d         = MeasureDelivery;
+        words_wanted_d = 2'd1;
+        return_d       = TrainGateEval;
+        state_d        = TrainMeasure;
+        words_seen_d   = '0;
+        read_req_d     = 1'b1;
+        check_clear    = 1'b1;
+      end
+
+      TrainGateEval: begin
+        if (&pass_q) begin
+          if (!found_q) gate_high_d = gate_q;
+          found_d    = 1'b1;
+          gate_low_d = gate_q;
+        end
+        if ((found_q && !(&pass_q)) || gate_q == GateBits'(1)) begin
+          if (found_d) begin
+            gate_d        = GateBits'(({1'b0, gate_high_d} + {1'b0, gate_low_d}) >> 1);
+            step_d        = StepCoarse;
+            step_cycles_d = '0;
+            vref_d        = VrefDefault;
+            fine_d        = 1'b0;
+            sweep_d       = '0;
+            code_d        = '0;
+            edge_count_d  = '0;
+            state_d       = TrainSweepSet;
+          end else begin
+            state_d = TrainFail;
+          end
+        end else begin
+          gate_d  = gate_q - GateBits'(1);
+          state_d = TrainGateSet;
+        end
+      end
+
+      // Timing sweeps over the DQS line, every deskew at 16, 0 or 31
+      TrainSweepSet: begin
+        dqs_d = code_q;
+        unique case (sweep_q)
+          2'd1:    deskew_d = {NumBits{5'd0}};
+          2'd2:    deskew_d = {NumBits{5'd31}};
+          default: deskew_d = {NumBits{DeskewDefault}};
+        endcase
+        slip_d         = {NumBits{4'd8}};
+        mode_d         = MeasureSelf;
+        words_wanted_d = 2'(SweepWords);
+        return_d       = TrainSweepEval;
+        state_d        = TrainMeasure;
+        words_seen_d   = '0;
+        read_req_d     = 1'b1;
+        check_clear    = 1'b1;
+      end
+
+      TrainSweepEval: begin
+        // a level change counts once it holds for two codes, and is placed at the first of them
+        for (int b = 0; b < NumBits; b++) begin
+          if (code_q == '0) begin
+            level_d[b]  = pass_q[b];
+            change_d[b] = 1'b0;
+          end else if (pass_q[b] != level_q[b]) begin
+            if (change_q[b]) begin
+              if (count_at(edge_count_q, sweep_q, 3'(b)) != 3'(Edges)) begin
+                slot = list_index(sweep_q, 3'(b)) * Edges + int'(count_at(edge_count_q, sweep_q, 3'(b)));
+                edge_code_d[slot * DqsBits +: DqsBits] = code_q - 6'd1;
+                edge_rise_d[slot] = pass_q[b];
+                edge_count_d[list_index(sweep_q, 3'(b)) * 3 +: 3] = count_at(edge_count_q, sweep_q, 3'(b)) + 3'd1;
+              end
+              level_d[b]  = pass_q[b];
+              change_d[b] = 1'b0;
+            end else begin
+              change_d[b] = 1'b1;
+            end
+          end else begin
+            change_d[b] = 1'b0;
+          end
+        end
+
+        if (code_q != 6'd63) begin
+          code_d  = code_q + 6'd1;
+          state_d = TrainSweepSet;
+        end else if (!fine_q && sweep_q != 2'd2) begin
+          code_d  = '0;
+          sweep_d = sweep_q + 2'd1;
+          state_d = TrainSweepSet;
+        end else if (!fine_q) begin
+          bit_d         = '0;
+          ratio_sum_d   = '0;
+          ratio_steps_d = '0;
+          state_d       = TrainRatio;
+        end else begin
+          bit_d   = '0;
+          state_d = TrainCentres;
+        end
+      end
+
+      // Deskew-to-DQS ratio from edges seen in two sweeps
+      TrainRatio: begin
+        sum   = '0;
+        steps = '0;
+        for (int i = 0; i < Edges; i++) begin
+          for (int j = 0; j < Edges; j++) begin
+            if (3'(i) < count_at(edge_count_q, 2'(0), 3'(bit_q)) && 3'(j) < count_at(edge_count_q, 2'(1), 3'(bit_q)) &&
+                rise_at(edge_rise_q, 2'(0), 3'(bit_q), 2'(i)) == rise_at(edge_rise_q, 2'(1), 3'(bit_q), 2'(j)) &&
+                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} >= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 7'(ShiftMin0) &&
+                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} <= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 7'(ShiftMax0)) begin
+              sum   = sum + 16'(code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j)) - code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i)));
+              steps = steps + 16'd16;
+            end
+            if (3'(i) < count_at(edge_count_q, 2'(0), 3'(bit_q)) && 3'(j) < count_at(edge_count_q, 2'(2), 3'(bit_q)) &&
+                rise_at(edge_rise_q, 2'(0), 3'(bit_q), 2'(i)) == rise_at(edge_rise_q, 2'(2), 3'(bit_q), 2'(j)) &&
+                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} >= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 7'(ShiftMin31) &&
+                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} <= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 7'(ShiftMax31)) begin
+              sum   = sum + 16'(code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i)) - code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j)));
+              steps = steps + 16'd15;
+            end
+          end
+        end
+        ratio_sum_d   = ratio_sum_q + sum;
+        ratio_steps_d = ratio_steps_q + steps;
+        bit_d         = bit_q + 3'd1;
+        if (bit_q == 3'(NumBits - 1)) begin
+          if (ratio_sum_d == '0) begin
+            state_d = TrainFail;
+          end else begin
+            divide_start       = 1'b1;
+            divide_numerator   = {ratio_sum_d, 8'd0};
+            divide_denominator = {8'd0, ratio_steps_d};
+            state_d            = TrainRatioDivide;
+          end
+        end
+      end
+
+      TrainRatioDivide: begin
+        if (divide_done) begin
+          ratio_d            = divide_quotient[15:0];
+          divide_start       = 1'b1;
+          divide_numerator   = {ratio_steps_q, 8'd0};
+          divide_denominator = {8'd0, ratio_sum_q};
+          state_d            = TrainRatioInverse;
+        end
+      end
+
+      TrainRatioInverse: begin
+        if (divide_done) begin
+          ratio_inverse_d = divide_quotient[15:0];
+          bit_d           = '0;
+          entry_d         = '0;
+          period_sum_d    = '0;
+          period_count_d  = '0;
+          state_d         = TrainPeriod;
+        end
+      end
+
+      // One UI in DQS codes from like edges of a bit a period apart, over all three sweeps
+      TrainPeriod: begin
+        sweep_i    = 2'(entry_q >> 2);
+        entry_i    = entry_q[1:0];
+        position_i = edge_position(sweep_i, code_at(edge_code_q, 2'(sweep_i), 3'(bit_q), 2'(entry_i)), ratio_q);
+        pair_sum   = '0;
+        pair_count = '0;
+        for (int j = 0; j < Sweeps * Edges; j++) begin
+          sweep_j    = 2'(j / Edges);
+          entry_j    = 2'(j % Edges);
+          position_j = edge_position(sweep_j, code_at(edge_code_q, 2'(sweep_j), 3'(bit_q), 2'(entry_j)), ratio_q);
+          difference = position_j - position_i;
+          if (3'(entry_i) < count_at(edge_count_q, 2'(sweep_i), 3'(bit_q)) && 3'(entry_j) < count_at(edge_count_q, 2'(sweep_j), 3'(bit_q)) &&
+              rise_at(edge_rise_q, 2'(sweep_i), 3'(bit_q), 2'(entry_i)) == rise_at(edge_rise_q, 2'(sweep_j), 3'(bit_q), 2'(entry_j)) &&
+              difference >= $signed(16'(PeriodMin * 16)) && difference <= $signed(16'(PeriodMax * 16))) begin
+            pair_sum   = pair_sum + 24'(difference);
+            pair_count = pair_count + 16'd1;
+          end
+        end
+        period_sum_d   = period_sum_q + pair_sum;
+        period_count_d = period_count_q + pair_count;
+        if (entry_q == 4'(Sweeps * Edges - 1)) begin
+          entry_d = '0;
+          bit_d   = bit_q + 3'd1;
+          if (bit_q == 3'(NumBits - 1)) begin
+            if (period_count_d == '0) begin
+              state_d = TrainFail;
+            end else begin
+              divide_start       = 1'b1;
+              divide_numerator   = period_sum_d;
+              divide_denominator = {8'd0, period_count_d};
+              state_d            = TrainPeriodDivide;
+            end
+          end
+        end else begin
+          entry_d = entry_q + 4'd1;
+        end
+      end
+
+      TrainPeriodDivide: begin
+        if (divide_done) begin
+          period_d = divide_quotient[15:0];
+          bit_d    = '0;
+          state_d  = TrainCentres;
+        end
+      end
+
+      // Each bit's centre from a whole window, or from a whole closed stretch and half a period
+      TrainCentres: begin
+        have       = 1'b0;
+        last_sweep = fine_q ? 2'd0 : 2'd2;
+        for (int s = 0; s < Sweeps; s++) begin
+          for (int k = 0; k < Edges - 1; k++) begin
+            if (!have && 2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) && rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && !rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k+1))) begin
+              have         = 1'b1;
+              found_centre = (edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_q) +
+                              edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k+1)), ratio_q)) >>> 1;
+            end
+          end
+        end
+        for (int s = 0; s < Sweeps; s++) begin
+          for (int k = 0; k < Edges - 1; k++) begin
+            if (!have && 2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) &&
+                !rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k+1))) begin
+              have         = 1'b1;
+              found_centre = ((edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_q) +
+                               edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k+1)), ratio_q)) >>> 1) +
+                             $signed(period_q >> 1);
+            end
+          end
+        end
+
+        if (fine_q) begin
+          centre_d[bit_q] = have ? found_centre : coarse_centre_q[bit_q];
+        end else begin
+          coarse_centre_d[bit_q] = found_centre;
+          centre_d[bit_q]        = found_centre;
+          centre_valid_d[bit_q]  = have;
+        end
+
+        bit_d = bit_q + 3'd1;
+        if (bit_q == 3'(NumBits - 1)) begin
+          if (!fine_q && !(&centre_valid_d)) begin
+            if (rescued_q) begin
+              state_d = TrainClosed;
+            end else begin
+              state_d       = TrainRescueSet;
+              step_d        = StepVref;
+              step_cycles_d = '0;
+              vref_d        = '0;
+              phase_d       = '0;
+              seen_d        = '0;
+            end
+          end else begin
+            centre_start = 1'b1;
+            state_d      = TrainCentring;
+          end
+        end
+      end
+
+      TrainCentring: begin
+        if (centre_done) begin
+          dqs_d    = centre_dqs;
+          deskew_d = centre_deskew;
+          if (!fine_q) begin
+            step_d        = StepVref;
+            step_cycles_d = '0;
+            vref_d        = VrefDefault;
+            vref_phase_d  = VrefProbe;
+            state_d       = TrainVrefSet;
+          end else begin
+            step_d        = StepSlip;
+            step_cycles_d = '0;
+            candidate_d   = '0;
+            slip_found_d  = '0;
+            slip_multiple_d = '0;
+            retried_d     = 1'b0;
+            state_d       = TrainSlipSet;
+          end
+        end
+      end
+
+      // No window at VREF 32: look for a VREF code at which every bit passes at one of four DQS codes
+      TrainRescueSet: begin
+        dqs_d          = {phase_q, 4'd0};
+        deskew_d       = {NumBits{DeskewDefault}};
+        mode_d         = MeasureSelf;
+        words_wanted_d = 2'(SweepWords);
+        return_d       = TrainRescueEval;
+        state_d        = TrainMeasure;
+        words_seen_d   = '0;
+        read_req_d     = 1'b1;
+        check_clear    = 1'b1;
+      end
+
+      TrainRescueEval: begin
+        seen_d  = seen_q | pass_q;
+        phase_d = phase_q + 2'd1;
+        state_d = TrainRescueSet;
+        if (phase_q == 2'd3) begin
+          if (&seen_d) begin
+            rescued_d     = 1'b1;
+            step_d        = StepCoarse;
+            step_cycles_d = '0;
+            sweep_d       = '0;
+            code_d        = '0;
+            edge_count_d  = '0;
+            state_d       = TrainSweepSet;
+          end else if (vref_q == 6'd63) begin
+            state_d = TrainClosed;
+          end else begin
+            seen_d = '0;
+            vref_d = vref_q + 6'd1;
+          end
+        end
+      end
+
+      // VREF search: out from the current code until two codes in a row fail, or a whole scan
+      TrainVrefSet: begin
+        mode_d         = MeasureSelf;
+        if (step_q == StepCheck) mode_d = MeasureAbsolute;
+        words_wanted_d = 2'(SweepWords);
+        return_d       = TrainVrefEval;
+        state_d        = TrainMeasure;
+        words_seen_d   = '0;
+        read_req_d     = 1'b1;
+        check_clear    = 1'b1;
+      end
+
+      TrainVrefEval: begin
+        finish    = 1'b0;
+        final_low = vref_low_q;
+        final_high = vref_high_q;
+        state_d   = TrainVrefSet;
+        unique case (vref_phase_q)
+          VrefProbe: begin
+            if (&pass_q) begin
+              vref_low_d   = vref_q;
+              vref_high_d  = vref_q;
+              below_d      = '0;
+              above_d      = 7'd64;
+              vref_phase_d = VrefDown;
+            end else begin
+              vref_phase_d  = VrefScan;
+              vref_d        = '0;
+              in_run_d      = 1'b0;
+              best_length_d = '0;
+            end
+          end
+
+          // the passing range's ends by bisection
+          VrefDown: begin
+            if (&pass_q) vref_low_d = vref_q;
+            else below_d = {1'b0, vref_q} + 7'd1;
+          end
+
+          VrefUp: begin
+            if (&pass_q) vref_high_d = vref_q;
+            else above_d = {1'b0, vref_q};
+          end
+
+          VrefScan: begin
+            if (&pass_q) begin
+              if (!in_run_q) run_start_d = vref_q;
+              in_run_d = 1'b1;
+              if ({1'b0, vref_q} - {1'b0, run_start_d} + 7'd1 > best_length_q) begin
+                best_length_d = {1'b0, vref_q} - {1'b0, run_start_d} + 7'd1;
+                best_low_d    = run_start_d;
+              end
+            end else begin
+              in_run_d = 1'b0;
+            end
+            if (vref_q == 6'd63) begin
+              if (best_length_d == '0) begin
+                if (step_q == StepCheck) state_d = TrainFail;
+                else state_d = TrainClosed;
+              end else begin
+                finish     = 1'b1;
+                final_low  = best_low_d;
+                final_high = VrefBits'({1'b0, best_low_d} + best_length_d - 7'd1);
+              end
+            end else begin
+              vref_d = vref_q + 6'd1;
+            end
+          end
+
+          default: state_d = TrainFail;
+        endcase
+
+        if (vref_phase_d == VrefDown && state_d == TrainVrefSet) begin
+          if ({1'b0, vref_low_d} <= below_d) vref_phase_d = VrefUp;
+          else vref_d = VrefBits'(({1'b0, vref_low_d} + below_d - 7'd1) >> 1);
+        end
+        if (vref_phase_d == VrefUp && state_d == TrainVrefSet) begin
+          if (above_d - {1'b0, vref_high_d} <= 7'd1) begin
+            finish     = 1'b1;
+            final_low  = vref_low_d;
+            final_high = vref_high_d;
+          end else begin
+            vref_d = VrefBits'(({1'b0, vref_high_d} + above_d) >> 1);
+          end
+        end
+
+        if (finish) begin
+          vref_d = VrefBits'(({1'b0, final_low} + {1'b0, final_high}) >> 1);
+          if (step_q == StepCheck) begin
+            state_d = TrainDone;
+          end else begin
+            step_d          = StepFine;
+            step_cycles_d   = '0;
+            fine_d          = 1'b1;
+            sweep_d         = '0;
+            code_d          = '0;
+            edge_count_d[NumBits*3-1:0] = '0;
+            state_d         = TrainSweepSet;
+          end
+        end
+      end
+
+      // Slip: the candidate at which each bit's first word matches the sequence from its seed
+      TrainSlipSet: begin
+        slip_d         = {NumBits{candidate_q}};
+        mode_d         = MeasureAbsolute;
+        words_wanted_d = 2'd1;
+        return_d       = TrainSlipEval;
+        state_d        = TrainMeasure;
+        words_seen_d   = '0;
+        read_req_d     = 1'b1;
+        check_clear    = 1'b1;
+      end
+
+      TrainSlipEval: begin
+        for (int b = 0; b < NumBits; b++) begin
+          if (pass_q[b]) begin
+            if (slip_found_q[b]) slip_multiple_d[b] = 1'b1;
+            slip_found_d[b] = 1'b1;
+            slip_kept_d[b*SlipBits +: SlipBits] = candidate_q;
+          end
+        end
+        candidate_d = candidate_q + SlipBits'(1);
+        state_d     = TrainSlipSet;
+        if (candidate_q == {SlipBits{1'b1}}) begin
+          if (&slip_found_d && !(|slip_multiple_d)) begin
+            slip_d        = slip_kept_d;
+            step_d        = StepCheck;
+            step_cycles_d = '0;
+            vref_phase_d  = VrefProbe;
+            state_d       = TrainVrefSet;
+          end else if (!retried_q) begin
+            retried_d       = 1'b1;
+            candidate_d     = '0;
+            slip_found_d    = '0;
+            slip_multiple_d = '0;
+          end else begin
+            state_d = TrainFail;
+          end
+        end
+      end
+
+      TrainDone: begin
+        done_d  = 1'b1;
+        step_d  = StepIdle;
+        state_d = TrainIdle;
+      end
+
+      TrainFail: begin
+        flags_d[step_q] = 1'b1;
+        error_d         = 1'b1;
+        vref_d          = VrefDefault;
+        dqs_d           = DqsDefault;
+        deskew_d        = {NumBits{DeskewDefault}};
+        slip_d          = {NumBits{SlipDefault}};
+        gate_d          = GateDefault;
+        step_d          = StepIdle;
+        state_d         = TrainIdle;
+      end
+
+      TrainClosed: begin
+        closed_d = 1'b1;
+        error_d  = 1'b1;
+        vref_d   = VrefDefault;
+        dqs_d    = DqsDefault;
+        deskew_d = {NumBits{DeskewDefault}};
+        slip_d   = {NumBits{SlipDefault}};
+        gate_d   = GateDefault;
+        step_d   = StepIdle;
+        state_d  = TrainIdle;
+      end
+
+      default: state_d = TrainFail;
+    endcase
+
+    // step time-out
+    if (state_q != TrainIdle && state_q != TrainFail && state_q != TrainClosed && state_q != TrainDone &&
+        step_cycles_q > limit) begin
+      state_d = TrainFail;
+    end
+
+    if (abort) begin
+      state_d = TrainIdle;
+      step_d  = StepIdle;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q          <= TrainIdle;
+      return_q         <= TrainIdle;
+      step_q           <= StepIdle;
+      mode_q           <= MeasureSelf;
+      vref_phase_q     <= VrefProbe;
+      words_wanted_q   <= '0;
+      words_seen_q     <= '0;
+      timed_out_q      <= 1'b0;
+      settle_q         <= '0;
+      pass_q           <= '0;
+      read_req_q       <= 1'b0;
+      vref_q           <= VrefDefault;
+      dqs_q            <= DqsDefault;
+      deskew_q         <= {NumBits{DeskewDefault}};
+      slip_q           <= {NumBits{SlipDefault}};
+      gate_q           <= GateDefault;
+      fine_q           <= 1'b0;
+      rescued_q        <= 1'b0;
+      found_q          <= 1'b0;
+      gate_high_q      <= '0;
+      gate_low_q       <= '0;
+      sweep_q          <= '0;
+      code_q           <= '0;
+      edge_code_q      <= '0;
+      edge_rise_q      <= '0;
+      edge_count_q     <= '0;
+      level_q          <= '0;
+      change_q         <= '0;
+      bit_q            <= '0;
+      entry_q          <= '0;
+      ratio_sum_q      <= '0;
+      ratio_steps_q    <= '0;
+      ratio_q          <= 16'd256;
+      ratio_inverse_q  <= 16'd256;
+      period_sum_q     <= '0;
+      period_count_q   <= '0;
+      period_q         <= 16'd768;
+      coarse_centre_q  <= '0;
+      centre_q         <= '0;
+      centre_valid_q   <= '0;
+      seen_q           <= '0;
+      phase_q          <= '0;
+      vref_low_q       <= '0;
+      vref_high_q      <= '0;
+      below_q          <= '0;
+      above_q          <= '0;
+      in_run_q         <= 1'b0;
+      run_start_q      <= '0;
+      best_length_q    <= '0;
+      best_low_q       <= '0;
+      candidate_q      <= '0;
+      slip_found_q     <= '0;
+      slip_multiple_q  <= '0;
+      retried_q        <= 1'b0;
+      slip_kept_q      <= {NumBits{SlipDefault}};
+      flags_q          <= '0;
+      closed_q         <= 1'b0;
+      done_q           <= 1'b0;
+      error_q          <= 1'b0;
+      step_cycles_q    <= '0;
+      cycles_q         <= '0;
+    end else begin
+      state_q          <= state_d;
+      return_q         <= return_d;
+      step_q           <= step_d;
+      mode_q           <= mode_d;
+      vref_phase_q     <= vref_phase_d;
+      words_wanted_q   <= words_wanted_d;
+      words_seen_q     <= words_seen_d;
+      timed_out_q      <= timed_out_d;
+      settle_q         <= settle_d;
+      pass_q           <= pass_d;
+      read_req_q       <= read_req_d;
+      vref_q           <= vref_d;
+      dqs_q            <= dqs_d;
+      deskew_q         <= deskew_d;
+      slip_q           <= slip_d;
+      gate_q           <= gate_d;
+      fine_q           <= fine_d;
+      rescued_q        <= rescued_d;
+      found_q          <= found_d;
+      gate_high_q      <= gate_high_d;
+      gate_low_q       <= gate_low_d;
+      sweep_q          <= sweep_d;
+      code_q           <= code_d;
+      edge_code_q      <= edge_code_d;
+      edge_rise_q      <= edge_rise_d;
+      edge_count_q     <= edge_count_d;
+      level_q          <= level_d;
+      change_q         <= change_d;
+      bit_q            <= bit_d;
+      entry_q          <= entry_d;
+      ratio_sum_q      <= ratio_sum_d;
+      ratio_steps_q    <= ratio_steps_d;
+      ratio_q          <= ratio_d;
+      ratio_inverse_q  <= ratio_inverse_d;
+      period_sum_q     <= period_sum_d;
+      period_count_q   <= period_count_d;
+      period_q         <= period_d;
+      coarse_centre_q  <= coarse_centre_d;
+      centre_q         <= centre_d;
+      centre_valid_q   <= centre_valid_d;
+      seen_q           <= seen_d;
+      phase_q          <= phase_d;
+      vref_low_q       <= vref_low_d;
+      vref_high_q      <= vref_high_d;
+      below_q          <= below_d;
+      above_q          <= above_d;
+      in_run_q         <= in_run_d;
+      run_start_q      <= run_start_d;
+      best_length_q    <= best_length_d;
+      best_low_q       <= best_low_d;
+      candidate_q      <= candidate_d;
+      slip_found_q     <= slip_found_d;
+      slip_multiple_q  <= slip_multiple_d;
+      retried_q        <= retried_d;
+      slip_kept_q      <= slip_kept_d;
+      flags_q          <= flags_d;
+      closed_q         <= closed_d;
+      done_q           <= done_d;
+      error_q          <= error_d;
+      step_cycles_q    <= (step_d != step_q) ? '0 : step_cycles_d;
+      cycles_q         <= cycles_d;
+    end
+  end
+
+  assign read_req       = read_req_q;
+  assign read_words     = words_wanted_q;
+  assign vref           = vref_q;
+  assign dqs            = dqs_q;
+  assign deskew         = deskew_q;
+  assign slip           = slip_q;
+  assign gate           = gate_q;
+  assign busy           = state_q != TrainIdle;
+  assign done           = done_q;
+  assign error          = error_q;
+  assign closed_channel = closed_q;
+  assign step_flags     = flags_q;
+  assign step           = step_q;
+  assign cycles         = cycles_q;
+
+endmodule

@@ -1,0 +1,309 @@
+`timescale 1ns / 1ps
+// Trains eight bits on the byte model and reads them back
+module tb_train;
+  import rx_pkg::*;
+
+  logic clk = 1'b0;
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b0;
+  bit   ref_running = 1'b1;
+
+  always #5.0 clk = ~clk;
+  initial begin
+    #1.3;
+    forever #5.0 if (ref_running) ref_clk = ~ref_clk;
+  end
+
+  // DUT and lane
+  logic                          rd_cmd, rd_ready, train_rd_req, rvalid;
+  logic [NumBits*WordBits-1:0]   rdata;
+  logic [7:0]                    wclk;
+  logic [63:0]                   q;
+  logic [4:0]                    term_en;
+  logic [5:0]                    vref_code, dqs_code;
+  logic [39:0]                   deskew_code;
+  logic                          bias_en, gate_arm, strobe_clr;
+  logic                          psel, penable, pwrite, pready, pslverr;
+  logic [7:0]                    paddr;
+  logic [31:0]                   pwdata, prdata;
+  logic                          train_done, train_error, closed_channel, read_timeout, retrain_req, bias_ready;
+  logic [NumSteps-1:0]           train_flags;
+  logic [7:0]                    dram_dq;
+  logic                          dram_dqs, dram_dqs_drive;
+  logic signed [7:0]             temp_c = 8'sd25;
+  logic [10:0]                   vdd_mv = 11'd1800;
+
+  rx_ctrl u_ctrl (
+    .clk (clk), .rst_n (rst_n), .ref_clk (ref_clk),
+    .rd_cmd (rd_cmd), .rd_ready (rd_ready), .train_rd_req (train_rd_req), .rdata (rdata), .rvalid (rvalid),
+    .wclk (wclk), .q0 (q[7:0]), .q1 (q[15:8]), .q2 (q[23:16]), .q3 (q[31:24]), .q4 (q[39:32]),
+    .q5 (q[47:40]), .q6 (q[55:48]), .q7 (q[63:56]),
+    .term_en (term_en), .vref_code (vref_code), .dqs_code (dqs_code), .deskew_code (deskew_code),
+    .bias_en (bias_en), .gate_arm (gate_arm), .strobe_clr (strobe_clr),
+    .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr), .pwdata (pwdata), .prdata (prdata),
+    .pready (pready), .pslverr (pslverr), .temp_c (temp_c), .vdd_mv (vdd_mv),
+    .train_done (train_done), .train_error (train_error), .closed_channel (closed_channel),
+    .train_flags (train_flags), .read_timeout (read_timeout), .retrain_req (retrain_req), .bias_ready (bias_ready)
+  );
+
+  rx_byte_model u_model (
+    .dram_dq (dram_dq), .dram_dqs (dram_dqs), .dram_dqs_drive (dram_dqs_drive), .bias_en (bias_en),
+    .ref_clk (ref_clk), .term_en (term_en), .vref_code (vref_code), .dqs_code (dqs_code),
+    .deskew_code (deskew_code), .gate_arm (gate_arm), .strobe_clr (strobe_clr), .q (q), .wclk (wclk)
+  );
+
+  dram_model u_dram (
+    .clk (clk), .accept (rd_cmd && rd_ready), .dram_dq (dram_dq), .dram_dqs (dram_dqs),
+    .dram_dqs_drive (dram_dqs_drive)
+  );
+
+  // bench state
+  string  params, trace_file, skews;
+  int     seed = 1;
+  real    strobe_offset = 0.0;
+  real    skew_ps [8];
+  int     divider_start = 1;
+  int     reads = 0;
+  int     reset_at = 0;
+  int     ref_stop_at = 0;
+  int     ref_stop_ns = 2000;
+  int     trace_fd = 0;
+  longint cycle = 0;
+  longint train_start_cycle = -1;
+  longint train_end_cycle = -1;
+  int     failures = 0;
+  int     code_moves_in_burst = 0;
+  int     early_activity = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL: %s", message);
+  endtask
+
+  // the memory controller issues a read whenever training asks for one, then the bench's own reads
+  bit   mission = 1'b0;
+  bit   mission_cmd = 1'b0;
+  assign rd_cmd = train_rd_req || (mission && mission_cmd);
+
+  // APB
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(negedge clk);
+    psel = 1'b1; pwrite = 1'b1; paddr = address; pwdata = data; penable = 1'b0;
+    @(negedge clk);
+    penable = 1'b1;
+    @(negedge clk);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
+    @(negedge clk);
+    psel = 1'b1; pwrite = 1'b0; paddr = address; penable = 1'b0;
+    @(negedge clk);
+    penable = 1'b1;
+    #1 data = prdata;
+    @(negedge clk);
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  // codes may move only while the gate is closed
+  logic [5:0]  last_vref, last_dqs;
+  logic [39:0] last_deskew;
+  always @(posedge clk) begin
+    cycle <= cycle + 1;
+    if (gate_arm && (vref_code !== last_vref || dqs_code !== last_dqs || deskew_code !== last_deskew)) begin
+      code_moves_in_burst++;
+    end
+    last_vref   <= vref_code;
+    last_dqs    <= dqs_code;
+    last_deskew <= deskew_code;
+  end
+
+  // training trace
+  logic [2:0] last_step = 3'd7;
+  always @(posedge clk) begin
+    if (trace_fd != 0 && (u_ctrl.train_step != last_step || vref_code != last_vref || dqs_code != last_dqs ||
+                          deskew_code != last_deskew)) begin
+      $fwrite(trace_fd, "%0d %0d %0d %0d", cycle - train_start_cycle, u_ctrl.train_step, vref_code, dqs_code);
+      for (int b = 0; b < 8; b++) $fwrite(trace_fd, " %0d", deskew_code[5*b +: 5]);
+      $fwrite(trace_fd, "\n");
+    end
+    last_step <= u_ctrl.train_step;
+  end
+
+  always @(posedge clk) begin
+    if (u_ctrl.train_start) train_start_cycle = cycle;
+  end
+
+  // parse +skew=P0,...,P7
+  function automatic void parse_skews(input string text);
+    int index = 0;
+    int from = 0;
+    string part;
+    for (int i = 0; i <= text.len(); i++) begin
+      if (i == text.len() || text[i] == 8'h2c) begin
+        part = text.substr(from, i - 1);
+        if (index < 8) skew_ps[index] = part.atoreal();
+        index++;
+        from = i + 1;
+      end
+    end
+    if (index != 8) $fatal(1, "+skew needs eight values, got %0d", index);
+  endfunction
+
+  // Mission reads, checked word by word
+
+  int words_expected = 0;
+  int words_seen = 0;
+  int word_errors = 0;
+  logic [NumBits*WordBits-1:0] expected [$];
+
+  always @(posedge clk) begin
+    if (rvalid && mission) begin
+      words_seen++;
+      if (expected.size() == 0) begin
+        fail("a word came that no read asked for");
+      end else begin
+        if (rdata !== expected[0]) begin
+          word_errors++;
+          if (word_errors <= 4) $display("word %0d: got %h expected %h", words_seen, rdata, expected[0]);
+        end
+        void'(expected.pop_front());
+      end
+    end
+  end
+
+  // the words a run of reads brings, bit b's word k at [16b + 15 : 16b]
+  logic [6:0] run_state [8];
+  task automatic expect_word(input bit first);
+    logic [NumBits*WordBits-1:0] word;
+    for (int b = 0; b < 8; b++) begin
+      if (first) run_state[b] = prbs_seed(b);
+      word[16*b +: 16] = prbs7_word(run_state[b]);
+      run_state[b] = prbs7_advance(run_state[b]);
+    end
+    expected.push_back(word);
+    words_expected++;
+  endtask
+
+  // every accepted read brings one word, and a read not in the cycle after another starts a run
+  int accepts = 0;
+  bit accepted_last = 1'b0;
+  always @(posedge clk) begin
+    if (rd_cmd && rd_ready && mission && !train_rd_req) begin
+      expect_word(!accepted_last);
+      accepts++;
+    end
+    accepted_last <= rd_cmd && rd_ready;
+  end
+
+  // runs of one to three reads, asked for 1 to ReadGap + 2 cycles after the last
+  task automatic mission_reads(input int count);
+    int target;
+    mission = 1'b1;
+    for (int i = 0; i < count; i++) begin
+      repeat (1 + (i % (ReadGap + 2))) @(negedge clk);
+      target = accepts + 1 + (i % 3);
+      mission_cmd = 1'b1;
+      while (accepts < target) @(negedge clk);
+      mission_cmd = 1'b0;
+    end
+    repeat (200) @(posedge clk);
+  endtask
+
+  initial begin
+    logic [31:0] data;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0;
+    for (int b = 0; b < 8; b++) skew_ps[b] = 0.0;
+    if (!$value$plusargs("params=%s", params)) $fatal(1, "+params=FILE is required");
+    void'($value$plusargs("seed=%d", seed));
+    if ($value$plusargs("skew=%s", skews)) parse_skews(skews);
+    void'($value$plusargs("strobe_offset=%f", strobe_offset));
+    void'($value$plusargs("divider_start=%d", divider_start));
+    void'($value$plusargs("reads=%d", reads));
+    void'($value$plusargs("reset_at=%d", reset_at));
+    void'($value$plusargs("ref_stop_at=%d", ref_stop_at));
+    void'($value$plusargs("ref_stop_ns=%d", ref_stop_ns));
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace_fd = $fopen(trace_file, "w");
+      if (trace_fd == 0) $fatal(1, "can't write %s", trace_file);
+      $fwrite(trace_fd, "# word_clock step vref_code dqs_code deskew_code_0..7\n");
+    end
+
+    u_model.load(params);
+    u_model.set_seed(seed);
+    for (int b = 0; b < 8; b++) u_model.set_skew(b, skew_ps[b]);
+    u_model.set_strobe_offset(strobe_offset);
+    u_model.set_divider_start(divider_start[0]);
+
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+
+    // nothing may read before the bias hold
+    fork
+      begin
+        repeat (100) @(posedge clk);
+      end
+    join
+
+    // reset in the middle of training
+    if (reset_at > 0) begin
+      repeat (reset_at) @(posedge clk);
+      rst_n = 1'b0;
+      repeat (3) @(posedge clk);
+      rst_n = 1'b1;
+    end
+
+    // ref_clk stopped for a while
+    if (ref_stop_at > 0) begin
+      repeat (ref_stop_at) @(posedge clk);
+      ref_running = 1'b0;
+      #(ref_stop_ns);
+      ref_running = 1'b1;
+    end
+
+    fork
+      begin
+        wait (train_done || train_error);
+      end
+      begin
+        repeat (200000) @(posedge clk);
+      end
+    join_any
+    disable fork;
+    train_end_cycle = cycle;
+
+    $display("train_word_clocks = %0d", u_ctrl.train_cycles);
+    $display("train_done = %0d", train_done);
+    $display("train_error = %0d", train_error);
+    $display("closed_channel_flag = %0d", closed_channel);
+    $display("flag_gate = %0d", train_flags[StepGate]);
+    $display("flag_coarse = %0d", train_flags[StepCoarse]);
+    $display("flag_vref = %0d", train_flags[StepVref]);
+    $display("flag_fine = %0d", train_flags[StepFine]);
+    $display("flag_slip = %0d", train_flags[StepSlip]);
+    $display("flag_check = %0d", train_flags[StepCheck]);
+    $display("read_timeout_flag = %0d", read_timeout);
+    $display("vref_code = %0d", vref_code);
+    $display("dqs_code = %0d", dqs_code);
+    $display("gate_delay = %0d", u_ctrl.gate_delay);
+    for (int b = 0; b < 8; b++) $display("deskew_code_%0d = %0d", b, deskew_code[5*b +: 5]);
+    for (int b = 0; b < 8; b++) $display("slip_%0d = %0d", b, u_ctrl.slip_code[4*b +: 4]);
+
+    if (train_done && reads > 0) begin
+      mission_reads(reads);
+      $display("read_words = %0d", words_seen);
+      $display("read_word_errors = %0d", word_errors);
+      if (words_seen != words_expected) fail($sformatf("%0d words asked for, %0d delivered", words_expected, words_seen));
+      if (word_errors != 0) fail($sformatf("%0d words wrong", word_errors));
+      if (u_dram.overlaps != 0) fail($sformatf("%0d runs started before the strobe was released", u_dram.overlaps));
+    end
+
+    $display("code_moves_in_burst = %0d", code_moves_in_burst);
+    if (code_moves_in_burst != 0) fail("codes moved while the gate was armed");
+    $display("bench_failures = %0d", failures);
+    if (trace_fd != 0) $fclose(trace_fd);
+    if (!train_done) $fatal(1, "training did not complete");
+    $finish;
+  end
+
+endmodule
