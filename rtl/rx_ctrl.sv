@@ -339,7 +339,6 @@ module rx_ctrl
       .flush      (fifo_flush),
       .slip       (slip_code[n*SlipBits +: SlipBits]),
       .req_valid  (count_q != '0 && flush_q == FlushIdle),
-      .req_first  (head_record.first),
       .req_last   (head_record.last),
       .word_valid (valid),
       .word       (data),

@@ -1,10 +1,9 @@
 `timescale 1ns / 1ps
 // Read FIFO of one bit.
 // Groups of eight samples are written on the bit's own wclk and cross to clk through Gray pointers with
-// two-flop synchronisers. The read side joins the groups of one read into a sample stream, drops the
-// first slip samples and hands out 16-bit words, one per request, with the earliest sample in bit 0.
-// A read of k bursts brings 2k + 1 groups: the first word takes three and each later word two, and
-// whatever is left of the read's groups after its last word is dropped.
+// two-flop synchronisers. A read of k bursts brings 2k + 1 groups, and word j of the read is taken from
+// its groups 2j to 2j + 3 at bit offset slip, earliest sample in bit 0. Each word drops two groups from
+// the front, and a read's last word drops three, which is all that is left of that read.
 module rx_read_fifo
   import rx_pkg::*;
 #(
@@ -21,7 +20,6 @@ module rx_read_fifo
   input  logic                 flush,
   input  logic [SlipBits-1:0]  slip,
   input  logic                 req_valid,
-  input  logic                 req_first,
   input  logic                 req_last,
   output logic                 word_valid,
   output logic [WordBits-1:0]  word,
@@ -76,92 +74,60 @@ module rx_read_fifo
   logic [AddrBits:0] rptr_binary_d, rptr_binary_q;
   logic [AddrBits:0] available;
 
-  logic [BufferBits-1:0] buffer_d, buffer_q;
-  logic [5:0]            fill_d, fill_q;
-  logic [5:0]            budget_d, budget_q;
-  logic [SlipBits-1:0]   skip_d, skip_q;
-  logic                  skip_pending_d, skip_pending_q;
-  logic                  loaded_d, loaded_q;
-  logic                  last_d, last_q;
-  logic                  out_valid_d, out_valid_q;
-  logic [WordBits-1:0]   out_word_d, out_word_q;
+  // window of up to four groups, the oldest in [7:0]
+  logic [4*GroupBits-1:0] window_d, window_q;
+  logic [2:0]             held_d, held_q;
+  logic [2:0]             need;
+  logic [4*GroupBits-1:0] present;
 
   assign available = gray_to_binary(wptr_gray_sync_q) - rptr_binary_q;
 
+  // word j of a read is stream[slip + 16j +: 16], from groups 2j to 2j + 3; a slip above 8 needs the
+  // fourth, which a read's last word does not have
   always_comb begin
-    logic [1:0]            pull;
-    logic [WordBits-1:0]   groups;
-    logic [BufferBits-1:0] mask;
-
-    buffer_d       = buffer_q;
-    fill_d         = fill_q;
-    budget_d       = budget_q;
-    skip_d         = skip_q;
-    skip_pending_d = skip_pending_q;
-    loaded_d       = loaded_q;
-    last_d         = last_q;
-    out_valid_d    = out_valid_q;
-    out_word_d     = out_word_q;
-    rptr_binary_d  = rptr_binary_q;
-
-    // word handed over
-    if (word_take && out_valid_q) begin
-      out_valid_d = 1'b0;
-      loaded_d    = 1'b0;
+    need    = (req_last || slip <= SlipBits'(8)) ? 3'd3 : 3'd4;
+    present = '0;
+    for (int g = 0; g < 4; g++) begin
+      if (3'(g) < held_q && (g < 3 || !req_last)) present[g*GroupBits +: GroupBits] = window_q[g*GroupBits +: GroupBits];
     end
+  end
 
-    // next request
-    if (!loaded_q && req_valid) begin
-      loaded_d       = 1'b1;
-      last_d         = req_last;
-      budget_d       = budget_d + (req_first ? 6'd3 : 6'd2);
-      skip_d         = req_first ? slip : '0;
-      skip_pending_d = req_first;
-    end
+  assign word_valid = req_valid && held_q >= need;
+  assign word       = present[slip +: WordBits];
 
-    // drop the slip, or cut a word
-    if (loaded_q && skip_pending_q) begin
-      if (fill_q >= {2'b00, skip_q}) begin
-        buffer_d       = buffer_q >> skip_q;
-        fill_d         = fill_q - {2'b00, skip_q};
-        skip_pending_d = 1'b0;
-      end
-    end else if (loaded_q && !out_valid_q &&
-                 (last_q ? (budget_q == '0) : (fill_q >= 6'd16 || budget_q == '0))) begin
-      mask = (fill_q >= 6'd16) ? {BufferBits{1'b1}} : ({{(BufferBits-1){1'b0}}, 1'b1} << fill_q) - 1'b1;
-      out_word_d  = buffer_q[WordBits-1:0] & mask[WordBits-1:0];
-      out_valid_d = 1'b1;
-      if (last_q) begin
-        buffer_d = '0;
-        fill_d   = '0;
+  always_comb begin
+    logic [2:0] pull;
+
+    window_d      = window_q;
+    held_d        = held_q;
+    rptr_binary_d = rptr_binary_q;
+    pull          = '0;
+
+    // a word taken drops two groups, or three at the end of a read
+    if (word_take && word_valid) begin
+      if (req_last) begin
+        window_d = window_q >> (3 * GroupBits);
+        held_d   = held_q - 3'd3;
       end else begin
-        buffer_d = buffer_q >> WordBits;
-        fill_d   = (fill_q >= 6'd16) ? fill_q - 6'd16 : 6'd0;
+        window_d = window_q >> (2 * GroupBits);
+        held_d   = held_q - 3'd2;
       end
     end
 
-    // pull up to two groups of the current reads
-    pull = 2'd0;
-    if (budget_q != '0 && available != '0 && fill_d <= 6'd40) begin
-      pull = (budget_q >= 6'd2 && available >= 2 && fill_d <= 6'd32) ? 2'd2 : 2'd1;
+    // refill from the memory, up to two groups a cycle
+    if (available != '0 && held_d < 3'd4) pull = (available >= 2 && held_d <= 3'd2) ? 3'd2 : 3'd1;
+    for (int g = 0; g < 2; g++) begin
+      if (3'(g) < pull) begin
+        window_d[(held_d + 3'(g)) * GroupBits +: GroupBits] = memory[rptr_binary_q[AddrBits-1:0] + AddrBits'(g)];
+      end
     end
-    groups = {memory[rptr_binary_q[AddrBits-1:0] + AddrBits'(1)], memory[rptr_binary_q[AddrBits-1:0]]};
-    if (pull == 2'd1) groups[WordBits-1:GroupBits] = '0;
-    if (pull != 2'd0) begin
-      buffer_d      = buffer_d | ({{(BufferBits-WordBits){1'b0}}, groups} << fill_d);
-      fill_d        = fill_d + {1'b0, pull, 3'b000};
-      budget_d      = budget_d - {4'd0, pull};
-      rptr_binary_d = rptr_binary_q + {{(AddrBits-1){1'b0}}, pull};
-    end
+    held_d        = held_d + pull;
+    rptr_binary_d = rptr_binary_q + (AddrBits+1)'(pull);
 
     if (flush) begin
-      buffer_d       = '0;
-      fill_d         = '0;
-      budget_d       = '0;
-      skip_pending_d = 1'b0;
-      loaded_d       = 1'b0;
-      out_valid_d    = 1'b0;
-      rptr_binary_d  = '0;
+      window_d      = '0;
+      held_d        = '0;
+      rptr_binary_d = '0;
     end
   end
 
@@ -171,33 +137,16 @@ module rx_read_fifo
       wptr_gray_sync_q <= '0;
       rptr_binary_q    <= '0;
       rptr_gray_q      <= '0;
-      buffer_q         <= '0;
-      fill_q           <= '0;
-      budget_q         <= '0;
-      skip_q           <= '0;
-      skip_pending_q   <= 1'b0;
-      loaded_q         <= 1'b0;
-      last_q           <= 1'b0;
-      out_valid_q      <= 1'b0;
-      out_word_q       <= '0;
+      window_q         <= '0;
+      held_q           <= '0;
     end else begin
       wptr_gray_meta_q <= flush ? '0 : wptr_gray_q;
       wptr_gray_sync_q <= flush ? '0 : wptr_gray_meta_q;
       rptr_binary_q    <= rptr_binary_d;
       rptr_gray_q      <= rptr_binary_d ^ (rptr_binary_d >> 1);
-      buffer_q         <= buffer_d;
-      fill_q           <= fill_d;
-      budget_q         <= budget_d;
-      skip_q           <= skip_d;
-      skip_pending_q   <= skip_pending_d;
-      loaded_q         <= loaded_d;
-      last_q           <= last_d;
-      out_valid_q      <= out_valid_d;
-      out_word_q       <= out_word_d;
+      window_q         <= window_d;
+      held_q           <= held_d;
     end
   end
-
-  assign word_valid = out_valid_q;
-  assign word       = out_word_q;
 
 endmodule

@@ -142,8 +142,8 @@ module rx_regs
           sensor_from_reg_d = pwdata[3];
         end
         AddrStatus: begin
-          if (pwdata[5]) read_timeout_d = read_timeout_set;
-          if (pwdata[6]) ref_stopped_d  = ref_stop_set;
+          if (pwdata[6]) read_timeout_d = read_timeout_set;
+          if (pwdata[7]) ref_stopped_d  = ref_stop_set;
         end
         AddrCodes: begin
           term_d = pwdata[4:0];
@@ -251,8 +251,8 @@ module rx_regs
     if (read) begin
       unique case (paddr)
         AddrCtrl:     prdata = {28'd0, sensor_from_reg_q, bias_en_q, auto_train_q, 1'b0};
-        AddrStatus:   prdata = {18'd0, step_flags, 1'b0, ref_stopped_q, read_timeout_q, closed_channel,
-                                retrain_req, bias_ready, train_error, train_busy, train_done};
+        AddrStatus:   prdata = {18'd0, step_flags, ref_stopped_q, read_timeout_q, closed_channel, retrain_req,
+                                bias_ready, train_error, train_busy, train_done};
         AddrCodes:    prdata = {4'd0, gate_q, 2'd0, dqs_q, 2'd0, vref_q, 3'd0, term_q};
         AddrDeskewLo: for (int b = 0; b < 4; b++) prdata[b*8 +: DeskewBits] = deskew_q[b*DeskewBits +: DeskewBits];
         AddrDeskewHi: for (int b = 0; b < 4; b++) prdata[b*8 +: DeskewBits] = deskew_q[(b+4)*DeskewBits +: DeskewBits];

@@ -30,6 +30,10 @@ module rx_byte_model (
   real jitter_ui     = 0.01;    // rms
   real settle_ns     = 500.0;
 
+  // delay tables in the byte model's own names, for the bench's centring check
+  real dqs_rise_ps [0:63];
+  real deskew_rise_ps [0:31];
+
   real skew [8];
   real strobe_offset = 0.0;
   int  seed          = 1;
@@ -58,6 +62,8 @@ module rx_byte_model (
       end
     end
     $fclose(fd);
+    for (int i = 0; i < 64; i++) dqs_rise_ps[i] = 1000.0 * (strobe_base + i * dqs_step);
+    for (int i = 0; i < 32; i++) deskew_rise_ps[i] = 1000.0 * i * deskew_step;
   endtask
 
   task automatic set_seed(input int value);

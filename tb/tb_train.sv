@@ -67,6 +67,10 @@ module tb_train;
   int     reset_at = 0;
   int     ref_stop_at = 0;
   int     ref_stop_ns = 2000;
+  int     centre_check = 0;
+  bit     probing = 1'b0;
+  bit     stopping = 1'b0;
+  int     stop_read = 0;
   int     trace_fd = 0;
   longint cycle = 0;
   longint train_start_cycle = -1;
@@ -134,6 +138,17 @@ module tb_train;
     if (u_ctrl.train_start) train_start_cycle = cycle;
   end
 
+  // nothing reads or trains until the delay reference has been held for 2 x 50 ref_clk cycles
+  longint quiet_until = 0;
+  int     hold_cycles = 95;
+  always @(posedge rst_n) quiet_until = cycle + hold_cycles;
+  always @(posedge clk) begin
+    if (cycle < quiet_until && (rd_ready || train_rd_req || gate_arm)) begin
+      early_activity++;
+      if (early_activity == 1) fail("a read or training started inside the bias hold");
+    end
+  end
+
   // parse +skew=P0,...,P7
   function automatic void parse_skews(input string text);
     int index = 0;
@@ -158,7 +173,7 @@ module tb_train;
   logic [NumBits*WordBits-1:0] expected [$];
 
   always @(posedge clk) begin
-    if (rvalid && mission) begin
+    if (rvalid && mission && !probing) begin
       words_seen++;
       if (expected.size() == 0) begin
         fail("a word came that no read asked for");
@@ -190,7 +205,7 @@ module tb_train;
   bit accepted_last = 1'b0;
   always @(posedge clk) begin
     if (rd_cmd && rd_ready && mission && !train_rd_req) begin
-      expect_word(!accepted_last);
+      if (!probing && !stopping) expect_word(!accepted_last);
       accepts++;
     end
     accepted_last <= rd_cmd && rd_ready;
@@ -210,6 +225,182 @@ module tb_train;
     repeat (200) @(posedge clk);
   endtask
 
+  // Each bit's window along its strobe delay, from self-synchronising checks of three-read runs at
+  // DQS codes 0 to 63 with the trained deskews, then further out through the deskew at either end of
+  // the DQS line. The delays come from the model's own tables. The window's middle must lie within one
+  // DQS step and one deskew step of the trained delay, with half a DQS step more for the resolution.
+  logic [NumBits*WordBits-1:0] probe_words [3];
+  int probe_count = 0;
+
+  function automatic bit self_check(input int b);
+    logic [47:0] stream;
+    int errors = 0;
+    for (int k = 0; k < 3; k++) stream[16*k +: 16] = probe_words[k][16*b +: 16];
+    for (int i = 7; i < 40; i++) if (stream[i] != (stream[i-7] ^ stream[i-6])) errors++;
+    return errors == 0;
+  endfunction
+
+  always @(posedge clk) begin
+    if (rvalid && probing) begin
+      if (probe_count < 3) probe_words[probe_count] = rdata;
+      probe_count++;
+    end
+  end
+
+  logic [31:0] saved_codes, saved_low, saved_high;
+  logic [39:0] trained_deskew;
+
+  task automatic probe(input int dqs, input int shift, output logic [7:0] pass);
+    logic [39:0] deskews;
+    int target, wait_cycles, code;
+    for (int b = 0; b < 8; b++) begin
+      code = int'(trained_deskew[5*b +: 5]) + shift;
+      if (code < 0) code = 0;
+      if (code > 31) code = 31;
+      deskews[5*b +: 5] = 5'(code);
+    end
+    apb_write(8'h0c, {3'd0, deskews[19:15], 3'd0, deskews[14:10], 3'd0, deskews[9:5], 3'd0, deskews[4:0]});
+    apb_write(8'h10, {3'd0, deskews[39:35], 3'd0, deskews[34:30], 3'd0, deskews[29:25], 3'd0, deskews[24:20]});
+    apb_write(8'h08, {saved_codes[31:22], 6'(dqs), saved_codes[15:0]});
+    probe_count = 0;
+    probe_words[0] = '0;
+    probe_words[1] = '0;
+    probe_words[2] = '0;
+    repeat (10) @(negedge clk);
+    target = accepts + 3;
+    mission_cmd = 1'b1;
+    while (accepts < target) @(negedge clk);
+    mission_cmd = 1'b0;
+    wait_cycles = 0;
+    while (probe_count < 3 && wait_cycles < 100) begin
+      @(negedge clk);
+      wait_cycles++;
+    end
+    for (int b = 0; b < 8; b++) pass[b] = probe_count >= 3 && self_check(b);
+  endtask
+
+  function automatic real strobe_ps(input int dqs, input int deskew);
+    return u_model.dqs_rise_ps[dqs] + u_model.deskew_rise_ps[deskew];
+  endfunction
+
+  logic [7:0] pass_line [64];
+  logic [7:0] pass_up [32];
+  logic [7:0] pass_down [32];
+  real        delay [160];
+  bit         passed [160];
+  logic [7:0] probe_pass;
+
+  task automatic check_centres();
+    logic [5:0] trained;
+    bit need_up, need_down;
+    int  low, high, deskew, position, count, off_centre, unmeasured;
+    real error_ps, limit_ps, dqs_step, deskew_step;
+
+    trained = dqs_code;
+    trained_deskew = deskew_code;
+    apb_read(8'h08, saved_codes);
+    apb_read(8'h0c, saved_low);
+    apb_read(8'h10, saved_high);
+    mission = 1'b1;
+    probing = 1'b1;
+    need_up = 1'b0;
+    need_down = 1'b0;
+    for (int x = 0; x < 64; x++) begin
+      probe(x, 0, probe_pass);
+      pass_line[x] = probe_pass;
+    end
+    for (int b = 0; b < 8; b++) begin
+      if (pass_line[63][b]) need_up = 1'b1;
+      if (pass_line[0][b]) need_down = 1'b1;
+    end
+    for (int k = 1; k < 32; k++) begin
+      if (need_up) begin
+        probe(63, k, probe_pass);
+        pass_up[k] = probe_pass;
+      end
+      if (need_down) begin
+        probe(0, -k, probe_pass);
+        pass_down[k] = probe_pass;
+      end
+    end
+    probing = 1'b0;
+    apb_write(8'h0c, saved_low);
+    apb_write(8'h10, saved_high);
+    apb_write(8'h08, saved_codes);
+    repeat (40) @(negedge clk);
+
+    off_centre = 0;
+    unmeasured = 0;
+    for (int b = 0; b < 8; b++) begin
+      // the bit's delays in order: down the deskew at DQS code 0, the DQS line, up the deskew at 63
+      count = 0;
+      deskew = trained_deskew[5*b +: 5];
+      for (int k = 31; k >= 1; k--) begin
+        if (need_down && deskew - k >= 0) begin
+          delay[count] = strobe_ps(0, deskew - k);
+          passed[count] = pass_down[k][b];
+          count++;
+        end
+      end
+      for (int x = 0; x < 64; x++) begin
+        if (x == trained) position = count;
+        delay[count] = strobe_ps(x, deskew);
+        passed[count] = pass_line[x][b];
+        count++;
+      end
+      for (int k = 1; k < 32; k++) begin
+        if (need_up && deskew + k <= 31) begin
+          delay[count] = strobe_ps(63, deskew + k);
+          passed[count] = pass_up[k][b];
+          count++;
+        end
+      end
+      if (!passed[position]) begin
+        fail($sformatf("bit %0d fails at its own trained codes", b));
+        continue;
+      end
+      low = position;
+      high = position;
+      while (low > 0 && passed[low-1]) low--;
+      while (high < count - 1 && passed[high+1]) high++;
+      dqs_step    = strobe_ps((trained < 63) ? trained + 1 : 63, deskew) - strobe_ps((trained < 63) ? trained : 62, deskew);
+      deskew_step = strobe_ps(trained, (deskew < 31) ? deskew + 1 : 31) - strobe_ps(trained, (deskew < 31) ? deskew : 30);
+      error_ps = (delay[low] + delay[high]) / 2.0 - delay[position];
+      limit_ps = 1.5 * dqs_step + deskew_step;
+      if (low == 0 || high == count - 1) begin
+        unmeasured++;
+        $display("bit %0d: window reaches the end of the joint reach, its middle is not measured", b);
+      end else begin
+        $display("centre_error_ps_%0d = %0.1f", b, error_ps);
+        if (error_ps > limit_ps || error_ps < -limit_ps) begin
+          off_centre++;
+          fail($sformatf("bit %0d: window middle %0.1f ps from the trained delay, limit %0.1f ps", b, error_ps, limit_ps));
+        end
+      end
+      if (deskew == 0 || deskew == 31) fail($sformatf("bit %0d: deskew code at the end of its range (%0d)", b, deskew));
+    end
+    $display("bits_off_centre = %0d", off_centre);
+    $display("bits_not_measured = %0d", unmeasured);
+  endtask
+
+  // a read with ref_clk stopped brings no write clock, and its time-out must raise the flag
+  task automatic read_without_ref_clk();
+    int target;
+    mission = 1'b1;
+    stopping = 1'b1;
+    repeat (20) @(negedge clk);
+    ref_running = 1'b0;
+    target = accepts + 1;
+    mission_cmd = 1'b1;
+    while (accepts < target) @(negedge clk);
+    mission_cmd = 1'b0;
+    repeat (ReadTimeout + 40) @(negedge clk);
+    $display("read_timeout_after_stop = %0d", read_timeout);
+    if (!read_timeout) fail("a read with ref_clk stopped raised no time-out");
+    ref_running = 1'b1;
+    stopping = 1'b0;
+  endtask
+
   initial begin
     logic [31:0] data;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0; paddr = '0; pwdata = '0;
@@ -223,6 +414,8 @@ module tb_train;
     void'($value$plusargs("reset_at=%d", reset_at));
     void'($value$plusargs("ref_stop_at=%d", ref_stop_at));
     void'($value$plusargs("ref_stop_ns=%d", ref_stop_ns));
+    void'($value$plusargs("centre_check=%d", centre_check));
+    void'($value$plusargs("stop_read=%d", stop_read));
     if ($value$plusargs("trace=%s", trace_file)) begin
       trace_fd = $fopen(trace_file, "w");
       if (trace_fd == 0) $fatal(1, "can't write %s", trace_file);
@@ -259,6 +452,7 @@ module tb_train;
       ref_running = 1'b0;
       #(ref_stop_ns);
       ref_running = 1'b1;
+      quiet_until = cycle + hold_cycles;
     end
 
     fork
@@ -271,6 +465,9 @@ module tb_train;
     join_any
     disable fork;
     train_end_cycle = cycle;
+
+    // the trained codes reach the lane once it is between bursts
+    repeat (40) @(posedge clk);
 
     $display("train_word_clocks = %0d", u_ctrl.train_cycles);
     $display("train_done = %0d", train_done);
@@ -297,6 +494,9 @@ module tb_train;
       if (word_errors != 0) fail($sformatf("%0d words wrong", word_errors));
       if (u_dram.overlaps != 0) fail($sformatf("%0d runs started before the strobe was released", u_dram.overlaps));
     end
+
+    if (train_done && centre_check) check_centres();
+    if (train_done && stop_read) read_without_ref_clk();
 
     $display("code_moves_in_burst = %0d", code_moves_in_burst);
     if (code_moves_in_burst != 0) fail("codes moved while the gate was armed");

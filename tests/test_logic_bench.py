@@ -1,0 +1,98 @@
+"""Tests of the logic bench's reading and judging of bench output."""
+
+import importlib.util
+import unittest
+from pathlib import Path
+
+SPEC = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parents[1] / "tb" / "logic_bench.py")
+logic_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic_bench)
+
+GOOD = """train_word_clocks = 10322
+train_done = 1
+train_error = 0
+closed_channel_flag = 0
+flag_gate = 0
+flag_coarse = 0
+flag_vref = 0
+flag_fine = 0
+flag_slip = 0
+flag_check = 0
+slip_7 = 6
+code_moves_in_burst = 0
+bench_failures = 0
+"""
+
+
+def replaced(text, name, value):
+    return "\n".join(f"{name} = {value}" if line.startswith(f"{name} =") else line for line in text.split("\n"))
+
+
+class Figures(unittest.TestCase):
+    def test_known_lines(self):
+        found = logic_bench.figures("a = 3\nnoise a = 4 here\nb = -2.5\na = 7\n")
+        self.assertEqual(found, {"a": 7.0, "b": -2.5})
+
+    def test_garbled_value_is_not_read(self):
+        self.assertEqual(logic_bench.figures("train_done = yes\n"), {})
+
+
+class Judge(unittest.TestCase):
+    def trained(self, **extra):
+        return dict(logic_bench.training("case", "p", **extra))
+
+    def test_good_training_passes(self):
+        self.assertEqual(logic_bench.judge(self.trained(), GOOD, 0), [])
+
+    def test_each_failure_is_counted(self):
+        text = replaced(replaced(GOOD, "flag_vref", 1), "bench_failures", 2)
+        self.assertEqual(len(logic_bench.judge(self.trained(), text, 0)), 2)
+
+    def test_nonzero_exit_fails(self):
+        self.assertEqual(len(logic_bench.judge(self.trained(), GOOD, 1)), 1)
+
+    def test_closed_channel_needs_the_flag(self):
+        case = self.trained(expect="closed")
+        closed = replaced(replaced(GOOD, "train_done", 0), "closed_channel_flag", 1)
+        self.assertEqual(logic_bench.judge(case, closed, 1), [])
+        self.assertEqual(len(logic_bench.judge(case, replaced(closed, "closed_channel_flag", 0), 1)), 1)
+        self.assertEqual(len(logic_bench.judge(self.trained(), closed, 0)), 2)
+
+    def test_m_is_eight_less_the_slip(self):
+        case = self.trained()
+        case["want_m"] = 2
+        self.assertEqual(logic_bench.judge(case, GOOD, 0), [])
+        case["want_m"] = 3
+        self.assertEqual(len(logic_bench.judge(case, GOOD, 0)), 1)
+
+    def test_missing_figure_cannot_be_judged(self):
+        text = "\n".join(line for line in GOOD.split("\n") if not line.startswith("flag_slip"))
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.judge(self.trained(), text, 0)
+
+    def test_unit_bench(self):
+        case = logic_bench.unit("fifo", "fifo", "fifo_failures")
+        self.assertEqual(logic_bench.judge(case, "fifo_failures = 0\n", 0), [])
+        self.assertEqual(len(logic_bench.judge(case, "fifo_failures = 3\n", 0)), 1)
+        with self.assertRaises(logic_bench.BenchError):
+            logic_bench.judge(case, "", 1)
+
+
+class Skews(unittest.TestCase):
+    def test_spread_runs_from_early_to_late(self):
+        self.assertEqual(logic_bench.SPREAD[0], -100.0)
+        self.assertEqual(logic_bench.SPREAD[-1], 100.0)
+        self.assertEqual(logic_bench.skew_text([-100.0, 14.25]), "-100.0,14.2")
+
+    def test_missing_file_list_fails(self):
+        saved = logic_bench.ROOT
+        logic_bench.ROOT = Path("/nonexistent")
+        try:
+            with self.assertRaises(logic_bench.BenchError):
+                logic_bench.sources()
+        finally:
+            logic_bench.ROOT = saved
+
+
+if __name__ == "__main__":
+    unittest.main()
