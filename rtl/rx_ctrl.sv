@@ -99,6 +99,7 @@ module rx_ctrl
   logic                          train_read_req;
   logic [1:0]                    train_read_words;
   logic                          retrain_d, retrain_q;
+  logic                          train_busy_q;
 
   rx_regs u_regs (
     .clk              (clk),
@@ -120,7 +121,7 @@ module rx_ctrl
     .retrain_temp     (retrain_temp),
     .retrain_vdd      (retrain_vdd),
     .vref_settle      (vref_settle),
-    .train_write      (train_busy),
+    .train_write      (train_busy || train_busy_q),
     .train_vref       (train_vref),
     .train_dqs        (train_dqs),
     .train_deskew     (train_deskew),
@@ -491,8 +492,10 @@ module rx_ctrl
       trained_temp_q <= '0;
       trained_vdd_q  <= '0;
       train_ok_q     <= 1'b0;
+      train_busy_q   <= 1'b0;
     end else begin
-      train_ok_q <= train_ok;
+      train_ok_q   <= train_ok;
+      train_busy_q <= train_busy;
       if (train_ok && !train_ok_q) begin
         trained_temp_q <= sensor_from_reg ? sensor_temp : temp_c;
         trained_vdd_q  <= sensor_from_reg ? sensor_vdd : vdd_mv;

@@ -144,6 +144,7 @@ module rx_train
   logic [NumBits-1:0]            centre_valid_d, centre_valid_q;
 
   logic [NumBits-1:0]            seen_d, seen_q;
+  logic [NumBits-1:0]            window_seen_d, window_seen_q;
   logic [1:0]                    phase_d, phase_q;
   logic [VrefBits-1:0]           vref_low_d, vref_low_q;
   logic [VrefBits-1:0]           vref_high_d, vref_high_q;
@@ -338,6 +339,7 @@ module rx_train
     centre_d         = centre_q;
     centre_valid_d   = centre_valid_q;
     seen_d           = seen_q;
+    window_seen_d    = window_seen_q;
     phase_d          = phase_q;
     vref_low_d       = vref_low_q;
     vref_high_d      = vref_high_q;
@@ -451,6 +453,7 @@ module rx_train
             sweep_d       = '0;
             code_d        = '0;
             edge_count_d  = '0;
+            window_seen_d = '0;
             state_d       = TrainSweepSet;
           end else begin
             state_d = TrainFail;
@@ -480,6 +483,7 @@ module rx_train
       end
 
       TrainSweepEval: begin
+        window_seen_d = window_seen_q | pass_q;
         // a level change counts once it holds for two codes, and is placed at the first of them
         for (int b = 0; b < NumBits; b++) begin
           if (code_q == '0) begin
@@ -510,6 +514,18 @@ module rx_train
           code_d  = '0;
           sweep_d = sweep_q + 2'd1;
           state_d = TrainSweepSet;
+        end else if (!fine_q && !(&window_seen_d)) begin
+          // some bit never passed: look for a VREF code that opens it, or call the channel closed
+          if (rescued_q) begin
+            state_d = TrainClosed;
+          end else begin
+            state_d       = TrainRescueSet;
+            step_d        = StepVref;
+            step_cycles_d = '0;
+            vref_d        = '0;
+            phase_d       = '0;
+            seen_d        = '0;
+          end
         end else if (!fine_q) begin
           bit_d         = '0;
           ratio_sum_d   = '0;
@@ -726,6 +742,7 @@ module rx_train
             sweep_d       = '0;
             code_d        = '0;
             edge_count_d  = '0;
+            window_seen_d = '0;
             state_d       = TrainSweepSet;
           end else if (vref_q == 6'd63) begin
             state_d = TrainClosed;
@@ -966,6 +983,7 @@ module rx_train
       centre_q         <= '0;
       centre_valid_q   <= '0;
       seen_q           <= '0;
+      window_seen_q    <= '0;
       phase_q          <= '0;
       vref_low_q       <= '0;
       vref_high_q      <= '0;
@@ -1028,6 +1046,7 @@ module rx_train
       centre_q         <= centre_d;
       centre_valid_q   <= centre_valid_d;
       seen_q           <= seen_d;
+      window_seen_q    <= window_seen_d;
       phase_q          <= phase_d;
       vref_low_q       <= vref_low_d;
       vref_high_q      <= vref_high_d;
