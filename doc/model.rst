@@ -140,7 +140,7 @@ and that many numbers. The model needs the names below and ignores the rest, whi
      - mV, ps rms
      - Stated assumptions, not measured (see below)
 
-``tests/cases/params_tt.txt`` is such a file from a run at tt, and ``tests/cases/params_closed_tt.txt`` is the
+``tests/cases/model_tt.params`` is such a file from a run at tt, and ``tests/cases/model_closed.params`` is the
 same file with its DQ step responses spread over eight UIs, a channel that no VREF code can open.
 
 Characterisation

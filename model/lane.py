@@ -40,27 +40,29 @@ def deck(corner, pattern, codes, found, table):
 
 # Model on the lane's pattern
 
-def model_events(pattern, codes, start):
+# signal numbers of the model's lane bench: 0 to 7 are the DQ bits
+STROBE, DRIVE, ARM, CLEAR = 8, 9, 10, 11
+
+
+def model_events(pattern, start):
     """Events for the model's lane bench: the lane's DQ on bit 6, its neighbours on bits 5 and 7."""
-    events = []
+    events = [(time, MODEL_BIT, level) for time, level in pattern.data()]
+    for bit, seed in ((MODEL_BIT - 1, SEED_NEAR1), (MODEL_BIT + 1, SEED_NEAR2)):
+        events += [(time, bit, level) for time, level in pattern.neighbour(seed)]
     true, _ = pattern.strobe()
     arm, clear = pattern.control()
-    for time, level in pattern.data():
-        events.append((time, f"dq{MODEL_BIT}", level))
-    for name, seed in ((f"dq{MODEL_BIT - 1}", SEED_NEAR1), (f"dq{MODEL_BIT + 1}", SEED_NEAR2)):
-        events += [(time, name, level) for time, level in pattern.neighbour(seed)]
-    events += [(time, "dqs", level) for time, level in true]
+    events += [(time, STROBE, level) for time, level in true]
     for burst_start, bits in pattern.bursts:
-        events += [(burst_start - 5 * UNIT, "drive", 1), (burst_start + (len(bits) + 3) * UNIT, "drive", 0)]
-    events += [(time, "arm", level) for time, level in arm] + [(time, "clr", level) for time, level in clear]
+        events += [(burst_start - 5 * UNIT, DRIVE, 1), (burst_start + (len(bits) + 3) * UNIT, DRIVE, 0)]
+    events += [(time, ARM, level) for time, level in arm] + [(time, CLEAR, level) for time, level in clear]
     events.sort(key=lambda event: event[0])
-    return "\n".join(f"{1e9 * (start + time):.6f} {name} {level}" for time, name, level in events) + "\n"
+    return "\n".join(f"{1e9 * (start + time):.6f} {signal} {level}" for time, signal, level in events) + "\n"
 
 
 def run_model(corner, params_path, pattern, codes, settle_ns):
     """The model on the lane's pattern and codes: CTLE output of its bit, its clock edges and its groups."""
     start = 10e-9 * np.ceil((settle_ns + 100) / 10)
-    (corner.folder / "model_events.txt").write_text(model_events(pattern, codes, start))
+    (corner.folder / "model_events.txt").write_text(model_events(pattern, start))
     arguments = [f"+params={params_path}", "+events=model_events.txt", f"+start={1e9 * start:.3f}",
                  f"+stop={1e9 * (start + pattern.end):.3f}", f"+vref={codes['vref_code']}",
                  f"+dqs={codes['dqs_code']}", f"+deskew={codes['deskew_code']}", f"+bit={MODEL_BIT}"]
@@ -70,19 +72,19 @@ def run_model(corner, params_path, pattern, codes, settle_ns):
         raise RunError(f"the model's lane bench failed; see {corner.folder / 'model_lane.log'}")
     samples = np.loadtxt(corner.folder / "model_samples.txt", ndmin=2)
     edges = np.loadtxt(corner.folder / "model_edges.txt", ndmin=1)
-    groups = np.loadtxt(corner.folder / "model_groups.txt", ndmin=2, dtype=int)
+    groups = np.loadtxt(corner.folder / "model_groups.txt", ndmin=2)
     if samples.shape[1] != 2 or groups.shape[1] != 9:
         raise RunError("the model's lane bench wrote garbled tables")
     shift = 1e9 * start
     return {"time": (samples[:, 0] - shift) * 1e-9, "signal": samples[:, 1], "edges": (edges - shift) * 1e-9,
-            "group_times": (groups[:, 0] - 0) * 1e-12 - start, "groups": groups[:, 1:].tolist()}
+            "group_times": (groups[:, 0] - shift) * 1e-9, "groups": groups[:, 1:].astype(int).tolist()}
 
 
 # The lane
 
-def lane(corner, found, trained, name="lane"):
+def lane(corner, found, trained, name="lane", pattern=None):
     codes = measure.lane_codes(trained)
-    pattern = Pattern()
+    pattern = pattern or Pattern()
     ngspice.ngspice(corner, name, deck(corner, pattern, codes, found, f"{name}.txt"))
     table = ngspice.read_table(corner.folder / f"{name}.txt")
     time, half = table["time"], corner.vdd / 2
@@ -105,7 +107,7 @@ def lane(corner, found, trained, name="lane"):
 
     # eye at the CTLE output over both bursts at the best phase, transistors and model
     signal = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
-    start, burst_bits = pattern.bursts[1]
+    start, burst_bits = pattern.bursts[-1]
     delay = measure.data_delay(time, signal, measure.transition_launches(start, burst_bits, UNIT, SKEW), 4e-9)
     centers, sent = [], []
     for burst_start, burst_bits in pattern.bursts:
@@ -116,13 +118,16 @@ def lane(corner, found, trained, name="lane"):
     model_opening = measure.eye(model["time"], model["signal"], centers, sent, UNIT)
 
     # where the slicer clocks fall in the lane's eye, and where the model put them
-    start, burst_bits = pattern.bursts[1]
+    start, burst_bits = pattern.bursts[-1]
     best = start + SKEW + delay + 0.5 * UNIT + opening["phase"] * UNIT
-    inside = lambda edges: edges[(edges > start) & (edges < start + len(burst_bits) * UNIT)]
+
+    def inside(edges):
+        return edges[(edges > start) & (edges < start + len(burst_bits) * UNIT)]
+
     lane_rises = inside(clock)
     lane_falls = inside(measure.crossings(time, table["v(xlane.clkb)"], half, True))
     model_rises = inside(model["edges"])
-    launches = np.array(pattern.strobe_launches(1))
+    launches = np.array(pattern.strobe_launches(len(pattern.bursts) - 1))
     lane_path = measure.strobe_delay(launches, clock, UNIT)
     model_path = measure.strobe_delay(launches, model["edges"], UNIT)
 
@@ -135,7 +140,7 @@ def lane(corner, found, trained, name="lane"):
                         model_height=model_opening["height"])
     return {
         "errors": errors, "bits": bits, "bits_missing": missing, "groups_isolated": written[0],
-        "groups_seamless": written[1], "q_unsteady": unsteady,
+        "groups_seamless": written[-1], "q_unsteady": unsteady,
         "clock_edges_before_write": max(leading, key=lambda count: abs(count - 3)),
         "eye_height_mv": opening["height"] * 1e3, "eye_width_ui": opening["width"],
         "model_eye_height_mv": model_opening["height"] * 1e3,

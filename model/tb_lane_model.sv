@@ -32,8 +32,8 @@ module tb_lane_model;
   end
 
   initial begin
-    string params_file, events_name, name, digit;
-    int vref, dqs, deskew, events, samples, status, level;
+    string params_file, events_name;
+    int vref, dqs, deskew, events, samples, status, signal, level;
     real start, stop, when;
 
     if (!($value$plusargs("params=%s", params_file) && $value$plusargs("events=%s", events_name)
@@ -63,21 +63,20 @@ module tb_lane_model;
       end
       begin
         while (!$feof(events)) begin
-          status = $fscanf(events, "%f %s %d", when, name, level);
+          status = $fscanf(events, "%f %d %d", when, signal, level);
           if (status == 3) begin
             if (when > $realtime) #(when - $realtime);
-            case (name)
-              "dqs": dram_dqs = level;
-              "drive": dram_dqs_drive = level;
-              "arm": gate_arm = level;
-              "clr": strobe_clr = level;
+            case (signal)
+              8: dram_dqs = level;
+              9: dram_dqs_drive = level;
+              10: gate_arm = level;
+              11: strobe_clr = level;
               default: begin
-                digit = name.substr(2, 2);
-                if (name.len() != 3 || name.substr(0, 1) != "dq") $fatal(1, "tb_lane_model: no signal %s", name);
-                dram_dq[digit.atoi()] = level;
+                if (signal < 0 || signal > 7) $fatal(1, "tb_lane_model: no signal %0d", signal);
+                dram_dq[signal] = level;
               end
             endcase
-          end else if (status != -1) $fatal(1, "tb_lane_model: %s is garbled", events_name);
+          end else if (!$feof(events)) $fatal(1, "tb_lane_model: %s is garbled", events_name);
         end
       end
     join

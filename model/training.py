@@ -12,15 +12,12 @@ MODEL = ROOT / "model" / "rx_byte_model.sv"
 
 
 def sources():
-    """The training bench with the logic it trains, or the model's own stand-in while the logic has none."""
-    bench = ROOT / "tb" / "tb_train.sv"
-    if bench.is_file():
-        listed = ROOT / "tb" / "tb_train.f"
-        if listed.is_file():
-            return [ROOT / line.strip() for line in listed.read_text().split("\n") if line.strip()
-                    and not line.startswith("#")] + [MODEL]
-        return sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "dram_model.sv", bench, MODEL]
-    return [ROOT / "model" / "tb_train_stand_in.sv", MODEL]
+    """The logic's training bench in its own compile order, with the model."""
+    listed = ROOT / "tb" / "tb_train.f"
+    if not listed.is_file():
+        raise RunError(f"{listed} does not exist")
+    names = [line.strip() for line in listed.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    return [ROOT / name for name in names] + [MODEL]
 
 
 def icarus(corner, name, files, arguments, top):
