@@ -50,6 +50,12 @@ class Model(unittest.TestCase):
         self.assertEqual(found["groups"], 0)
         self.assertGreater(found["edges_lost"], 20)
 
+    def test_committed_cases_load(self):
+        for name in ("model_tt.params", "model_closed.params"):
+            code, found = self.run_check(params=ROOT / "tests" / "cases" / name)
+            self.assertEqual(code, 0, name)
+            self.assertEqual(found["edges_lost"], 0, name)
+
     def test_bad_parameter_files_stop_the_model(self):
         text = (self.path / "params.txt").read_text()
         broken = self.path / "broken.txt"
