@@ -114,14 +114,14 @@ writes the last group. With a group written on wclk, the bit slip is 8 - m.
 The divider is cleared by strobe_clr only. An earlier version held it in reset while the gate was closed, but at ss with long
 codes the postamble's write edge is still in the delay lines when the gate closes (see the failure notes).
 
-Code choice in this release
----------------------------
+Codes of the lane
+-----------------
 
-The training sequencer is not built yet. Until it is, the lane takes its codes from a stand-in rule computed from
-two short lane runs at the same corner with the DQS code at 0 and 63 (``model/corner.py``): the deskew sits at code
-0, its shortest, the DQS code is the one whose interpolated strobe delay puts the slicer clock closest to mid-eye
-with m from 0 to 3, and VREF is the tap nearest the mid-level of DQ at the pad. The DRAM driver's own calibration
-code comes from its bench at the same corner.
+The lane's codes are the ones that the training sequencer finds on the real-number model at the same corner. The
+model's parameters come from block simulations of the same netlists at that corner, and training runs on eight bits
+with skews spread from -100 ps to +100 ps. The transistor lane is bit 7 (+100 ps) and takes the VREF code, the DQS
+code, bit 7's deskew code and bit 7's slip. The DRAM driver's own calibration code comes from its bench at the same
+corner. The model, its characterisation and the budget are described in ``doc/model.rst``.
 
 Measured figures
 ----------------
@@ -218,8 +218,8 @@ Known limitations
 
 These are open in this release, and each stands in the pending list of the sign-off configuration.
 
-- **Codes are not trained.** The sequencer, register block, model and flow are not built, so the lane runs on the
-  stand-in code rule above, and every row of the logic, the model and the flow is open.
+- **Lane figures above.** They were taken with the earlier stand-in code rule, before the lane took its codes from
+  training on the model.
 - **Strobe path at the slow corner.** At ss the first strobe pulse after an idle strobe loses 249 ps in the DQS
   line at code 63 and 55 ps in the deskew at code 31, and with DQS code 63 the burst is framed one strobe edge
   late (dqs_delay, deskew and strobe benches in the signoff run of 2026-12-20). A code scan of the DQS line alone

@@ -7,7 +7,7 @@ from model.ngspice import ROOT, RunError
 from model.stimulus import (EDGE, LOGIC_EDGE, SEED_NEAR1, SEED_NEAR2, SKEW, UNIT, Pattern, code_sources,
                             driver_sources, levels_to_points, pwl)
 
-SAVED = ["v(dqs_t_data)", "v(xlane.xfront.outp)", "v(xlane.xfront.outn)", "v(xlane.clk)", "v(xlane.clkb)",
+SAVED = ["v(xlane.xfront.outp)", "v(xlane.xfront.outn)", "v(xlane.clk)", "v(xlane.clkb)",
          "v(wclk)"] + [f"v(q{index})" for index in range(8)] + ["i(vdd_rx)"]
 MODEL_BIT = 6
 

@@ -49,7 +49,8 @@ yet, and every missed or unbuilt row stands in `signoff/pending` with its reason
 SIGNOFF OPEN, not PASS.
 
 Nothing is extracted yet.
-The lane's codes come from a stand-in rule, described in the datasheet, until the sequencer trains them on the model.
+The lane's codes now come from the sequencer trained on the real-number model at the same corner (see
+`doc/model.rst`); the lane figures above were taken with the earlier stand-in code rule.
 
 ## Set-up and use
 
