@@ -12,8 +12,9 @@ PERIOD = 2 * UNIT
 VREF_CODE = 32
 STEP = 5e-12
 WINDOW = 4 * PERIOD
-SLOT = 3 * PERIOD
+SLOT = 4 * PERIOD
 BIAS_RUN = 2e-6
+DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "noise")
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
 
 # Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random

@@ -73,7 +73,9 @@ def main(argv=None):
             show(lane.lane(corner, found, trained))
         if args.stage == "sweep":
             sweep(corner, found, trained, args.steps, args.out or corner.folder / "dqs_sweep.rst")
-        show({"characterise_cpu_s": sum(corner.cpu_seconds.values())})
+        spent = corner.cpu_seconds
+        show({"characterise_cpu_s": sum(seconds for name, seconds in spent.items() if name in characterise.DECKS),
+              "icarus_cpu_s": spent.get("train", 0.0) + spent.get("model_lane", 0.0)})
     except (RunError, MeasureError, ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
