@@ -239,3 +239,55 @@ transistor lane with the trained codes of bit 7 and compares it with the model o
      - The model's own bit compare on the lane's pattern and codes
    * - cpu_s_per_bit
      - ngspice CPU seconds of the lane deck over the bits simulated
+
+Results
+-------
+
+From ``signoff sim signoff/damrx.toml lane --corner tt`` of 2026-12-20 on the schematic netlists with estimated wire
+loads. The training ran on the model with the logic's sequencer (rx_ctrl) and its training bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - tt
+   * - Strobe path, DQS launch to clk and clkb at codes 0 and 0, ps
+     - 2836, 2836
+   * - Data path, DQ launch to the CTLE output's mid crossing, ps
+     - 1240
+   * - DQS line range and largest step (model table, rising edge), ps
+     - 658, 19.8
+   * - Deskew range and largest step (model table, rising edge), ps
+     - 343, 21.8
+   * - Largest miss of the tables at the check codes; code 0 again after the run, ps
+     - 9.3; 17.6
+   * - Noise at the CTLE output, mV rms; CTLE gain from VREF
+     - 0.46; 0.98
+   * - Bias settling after bias_en; VREF settling after a step from code 0 to 63, ns
+     - 360; 320
+   * - Training: word clocks, VREF code, DQS code, bit 7 deskew code and slip
+     - 13339, 16, 14, 4, 6
+   * - Margin at 1e-12 (estimate: 0.46 mV noise, 3 ps rms jitter, 14.8 mV offset, 6.2 ps duty-cycle error,
+       20.8 ps quantisation), UI
+     - 0.47
+   * - Lane: errors in bits compared, bits missing, groups written (isolated, seamless)
+     - 0 in 144, 0, 3 and 17
+   * - Eye height at the CTLE output, lane and model, mV; model against lane
+     - 277.6, 287.2; 3.4%
+   * - Slicer clock against the lane's best phase, lane and model, UI
+     - 0.058, 0.044
+   * - Strobe path over the seamless run at the trained codes, lane and model, ps
+     - 3003.8, 2994.9
+   * - CPU: characterisation decks, s; lane deck, s a bit simulated
+     - 588 (model bench), 8.9
+
+The characterisation took 589 CPU seconds in the model bench at tt. In scratch runs of the same decks at tt, the
+data deck took 108 CPU seconds, the strobe deck 158 and the lines deck 157 (three-period slots), and the rest less
+than a minute together. The lane bench took 33 minutes of wall time on a shared machine. The lines slots were made
+four strobe periods long after this run, so that the longest codes fit at ss.
+
+The model's own bit compare on the lane's pattern and codes found no error, and the training trace and the bathtub
+of this run are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
+
+Not run yet: the model and lane benches at ss and ff, and ``make dqs-sweep``.

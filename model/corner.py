@@ -74,6 +74,7 @@ def main(argv=None):
         if args.stage == "sweep":
             sweep(corner, found, trained, args.steps, args.out or corner.folder / "dqs_sweep.rst")
         spent = corner.cpu_seconds
+        show({f"cpu_{name}_s": spent[name] for name in characterise.DECKS if name in spent})
         show({"characterise_cpu_s": sum(seconds for name, seconds in spent.items() if name in characterise.DECKS),
               "icarus_cpu_s": spent.get("train", 0.0) + spent.get("model_lane", 0.0)})
     except (RunError, MeasureError, ParameterError) as error:
