@@ -83,8 +83,10 @@ also listed in the pending list of the sign-off configuration, under the part th
      - blocks the PRBS rows
      - The model takes the whole strobe path delay less the data path delay from block runs. The lane
        prints where its slicer clocks fall in its eye.
-     - Lane figures ``clk_offset_ui`` and ``predicted_offset_ui``. The model is not built yet. In the
-       signoff run of 2026-12-20: clk at -0.14, -0.05 and 0.00 UI from the eye centre at tt, ss and ff.
+     - Lane figures ``clk_offset_ui`` and ``model_clk_offset_ui``, with the strobe path of both. In
+       ``signoff sim signoff/damrx.toml lane --corner tt`` of 2026-12-20: clk at 0.058 UI from the lane's
+       best phase, the model's at 0.044 UI; strobe path 3003.8 ps in the lane and 2994.9 ps in the model.
+       ``make dqs-sweep`` (the DQS code three steps either way at tt) is written and not run yet.
    * - DR9
      - Constant gm holds the peak boost but not the zero, which moves with RS times CS from 0.74 (ff) to
        1.33 (ss) of nominal.
@@ -137,3 +139,22 @@ also listed in the pending list of the sign-off configuration, under the part th
      - blocks training at some parts
      - Centres are unwrapped around one bit's centre before the earliest and latest are taken.
      - Not built yet: the sequencer test must step the target through a whole UI.
+   * - DR16
+     - A bit that never reaches the FIFO was left out of both the errors and the bits compared, so a
+       last group never written passed both PRBS rows.
+     - false pass of the PRBS rows
+     - Every bit sent is compared and a missing bit is an error. The lane prints ``bits_missing`` and the
+       groups written (3 and 17), and the project row ``prbs_bits_missing`` holds the missing bits at 0.
+     - Test of the compare with a missing last group (8 errors). Lane at tt: 0 missing, 3 and 17 groups.
+   * - DR20
+     - The lane drove its neighbours with 1.44 V behind 40 ohm, twice the swing of DQ at the pad.
+     - costs eye height
+     - The neighbours swing as DQ does, VDDQ behind 40 ohm.
+     - Lane eye rows. At tt the eye height is 277.6 mV with the neighbours at DQ's swing.
+   * - DR23
+     - The lane script's own measurements had no tests, and the data delay accepted half its crossings
+       missing.
+     - a wrong timing can set codes unseen
+     - Data delay, strobe delay, group sampling and the choice of the lane's codes are in the measurement
+       module. Every launch must have exactly one arrival.
+     - Tests of the measurements, among them a clock trace with its first pulse removed, which fails.
