@@ -357,7 +357,14 @@ module rx_byte_model (
                      + strobe_offset_ps + jitter_ps * gaussian());
   endfunction
 
+  // The step responses hold for the termination they were measured with, every leg on.
+  bit term_reported = 1'b0;
+
   always @(gated) begin
+    if (loaded && term_en !== 5'h1f && !term_reported) begin
+      term_reported = 1'b1;
+      $display("rx_byte_model: term_en = %b at %0.3f ns, and the model holds only all five legs on", term_en, $realtime);
+    end
     if (loaded && !$isunknown(gated)) begin
       if ($isunknown(dqs_code) || $isunknown(deskew_code))
         $error("rx_byte_model: strobe edge with unknown codes at %0.3f ns", $realtime);
