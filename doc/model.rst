@@ -182,7 +182,9 @@ The lines deck measures every binary pattern at the lowest and the highest therm
 and the table at the other codes takes each binary pattern's share as moving in a straight line between the two.
 Extra codes check that rule, and the largest miss is printed as ``table_miss_ps``. Measuring all 96 codes would take
 about four times as long. Code 0 is measured again at the end of the run, and the difference is printed as
-``line_repeat_ps``.
+``line_repeat_ps``. Most of both figures is the lines' memory of earlier codes: with both codes held at 0 for
+130 ns the same deck moved by 0.2 ps (DQS line) and 0.6 ps (deskew) at tt, so the settled bias start holds, while
+stepping through the codes and back to 0 moved it by 8.8 ps and 7.8 ps (scratch runs at tt).
 
 Stated assumptions
 ~~~~~~~~~~~~~~~~~~

@@ -310,7 +310,7 @@ class LinesRun:
 
 # Codes stepped in the lines run. Both lines are thermometer segments over three binary bits, so each
 # table is built from every segment and from every binary pattern at the lowest and highest segment; the
-# other codes check it. Code 0 comes again last, to see how far the line moved during the run.
+# other codes check it. Code 0 comes again last: the lines remember the codes they held before.
 DQS_CODES = [*range(8), 8, 16, 24, 32, 40, 48, *range(56, 64), 37, 21, 45, 0]
 DESKEW_CODES = [*range(8), 8, 16, *range(24, 32), 13, 21, 11, 19, 15, 9, 18, 0]
 
@@ -378,11 +378,6 @@ def read_lines(corner, run):
         slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
         found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
-        # The lines slow down while the strobe runs, about evenly in time, so the tables are taken back to the
-        # middle of the run along the straight line through the two code-0 slots.
-        share = np.arange(line.size) / (line.size - 1) - 0.5
-        line = line - share * (line[-1] - line[0])
-        deskew = deskew - share * (deskew[-1] - deskew[0])
         found[f"dqs_{edge}_ps"], line_miss = measure.code_table(DQS_CODES, 1e12 * line, 6)
         found[f"deskew_{edge}_ps"], deskew_miss = measure.code_table(DESKEW_CODES, 1e12 * deskew, 5)
         misses += [line_miss, deskew_miss]

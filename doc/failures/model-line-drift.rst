@@ -1,11 +1,13 @@
-Delay lines drifting during the lines run
-=========================================
+Delay lines remember their earlier codes
+========================================
 
-In the characterisation's lines deck at tt, code 0 measured at the start and again at the end of the run gave
-delays 17.6 ps apart on the rising edge and 10.4 ps on the falling edge, about 90 ns later (scratch runs of
-``model/characterise.py`` at tt). Every check code measured late in the run sat 8 to 14 ps above the table built
-from the early slots, so the lines slow down steadily while the strobe runs. The deck starts rx_bias from node
-voltages settled in a 2 us run of the bias block alone, and it is not yet known whether the bias or the load
-units' plates move. The tables are taken back to the middle of the run along the straight line through the two
-code-0 slots, which leaves 9 ps at the worst check code, and the bench prints the difference as
-``line_repeat_ps``. This is open.
+In the characterisation's lines deck at tt, code 0 measured at the start and again after stepping through the other
+codes gave delays 8.8 ps apart in the DQS line and 7.8 ps apart in the deskew (17.6 ps on the whole rising path),
+and every check code measured late in the run sat 8 to 14 ps above the table built from the early slots (scratch
+runs of ``model/characterise.py`` at tt). A run of the same deck with both codes held at 0 for 130 ns moved by
+0.2 ps in the DQS line and 0.6 ps in the deskew, so the settled bias start holds and the lines themselves carry
+the history: a load unit that was on and is switched off keeps charge on its plate for longer than a slot. Training
+steps the codes between bursts, so the delay at a code depends on the codes before it by up to about one step.
+A straight-line correction in time was tried and taken out again, because the cause is not time. The tables keep
+the delays as measured, the bench prints the code-0 difference as ``line_repeat_ps`` and the worst check code as
+``table_miss_ps``, and this is open with the lines.
