@@ -398,7 +398,7 @@ def vref_deck(corner):
     vref_node = net_in({port: port for port in front_ports}, "xfront", ctle_nets[1])
     vdd = corner.vdd
     lines = [corner.cells(), ".include " + str(ROOT / "analog" / "rx_dq_front.spice"),
-             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", REF_CLOCK,
+             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vref_clk ref_clk 0 0",
              "Xbias en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias",
              "Vdq dq 0 0", "Vclk clk 0 0", f"Vclkb clkb 0 0",
              "Xvref code5 code4 code3 code2 code1 code0 vref vdd 0 rx_vref",
