@@ -245,51 +245,109 @@ transistor lane with the trained codes of bit 7 and compares it with the model o
 Results
 -------
 
-From ``signoff sim signoff/damrx.toml lane --corner tt`` of 2026-12-20 on the schematic netlists with estimated wire
-loads. The training ran on the model with the logic's sequencer (rx_ctrl) and its training bench.
+All figures are from the schematic netlists with estimated wire loads, on 2026-12-20. Training ran on the model with
+the logic's sequencer (rx_ctrl) and its training bench.
 
-.. list-table::
+.. list-table:: Characterisation, training and budget. tt: ``signoff sim signoff/damrx.toml model --corner tt``;
+   ss: ``signoff sim signoff/damrx.toml lane --corner ss``; ff: FF_RUN
    :header-rows: 1
-   :widths: 60 40
+   :widths: 52 16 16 16
 
    * - Figure
      - tt
-   * - Strobe path, DQS launch to clk and clkb at codes 0 and 0, ps
-     - 2836, 2836
+     - ss
+     - ff
+   * - Strobe path, DQS launch to clk at codes 0 and 0, ps
+     - 2836
+     - 3439
+     - FF_STROBE
    * - Data path, DQ launch to the CTLE output's mid crossing, ps
      - 1240
-   * - DQS line range and largest step (model table, rising edge), ps
-     - 658, 19.8
-   * - Deskew range and largest step (model table, rising edge), ps
-     - 343, 21.8
-   * - Largest miss of the tables at the check codes; code 0 again after the run, ps
-     - 9.3; 17.6
-   * - Noise at the CTLE output, mV rms; CTLE gain from VREF
-     - 0.46; 0.98
-   * - Bias settling after bias_en; VREF settling after a step from code 0 to 63, ns
+     - 1392
+     - FF_DATA
+   * - DQS line range and largest step in the model's table, ps
+     - 663, 19.5
+     - 928, 36.1
+     - FF_DQS
+   * - Deskew range and largest step in the model's table, ps
+     - 346, 20.8
+     - 462, 29.9
+     - FF_DESKEW
+   * - Worst check code against the table; code 0 again after the sweep, ps
+     - 14.6; 17.7
+     - 19.5; 20.0
+     - FF_MISS
+   * - Noise at the CTLE output, mV rms
+     - 0.46
+     - 0.52
+     - FF_NOISE
+   * - Bias settling; VREF settling from code 0 to 63, ns
      - 360; 320
-   * - Training: word clocks, VREF code, DQS code, bit 7 deskew code and slip
-     - 13339, 16, 14, 4, 6
-   * - Margin at 1e-12 (estimate: 0.46 mV noise, 3 ps rms jitter, 14.8 mV offset, 6.2 ps duty-cycle error,
-       20.8 ps quantisation), UI
+     - 410; 420
+     - FF_SETTLE
+   * - Training: word clocks
+     - 13404
+     - 9959
+     - FF_TRAIN
+   * - Training: VREF, DQS, bit 7 deskew and slip codes
+     - 15, 15, 3, 6
+     - 31, 41, 23, 4
+     - FF_CODES
+   * - Margin at 1e-12, an estimate, UI
      - 0.47
-   * - Lane: errors in bits compared, bits missing, groups written (isolated, seamless)
-     - 0 in 144, 0, 3 and 17
+     - 0.42
+     - FF_MARGIN
+   * - Characterisation CPU, s
+     - 543
+     - 564
+     - FF_CPU
+
+The ss column's tables were taken back to the middle of the run by a straight-line correction that was later
+removed (see the failure notes). The margin assumes 3 ps rms of random jitter, the noise in the table, 14.8 mV of
+untrained offset (three sigma of the difference of two 7 mV slicers) and the duty-cycle error and quantisation of
+the trained codes (5.9 and 20.1 ps at tt). At tt the characterisation's decks took 25 s (driver), 2 s (bias), 88 s
+(data), 132 s (strobe), 153 s (lines), 120 s (VREF) and 22 s (noise) of CPU time.
+
+.. list-table:: Transistor lane against the model, ``signoff sim signoff/damrx.toml lane --corner tt`` and ``--corner ss``
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - tt
+     - ss
+   * - Codes (VREF, DQS, deskew, slip)
+     - 16, 14, 4, 6
+     - 31, 41, 23, 4
+   * - Errors in bits compared; bits missing; groups written (isolated, seamless)
+     - 0 in 144; 0; 3 and 17
+     - 1 in 144; 0; 3 and 17
    * - Eye height at the CTLE output, lane and model, mV; model against lane
      - 277.6, 287.2; 3.4%
+     - 231.1, 223.4; 3.3%
+   * - Eye width at the CTLE output, lane, UI
+     - 0.81
+     - 0.70
    * - Slicer clock against the lane's best phase, lane and model, UI
      - 0.058, 0.044
-   * - Strobe path over the seamless run at the trained codes, lane and model, ps
+     - 0.143, 0.104
+   * - Strobe path over the seamless run, lane and model, ps
      - 3003.8, 2994.9
-   * - CPU: characterisation decks, s; lane deck, s a bit simulated
-     - 588 (model bench), 8.9
+     - 4398.1, 4373.8
+   * - Model's own errors on the lane's pattern
+     - 0
+     - 0
+   * - Receive energy, pJ/bit
+     - 7.80
+     - 7.81
+   * - Lane deck CPU, s a bit simulated
+     - 8.9
+     - 7.1
 
-The characterisation took 589 CPU seconds in the model bench at tt. In scratch runs of the same decks at tt, the
-data deck took 108 CPU seconds, the strobe deck 158 and the lines deck 157 (three-period slots), and the rest less
-than a minute together. The lane bench took 33 minutes of wall time on a shared machine. The lines slots were made
-four strobe periods long after this run, so that the longest codes fit at ss.
+The lane benches took 33 minutes (tt) and about 35 minutes (ss) of wall time on a shared machine. The one error at
+ss is bit 3 of the seamless run, sampled by the fourth preamble edge because the trained slip is 4 (see the failure
+notes). At ff, rx_train raised the closed-channel flag on the model after 11972 word clocks, so the lane bench
+stopped before the transistor lane, although the model reads every bit at VREF code 32 and DQS code 0 for any
+strobe offset from -600 to +400 ps (``tests/tb_model_check.sv`` on the ff parameters).
 
-The model's own bit compare on the lane's pattern and codes found no error, and the training trace and the bathtub
-of this run are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
-
-Not run yet: the model and lane benches at ss and ff, and ``make dqs-sweep``.
+The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
+``make dqs-sweep`` (DR8) is written and was not run.
