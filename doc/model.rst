@@ -249,7 +249,7 @@ All figures are from the schematic netlists with estimated wire loads, on 2026-1
 the logic's sequencer (rx_ctrl) and its training bench.
 
 .. list-table:: Characterisation, training and budget. tt: ``signoff sim signoff/damrx.toml model --corner tt``;
-   ss: ``signoff sim signoff/damrx.toml lane --corner ss``; ff: FF_RUN
+   ss: ``signoff sim signoff/damrx.toml lane --corner ss``; ff: ``signoff sim signoff/damrx.toml model --corner ff``
    :header-rows: 1
    :widths: 52 16 16 16
 
@@ -260,47 +260,47 @@ the logic's sequencer (rx_ctrl) and its training bench.
    * - Strobe path, DQS launch to clk at codes 0 and 0, ps
      - 2836
      - 3439
-     - FF_STROBE
+     - 2370
    * - Data path, DQ launch to the CTLE output's mid crossing, ps
      - 1240
      - 1392
-     - FF_DATA
+     - 1142
    * - DQS line range and largest step in the model's table, ps
      - 663, 19.5
      - 928, 36.1
-     - FF_DQS
+     - 428, 12.1
    * - Deskew range and largest step in the model's table, ps
      - 346, 20.8
      - 462, 29.9
-     - FF_DESKEW
+     - 235, 14.2
    * - Worst check code against the table; code 0 again after the sweep, ps
      - 14.6; 17.7
      - 19.5; 20.0
-     - FF_MISS
+     - 8.8; 11.4
    * - Noise at the CTLE output, mV rms
      - 0.46
      - 0.52
-     - FF_NOISE
+     - 0.40
    * - Bias settling; VREF settling from code 0 to 63, ns
      - 360; 320
      - 410; 420
-     - FF_SETTLE
+     - 310; 240
    * - Training: word clocks
      - 13404
      - 9959
-     - FF_TRAIN
+     - closed-channel flag after 11972
    * - Training: VREF, DQS, bit 7 deskew and slip codes
      - 15, 15, 3, 6
      - 31, 41, 23, 4
-     - FF_CODES
+     - none
    * - Margin at 1e-12, an estimate, UI
      - 0.47
      - 0.42
-     - FF_MARGIN
+     - not reached
    * - Characterisation CPU, s
      - 543
      - 564
-     - FF_CPU
+     - not printed
 
 The ss column's tables were taken back to the middle of the run by a straight-line correction that was later
 removed (see the failure notes). The margin assumes 3 ps rms of random jitter, the noise in the table, 14.8 mV of
@@ -345,8 +345,8 @@ the trained codes (5.9 and 20.1 ps at tt). At tt the characterisation's decks to
 
 The lane benches took 33 minutes (tt) and about 35 minutes (ss) of wall time on a shared machine. The one error at
 ss is bit 3 of the seamless run, sampled by the fourth preamble edge because the trained slip is 4 (see the failure
-notes). At ff, rx_train raised the closed-channel flag on the model after 11972 word clocks, so the lane bench
-stopped before the transistor lane, although the model reads every bit at VREF code 32 and DQS code 0 for any
+notes). At ff, rx_train raised the closed-channel flag on the model after 11972 word clocks in both benches, so the lane
+bench stopped before the transistor lane and the model bench before the budget, although the model reads every bit at VREF code 32 and DQS code 0 for any
 strobe offset from -600 to +400 ps (``tests/tb_model_check.sv`` on the ff parameters).
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.

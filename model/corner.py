@@ -66,6 +66,7 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, default=3, help="DQS code steps either way of the trained code")
     parser.add_argument("--out", help="table of the sweep")
     args = parser.parse_args(argv)
+    corner = None
     try:
         corner = Corner(args.header, args.netlist, args.folder, args.farend)
         found, trained = model_stage(corner, args.stage)
@@ -73,13 +74,15 @@ def main(argv=None):
             show(lane.lane(corner, found, trained))
         if args.stage == "sweep":
             sweep(corner, found, trained, args.steps, args.out or corner.folder / "dqs_sweep.rst")
-        spent = corner.cpu_seconds
-        show({f"cpu_{name}_s": spent[name] for name in characterise.DECKS if name in spent})
-        show({"characterise_cpu_s": sum(seconds for name, seconds in spent.items() if name in characterise.DECKS),
-              "icarus_cpu_s": spent.get("train", 0.0) + spent.get("model_lane", 0.0)})
     except (RunError, MeasureError, ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        if corner is not None:
+            spent = corner.cpu_seconds
+            show({f"cpu_{name}_s": spent[name] for name in characterise.DECKS if name in spent})
+            show({"characterise_cpu_s": sum(seconds for name, seconds in spent.items() if name in characterise.DECKS),
+                  "icarus_cpu_s": spent.get("train", 0.0) + spent.get("model_lane", 0.0)})
     return 0
 
 
