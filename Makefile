@@ -34,7 +34,7 @@ model-plots: $(PYTHON)
 	$(PYTHON) model/plot_bathtub.py $(MODEL_RUN)/bathtub.npz doc/plots/bathtub_$(CORNER).png \
 		--label "make model CORNER=$(CORNER), $(DATE)"
 
-# the transistor lane with the trained DQS code and three steps either way of it, at tt; about two hours
+# the transistor lane with the trained DQS code and three steps either way of it, at tt; about three hours
 dqs-sweep: $(PYTHON)
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) model/corner.py sweep --header build/signoff/damrx.sim.model/spec/model/tt/header.spice \

@@ -140,8 +140,9 @@ and that many numbers. The model needs the names below and ignores the rest, whi
      - mV, ps rms
      - Stated assumptions, not measured (see below)
 
-``tests/cases/model_tt.params`` is such a file from a run at tt, and ``tests/cases/model_closed.params`` is the
-same file with its DQ step responses spread over eight UIs, a channel that no VREF code can open.
+``tests/cases/model_tt.params`` and ``tests/cases/model_ff.params`` are such files from runs at tt and ff, and
+``tests/cases/model_closed.params`` is the tt file with its DQ step responses spread over eight UIs, a channel that
+no VREF code can open (rx_train raises its closed-channel flag on it).
 
 Characterisation
 ----------------

@@ -61,6 +61,8 @@ failing item is on the pending list (`signoff/pending`).
 | Command | What it does |
 |---|---|
 | `make lane` | Sets up the Python environment, runs the transistor lane at the typical corner and writes `doc/plots/lane_eye_tt.png` |
+| `make model` | Characterises the blocks, trains on the real-number model and runs the budget at one corner, and writes the training trace and bathtub plots |
+| `make dqs-sweep` | Runs the transistor lane at tt with the trained DQS code and three steps either way of it, into `doc/sweeps/` (about three hours) |
 | `make test` | Sets up the Python environment and runs the tests of the project's own measurements |
 | `make bench BENCH=ctle_ac CORNER=ss` | One bench at one corner, through `signoff sim` |
 | `make signoff` | `signoff run` on the whole configuration, as CI does |
