@@ -12,7 +12,8 @@ module rx_centre
   input  logic                          start,
   input  logic [NumBits-1:0][15:0]      centre,
   input  logic [15:0]                   period,
-  input  logic [15:0]                   ratio_inverse,
+  input  logic [15:0]                   inverse_low,
+  input  logic [15:0]                   inverse_high,
   output logic                          done,
   output logic [DqsBits-1:0]            dqs,
   output logic [NumBits*DeskewBits-1:0] deskew
@@ -108,7 +109,7 @@ module rx_centre
       // deskew = 16 + (centre - DQS code) / ratio
       CentreDeskew: begin
         offset  = 17'($signed(unwrapped_q[bit_q])) + 17'(shift_q) - 17'(signed'({1'b0, dqs_q, 4'b0000}));
-        product = 34'(offset) * 34'(signed'({1'b0, ratio_inverse}));
+        product = 34'(offset) * 34'(signed'({1'b0, (offset < 0) ? inverse_low : inverse_high}));
         code    = ((product + 34'sd2048) >>> 12) + 34'sd16;
         if (code < 0) deskew_d[bit_q*DeskewBits +: DeskewBits] = '0;
         else if (code > 34'sd31) deskew_d[bit_q*DeskewBits +: DeskewBits] = 5'd31;

@@ -227,7 +227,6 @@ module rx_ctrl
   logic [7:0]                  stamp_q;
   flush_state_e                flush_d, flush_q;
   logic [1:0]                  flush_count_d, flush_count_q;
-  logic                        flushed_d, flushed_q;
   logic                        fifo_flush;
   logic                        fifo_wrst_n_d, fifo_wrst_n_q;
   logic                        timeout_event;
@@ -264,7 +263,8 @@ module rx_ctrl
   assign active_now  = accept || hold_q != '0;
   assign active_taps = {active_line_q, active_now};
   assign start_taps  = {start_line_q, run_start};
-  assign lane_idle   = active_line_q == '0 && !active_now && !arm_q;
+  // only the taps up to gate_delay can still raise the arm
+  assign lane_idle   = (active_taps & ((17'd2 << gate_delay) - 17'd1)) == '0 && !arm_q;
   assign head_record = queue_q[head_q];
   assign outstanding = count_q + {4'd0, held_q};
   assign engine_idle = lane_idle && count_q == '0 && !held_q && flush_q == FlushIdle && !train_active_q;
@@ -313,6 +313,7 @@ module rx_ctrl
   // FIFOs
 
   logic [NumBits-1:0]                fifo_valid;
+  logic [NumBits-1:0]                fifo_left;
   logic [NumBits-1:0][WordBits-1:0]  fifo_word;
   logic                              word_take;
   logic [GroupBits-1:0]              q_bit [NumBits];
@@ -330,6 +331,7 @@ module rx_ctrl
 
   for (genvar n = 0; n < NumBits; n++) begin : g_fifo
     logic                valid;
+    logic                left;
     logic [WordBits-1:0] data;
     rx_read_fifo u_fifo (
       .wclk       (wclk[n]),
@@ -343,8 +345,10 @@ module rx_ctrl
       .req_last   (head_record.last),
       .word_valid (valid),
       .word       (data),
-      .word_take  (word_take)
+      .word_take  (word_take),
+      .left       (left)
     );
+    assign fifo_left[n]  = left;
     assign fifo_valid[n] = valid;
     assign fifo_word[n]  = data;
   end
@@ -374,7 +378,6 @@ module rx_ctrl
     timeout_train_d       = timeout_train_q;
     flush_d               = flush_q;
     flush_count_d         = flush_count_q;
-    flushed_d             = flushed_q;
     fifo_wrst_n_d         = fifo_wrst_n_q;
     clear_queue           = 1'b0;
     read_timeout_set      = 1'b0;
@@ -412,10 +415,9 @@ module rx_ctrl
 
     unique case (flush_q)
       FlushIdle: begin
-        if (accept) flushed_d = 1'b0;
         if (init_q == 4'(InitDone - 1)) fifo_wrst_n_d = 1'b1;
-        // leftover groups go whenever the lane is quiet with nothing outstanding
-        if (!flushed_q && lane_idle && count_q == '0 && !held_q && init_done && !timeout_event) begin
+        // groups left over when the lane is quiet with nothing outstanding are flushed
+        if (|fifo_left && lane_idle && count_q == '0 && !held_q && init_done && !timeout_event) begin
           flush_d       = FlushActive;
           flush_count_d = '0;
           fifo_wrst_n_d = 1'b0;
@@ -433,7 +435,6 @@ module rx_ctrl
         flush_count_d = flush_count_q + 2'd1;
         if (flush_count_q == 2'd2) begin
           flush_d       = FlushIdle;
-          flushed_d     = 1'b1;
           fifo_wrst_n_d = 1'b1;
           if (timeout_train_q && train_active_q) begin
             train_active_d       = 1'b0;
@@ -557,7 +558,6 @@ module rx_ctrl
       stamp_q              <= '0;
       flush_q              <= FlushIdle;
       flush_count_q        <= '0;
-      flushed_q            <= 1'b1;
       fifo_wrst_n_q        <= 1'b0;
       timeout_train_q      <= 1'b0;
       train_left_q         <= '0;
@@ -595,7 +595,6 @@ module rx_ctrl
       stamp_q              <= stamp_q + 8'd1;
       flush_q              <= flush_d;
       flush_count_q        <= flush_count_d;
-      flushed_q            <= flushed_d;
       fifo_wrst_n_q        <= fifo_wrst_n_d;
       timeout_train_q      <= timeout_train_d;
       train_left_q         <= train_left_d;

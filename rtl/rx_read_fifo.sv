@@ -23,7 +23,8 @@ module rx_read_fifo
   input  logic                 req_last,
   output logic                 word_valid,
   output logic [WordBits-1:0]  word,
-  input  logic                 word_take
+  input  logic                 word_take,
+  output logic                 left
 );
 
   localparam int unsigned AddrBits   = $clog2(Depth);
@@ -93,6 +94,7 @@ module rx_read_fifo
   end
 
   assign word_valid = req_valid && held_q >= need;
+  assign left       = held_q != '0 || available != '0;
   assign word       = present[slip +: WordBits];
 
   always_comb begin

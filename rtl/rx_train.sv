@@ -44,6 +44,8 @@ module rx_train
   localparam int unsigned Edges      = 4;
   localparam int unsigned Sweeps     = 3;
   localparam int unsigned SweepWords = 3;
+  localparam int unsigned Confirm    = 4;    // codes a new level must hold in a sweep
+  localparam int unsigned EdgeBits   = 7;    // edge places in half DQS codes
 
   // window edges are searched for between these shifts, in DQS codes
   localparam int unsigned ShiftMin0  = 7;    // deskew 16 to 0: 16 steps at a ratio of 0.4 to 2
@@ -69,7 +71,6 @@ module rx_train
     TrainSweepEval,
     TrainRatio,
     TrainRatioDivide,
-    TrainRatioInverse,
     TrainPeriod,
     TrainPeriodDivide,
     TrainCentres,
@@ -124,18 +125,21 @@ module rx_train
 
   // edge lists, flattened: sweep, then bit, then entry
   localparam int unsigned Lists = Sweeps * NumBits;
-  logic [Lists*Edges*DqsBits-1:0] edge_code_d, edge_code_q;
+  logic [Lists*Edges*EdgeBits-1:0] edge_code_d, edge_code_q;
   logic [Lists*Edges-1:0]         edge_rise_d, edge_rise_q;
   logic [Lists*3-1:0]             edge_count_d, edge_count_q;
   logic [NumBits-1:0]                                     level_d, level_q;
-  logic [NumBits-1:0]                                     change_d, change_q;
+  logic [2*NumBits-1:0]                                   change_d, change_q;
+  logic [DqsBits*NumBits-1:0]                             last_old_d, last_old_q;
 
   logic [2:0]                    bit_d, bit_q;
   logic [3:0]                    entry_d, entry_q;
-  logic [15:0]                   ratio_sum_d, ratio_sum_q;
-  logic [15:0]                   ratio_steps_d, ratio_steps_q;
-  logic [15:0]                   ratio_d, ratio_q;            // deskew step over DQS step, 8 fraction bits
-  logic [15:0]                   ratio_inverse_d, ratio_inverse_q;
+  // deskew step over DQS step, 8 fraction bits, below code 16 (low) and above it (high)
+  logic [15:0]                   low_sum_d, low_sum_q, low_steps_d, low_steps_q;
+  logic [15:0]                   high_sum_d, high_sum_q, high_steps_d, high_steps_q;
+  logic [15:0]                   ratio_low_d, ratio_low_q, ratio_high_d, ratio_high_q;
+  logic [15:0]                   inverse_low_d, inverse_low_q, inverse_high_d, inverse_high_q;
+  logic [1:0]                    division_d, division_q;
   logic [23:0]                   period_sum_d, period_sum_q;
   logic [15:0]                   period_count_d, period_count_q;
   logic [15:0]                   period_d, period_q;          // DQS codes in one UI, 4 fraction bits
@@ -196,7 +200,8 @@ module rx_train
     .start         (centre_start),
     .centre        (centre_q),
     .period        (period_q),
-    .ratio_inverse (ratio_inverse_q),
+    .inverse_low   (inverse_low_q),
+    .inverse_high  (inverse_high_q),
     .done          (centre_done),
     .dqs           (centre_dqs),
     .deskew        (centre_deskew)
@@ -240,9 +245,9 @@ module rx_train
     return int'(sweep) * NumBits + int'(bit_index);
   endfunction
 
-  function automatic logic [DqsBits-1:0] code_at(input logic [Lists*Edges*DqsBits-1:0] codes, input logic [1:0] sweep,
-                                                 input logic [2:0] bit_index, input logic [1:0] entry);
-    return codes[(list_index(sweep, bit_index) * Edges + int'(entry)) * DqsBits +: DqsBits];
+  function automatic logic [EdgeBits-1:0] code_at(input logic [Lists*Edges*EdgeBits-1:0] codes, input logic [1:0] sweep,
+                                                  input logic [2:0] bit_index, input logic [1:0] entry);
+    return codes[(list_index(sweep, bit_index) * Edges + int'(entry)) * EdgeBits +: EdgeBits];
   endfunction
 
   function automatic logic rise_at(input logic [Lists*Edges-1:0] rises, input logic [1:0] sweep,
@@ -257,12 +262,12 @@ module rx_train
 
   // Edge positions in DQS codes at deskew 16, 4 fraction bits
 
-  function automatic logic signed [15:0] edge_position(input logic [1:0] sweep, input logic [DqsBits-1:0] code,
-                                                       input logic [15:0] ratio);
+  function automatic logic signed [15:0] edge_position(input logic [1:0] sweep, input logic [EdgeBits-1:0] code,
+                                                       input logic [15:0] ratio_low, input logic [15:0] ratio_high);
     logic signed [15:0] position;
-    position = $signed({6'd0, code, 4'd0}) - 16'sd8;
-    if (sweep == 2'd1) position = position - $signed(ratio);
-    else if (sweep == 2'd2) position = position + $signed(16'((20'(ratio) * 20'd15) >> 4));
+    position = $signed({6'd0, code, 3'd0});
+    if (sweep == 2'd1) position = position - $signed(ratio_low);
+    else if (sweep == 2'd2) position = position + $signed(16'((20'(ratio_high) * 20'd15) >> 4));
     return position;
   endfunction
 
@@ -292,6 +297,7 @@ module rx_train
     logic [1:0]         entry_i, entry_j;
     logic               have;
     logic signed [15:0] found_centre;
+    logic signed [15:0] widest;
     logic [1:0]         last_sweep;
     logic               finish;
     int unsigned        slot;
@@ -326,12 +332,18 @@ module rx_train
     edge_count_d     = edge_count_q;
     level_d          = level_q;
     change_d         = change_q;
+    last_old_d       = last_old_q;
     bit_d            = bit_q;
     entry_d          = entry_q;
-    ratio_sum_d      = ratio_sum_q;
-    ratio_steps_d    = ratio_steps_q;
-    ratio_d          = ratio_q;
-    ratio_inverse_d  = ratio_inverse_q;
+    low_sum_d        = low_sum_q;
+    low_steps_d      = low_steps_q;
+    high_sum_d       = high_sum_q;
+    high_steps_d     = high_steps_q;
+    ratio_low_d      = ratio_low_q;
+    ratio_high_d     = ratio_high_q;
+    inverse_low_d    = inverse_low_q;
+    inverse_high_d   = inverse_high_q;
+    division_d       = division_q;
     period_sum_d     = period_sum_q;
     period_count_d   = period_count_q;
     period_d         = period_q;
@@ -378,6 +390,7 @@ module rx_train
     entry_j          = '0;
     have             = 1'b0;
     found_centre     = '0;
+    widest           = '0;
     last_sweep       = '0;
     finish           = 1'b0;
     slot             = 0;
@@ -484,36 +497,54 @@ module rx_train
 
       TrainSweepEval: begin
         window_seen_d = window_seen_q | pass_q;
-        // a level change counts once it holds for two codes, and is placed at the first of them
+        // a level change counts once it holds for four codes, so short runs of lucky passes near an eye's
+        // edge are not taken for windows; the edge goes halfway between the last code of the old level and
+        // the first of the four, in half codes
         for (int b = 0; b < NumBits; b++) begin
           if (code_q == '0) begin
-            level_d[b]  = pass_q[b];
-            change_d[b] = 1'b0;
+            level_d[b]             = pass_q[b];
+            change_d[b*2 +: 2]     = '0;
+            last_old_d[b*DqsBits +: DqsBits] = '0;
           end else if (pass_q[b] != level_q[b]) begin
-            if (change_q[b]) begin
+            if (change_q[b*2 +: 2] == 2'(Confirm - 1)) begin
               if (count_at(edge_count_q, sweep_q, 3'(b)) != 3'(Edges)) begin
                 slot = list_index(sweep_q, 3'(b)) * Edges + int'(count_at(edge_count_q, sweep_q, 3'(b)));
-                edge_code_d[slot * DqsBits +: DqsBits] = code_q - 6'd1;
+                edge_code_d[slot * EdgeBits +: EdgeBits] = {1'b0, last_old_q[b*DqsBits +: DqsBits]} +
+                                                           {1'b0, code_q - 6'(Confirm - 1)};
                 edge_rise_d[slot] = pass_q[b];
                 edge_count_d[list_index(sweep_q, 3'(b)) * 3 +: 3] = count_at(edge_count_q, sweep_q, 3'(b)) + 3'd1;
               end
-              level_d[b]  = pass_q[b];
-              change_d[b] = 1'b0;
+              level_d[b]         = pass_q[b];
+              change_d[b*2 +: 2] = '0;
+              last_old_d[b*DqsBits +: DqsBits] = code_q;
             end else begin
-              change_d[b] = 1'b1;
+              change_d[b*2 +: 2] = change_q[b*2 +: 2] + 2'd1;
             end
           end else begin
-            change_d[b] = 1'b0;
+            change_d[b*2 +: 2] = '0;
+            last_old_d[b*DqsBits +: DqsBits] = code_q;
           end
         end
 
-        if (code_q != 6'd63) begin
-          code_d  = code_q + 6'd1;
-          state_d = TrainSweepSet;
-        end else if (!fine_q && sweep_q != 2'd2) begin
-          code_d  = '0;
-          sweep_d = sweep_q + 2'd1;
-          state_d = TrainSweepSet;
+        // the next point is read at once
+        if (code_q != 6'd63 || sweep_q != 2'd2) begin
+          if (code_q != 6'd63) begin
+            code_d = code_q + 6'd1;
+          end else begin
+            code_d  = '0;
+            sweep_d = sweep_q + 2'd1;
+          end
+          dqs_d = code_d;
+          unique case (sweep_d)
+            2'd1:    deskew_d = {NumBits{5'd0}};
+            2'd2:    deskew_d = {NumBits{5'd31}};
+            default: deskew_d = {NumBits{DeskewDefault}};
+          endcase
+          return_d     = TrainSweepEval;
+          state_d      = TrainMeasure;
+          words_seen_d = '0;
+          read_req_d   = 1'b1;
+          check_clear  = 1'b1;
         end else if (!fine_q && !(&window_seen_d)) begin
           // some bit never passed: look for a VREF code that opens it, or call the channel closed
           if (rescued_q) begin
@@ -528,8 +559,10 @@ module rx_train
           end
         end else if (!fine_q) begin
           bit_d         = '0;
-          ratio_sum_d   = '0;
-          ratio_steps_d = '0;
+          low_sum_d     = '0;
+          low_steps_d   = '0;
+          high_sum_d    = '0;
+          high_steps_d  = '0;
           state_d       = TrainRatio;
         end else begin
           bit_d   = '0;
@@ -539,59 +572,86 @@ module rx_train
 
       // Deskew-to-DQS ratio from edges seen in two sweeps
       TrainRatio: begin
-        sum   = '0;
-        steps = '0;
+        sum        = '0;
+        steps      = '0;
+        pair_sum   = '0;
+        pair_count = '0;
         for (int i = 0; i < Edges; i++) begin
           for (int j = 0; j < Edges; j++) begin
             if (3'(i) < count_at(edge_count_q, 2'(0), 3'(bit_q)) && 3'(j) < count_at(edge_count_q, 2'(1), 3'(bit_q)) &&
                 rise_at(edge_rise_q, 2'(0), 3'(bit_q), 2'(i)) == rise_at(edge_rise_q, 2'(1), 3'(bit_q), 2'(j)) &&
-                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} >= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 7'(ShiftMin0) &&
-                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} <= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 7'(ShiftMax0)) begin
+                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} >= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 8'(2 * ShiftMin0) &&
+                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} <= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 8'(2 * ShiftMax0)) begin
               sum   = sum + 16'(code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j)) - code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i)));
-              steps = steps + 16'd16;
+              steps = steps + 16'd32;
             end
             if (3'(i) < count_at(edge_count_q, 2'(0), 3'(bit_q)) && 3'(j) < count_at(edge_count_q, 2'(2), 3'(bit_q)) &&
                 rise_at(edge_rise_q, 2'(0), 3'(bit_q), 2'(i)) == rise_at(edge_rise_q, 2'(2), 3'(bit_q), 2'(j)) &&
-                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} >= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 7'(ShiftMin31) &&
-                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} <= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 7'(ShiftMax31)) begin
-              sum   = sum + 16'(code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i)) - code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j)));
-              steps = steps + 16'd15;
+                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} >= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 8'(2 * ShiftMin31) &&
+                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} <= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 8'(2 * ShiftMax31)) begin
+              pair_sum   = pair_sum + 24'(code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i)) - code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j)));
+              pair_count = pair_count + 16'd30;
             end
           end
         end
-        ratio_sum_d   = ratio_sum_q + sum;
-        ratio_steps_d = ratio_steps_q + steps;
-        bit_d         = bit_q + 3'd1;
+        low_sum_d    = low_sum_q + sum;
+        low_steps_d  = low_steps_q + steps;
+        high_sum_d   = high_sum_q + 16'(pair_sum);
+        high_steps_d = high_steps_q + pair_count;
+        bit_d        = bit_q + 3'd1;
         if (bit_q == 3'(NumBits - 1)) begin
-          if (ratio_sum_d == '0) begin
+          // a side with no pair of edges borrows the other's ratio
+          if (low_sum_d == '0) begin
+            low_sum_d   = high_sum_d;
+            low_steps_d = high_steps_d;
+          end
+          if (high_sum_d == '0) begin
+            high_sum_d   = low_sum_d;
+            high_steps_d = low_steps_d;
+          end
+          if (low_sum_d == '0) begin
             state_d = TrainFail;
           end else begin
+            division_d         = '0;
             divide_start       = 1'b1;
-            divide_numerator   = {ratio_sum_d, 8'd0};
-            divide_denominator = {8'd0, ratio_steps_d};
+            divide_numerator   = {low_sum_d, 8'd0};
+            divide_denominator = {8'd0, low_steps_d};
             state_d            = TrainRatioDivide;
           end
         end
       end
 
+      // ratios and their inverses, one division each
       TrainRatioDivide: begin
         if (divide_done) begin
-          ratio_d            = divide_quotient[15:0];
-          divide_start       = 1'b1;
-          divide_numerator   = {ratio_steps_q, 8'd0};
-          divide_denominator = {8'd0, ratio_sum_q};
-          state_d            = TrainRatioInverse;
-        end
-      end
-
-      TrainRatioInverse: begin
-        if (divide_done) begin
-          ratio_inverse_d = divide_quotient[15:0];
-          bit_d           = '0;
-          entry_d         = '0;
-          period_sum_d    = '0;
-          period_count_d  = '0;
-          state_d         = TrainPeriod;
+          division_d   = division_q + 2'd1;
+          divide_start = 1'b1;
+          unique case (division_q)
+            2'd0: begin
+              ratio_low_d        = divide_quotient[15:0];
+              divide_numerator   = {high_sum_q, 8'd0};
+              divide_denominator = {8'd0, high_steps_q};
+            end
+            2'd1: begin
+              ratio_high_d       = divide_quotient[15:0];
+              divide_numerator   = {low_steps_q, 8'd0};
+              divide_denominator = {8'd0, low_sum_q};
+            end
+            2'd2: begin
+              inverse_low_d      = divide_quotient[15:0];
+              divide_numerator   = {high_steps_q, 8'd0};
+              divide_denominator = {8'd0, high_sum_q};
+            end
+            default: begin
+              inverse_high_d = divide_quotient[15:0];
+              divide_start   = 1'b0;
+              bit_d          = '0;
+              entry_d        = '0;
+              period_sum_d   = '0;
+              period_count_d = '0;
+              state_d        = TrainPeriod;
+            end
+          endcase
         end
       end
 
@@ -599,13 +659,13 @@ module rx_train
       TrainPeriod: begin
         sweep_i    = 2'(entry_q >> 2);
         entry_i    = entry_q[1:0];
-        position_i = edge_position(sweep_i, code_at(edge_code_q, 2'(sweep_i), 3'(bit_q), 2'(entry_i)), ratio_q);
+        position_i = edge_position(sweep_i, code_at(edge_code_q, 2'(sweep_i), 3'(bit_q), 2'(entry_i)), ratio_low_q, ratio_high_q);
         pair_sum   = '0;
         pair_count = '0;
         for (int j = 0; j < Sweeps * Edges; j++) begin
           sweep_j    = 2'(j / Edges);
           entry_j    = 2'(j % Edges);
-          position_j = edge_position(sweep_j, code_at(edge_code_q, 2'(sweep_j), 3'(bit_q), 2'(entry_j)), ratio_q);
+          position_j = edge_position(sweep_j, code_at(edge_code_q, 2'(sweep_j), 3'(bit_q), 2'(entry_j)), ratio_low_q, ratio_high_q);
           difference = position_j - position_i;
           if (3'(entry_i) < count_at(edge_count_q, 2'(sweep_i), 3'(bit_q)) && 3'(entry_j) < count_at(edge_count_q, 2'(sweep_j), 3'(bit_q)) &&
               rise_at(edge_rise_q, 2'(sweep_i), 3'(bit_q), 2'(entry_i)) == rise_at(edge_rise_q, 2'(sweep_j), 3'(bit_q), 2'(entry_j)) &&
@@ -642,27 +702,36 @@ module rx_train
         end
       end
 
-      // Each bit's centre from a whole window, or from a whole closed stretch and half a period
+      // Each bit's centre from its widest whole window, or from its widest whole closed stretch and half a period
       TrainCentres: begin
         have       = 1'b0;
-        last_sweep = fine_q ? 2'd0 : 2'd2;
+        last_sweep = 2'd2;
+        widest     = '0;
         for (int s = 0; s < Sweeps; s++) begin
           for (int k = 0; k < Edges - 1; k++) begin
-            if (!have && 2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) && rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && !rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k+1))) begin
+            position_i = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
+            position_j = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
+            difference = position_j - position_i;
+            if (2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) &&
+                rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && difference > widest) begin
               have         = 1'b1;
-              found_centre = (edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_q) +
-                              edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k+1)), ratio_q)) >>> 1;
+              widest       = difference;
+              found_centre = (position_i + position_j) >>> 1;
             end
           end
         end
-        for (int s = 0; s < Sweeps; s++) begin
-          for (int k = 0; k < Edges - 1; k++) begin
-            if (!have && 2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) &&
-                !rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k+1))) begin
-              have         = 1'b1;
-              found_centre = ((edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_q) +
-                               edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k+1)), ratio_q)) >>> 1) +
-                             $signed(period_q >> 1);
+        if (!have) begin
+          for (int s = 0; s < Sweeps; s++) begin
+            for (int k = 0; k < Edges - 1; k++) begin
+              position_i = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
+              position_j = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
+              difference = position_j - position_i;
+              if (2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) &&
+                  !rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && difference > widest) begin
+                have         = 1'b1;
+                widest       = difference;
+                found_centre = ((position_i + position_j) >>> 1) + $signed(period_q >> 1);
+              end
             end
           end
         end
@@ -849,7 +918,7 @@ module rx_train
             fine_d          = 1'b1;
             sweep_d         = '0;
             code_d          = '0;
-            edge_count_d[NumBits*3-1:0] = '0;
+            edge_count_d    = '0;
             state_d         = TrainSweepSet;
           end
         end
@@ -970,12 +1039,18 @@ module rx_train
       edge_count_q     <= '0;
       level_q          <= '0;
       change_q         <= '0;
+      last_old_q       <= '0;
       bit_q            <= '0;
       entry_q          <= '0;
-      ratio_sum_q      <= '0;
-      ratio_steps_q    <= '0;
-      ratio_q          <= 16'd256;
-      ratio_inverse_q  <= 16'd256;
+      low_sum_q        <= '0;
+      low_steps_q      <= '0;
+      high_sum_q       <= '0;
+      high_steps_q     <= '0;
+      ratio_low_q      <= 16'd256;
+      ratio_high_q     <= 16'd256;
+      inverse_low_q    <= 16'd256;
+      inverse_high_q   <= 16'd256;
+      division_q       <= '0;
       period_sum_q     <= '0;
       period_count_q   <= '0;
       period_q         <= 16'd768;
@@ -1033,12 +1108,18 @@ module rx_train
       edge_count_q     <= edge_count_d;
       level_q          <= level_d;
       change_q         <= change_d;
+      last_old_q       <= last_old_d;
       bit_q            <= bit_d;
       entry_q          <= entry_d;
-      ratio_sum_q      <= ratio_sum_d;
-      ratio_steps_q    <= ratio_steps_d;
-      ratio_q          <= ratio_d;
-      ratio_inverse_q  <= ratio_inverse_d;
+      low_sum_q        <= low_sum_d;
+      low_steps_q      <= low_steps_d;
+      high_sum_q       <= high_sum_d;
+      high_steps_q     <= high_steps_d;
+      ratio_low_q      <= ratio_low_d;
+      ratio_high_q     <= ratio_high_d;
+      inverse_low_q    <= inverse_low_d;
+      inverse_high_q   <= inverse_high_d;
+      division_q       <= division_d;
       period_sum_q     <= period_sum_d;
       period_count_q   <= period_count_d;
       period_q         <= period_d;

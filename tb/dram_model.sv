@@ -19,7 +19,7 @@ module dram_model
   output logic               dram_dqs_drive
 );
 
-  int  latency_cycles = 6;
+  int  latency_cycles = 4;
   real offset_ps      = 3000.0;
   int  overlaps       = 0;
   int  runs           = 0;

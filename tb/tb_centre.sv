@@ -10,25 +10,28 @@ module tb_centre;
 
   logic                    start = 1'b0, done;
   logic [7:0][15:0]        centre;
-  logic [15:0]             period, ratio_inverse;
+  logic [15:0]             period, inverse_low, inverse_high;
   logic [5:0]              dqs;
   logic [39:0]             deskew;
 
   rx_centre u_centre (
     .clk (clk), .rst_n (rst_n), .start (start), .centre (centre), .period (period),
-    .ratio_inverse (ratio_inverse), .done (done), .dqs (dqs), .deskew (deskew)
+    .inverse_low (inverse_low), .inverse_high (inverse_high), .done (done), .dqs (dqs), .deskew (deskew)
   );
 
   int failures = 0;
   real value [8];
 
   // centres in DQS codes; expected DQS code and deskews from the same rule in real numbers
-  task automatic check(input string name, input real unit_codes, input real ratio, input int want_dqs);
+  task automatic check(input string name, input real unit_codes, input real ratio, input int want_dqs,
+                       input real ratio_above = 0.0);
     real want, moved, shift, earliest, latest;
     real unwrapped [8];
     for (int b = 0; b < 8; b++) centre[b] = 16'($rtoi(value[b] * 16.0 + (value[b] >= 0 ? 0.5 : -0.5)));
     period = 16'($rtoi(unit_codes * 16.0 + 0.5));
-    ratio_inverse = 16'($rtoi(256.0 / ratio + 0.5));
+    if (ratio_above == 0.0) ratio_above = ratio;
+    inverse_low = 16'($rtoi(256.0 / ratio + 0.5));
+    inverse_high = 16'($rtoi(256.0 / ratio_above + 0.5));
     @(negedge clk);
     start = 1'b1;
     @(negedge clk);
@@ -51,7 +54,8 @@ module tb_centre;
     end
     shift = $floor((want_dqs - (earliest + latest) / 2.0) / unit_codes + 0.5) * unit_codes;
     for (int b = 0; b < 8; b++) begin
-      want = 16.0 + (unwrapped[b] + shift - want_dqs) / ratio;
+      want = unwrapped[b] + shift - want_dqs;
+      want = 16.0 + want / ((want < 0) ? ratio : ratio_above);
       if (deskew[5*b +: 5] > want + 0.55 || deskew[5*b +: 5] < want - 0.55) begin
         failures++;
         $display("FAIL: %s: bit %0d deskew %0d, expected %0.2f", name, b, deskew[5*b +: 5], want);
@@ -66,7 +70,7 @@ module tb_centre;
     // one bit 100 ps early and seven 100 ps late (7.4 codes of 13.5 ps), the odd bit first and last
     for (int b = 0; b < 8; b++) value[b] = 37.4;
     value[0] = 22.6;
-    check("one early, first", 46.3, 1.14, 30);
+    check("one early, first", 46.3, 0.97, 30, 1.17);
     for (int b = 0; b < 8; b++) value[b] = 37.4;
     value[7] = 22.6;
     check("one early, last", 46.3, 1.14, 30);
@@ -77,7 +81,7 @@ module tb_centre;
     check("one late, first", 46.3, 1.14, 30);
     for (int b = 0; b < 8; b++) value[b] = 22.6;
     value[7] = 37.4;
-    check("one late, last", 46.3, 1.14, 30);
+    check("one late, last", 46.3, 0.97, 30, 1.17);
 
     // centres on both sides of the wrap, unwrapped around bit 0 either way
     for (int b = 0; b < 8; b++) value[b] = 46.0;

@@ -19,7 +19,7 @@ module tb_fifo;
   rx_read_fifo u_fifo (
     .wclk (wclk), .wrst_n (wrst_n), .q (q), .clk (clk), .rst_n (rst_n), .flush (flush), .slip (slip),
     .req_valid (req_valid), .req_last (req_last), .word_valid (word_valid),
-    .word (word), .word_take (word_take)
+    .word (word), .word_take (word_take), .left ()
   );
 
   // word requests, as the controller queues them

@@ -229,6 +229,7 @@ module tb_train;
   // DQS codes 0 to 63 with the trained deskews, then further out through the deskew at either end of
   // the DQS line. The delays come from the model's own tables. The window's middle must lie within one
   // DQS step and one deskew step of the trained delay, with half a DQS step more for the resolution.
+  // A window is read the way the sequencer reads one: it ends at four failing delays in a row.
   logic [NumBits*WordBits-1:0] probe_words [3];
   int probe_count = 0;
 
@@ -294,7 +295,8 @@ module tb_train;
     logic [5:0] trained;
     bit need_up, need_down;
     int  low, high, deskew, position, count, off_centre, unmeasured;
-    real error_ps, limit_ps, dqs_step, deskew_step;
+    real error_ps, limit_ps, dqs_step, deskew_step, edge_low, edge_high;
+    int  misses;
 
     trained = dqs_code;
     trained_deskew = deskew_code;
@@ -359,18 +361,39 @@ module tb_train;
         fail($sformatf("bit %0d fails at its own trained codes", b));
         continue;
       end
+      // the window ends where four delays in a row fail, halfway between its last pass and the first
+      // of those fails, so that a lone fail near the eye's edge does not cut it short
       low = position;
+      misses = 0;
+      for (int i = position - 1; i >= 0 && misses < 4; i--) begin
+        if (passed[i]) begin
+          low = i;
+          misses = 0;
+        end else begin
+          misses++;
+        end
+      end
       high = position;
-      while (low > 0 && passed[low-1]) low--;
-      while (high < count - 1 && passed[high+1]) high++;
+      misses = 0;
+      for (int i = position + 1; i < count && misses < 4; i++) begin
+        if (passed[i]) begin
+          high = i;
+          misses = 0;
+        end else begin
+          misses++;
+        end
+      end
       dqs_step    = strobe_ps((trained < 63) ? trained + 1 : 63, deskew) - strobe_ps((trained < 63) ? trained : 62, deskew);
       deskew_step = strobe_ps(trained, (deskew < 31) ? deskew + 1 : 31) - strobe_ps(trained, (deskew < 31) ? deskew : 30);
-      error_ps = (delay[low] + delay[high]) / 2.0 - delay[position];
+      edge_low  = (low > 0) ? (delay[low] + delay[low-1]) / 2.0 : delay[low];
+      edge_high = (high < count - 1) ? (delay[high] + delay[high+1]) / 2.0 : delay[high];
+      error_ps = (edge_low + edge_high) / 2.0 - delay[position];
       limit_ps = 1.5 * dqs_step + deskew_step;
-      if (low == 0 || high == count - 1) begin
+      if (low < 4 || high > count - 5) begin
         unmeasured++;
         $display("bit %0d: window reaches the end of the joint reach, its middle is not measured", b);
       end else begin
+        $display("bit %0d: window %0.1f to %0.1f ps, trained at %0.1f ps", b, edge_low, edge_high, delay[position]);
         $display("centre_error_ps_%0d = %0.1f", b, error_ps);
         if (error_ps > limit_ps || error_ps < -limit_ps) begin
           off_centre++;
