@@ -117,11 +117,15 @@ codes the postamble's write edge is still in the delay lines when the gate close
 Code choice in this release
 ---------------------------
 
-The training sequencer is not built yet. Until it is, the lane takes its codes from a stand-in rule computed from
+Until the lane takes the codes that the sequencer trains on the model, it takes them from a stand-in rule computed from
 two short lane runs at the same corner with the DQS code at 0 and 63 (``model/corner.py``): the deskew sits at code
 0, its shortest, the DQS code is the one whose interpolated strobe delay puts the slicer clock closest to mid-eye
 with m from 0 to 3, and VREF is the tap nearest the mid-level of DQ at the pad. The DRAM driver's own calibration
 code comes from its bench at the same corner.
+
+.. include:: logic.rst
+
+.. include:: registers.rst
 
 Measured figures
 ----------------
@@ -231,8 +235,8 @@ These are open in this release, and each stands in the pending list of the sign-
   altogether (``make drift``).
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
   1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
-  Until the controller can request retraining, training must be repeated after a temperature change of 40 C or a
-  supply change of 30 mV, which keeps the drift under 0.1 UI.
+  Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, which keeps the drift
+  under 0.1 UI, and the controller raises retrain_req at that change (see Retraining).
 - **DQ to DQS tracking.** The delay difference between the DQ CTLE and the DQS amplifier moves by 25.0 ps over the
   corners, against a goal of 15 ps (tracking bench in the signoff run of 2026-12-20). The DQ CTLE sees a single-ended swing against a fixed VREF, while the DQS
   amplifier sees the full differential swing of the strobe, twice as large, and the two respond differently as

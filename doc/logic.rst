@@ -116,7 +116,7 @@ order:
 1. Gate. With the gate delay at 15, one read a time, the arm comes one cycle earlier until a read delivers its word,
    and goes on until it no longer does. The gate delay is set to the middle of the delays that delivered.
 2. Coarse timing at VREF code 32. The DQS line is swept from code 0 to 63 with every deskew at 16, then at 0 and at
-   31. Each point is a run of three reads, judged per bit by the self-synchronising check over its first 40
+   31. Each point is a run of five reads, judged per bit by the self-synchronising check over its first 72
    samples. Window edges seen in two sweeps give the ratio of deskew step to DQS step, and like edges of a bit a
    period apart give the length of one UI in DQS codes. Each bit's centre is the middle of a whole window, or the
    middle of a whole failing stretch plus half a UI.

@@ -1,5 +1,5 @@
 Registers
-=========
+---------
 
 The register block is an APB slave with 32-bit registers at byte addresses. Every access completes in one access
 phase (``pready`` is tied high), and an access to an address that is not listed, or a write to a read-only register,

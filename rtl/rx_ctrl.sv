@@ -97,7 +97,7 @@ module rx_ctrl
   logic [NumBits*SlipBits-1:0]   train_slip;
   logic [GateBits-1:0]           train_gate;
   logic                          train_read_req;
-  logic [1:0]                    train_read_words;
+  logic [2:0]                    train_read_words;
   logic                          retrain_d, retrain_q;
   logic                          train_busy_q;
 
@@ -233,12 +233,12 @@ module rx_ctrl
   logic                        timeout_train_d, timeout_train_q;
 
   // training read
-  logic [1:0]                  train_left_d, train_left_q;
-  logic [1:0]                  train_delivered_d, train_delivered_q;
+  logic [2:0]                  train_left_d, train_left_q;
+  logic [2:0]                  train_delivered_d, train_delivered_q;
   logic                        train_active_d, train_active_q;
   logic                        train_read_done_d, train_read_done_q;
   logic                        train_read_timeout_d, train_read_timeout_q;
-  logic [1:0]                  train_read_words_q;
+  logic [2:0]                  train_read_words_q;
 
   // records of accepted reads: first of a run, last of a run, training read, time of acceptance
   typedef struct packed {
@@ -388,7 +388,7 @@ module rx_ctrl
       train_left_d      = train_read_words;
       train_delivered_d = '0;
     end
-    if (accept && train_busy && train_left_q != '0) train_left_d = train_left_q - 2'd1;
+    if (accept && train_busy && train_left_q != '0) train_left_d = train_left_q - 3'd1;
 
     // a word from all eight bits
     if (word_take) begin
@@ -396,8 +396,8 @@ module rx_ctrl
       if (head_record.train) begin
         train_word_valid_d = train_active_q;
         train_word_first_d = head_record.first;
-        train_delivered_d  = train_delivered_q + 2'd1;
-        if (train_active_q && train_delivered_q + 2'd1 == train_read_words_q) begin
+        train_delivered_d  = train_delivered_q + 3'd1;
+        if (train_active_q && train_delivered_q + 3'd1 == train_read_words_q) begin
           train_active_d    = 1'b0;
           train_read_done_d = 1'b1;
         end

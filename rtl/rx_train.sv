@@ -17,7 +17,7 @@ module rx_train
 
   // reads
   output logic                          read_req,
-  output logic [1:0]                    read_words,
+  output logic [2:0]                    read_words,
   input  logic                          read_done,
   input  logic                          read_timeout,
   input  logic                          word_valid,
@@ -43,7 +43,7 @@ module rx_train
 
   localparam int unsigned Edges      = 4;
   localparam int unsigned Sweeps     = 3;
-  localparam int unsigned SweepWords = 3;
+  localparam int unsigned SweepWords = 7;
   localparam int unsigned Confirm    = 4;    // codes a new level must hold in a sweep
   localparam int unsigned EdgeBits   = 7;    // edge places in half DQS codes
 
@@ -101,8 +101,8 @@ module rx_train
   measure_mode_e mode_d, mode_q;
   vref_phase_e   vref_phase_d, vref_phase_q;
 
-  logic [1:0]                    words_wanted_d, words_wanted_q;
-  logic [1:0]                    words_seen_d, words_seen_q;
+  logic [2:0]                    words_wanted_d, words_wanted_q;
+  logic [2:0]                    words_seen_d, words_seen_q;
   logic                          timed_out_d, timed_out_q;
   logic [1:0]                    settle_d, settle_q;
   logic [NumBits-1:0]            pass_d, pass_q;
@@ -212,7 +212,7 @@ module rx_train
   // At slip 8 the last eight samples of a run lie beyond the burst when the strobe is late, so they
   // are left out of the self-synchronising check.
   logic [WordBits-1:0] ignore;
-  assign ignore = (mode_q == MeasureSelf && words_seen_q == words_wanted_q - 2'd1) ? 16'hff00 : 16'h0000;
+  assign ignore = (mode_q == MeasureSelf && words_seen_q == words_wanted_q - 3'd1) ? 16'hff00 : 16'h0000;
 
   logic [NumBits-1:0]       check_done;
   logic [NumBits-1:0][15:0] check_errors;
@@ -420,7 +420,7 @@ module rx_train
 
       // One read and its verdict per bit
       TrainMeasure: begin
-        if (word_valid) words_seen_d = words_seen_q + 2'd1;
+        if (word_valid) words_seen_d = words_seen_q + 3'd1;
         if (read_done) begin
           timed_out_d = read_timeout;
           settle_d    = 2'd0;
@@ -442,7 +442,7 @@ module rx_train
       // Gate: arm one word clock earlier each read, then take the middle of the passing delays
       TrainGateSet: begin
         mode_d         = MeasureDelivery;
-        words_wanted_d = 2'd1;
+        words_wanted_d = 3'd1;
         return_d       = TrainGateEval;
         state_d        = TrainMeasure;
         words_seen_d   = '0;
@@ -487,7 +487,7 @@ module rx_train
         endcase
         slip_d         = {NumBits{4'd8}};
         mode_d         = MeasureSelf;
-        words_wanted_d = 2'(SweepWords);
+        words_wanted_d = 3'(SweepWords);
         return_d       = TrainSweepEval;
         state_d        = TrainMeasure;
         words_seen_d   = '0;
@@ -791,7 +791,7 @@ module rx_train
         dqs_d          = {phase_q, 4'd0};
         deskew_d       = {NumBits{DeskewDefault}};
         mode_d         = MeasureSelf;
-        words_wanted_d = 2'(SweepWords);
+        words_wanted_d = 3'(SweepWords);
         return_d       = TrainRescueEval;
         state_d        = TrainMeasure;
         words_seen_d   = '0;
@@ -826,7 +826,7 @@ module rx_train
       TrainVrefSet: begin
         mode_d         = MeasureSelf;
         if (step_q == StepCheck) mode_d = MeasureAbsolute;
-        words_wanted_d = 2'(SweepWords);
+        words_wanted_d = 3'(SweepWords);
         return_d       = TrainVrefEval;
         state_d        = TrainMeasure;
         words_seen_d   = '0;
@@ -928,7 +928,7 @@ module rx_train
       TrainSlipSet: begin
         slip_d         = {NumBits{candidate_q}};
         mode_d         = MeasureAbsolute;
-        words_wanted_d = 2'd1;
+        words_wanted_d = 3'd1;
         return_d       = TrainSlipEval;
         state_d        = TrainMeasure;
         words_seen_d   = '0;

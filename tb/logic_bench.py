@@ -132,7 +132,7 @@ def cases(params, closed, rounds):
         unit("prbs", "prbs", "prbs_failures"),
         unit("regs", "regs", "regs_failures"),
         unit("centre", "centre", "centre_failures"),
-        training("spread_reads", params, SPREAD, reads=30, centre_check=1),
+        training("spread_reads", params, SPREAD, reads=30, centre_check=1, retrain_check=1),
         training("one_early", params, ONE_EARLY, centre_check=1),
         training("one_late", params, ONE_LATE, centre_check=1),
         training("closed", closed, SPREAD, expect="closed"),

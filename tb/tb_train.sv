@@ -71,6 +71,7 @@ module tb_train;
   bit     probing = 1'b0;
   bit     stopping = 1'b0;
   int     stop_read = 0;
+  int     retrain_check = 0;
   int     trace_fd = 0;
   longint cycle = 0;
   longint train_start_cycle = -1;
@@ -200,6 +201,19 @@ module tb_train;
     words_expected++;
   endtask
 
+  // a read that is not seamless comes no sooner than ReadGap cycles after the last one
+  longint last_accept_cycle = -100;
+  int gap_violations = 0;
+  always @(posedge clk) begin
+    if (rd_cmd && rd_ready) begin
+      if (cycle - last_accept_cycle > 1 && cycle - last_accept_cycle < ReadGap) begin
+        gap_violations++;
+        fail($sformatf("a read accepted %0d cycles after the last one", cycle - last_accept_cycle));
+      end
+      last_accept_cycle = cycle;
+    end
+  end
+
   // every accepted read brings one word, and a read not in the cycle after another starts a run
   int accepts = 0;
   bit accepted_last = 1'b0;
@@ -225,25 +239,26 @@ module tb_train;
     repeat (200) @(posedge clk);
   endtask
 
-  // Each bit's window along its strobe delay, from self-synchronising checks of three-read runs at
+  // Each bit's window along its strobe delay, from self-synchronising checks of five-read runs at
   // DQS codes 0 to 63 with the trained deskews, then further out through the deskew at either end of
   // the DQS line. The delays come from the model's own tables. The window's middle must lie within one
   // DQS step and one deskew step of the trained delay, with half a DQS step more for the resolution.
   // A window is read the way the sequencer reads one: it ends at four failing delays in a row.
-  logic [NumBits*WordBits-1:0] probe_words [3];
+  localparam int ProbeWords = 7;
+  logic [NumBits*WordBits-1:0] probe_words [ProbeWords];
   int probe_count = 0;
 
   function automatic bit self_check(input int b);
-    logic [47:0] stream;
+    logic [16*ProbeWords-1:0] stream;
     int errors = 0;
-    for (int k = 0; k < 3; k++) stream[16*k +: 16] = probe_words[k][16*b +: 16];
-    for (int i = 7; i < 40; i++) if (stream[i] != (stream[i-7] ^ stream[i-6])) errors++;
+    for (int k = 0; k < ProbeWords; k++) stream[16*k +: 16] = probe_words[k][16*b +: 16];
+    for (int i = 7; i < 16 * ProbeWords - 8; i++) if (stream[i] != (stream[i-7] ^ stream[i-6])) errors++;
     return errors == 0;
   endfunction
 
   always @(posedge clk) begin
     if (rvalid && probing) begin
-      if (probe_count < 3) probe_words[probe_count] = rdata;
+      if (probe_count < ProbeWords) probe_words[probe_count] = rdata;
       probe_count++;
     end
   end
@@ -264,20 +279,18 @@ module tb_train;
     apb_write(8'h10, {3'd0, deskews[39:35], 3'd0, deskews[34:30], 3'd0, deskews[29:25], 3'd0, deskews[24:20]});
     apb_write(8'h08, {saved_codes[31:22], 6'(dqs), saved_codes[15:0]});
     probe_count = 0;
-    probe_words[0] = '0;
-    probe_words[1] = '0;
-    probe_words[2] = '0;
+    for (int k = 0; k < ProbeWords; k++) probe_words[k] = '0;
     repeat (10) @(negedge clk);
-    target = accepts + 3;
+    target = accepts + ProbeWords;
     mission_cmd = 1'b1;
     while (accepts < target) @(negedge clk);
     mission_cmd = 1'b0;
     wait_cycles = 0;
-    while (probe_count < 3 && wait_cycles < 100) begin
+    while (probe_count < ProbeWords && wait_cycles < 100) begin
       @(negedge clk);
       wait_cycles++;
     end
-    for (int b = 0; b < 8; b++) pass[b] = probe_count >= 3 && self_check(b);
+    for (int b = 0; b < 8; b++) pass[b] = probe_count >= ProbeWords && self_check(b);
   endtask
 
   function automatic real strobe_ps(input int dqs, input int deskew);
@@ -406,6 +419,29 @@ module tb_train;
     $display("bits_not_measured = %0d", unmeasured);
   endtask
 
+  // retraining is asked for at 40 C or 30 mV from the trained point, and not short of it
+  task automatic check_retrain();
+    bit fault = 1'b0;
+    temp_c = 8'sd64;
+    repeat (4) @(negedge clk);
+    if (retrain_req) fault = 1'b1;
+    temp_c = 8'sd65;
+    repeat (4) @(negedge clk);
+    if (!retrain_req) fault = 1'b1;
+    temp_c = 8'sd25;
+    vdd_mv = 11'd1771;
+    repeat (4) @(negedge clk);
+    if (retrain_req) fault = 1'b1;
+    vdd_mv = 11'd1770;
+    repeat (4) @(negedge clk);
+    if (!retrain_req) fault = 1'b1;
+    vdd_mv = 11'd1800;
+    repeat (4) @(negedge clk);
+    if (retrain_req) fault = 1'b1;
+    $display("retrain_faults = %0d", fault);
+    if (fault) fail("retraining request does not follow 40 C and 30 mV");
+  endtask
+
   // a read with ref_clk stopped brings no write clock, and its time-out must raise the flag
   task automatic read_without_ref_clk();
     int target;
@@ -439,6 +475,7 @@ module tb_train;
     void'($value$plusargs("ref_stop_ns=%d", ref_stop_ns));
     void'($value$plusargs("centre_check=%d", centre_check));
     void'($value$plusargs("stop_read=%d", stop_read));
+    void'($value$plusargs("retrain_check=%d", retrain_check));
     if ($value$plusargs("trace=%s", trace_file)) begin
       trace_fd = $fopen(trace_file, "w");
       if (trace_fd == 0) $fatal(1, "can't write %s", trace_file);
@@ -519,6 +556,7 @@ module tb_train;
     end
 
     if (train_done && centre_check) check_centres();
+    if (train_done && retrain_check) check_retrain();
     if (train_done && stop_read) read_without_ref_clk();
 
     $display("code_moves_in_burst = %0d", code_moves_in_burst);
