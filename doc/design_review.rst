@@ -69,14 +69,19 @@ also listed in the pending list of the sign-off configuration, under the part th
      - costs timing margin
      - The DQS code goes to the midpoint of the earliest and latest centres, the deskew reaches at least
        230 ps at ff, and codes are converted through the measured step ratio.
-     - Deskew bench range at ff. The centring arithmetic and its test belong to the sequencer, which is
-       not built yet. In the signoff run of 2026-12-20: 237 ps at ff.
+     - Deskew bench range at ff. Unit test of the centring arithmetic in the logic bench (case ``centre``:
+       one bit 100 ps early against seven late and the mirror, the odd bit first and last). Training cases
+       ``one_early`` and ``one_late`` on the model, whose bench finds each bit's window afterwards. In the
+       signoff run of 2026-12-20: 237 ps at ff. In the logic bench of 2026-12-20: no deskew code at 0 or 31,
+       and every bit whose window the bench could bound within 5 ps of its middle.
    * - DR7
      - VREF searched before any timing is known finds no passing code for most strobe phases, so a good
        channel raises the closed-channel flag.
      - blocks training
      - Training order: gate, coarse timing at VREF code 32, VREF search, fine timing, a last VREF check.
-     - Sequencer bench, not built yet.
+     - Logic bench cases ``phase_0`` to ``phase_7``, the strobe placed at eight points across a UI on the
+       good channel, and case ``closed`` on a channel that no VREF opens. In the logic bench of 2026-12-20:
+       no flag on the good channel in any placement, the closed-channel flag on the closed one.
    * - DR8
      - A model that takes the sampling instant from the line tables alone leaves out the amplifier,
        squarer and gate delay, so the lane samples near the edge of its eye.
@@ -116,24 +121,57 @@ also listed in the pending list of the sign-off configuration, under the part th
      - corrupts reads
      - The controller takes reads through a ready handshake that holds a non-seamless read until the
        gate has closed, been cleared and been re-armed. The minimum gap follows from those steps.
-     - Not built yet: the logic bench must try every spacing around the minimum gap.
+     - The minimum gap is 7 clk cycles from the last read of a run (datasheet, Reads). Logic bench case
+       ``spread_reads``: 30 runs of one to three reads asked for 1 to 9 cycles apart, every word checked
+       against the PRBS7 sent, and any read accepted sooner than the gap counted as a failure. In the logic
+       bench of 2026-12-20: 60 words, none lost, repeated or wrong.
    * - DR13
      - Codes trained once at one temperature and supply drift with the long strobe path.
      - costs timing margin, may fail reads
      - The drift at fixed codes is measured, and the datasheet states the temperature and supply change
        after which training must be repeated. A retraining request belongs in the controller.
      - Strobe bench at ss with temperature and supply swept (``make drift``): the strobe path at codes 0 and
-       0 moved by 445 ps from -40 C and 1.89 V to 105 C and 1.71 V. The controller part is not built yet.
+       0 moved by 445 ps from -40 C and 1.89 V to 105 C and 1.71 V. The controller raises retrain_req at
+       40 C or 30 mV from the trained point, checked on both sides of each limit in logic bench case
+       ``spread_reads``.
    * - DR14
      - The training steps set no bit slip, and a self-synchronising PRBS checker passes at every slip,
        so reads can start at the wrong bit after training.
      - corrupts reads
      - A training step reads bursts from a known PRBS7 seed and chooses each bit's slip by comparing
        absolutely.
-     - Not built yet. The lane computes its slip from the strobe offset that its own code rule predicts.
+     - Slip step of the sequencer. Every logic bench case that reads after training compares each word
+       absolutely with the sequence from the bit's seed, and cases ``m_1`` to ``m_3`` move the strobe by
+       whole UIs and check the slip that training finds. The lane still computes its slip from its own
+       code rule.
    * - DR15
      - Bit centres read modulo one UI straddle the wrap, so the midpoint of the earliest and latest centres
        lands half a UI away from the true centre.
      - blocks training at some parts
      - Centres are unwrapped around one bit's centre before the earliest and latest are taken.
-     - Not built yet: the sequencer test must step the target through a whole UI.
+     - Unit test of the centring arithmetic with centres on both sides of the wrap (logic bench case
+       ``centre``), and cases ``target_0`` to ``target_7``, bits at -100 and +100 ps with the strobe stepped
+       through a whole UI, each followed by the bench's check of every bit's window.
+   * - DR26
+     - The midpoint of the bit centres can fall outside the DQS line, so the deskew from code 16 cannot
+       reach the latest bit.
+     - costs timing margin
+     - The midpoint is moved by whole UIs to the one nearest the middle of the line, and the slip step
+       takes up the change.
+     - Logic bench cases ``target_0`` to ``target_7``: no deskew code at 0 or 31, and each bit within one
+       DQS step and one deskew step of its window's middle, with half a DQS step for the resolution of
+       the bench's own sweep.
+   * - DR28
+     - The switched-capacitor reference gives no current before ref_clk runs or after it stops, so the
+       lines swallow the strobe and the first reads after reset or a clock stop never complete.
+     - corrupts reads
+     - The controller reads and trains only after ref_clk has run for twice the bias settling time,
+       counted on ref_clk, after reset and after a stop, and a read that brings no word sets a flag.
+     - Logic bench cases ``reset_in_training`` and ``ref_clk_stop``: no read, arm or training request
+       inside the hold, training completed after it, and a read with ref_clk stopped raises read_timeout.
+   * - DR30
+     - The first clear after power-up can make a wclk rise, which the FIFO would take as a write.
+     - corrupts the first read after power-up
+     - The FIFO's write side is held in reset until after the first clear.
+     - Logic bench case ``divider_low`` (power-up with div4 low) next to the others (div4 high), and a
+       wclk edge under reset in the FIFO bench.

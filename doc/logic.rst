@@ -143,11 +143,11 @@ deskew 16, slip 6, gate delay 4) are put back and ``train_error`` is set.
    * - Gate
      - 2,048
    * - Coarse timing
-     - 16,384
+     - 8,192
    * - VREF search and last check
      - 128 x (VREF_SETTLE + 128)
    * - Fine timing
-     - 6,144
+     - 16,384
    * - Slip
      - 2,048
 

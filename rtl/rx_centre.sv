@@ -48,8 +48,8 @@ module rx_centre
     logic signed [16:0] target;
     logic signed [16:0] midpoint;
     logic signed [16:0] rounded;
-    logic signed [33:0] product;
-    logic signed [33:0] code;
+    logic signed [25:0] product;
+    logic signed [25:0] code;
 
     state_d    = state_q;
     bit_d      = bit_q;
@@ -109,10 +109,13 @@ module rx_centre
       // deskew = 16 + (centre - DQS code) / ratio
       CentreDeskew: begin
         offset  = 17'($signed(unwrapped_q[bit_q])) + 17'(shift_q) - 17'(signed'({1'b0, dqs_q, 4'b0000}));
-        product = 34'(offset) * 34'(signed'({1'b0, (offset < 0) ? inverse_low : inverse_high}));
-        code    = ((product + 34'sd2048) >>> 12) + 34'sd16;
+        // an offset beyond 64 codes or a ratio beyond 16 sends the code to an end anyway
+        if (offset > 17'sd1023) offset = 17'sd1023;
+        else if (offset < -17'sd1024) offset = -17'sd1024;
+        product = 26'(offset) * 26'(signed'({1'b0, (offset < 0) ? inverse_low[11:0] : inverse_high[11:0]}));
+        code    = ((product + 26'sd2048) >>> 12) + 26'sd16;
         if (code < 0) deskew_d[bit_q*DeskewBits +: DeskewBits] = '0;
-        else if (code > 34'sd31) deskew_d[bit_q*DeskewBits +: DeskewBits] = 5'd31;
+        else if (code > 26'sd31) deskew_d[bit_q*DeskewBits +: DeskewBits] = 5'd31;
         else deskew_d[bit_q*DeskewBits +: DeskewBits] = code[DeskewBits-1:0];
         bit_d = bit_q + 3'd1;
         if (bit_q == 3'(NumBits - 1)) begin

@@ -75,6 +75,7 @@ module rx_train
     TrainPeriodDivide,
     TrainCentres,
     TrainCentring,
+    TrainRefine,
     TrainRescueSet,
     TrainRescueEval,
     TrainVrefSet,
@@ -116,6 +117,9 @@ module rx_train
   logic [GateBits-1:0]           gate_d, gate_q;
 
   logic                          fine_d, fine_q;
+  logic                          refine_d, refine_q;
+  logic [NumBits*DeskewBits-1:0] base_deskew_d, base_deskew_q;
+  logic [DqsBits-1:0]            target_dqs_d, target_dqs_q;
   logic                          rescued_d, rescued_q;
   logic                          found_d, found_q;
   logic [GateBits-1:0]           gate_high_d, gate_high_q;
@@ -276,13 +280,17 @@ module rx_train
   always_comb begin
     unique case (step_q)
       StepGate:   limit = 17'd2048;
-      StepCoarse: limit = 17'd16384;
-      StepFine:   limit = 17'd6144;
+      StepCoarse: limit = 17'd8192;
+      StepFine:   limit = 17'd16384;
       StepSlip:   limit = 17'd2048;
       // a VREF step may scan four DQS codes at every VREF code
       default:    limit = ({9'd0, vref_settle} + 17'd128) << 7;
     endcase
   end
+
+  function automatic logic signed [15:0] abs16(input logic signed [15:0] value);
+    return (value < 0) ? -value : value;
+  endfunction
 
   // Sequencer
 
@@ -300,6 +308,9 @@ module rx_train
     logic signed [15:0] widest;
     logic [1:0]         last_sweep;
     logic               finish;
+    logic [DqsBits-1:0] last_code;
+    logic signed [15:0] residual;
+    logic signed [25:0] moved;
     int unsigned        slot;
     logic [VrefBits-1:0] final_low, final_high;
 
@@ -321,6 +332,9 @@ module rx_train
     slip_d           = slip_q;
     gate_d           = gate_q;
     fine_d           = fine_q;
+    refine_d         = refine_q;
+    base_deskew_d    = base_deskew_q;
+    target_dqs_d     = target_dqs_q;
     rescued_d        = rescued_q;
     found_d          = found_q;
     gate_high_d      = gate_high_q;
@@ -393,6 +407,9 @@ module rx_train
     widest           = '0;
     last_sweep       = '0;
     finish           = 1'b0;
+    last_code        = '0;
+    residual         = '0;
+    moved            = '0;
     slot             = 0;
     final_low        = '0;
     final_high       = '0;
@@ -411,6 +428,7 @@ module rx_train
           error_d       = 1'b0;
           rescued_d     = 1'b0;
           found_d       = 1'b0;
+          refine_d      = 1'b0;
           cycles_d      = '0;
           step_d        = StepGate;
           step_cycles_d = '0;
@@ -483,7 +501,7 @@ module rx_train
         unique case (sweep_q)
           2'd1:    deskew_d = {NumBits{5'd0}};
           2'd2:    deskew_d = {NumBits{5'd31}};
-          default: deskew_d = {NumBits{DeskewDefault}};
+          default: deskew_d = refine_q ? base_deskew_q : {NumBits{DeskewDefault}};
         endcase
         slip_d         = {NumBits{4'd8}};
         mode_d         = MeasureSelf;
@@ -507,7 +525,9 @@ module rx_train
             last_old_d[b*DqsBits +: DqsBits] = '0;
           end else if (pass_q[b] != level_q[b]) begin
             if (change_q[b*2 +: 2] == 2'(Confirm - 1)) begin
-              if (count_at(edge_count_q, sweep_q, 3'(b)) != 3'(Edges)) begin
+              // a level seen only at the first code of the sweep gives no edge: that first read comes right
+              // after the largest code change and is not trusted
+              if (count_at(edge_count_q, sweep_q, 3'(b)) != 3'(Edges) && last_old_q[b*DqsBits +: DqsBits] != '0) begin
                 slot = list_index(sweep_q, 3'(b)) * Edges + int'(count_at(edge_count_q, sweep_q, 3'(b)));
                 edge_code_d[slot * EdgeBits +: EdgeBits] = {1'b0, last_old_q[b*DqsBits +: DqsBits]} +
                                                            {1'b0, code_q - 6'(Confirm - 1)};
@@ -526,10 +546,11 @@ module rx_train
           end
         end
 
-        // the next point is read at once
-        if (code_q != 6'd63 || sweep_q != 2'd2) begin
-          if (code_q != 6'd63) begin
-            code_d = code_q + 6'd1;
+        // the next point is read at once; coarse timing reads every other code
+        last_code = fine_q ? 6'd63 : 6'd62;
+        if (code_q != last_code || (sweep_q != 2'd2 && !refine_q)) begin
+          if (code_q != last_code) begin
+            code_d = code_q + (fine_q ? 6'd1 : 6'd2);
           end else begin
             code_d  = '0;
             sweep_d = sweep_q + 2'd1;
@@ -538,13 +559,16 @@ module rx_train
           unique case (sweep_d)
             2'd1:    deskew_d = {NumBits{5'd0}};
             2'd2:    deskew_d = {NumBits{5'd31}};
-            default: deskew_d = {NumBits{DeskewDefault}};
+            default: deskew_d = refine_q ? base_deskew_q : {NumBits{DeskewDefault}};
           endcase
           return_d     = TrainSweepEval;
           state_d      = TrainMeasure;
           words_seen_d = '0;
           read_req_d   = 1'b1;
           check_clear  = 1'b1;
+        end else if (refine_q) begin
+          bit_d   = '0;
+          state_d = TrainRefine;
         end else if (!fine_q && !(&window_seen_d)) begin
           // some bit never passed: look for a VREF code that opens it, or call the channel closed
           if (rescued_q) begin
@@ -775,14 +799,53 @@ module rx_train
             vref_phase_d  = VrefProbe;
             state_d       = TrainVrefSet;
           end else begin
-            step_d        = StepSlip;
-            step_cycles_d = '0;
-            candidate_d   = '0;
-            slip_found_d  = '0;
-            slip_multiple_d = '0;
-            retried_d     = 1'b0;
-            state_d       = TrainSlipSet;
+            // one more sweep with the deskews just found measures what is left of each bit's offset
+            refine_d      = 1'b1;
+            base_deskew_d = centre_deskew;
+            target_dqs_d  = centre_dqs;
+            sweep_d       = '0;
+            code_d        = '0;
+            edge_count_d  = '0;
+            state_d       = TrainSweepSet;
           end
+        end
+      end
+
+      // Each bit's deskew moves by what is left between the middle of its window nearest the DQS code and
+      // that code, converted on the side it moves to
+      TrainRefine: begin
+        have     = 1'b0;
+        residual = '0;
+        for (int k = 0; k < Edges - 1; k++) begin
+          position_i = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
+          position_j = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
+          difference = ((position_i + position_j) >>> 1) - $signed({6'd0, target_dqs_q, 4'd0});
+          if (3'(k + 1) < count_at(edge_count_q, 2'd0, 3'(bit_q)) && rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k)) &&
+              difference < 16'sd256 && difference > -16'sd256 && (!have || abs16(difference) < abs16(residual))) begin
+            have     = 1'b1;
+            residual = difference;
+          end
+        end
+        if (have) begin
+          moved = 26'($signed(residual)) * 26'(signed'({1'b0, (residual < 0) ? inverse_low_q[11:0] : inverse_high_q[11:0]}));
+          moved = ((moved + 26'sd2048) >>> 12) + 26'($signed({1'b0, base_deskew_q[bit_q*DeskewBits +: DeskewBits]}));
+          if (moved < 0) deskew_d[bit_q*DeskewBits +: DeskewBits] = '0;
+          else if (moved > 26'sd31) deskew_d[bit_q*DeskewBits +: DeskewBits] = 5'd31;
+          else deskew_d[bit_q*DeskewBits +: DeskewBits] = moved[DeskewBits-1:0];
+        end else begin
+          deskew_d[bit_q*DeskewBits +: DeskewBits] = base_deskew_q[bit_q*DeskewBits +: DeskewBits];
+        end
+        dqs_d = target_dqs_q;
+        bit_d = bit_q + 3'd1;
+        if (bit_q == 3'(NumBits - 1)) begin
+          refine_d        = 1'b0;
+          step_d          = StepSlip;
+          step_cycles_d   = '0;
+          candidate_d     = '0;
+          slip_found_d    = '0;
+          slip_multiple_d = '0;
+          retried_d       = 1'b0;
+          state_d         = TrainSlipSet;
         end
       end
 
@@ -1028,6 +1091,9 @@ module rx_train
       slip_q           <= {NumBits{SlipDefault}};
       gate_q           <= GateDefault;
       fine_q           <= 1'b0;
+      refine_q         <= 1'b0;
+      base_deskew_q    <= {NumBits{DeskewDefault}};
+      target_dqs_q     <= DqsDefault;
       rescued_q        <= 1'b0;
       found_q          <= 1'b0;
       gate_high_q      <= '0;
@@ -1097,6 +1163,9 @@ module rx_train
       slip_q           <= slip_d;
       gate_q           <= gate_d;
       fine_q           <= fine_d;
+      refine_q         <= refine_d;
+      base_deskew_q    <= base_deskew_d;
+      target_dqs_q     <= target_dqs_d;
       rescued_q        <= rescued_d;
       found_q          <= found_d;
       gate_high_q      <= gate_high_d;

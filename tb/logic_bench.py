@@ -147,6 +147,30 @@ def cases(params, closed, rounds):
     return listed
 
 
+def unit_only(args):
+    """The benches that need no model, for quick checks and planted faults."""
+    try:
+        folder = Path(args.folder or tempfile.mkdtemp(prefix="logic_unit_")).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        rtl = [path for path in sources() if path.parent.name == "rtl"]
+        listed = [unit("fifo", "fifo", "fifo_failures"), unit("prbs", "prbs", "prbs_failures"),
+                  unit("regs", "regs", "regs_failures"), unit("centre", "centre", "centre_failures"),
+                  unit("reset", "reset", "reset_unknown_outputs")]
+        failures = 0
+        for case in listed:
+            binaries = {case["bench"]: compile_bench(folder, case["bench"], f"tb_{case['bench']}",
+                                                     rtl + [ROOT / "tb" / f"tb_{case['bench']}.sv"])}
+            text, code, _ = run_case(folder, binaries, case, args.timeout)
+            reasons = judge(case, text, code)
+            print(f"{case['name']}: {'; '.join(reasons) if reasons else 'pass'}")
+            failures += len(reasons)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    return 1 if failures else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_tt.params"))
@@ -156,7 +180,10 @@ def main(argv=None):
     parser.add_argument("--rounds", type=int, default=8, help="strobe phases across one UI")
     parser.add_argument("--timeout", type=int, default=900, help="seconds a case may run")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--unit", action="store_true", help="the unit benches and the reset test alone; exit 1 on a failure")
     args = parser.parse_args(argv)
+    if args.unit:
+        return unit_only(args)
 
     started = time.time()
     try:

@@ -4,8 +4,8 @@ damrx is the read-path receiver of an LPDDR-style DRAM interface on SKY130 at 1.
 1.6 Gb/s with its forwarded differential strobe (DQS_t, DQS_c), equalises the data with a source-degenerated CTLE
 against VREF ahead of the retiming slicers, and amplifies the strobe with a copy of the same CTLE so that both paths
 track over corners. A byte is eight such bit slices sharing one strobe path, one VREF ladder and one bias block.
-The training sequencer, register block and real-number SystemVerilog model that complete the IP are not built yet
-(see the pending list).
+The training sequencer and register block (rtl/) and the real-number SystemVerilog model (model/) complete the IP,
+and what is still open stands in the pending list.
 
 ```
  DRAM side (bench)                       damrx lane
@@ -74,6 +74,8 @@ CI runs `.ci/run`: set-up, `make test`, `signoff run` on every configuration in 
 | dram | the bench's far end: DRAM driver in transistors and the RLGC channel with neighbours |
 | spice | ngspice benches |
 | model | the lane and corner script, the measurement code and the plots |
+| rtl | SystemVerilog read logic: FIFOs, register block, PRBS7 generator and checker, sequencer and controller |
+| tb | testbenches of the logic, the DRAM model and the logic bench |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests | tests of the project's own measurements |
 | doc | datasheet, design review, failure notes and plots |
