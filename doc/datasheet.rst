@@ -123,6 +123,10 @@ with skews spread from -100 ps to +100 ps. The transistor lane is bit 7 (+100 ps
 code, bit 7's deskew code and bit 7's slip. The DRAM driver's own calibration code comes from its bench at the same
 corner. The model, its characterisation and the budget are described in ``doc/model.rst``.
 
+.. include:: logic.rst
+
+.. include:: registers.rst
+
 Measured figures
 ----------------
 
@@ -231,8 +235,8 @@ These are open in this release, and each stands in the pending list of the sign-
   altogether (``make drift``).
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
   1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
-  Until the controller can request retraining, training must be repeated after a temperature change of 40 C or a
-  supply change of 30 mV, which keeps the drift under 0.1 UI.
+  Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, which keeps the drift
+  under 0.1 UI, and the controller raises retrain_req at that change (see Retraining).
 - **DQ to DQS tracking.** The delay difference between the DQ CTLE and the DQS amplifier moves by 25.0 ps over the
   corners, against a goal of 15 ps (tracking bench in the signoff run of 2026-12-20). The DQ CTLE sees a single-ended swing against a fixed VREF, while the DQS
   amplifier sees the full differential swing of the strobe, twice as large, and the two respond differently as
