@@ -21,7 +21,8 @@ def show(figures):
 
 
 def model_stage(corner, stage):
-    run = f"signoff sim signoff/damrx.toml {stage} --corner {corner.name}, {datetime.date.today().isoformat()}"
+    command = "model/corner.py sweep" if stage == "sweep" else f"signoff sim signoff/damrx.toml {stage}"
+    run = f"{command} --corner {corner.name}, {datetime.date.today().isoformat()}"
     found = characterise.characterise(corner, run)
     path = corner.folder / "params.txt"
     found.parameters.write(path)
