@@ -347,7 +347,8 @@ the trained codes (5.9 and 20.1 ps at tt). At tt the characterisation's decks to
 The lane benches took 33 minutes (tt) and about 35 minutes (ss) of wall time on a shared machine. The one error at
 ss is bit 3 of the seamless run, sampled by the fourth preamble edge because the trained slip is 4 (see the failure
 notes). At ff, rx_train raised the closed-channel flag on the model after 11972 word clocks in both benches, so the lane
-bench stopped before the transistor lane and the model bench before the budget, although the model reads every bit at VREF code 32 and DQS code 0 for any
+bench stopped before the transistor lane and the model bench before the budget. The sequencer as merged later the
+same day timed out in its coarse step instead (5301 word clocks, training bench on ``tests/cases/model_ff.params``), although the model reads every bit at VREF code 32 and DQS code 0 for any
 strobe offset from -600 to +400 ps (``tests/tb_model_check.sv`` on the ff parameters).
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
