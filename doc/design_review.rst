@@ -89,8 +89,8 @@ also listed in the pending list of the sign-off configuration, under the part th
      - The model takes the whole strobe path delay less the data path delay from block runs. The lane
        prints where its slicer clocks fall in its eye.
      - Lane figures ``clk_offset_ui`` and ``model_clk_offset_ui``, with the strobe path of both. In
-       ``signoff sim signoff/damrx.toml lane --corner tt`` of 2026-12-20: clk at 0.058 UI from the lane's
-       best phase, the model's at 0.044 UI; strobe path 3003.8 ps in the lane and 2994.9 ps in the model.
+       ``signoff sim signoff/damrx.toml lane --corner tt`` of 2026-12-20: clk at 0.064 UI from the lane's
+       best phase, the model's at 0.040 UI; strobe path 3631.0 ps in the lane and 3615.6 ps in the model.
        ``make dqs-sweep`` (the DQS code three steps either way at tt) is written and not run yet.
    * - DR9
      - Constant gm holds the peak boost but not the zero, which moves with RS times CS from 0.74 (ff) to
@@ -165,7 +165,7 @@ also listed in the pending list of the sign-off configuration, under the part th
      - The lane drove its neighbours with 1.44 V behind 40 ohm, twice the swing of DQ at the pad.
      - costs eye height
      - The neighbours swing as DQ does, VDDQ behind 40 ohm.
-     - Lane eye rows. At tt the eye height is 277.6 mV with the neighbours at DQ's swing.
+     - Lane eye rows. At tt the eye height is 278.2 mV with the neighbours at DQ's swing.
    * - DR23
      - The lane script's own measurements had no tests, and the data delay accepted half its crossings
        missing.

@@ -316,35 +316,40 @@ the trained codes (5.9 and 20.1 ps at tt). At tt the characterisation's decks to
    * - Figure
      - tt
      - ss
-   * - Codes (VREF, DQS, deskew, slip)
-     - 16, 14, 4, 6
-     - 31, 41, 23, 4
+   * - Training: word clocks; codes (VREF, DQS, bit 7 deskew, bit 7 slip)
+     - 10001; 31, 51, 24, 5
+     - 9959; 31, 41, 23, 4
+   * - Margin at 1e-12, an estimate, UI
+     - 0.45
+     - 0.42
    * - Errors in bits compared; bits missing; groups written (isolated, seamless)
      - 0 in 144; 0; 3 and 17
      - 1 in 144; 0; 3 and 17
    * - Eye height at the CTLE output, lane and model, mV; model against lane
-     - 277.6, 287.2; 3.4%
+     - 278.2, 287.0; 3.1%
      - 231.1, 223.4; 3.3%
    * - Eye width at the CTLE output, lane, UI
      - 0.81
      - 0.70
    * - Slicer clock against the lane's best phase, lane and model, UI
-     - 0.058, 0.044
+     - 0.064, 0.040
      - 0.143, 0.104
    * - Strobe path over the seamless run, lane and model, ps
-     - 3003.8, 2994.9
+     - 3631.0, 3615.6
      - 4398.1, 4373.8
    * - Model's own errors on the lane's pattern
      - 0
      - 0
    * - Receive energy, pJ/bit
-     - 7.80
+     - 8.30
      - 7.81
-   * - Lane deck CPU, s a bit simulated
-     - 8.9
-     - 7.1
+   * - CPU: characterisation, s; Icarus, s; lane deck, s a bit simulated
+     - 585; 137; 8.2
+     - 564; 42; 7.1
 
-The lane benches took 33 minutes (tt) and about 35 minutes (ss) of wall time on a shared machine. The one error at
+The tt lane ran with the sequencer as merged at noon, the ss lane with the earlier one, and the model bench's tt
+column above with the earlier one too (13404 word clocks against 10001). Each lane bench took about 35 minutes of
+wall time on a shared machine. The one error at
 ss is bit 3 of the seamless run, sampled by the fourth preamble edge because the trained slip is 4 (see the failure
 notes). At ff, rx_train raised the closed-channel flag on the model after 11972 word clocks in both benches, so the lane
 bench stopped before the transistor lane and the model bench before the budget. The sequencer as merged later the
