@@ -4,8 +4,8 @@ damrx is the read-path receiver of an LPDDR-style DRAM interface on SKY130 at 1.
 1.6 Gb/s with its forwarded differential strobe (DQS_t, DQS_c), equalises the data with a source-degenerated CTLE
 against VREF ahead of the retiming slicers, and amplifies the strobe with a copy of the same CTLE so that both paths
 track over corners. A byte is eight such bit slices sharing one strobe path, one VREF ladder and one bias block.
-The training sequencer, register block and real-number SystemVerilog model that complete the IP are not built yet
-(see the pending list).
+The training sequencer and register block (rtl/) and the real-number SystemVerilog model (model/) complete the IP,
+and what is still open stands in the pending list.
 
 ```
  DRAM side (bench)                       damrx lane
@@ -58,7 +58,8 @@ yet, and every missed or unbuilt row stands in `signoff/pending` with its reason
 SIGNOFF OPEN, not PASS.
 
 Nothing is extracted yet.
-The lane's codes come from a stand-in rule, described in the datasheet, until the sequencer trains them on the model.
+The lane's codes now come from the sequencer trained on the real-number model at the same corner (see
+`doc/model.rst`); the lane figures above were taken with the earlier stand-in code rule.
 
 ## Set-up and use
 
@@ -69,6 +70,8 @@ failing item is on the pending list (`signoff/pending`).
 | Command | What it does |
 |---|---|
 | `make lane` | Sets up the Python environment, runs the transistor lane at the typical corner and writes `doc/plots/lane_eye_tt.png` |
+| `make model` | Characterises the blocks, trains on the real-number model and runs the budget at one corner, and writes the training trace and bathtub plots |
+| `make dqs-sweep` | Runs the transistor lane at tt with the trained DQS code and three steps either way of it, into `doc/sweeps/` (about three hours) |
 | `make test` | Sets up the Python environment and runs the tests of the project's own measurements |
 | `make bench BENCH=ctle_ac CORNER=ss` | One bench at one corner, through `signoff sim` |
 | `make signoff` | `signoff run` on the whole configuration, as CI does |
@@ -83,6 +86,8 @@ CI runs `.ci/run`: set-up, `make test`, `signoff run` on every configuration in 
 | dram | the bench's far end: DRAM driver in transistors and the RLGC channel with neighbours |
 | spice | ngspice benches |
 | model | the lane and corner script, the measurement code and the plots |
+| rtl | SystemVerilog read logic: FIFOs, register block, PRBS7 generator and checker, sequencer and controller |
+| tb | testbenches of the logic, the DRAM model and the logic bench |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests | tests of the project's own measurements |
 | doc | datasheet, design review, failure notes and plots |
