@@ -222,8 +222,8 @@ Known limitations
 
 These are open in this release, and each stands in the pending list of the sign-off configuration.
 
-- **Codes are not trained.** The sequencer, register block, model and flow are not built, so the lane runs on the
-  stand-in code rule above, and every row of the logic, the model and the flow is open.
+- **Codes are not trained in the lane.** The sequencer trains on the model (see Read logic), but the lane still
+  runs on the stand-in code rule above, and the logic's flow is not built.
 - **Strobe path at the slow corner.** At ss the first strobe pulse after an idle strobe loses 249 ps in the DQS
   line at code 63 and 55 ps in the deskew at code 31, and with DQS code 63 the burst is framed one strobe edge
   late (dqs_delay, deskew and strobe benches in the signoff run of 2026-12-20). A code scan of the DQS line alone

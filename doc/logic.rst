@@ -115,16 +115,19 @@ order:
 
 1. Gate. With the gate delay at 15, one read a time, the arm comes one cycle earlier until a read delivers its word,
    and goes on until it no longer does. The gate delay is set to the middle of the delays that delivered.
-2. Coarse timing at VREF code 32. The DQS line is swept from code 0 to 63 with every deskew at 16, then at 0 and at
-   31. Each point is a run of five reads, judged per bit by the self-synchronising check over its first 72
-   samples. Window edges seen in two sweeps give the ratio of deskew step to DQS step, and like edges of a bit a
-   period apart give the length of one UI in DQS codes. Each bit's centre is the middle of a whole window, or the
-   middle of a whole failing stretch plus half a UI.
+2. Coarse timing at VREF code 32. The DQS line is swept over every other code with every deskew at 16, then at 0
+   and at 31. Each point is a run of seven reads, judged per bit by the self-synchronising check over its first 104
+   samples, and a new level counts once it holds for four points, so that a read that passes by luck near an eye's
+   edge makes no window. Window edges seen in two sweeps give the ratio of deskew step to DQS step, on each side
+   of deskew code 16, and like edges of a bit a period apart give the length of one UI in DQS codes. Each bit's
+   centre is the middle of its widest whole window, or the middle of a whole failing stretch plus half a UI.
 3. VREF search at that timing. From code 32 the ends of the passing range are found by bisection, and VREF goes
    to its middle.
-4. Fine timing. The sweep at deskew 16 is repeated at the trained VREF. The centres are unwrapped around bit 0's
-   centre, the midpoint of the earliest and latest is moved by whole UIs to the one nearest the middle of the DQS
-   line and becomes the DQS code, and each deskew code moves its bit to its centre through the measured ratio.
+4. Fine timing. The three sweeps are repeated on every code at the trained VREF. The centres are unwrapped
+   around bit 0's centre, the midpoint of the earliest and latest is moved by whole UIs to the one nearest the
+   middle of the DQS line and becomes the DQS code, and each deskew code moves its bit to its centre through the
+   measured ratio. One more sweep with those deskews then finds the window of each bit around the DQS code, and a
+   bit whose whole window is seen there moves its deskew by what is left.
 5. Slip. Isolated reads at slips 0 to 15 are compared with the sequence from each bit's seed, and each bit takes
    the one slip at which its word matches.
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.

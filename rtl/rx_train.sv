@@ -310,6 +310,7 @@ module rx_train
     logic               finish;
     logic [DqsBits-1:0] last_code;
     logic signed [15:0] residual;
+    logic signed [15:0] offset;
     logic signed [25:0] moved;
     int unsigned        slot;
     logic [VrefBits-1:0] final_low, final_high;
@@ -409,6 +410,7 @@ module rx_train
     finish           = 1'b0;
     last_code        = '0;
     residual         = '0;
+    offset           = '0;
     moved            = '0;
     slot             = 0;
     final_low        = '0;
@@ -760,8 +762,15 @@ module rx_train
           end
         end
 
+        // a fine centre more than an eighth of a UI from the coarse one, modulo a UI, came from a piece of
+        // a window, and the coarse centre stands
+        offset = found_centre - $signed(coarse_centre_q[bit_q]);
+        for (int i = 0; i < 3; i++) begin
+          if (offset > $signed(period_q >> 1)) offset = offset - $signed(period_q);
+          else if (offset < -$signed(period_q >> 1)) offset = offset + $signed(period_q);
+        end
         if (fine_q) begin
-          centre_d[bit_q] = have ? found_centre : coarse_centre_q[bit_q];
+          centre_d[bit_q] = (have && abs16(offset) <= $signed(period_q >> 3)) ? found_centre : coarse_centre_q[bit_q];
         end else begin
           coarse_centre_d[bit_q] = found_centre;
           centre_d[bit_q]        = found_centre;
@@ -821,7 +830,7 @@ module rx_train
           position_j = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
           difference = ((position_i + position_j) >>> 1) - $signed({6'd0, target_dqs_q, 4'd0});
           if (3'(k + 1) < count_at(edge_count_q, 2'd0, 3'(bit_q)) && rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k)) &&
-              difference < 16'sd256 && difference > -16'sd256 && (!have || abs16(difference) < abs16(residual))) begin
+              difference < 16'sd64 && difference > -16'sd64 && (!have || abs16(difference) < abs16(residual))) begin
             have     = 1'b1;
             residual = difference;
           end

@@ -1,0 +1,11 @@
+Bits centred through the ratio when the DQS code is near an end
+================================================================
+
+With bits alternately at -100 and +100 ps and the strobe stepped through a UI in eight places, the bench's
+centring check found bit 7 34 ps and bit 0 22 ps from the middles of their windows at DQS code 19 (limits 22 and 21
+ps), and bit 4 27 ps off at DQS code 56 (limit 26 ps), in the logic bench of 2026-12-20 (cases ``target_4`` and
+``target_7``, runs of seven reads). The deskews of these cases sit eight to nine codes from 16, where the deskew
+steps differ from the mean that the ratio stands for, and the DQS steps differ along the line by up to 40%. We
+added a sweep at the trained deskews that measures what is left of each bit's offset and moves its deskew by it.
+It helps only when the bit's whole window is seen around the DQS code, which a DQS code near either end of the line
+does not allow, so these cases are not yet mended. See the pending list for the figures of the last run.
