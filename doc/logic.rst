@@ -169,3 +169,64 @@ The DRAM model of the testbench (``tb/dram_model.sv``) starts every bit's PRBS7 
 first read of each run, and a seamless read continues the sequence. The seeds, the state before the first bit, are
 0x11, 0x23, 0x35, 0x47, 0x59, 0x6B, 0x0D and 0x7F for bits 0 to 7 (bit 7, the transistor lane's bit, as in the
 lane). The sequencer's slip step and last check compare with the same seeds.
+
+Verification
+~~~~~~~~~~~~
+
+The logic bench (``python3 tb/logic_bench.py``, the ``logic`` bench of the sign-off configuration) runs the unit
+benches, training of eight bits on the byte model with the tt parameter file in tests/cases, and the reset test in
+Icarus. It prints ``failures``, ``closed_channel_flag`` and ``reset_unknown_outputs``. Every training case also
+checks that no code moves while gate_arm is high, and that no read, arm or training request comes inside the
+delay reference hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - What it checks
+   * - fifo
+     - Every slip with runs of one to three bursts on an asynchronous 200 MHz write clock, and a wclk edge under
+       reset
+   * - prbs, regs, centre
+     - Generator against checker in both modes (the first words from seed 0x7F as the lane's PRBS7 gives them),
+       register reset values, read-back, live copies and errors, and the centring arithmetic with one bit
+       against seven in both orders and centres on both sides of the wrap
+   * - spread_reads
+     - Skews spread from -100 to +100 ps, then 30 runs of one to three reads asked for 1 to 9 cycles apart, the
+       retraining request on both sides of 40 C and 30 mV, and each bit's window against its trained codes
+   * - one_early, one_late
+     - One bit at -100 ps and seven at +100 ps, and the mirror, with the window check
+   * - phase_0 to phase_7
+     - The strobe moved by eighths of a UI with the spread skews
+   * - target_0 to target_7
+     - Bits alternately at -100 and +100 ps with the strobe moved by eighths of a UI, with the window check
+   * - m_1 to m_3
+     - The strobe moved by whole UIs so that m is 1, 2 and 3, each checked through the slip found
+   * - closed
+     - A channel that no VREF opens (the tt file with each DQ step response spread over eight UIs)
+   * - reset_in_training, ref_clk_stop
+     - A reset 3,000 cycles into training, and ref_clk stopped for 2 us during training and again under a read
+   * - divider_low
+     - Power-up with every div4 low, so the first clear makes a wclk rise
+   * - reset
+     - Every output of rx_ctrl known from the first clock edge after reset
+
+The window check finds each bit's window along its strobe delay with the model's delay tables and requires its
+middle to lie within one DQS step and one deskew step of the trained delay, with half a DQS step more for the
+resolution of the check's own sweep. A window that reaches the end of the joint reach is reported and not judged.
+
+The last whole run of the bench, one case at a time (2026-12-20, 3,476 CPU seconds), gave 5 failed checks,
+closed_channel_flag = 1 and reset_unknown_outputs = 0. Training took 10,001 word clocks in every passing case.
+Three cases failed: phase_6 (no slip matched) and target_4 and target_5 (a bit off its window's middle, and deskew
+codes at 0 and 31). After the fine centre was bound to the coarse one, these three were run again alone: phase_6
+passes, and target_4 and target_5 each keep one failed check, bit 7 at 33.9 and 27.9 ps from the middle of its
+window against limits of 21.6 and 23.4 ps. The whole bench has not been run again since.
+
+Synthesis
+~~~~~~~~~
+
+``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
+warning and gives 54,375 generic cells (2026-12-20), 4,554 of them flip-flops. By module, synthesised as
+tops: each read FIFO 1,243, the register block 969, the centring arithmetic 6,618 and each PRBS7 checker 459; the
+rest is the sequencer's edge lists and their arithmetic. The flow has not been run on it.
