@@ -140,8 +140,9 @@ and that many numbers. The model needs the names below and ignores the rest, whi
      - mV, ps rms
      - Stated assumptions, not measured (see below)
 
-``tests/cases/params_tt.txt`` is such a file from a run at tt, and ``tests/cases/params_closed_tt.txt`` is the
-same file with its DQ step responses spread over eight UIs, a channel that no VREF code can open.
+``tests/cases/model_tt.params`` and ``tests/cases/model_ff.params`` are such files from runs at tt and ff, and
+``tests/cases/model_closed.params`` is the tt file with its DQ step responses spread over eight UIs, a channel that
+no VREF code can open (rx_train raises its closed-channel flag on it).
 
 Characterisation
 ----------------
@@ -182,7 +183,9 @@ The lines deck measures every binary pattern at the lowest and the highest therm
 and the table at the other codes takes each binary pattern's share as moving in a straight line between the two.
 Extra codes check that rule, and the largest miss is printed as ``table_miss_ps``. Measuring all 96 codes would take
 about four times as long. Code 0 is measured again at the end of the run, and the difference is printed as
-``line_repeat_ps``.
+``line_repeat_ps``. Most of both figures is the lines' memory of earlier codes: with both codes held at 0 for
+130 ns the same deck moved by 0.2 ps (DQS line) and 0.6 ps (deskew) at tt, so the settled bias start holds, while
+stepping through the codes and back to 0 moved it by 8.8 ps and 7.8 ps (scratch runs at tt).
 
 Stated assumptions
 ~~~~~~~~~~~~~~~~~~
@@ -239,3 +242,114 @@ transistor lane with the trained codes of bit 7 and compares it with the model o
      - The model's own bit compare on the lane's pattern and codes
    * - cpu_s_per_bit
      - ngspice CPU seconds of the lane deck over the bits simulated
+
+Results
+-------
+
+All figures are from the schematic netlists with estimated wire loads, on 2026-12-20. Training ran on the model with
+the logic's sequencer (rx_ctrl) and its training bench.
+
+.. list-table:: Characterisation, training and budget. tt: ``signoff sim signoff/damrx.toml model --corner tt``;
+   ss: ``signoff sim signoff/damrx.toml lane --corner ss``; ff: ``signoff sim signoff/damrx.toml model --corner ff``
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Strobe path, DQS launch to clk at codes 0 and 0, ps
+     - 2836
+     - 3439
+     - 2370
+   * - Data path, DQ launch to the CTLE output's mid crossing, ps
+     - 1240
+     - 1392
+     - 1142
+   * - DQS line range and largest step in the model's table, ps
+     - 663, 19.5
+     - 928, 36.1
+     - 428, 12.1
+   * - Deskew range and largest step in the model's table, ps
+     - 346, 20.8
+     - 462, 29.9
+     - 235, 14.2
+   * - Worst check code against the table; code 0 again after the sweep, ps
+     - 14.6; 17.7
+     - 19.5; 20.0
+     - 8.8; 11.4
+   * - Noise at the CTLE output, mV rms
+     - 0.46
+     - 0.52
+     - 0.40
+   * - Bias settling; VREF settling from code 0 to 63, ns
+     - 360; 320
+     - 410; 420
+     - 310; 240
+   * - Training: word clocks
+     - 13404
+     - 9959
+     - closed-channel flag after 11972
+   * - Training: VREF, DQS, bit 7 deskew and slip codes
+     - 15, 15, 3, 6
+     - 31, 41, 23, 4
+     - none
+   * - Margin at 1e-12, an estimate, UI
+     - 0.47
+     - 0.42
+     - not reached
+   * - Characterisation CPU, s
+     - 543
+     - 564
+     - not printed
+
+The ss column's tables were taken back to the middle of the run by a straight-line correction that was later
+removed (see the failure notes). The margin assumes 3 ps rms of random jitter, the noise in the table, 14.8 mV of
+untrained offset (three sigma of the difference of two 7 mV slicers) and the duty-cycle error and quantisation of
+the trained codes (5.9 and 20.1 ps at tt). At tt the characterisation's decks took 25 s (driver), 2 s (bias), 88 s
+(data), 132 s (strobe), 153 s (lines), 120 s (VREF) and 22 s (noise) of CPU time.
+
+.. list-table:: Transistor lane against the model, ``signoff sim signoff/damrx.toml lane --corner tt`` and ``--corner ss``
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - tt
+     - ss
+   * - Codes (VREF, DQS, deskew, slip)
+     - 16, 14, 4, 6
+     - 31, 41, 23, 4
+   * - Errors in bits compared; bits missing; groups written (isolated, seamless)
+     - 0 in 144; 0; 3 and 17
+     - 1 in 144; 0; 3 and 17
+   * - Eye height at the CTLE output, lane and model, mV; model against lane
+     - 277.6, 287.2; 3.4%
+     - 231.1, 223.4; 3.3%
+   * - Eye width at the CTLE output, lane, UI
+     - 0.81
+     - 0.70
+   * - Slicer clock against the lane's best phase, lane and model, UI
+     - 0.058, 0.044
+     - 0.143, 0.104
+   * - Strobe path over the seamless run, lane and model, ps
+     - 3003.8, 2994.9
+     - 4398.1, 4373.8
+   * - Model's own errors on the lane's pattern
+     - 0
+     - 0
+   * - Receive energy, pJ/bit
+     - 7.80
+     - 7.81
+   * - Lane deck CPU, s a bit simulated
+     - 8.9
+     - 7.1
+
+The lane benches took 33 minutes (tt) and about 35 minutes (ss) of wall time on a shared machine. The one error at
+ss is bit 3 of the seamless run, sampled by the fourth preamble edge because the trained slip is 4 (see the failure
+notes). At ff, rx_train raised the closed-channel flag on the model after 11972 word clocks in both benches, so the lane
+bench stopped before the transistor lane and the model bench before the budget. The sequencer as merged later the
+same day timed out in its coarse step instead (5301 word clocks, training bench on ``tests/cases/model_ff.params``), although the model reads every bit at VREF code 32 and DQS code 0 for any
+strobe offset from -600 to +400 ps (``tests/tb_model_check.sv`` on the ff parameters).
+
+The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
+``make dqs-sweep`` (DR8) is written and was not run.

@@ -12,8 +12,9 @@ PERIOD = 2 * UNIT
 VREF_CODE = 32
 STEP = 5e-12
 WINDOW = 4 * PERIOD
-SLOT = 3 * PERIOD
+SLOT = 4 * PERIOD
 BIAS_RUN = 2e-6
+DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "noise")
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
 
 # Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random
@@ -309,7 +310,7 @@ class LinesRun:
 
 # Codes stepped in the lines run. Both lines are thermometer segments over three binary bits, so each
 # table is built from every segment and from every binary pattern at the lowest and highest segment; the
-# other codes check it. Code 0 comes again last, to see how far the line moved during the run.
+# other codes check it. Code 0 comes again last: the lines remember the codes they held before.
 DQS_CODES = [*range(8), 8, 16, 24, 32, 40, 48, *range(56, 64), 37, 21, 45, 0]
 DESKEW_CODES = [*range(8), 8, 16, *range(24, 32), 13, 21, 11, 19, 15, 9, 18, 0]
 
@@ -377,11 +378,6 @@ def read_lines(corner, run):
         slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
         found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
-        # The lines slow down while the strobe runs, about evenly in time, so the tables are taken back to the
-        # middle of the run along the straight line through the two code-0 slots.
-        share = np.arange(line.size) / (line.size - 1) - 0.5
-        line = line - share * (line[-1] - line[0])
-        deskew = deskew - share * (deskew[-1] - deskew[0])
         found[f"dqs_{edge}_ps"], line_miss = measure.code_table(DQS_CODES, 1e12 * line, 6)
         found[f"deskew_{edge}_ps"], deskew_miss = measure.code_table(DESKEW_CODES, 1e12 * deskew, 5)
         misses += [line_miss, deskew_miss]
@@ -402,7 +398,7 @@ def vref_deck(corner):
     vref_node = net_in({port: port for port in front_ports}, "xfront", ctle_nets[1])
     vdd = corner.vdd
     lines = [corner.cells(), ".include " + str(ROOT / "analog" / "rx_dq_front.spice"),
-             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", REF_CLOCK,
+             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vref_clk ref_clk 0 0",
              "Xbias en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias",
              "Vdq dq 0 0", "Vclk clk 0 0", f"Vclkb clkb 0 0",
              "Xvref code5 code4 code3 code2 code1 code0 vref vdd 0 rx_vref",

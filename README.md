@@ -49,7 +49,8 @@ yet, and every missed or unbuilt row stands in `signoff/pending` with its reason
 SIGNOFF OPEN, not PASS.
 
 Nothing is extracted yet.
-The lane's codes come from a stand-in rule, described in the datasheet, until the sequencer trains them on the model.
+The lane's codes now come from the sequencer trained on the real-number model at the same corner (see
+`doc/model.rst`); the lane figures above were taken with the earlier stand-in code rule.
 
 ## Set-up and use
 
@@ -60,6 +61,8 @@ failing item is on the pending list (`signoff/pending`).
 | Command | What it does |
 |---|---|
 | `make lane` | Sets up the Python environment, runs the transistor lane at the typical corner and writes `doc/plots/lane_eye_tt.png` |
+| `make model` | Characterises the blocks, trains on the real-number model and runs the budget at one corner, and writes the training trace and bathtub plots |
+| `make dqs-sweep` | Runs the transistor lane at tt with the trained DQS code and three steps either way of it, into `doc/sweeps/` (about three hours) |
 | `make test` | Sets up the Python environment and runs the tests of the project's own measurements |
 | `make bench BENCH=ctle_ac CORNER=ss` | One bench at one corner, through `signoff sim` |
 | `make signoff` | `signoff run` on the whole configuration, as CI does |
