@@ -227,6 +227,6 @@ Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
-warning and gives 54,375 generic cells (2026-12-20), 4,554 of them flip-flops. By module, synthesised as
+warning and gives 54,790 generic cells (2026-12-20), 4,554 of them flip-flops. By module, synthesised as
 tops: each read FIFO 1,243, the register block 969, the centring arithmetic 6,618 and each PRBS7 checker 459; the
 rest is the sequencer's edge lists and their arithmetic. The flow has not been run on it.
