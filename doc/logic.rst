@@ -221,7 +221,9 @@ closed_channel_flag = 1 and reset_unknown_outputs = 0. Training took 10,001 word
 Three cases failed: phase_6 (no slip matched) and target_4 and target_5 (a bit off its window's middle, and deskew
 codes at 0 and 31). After the fine centre was bound to the coarse one, these three were run again alone: phase_6
 passes, and target_4 and target_5 each keep one failed check, bit 7 at 33.9 and 27.9 ps from the middle of its
-window against limits of 21.6 and 23.4 ps. The whole bench has not been run again since.
+window against limits of 21.6 and 23.4 ps. When the parameter files in tests/cases were made again from the
+model's characterisation, spread_reads and closed were run once more on them and pass. The whole bench has not been
+run again since.
 
 Synthesis
 ~~~~~~~~~
