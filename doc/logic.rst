@@ -115,16 +115,19 @@ order:
 
 1. Gate. With the gate delay at 15, one read a time, the arm comes one cycle earlier until a read delivers its word,
    and goes on until it no longer does. The gate delay is set to the middle of the delays that delivered.
-2. Coarse timing at VREF code 32. The DQS line is swept from code 0 to 63 with every deskew at 16, then at 0 and at
-   31. Each point is a run of five reads, judged per bit by the self-synchronising check over its first 72
-   samples. Window edges seen in two sweeps give the ratio of deskew step to DQS step, and like edges of a bit a
-   period apart give the length of one UI in DQS codes. Each bit's centre is the middle of a whole window, or the
-   middle of a whole failing stretch plus half a UI.
+2. Coarse timing at VREF code 32. The DQS line is swept over every other code with every deskew at 16, then at 0
+   and at 31. Each point is a run of seven reads, judged per bit by the self-synchronising check over its first 104
+   samples, and a new level counts once it holds for four points, so that a read that passes by luck near an eye's
+   edge makes no window. Window edges seen in two sweeps give the ratio of deskew step to DQS step, on each side
+   of deskew code 16, and like edges of a bit a period apart give the length of one UI in DQS codes. Each bit's
+   centre is the middle of its widest whole window, or the middle of a whole failing stretch plus half a UI.
 3. VREF search at that timing. From code 32 the ends of the passing range are found by bisection, and VREF goes
    to its middle.
-4. Fine timing. The sweep at deskew 16 is repeated at the trained VREF. The centres are unwrapped around bit 0's
-   centre, the midpoint of the earliest and latest is moved by whole UIs to the one nearest the middle of the DQS
-   line and becomes the DQS code, and each deskew code moves its bit to its centre through the measured ratio.
+4. Fine timing. The three sweeps are repeated on every code at the trained VREF. The centres are unwrapped
+   around bit 0's centre, the midpoint of the earliest and latest is moved by whole UIs to the one nearest the
+   middle of the DQS line and becomes the DQS code, and each deskew code moves its bit to its centre through the
+   measured ratio. One more sweep with those deskews then finds the window of each bit around the DQS code, and a
+   bit whose whole window is seen there moves its deskew by what is left.
 5. Slip. Isolated reads at slips 0 to 15 are compared with the sequence from each bit's seed, and each bit takes
    the one slip at which its word matches.
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.
@@ -166,3 +169,66 @@ The DRAM model of the testbench (``tb/dram_model.sv``) starts every bit's PRBS7 
 first read of each run, and a seamless read continues the sequence. The seeds, the state before the first bit, are
 0x11, 0x23, 0x35, 0x47, 0x59, 0x6B, 0x0D and 0x7F for bits 0 to 7 (bit 7, the transistor lane's bit, as in the
 lane). The sequencer's slip step and last check compare with the same seeds.
+
+Verification
+~~~~~~~~~~~~
+
+The logic bench (``python3 tb/logic_bench.py``, the ``logic`` bench of the sign-off configuration) runs the unit
+benches, training of eight bits on the byte model with the tt parameter file in tests/cases, and the reset test in
+Icarus. It prints ``failures``, ``closed_channel_flag`` and ``reset_unknown_outputs``. Every training case also
+checks that no code moves while gate_arm is high, and that no read, arm or training request comes inside the
+delay reference hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - What it checks
+   * - fifo
+     - Every slip with runs of one to three bursts on an asynchronous 200 MHz write clock, and a wclk edge under
+       reset
+   * - prbs, regs, centre
+     - Generator against checker in both modes (the first words from seed 0x7F as the lane's PRBS7 gives them),
+       register reset values, read-back, live copies and errors, and the centring arithmetic with one bit
+       against seven in both orders and centres on both sides of the wrap
+   * - spread_reads
+     - Skews spread from -100 to +100 ps, then 30 runs of one to three reads asked for 1 to 9 cycles apart, the
+       retraining request on both sides of 40 C and 30 mV, and each bit's window against its trained codes
+   * - one_early, one_late
+     - One bit at -100 ps and seven at +100 ps, and the mirror, with the window check
+   * - phase_0 to phase_7
+     - The strobe moved by eighths of a UI with the spread skews
+   * - target_0 to target_7
+     - Bits alternately at -100 and +100 ps with the strobe moved by eighths of a UI, with the window check
+   * - m_1 to m_3
+     - The strobe moved by whole UIs so that m is 1, 2 and 3, each checked through the slip found
+   * - closed
+     - A channel that no VREF opens (the tt file with each DQ step response spread over eight UIs)
+   * - reset_in_training, ref_clk_stop
+     - A reset 3,000 cycles into training, and ref_clk stopped for 2 us during training and again under a read
+   * - divider_low
+     - Power-up with every div4 low, so the first clear makes a wclk rise
+   * - reset
+     - Every output of rx_ctrl known from the first clock edge after reset
+
+The window check finds each bit's window along its strobe delay with the model's delay tables and requires its
+middle to lie within one DQS step and one deskew step of the trained delay, with half a DQS step more for the
+resolution of the check's own sweep. A window that reaches the end of the joint reach is reported and not judged.
+
+The last whole run of the bench, one case at a time (2026-12-20, 3,476 CPU seconds), gave 5 failed checks,
+closed_channel_flag = 1 and reset_unknown_outputs = 0. Training took 10,001 word clocks in every passing case.
+Three cases failed: phase_6 (no slip matched) and target_4 and target_5 (a bit off its window's middle, and deskew
+codes at 0 and 31). After the fine centre was bound to the coarse one, these three were run again alone: phase_6
+passes, and target_4 and target_5 each keep one failed check, bit 7 at 33.9 and 27.9 ps from the middle of its
+window against limits of 21.6 and 23.4 ps. When the parameter files in tests/cases were made again from the
+model's characterisation, spread_reads and closed were run once more on them and pass. The whole bench has not been
+run again since.
+
+Synthesis
+~~~~~~~~~
+
+``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
+warning and gives 54,790 generic cells (2026-12-20), 4,554 of them flip-flops. By module, synthesised as
+tops: each read FIFO 1,243, the register block 969, the centring arithmetic 6,618 and each PRBS7 checker 459; the
+rest is the sequencer's edge lists and their arithmetic. The flow has not been run on it.
