@@ -49,6 +49,13 @@ XMdeskew_sources vss vbn_dly vss vss sky130_fd_pr__nfet_01v8 W=47 L=0.25 nf=47 m
 Cw_deskew_load deskew_input vss 6f
 Xdeskew strobe_delayed deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0 vbn_dly vbp_dly
 + clk clkb vdd vss rx_deskew
+* The one-shot cells' loops have a balanced point that the operating point lands on, and leaving
+* it fires a cell and sets an output latch before any strobe edge. The run latches and output
+* latches therefore start idle; in silicon the bleed on each output latch clears such a state
+* while the bias settles.
+.ic v(xdelay.xrise1.run_b)={vdd} v(xdelay.xrise2.run_b)={vdd} v(xdelay.xfall1.run_b)={vdd}
++ v(xdelay.xfall2.run_b)={vdd} v(xdeskew.xrise.run_b)={vdd} v(xdeskew.xfall.run_b)={vdd}
++ v(xdelay.held)=0 v(xdeskew.held)=0
 
 * divider and demultiplexer
 * The divider is reset by the clear pulse in the idle gap, never by the gate closing: with long codes at ss

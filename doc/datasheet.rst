@@ -138,7 +138,9 @@ swallow the strobe, and after a start or a restart the reference settles within 
 logic must hold training and reads for twice that, counted in ref_clk cycles. ngspice's operating point sees the
 switched capacitor as open, so every deck that uses the lines starts the slow nodes of rx_bias (ref_top, amp_out,
 vbn_raw and vbn_dly) from a settling run at its corner and lets ref_clk run for 50 ns before the first strobe edge.
-rx_lane takes these four start values as parameters, whose defaults are the settled values at tt.
+rx_lane takes these four start values as parameters, whose defaults are the settled values at tt, and it also
+starts the lines' run latches and output latches idle, because the operating point can land on the balanced point of
+a one-shot cell's loop, which then fires before any strobe edge.
 
 .. list-table:: Delay lines and reference (``signoff sim signoff/damrx.toml`` with dqs_delay, deskew and bias at each corner, 2026-12-20)
    :header-rows: 1
@@ -181,9 +183,45 @@ rx_lane takes these four start values as parameters, whose defaults are the sett
      - 270, 310; 0.218
 
 The mean step at ss is 1.005 times the mean step at ff in the DQS line and 1.137 times in the deskew, against 2.2
-for the first lane's vdd/R reference. At ss, -40 C and 1.71 V the reference settles in 490 and 500 ns with 0.079%
-of ripple, and at ff, 105 C and 1.71 V in 210 and 280 ns with 0.091% (``signoff sim ... bias --corner ss --at
-temp=-40 --at vdd=1.71`` and ``--corner ff --at temp=105 --at vdd=1.71``). CROSSED
+for the first lane's vdd/R reference.
+
+The crossed corners were run once, with ``signoff sim`` and ``--at temp=-40 --at vdd=1.71`` at ss and ``--at
+temp=105 --at vdd=1.71`` at ff, and for tt transistors with high and with low resistors and capacitors in copies of
+the tt decks with the kit's res and cap sections swapped by hand (2026-12-20).
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss, -40 C, 1.71 V
+     - ff, 105 C, 1.71 V
+     - tt, R and C high
+     - tt, R and C low
+   * - DQS line: code-0 delay, range, largest step, ps; first pulse, ps (dqs_delay)
+     - 785, 835, 41.5; 3.3
+     - 653, 653, 13.0; 8.1
+     - 632, 762, 17.1; 4.8
+     - 670, 726, 16.6; 8.1
+   * - Deskew: code-0 delay, range, largest step, ps; clk against clkb, ps (deskew)
+     - 514, 309, 14.3; 5.2
+     - 403, 220, 9.2; 1.8
+     - 408, 263, 10.2; 3.9
+     - 416, 248, 9.4; 3.9
+   * - Settled-bias start against the long run, ps (dqs_delay; deskew)
+     - 2.76; 1.12
+     - 0.21; 0.31
+     - 0.54; 0.35
+     - 0.29; 0.22
+   * - Reference settling after a start and a restart, ns; ripple, % (bias)
+     - 490, 500; 0.079
+     - 210, 280; 0.091
+     - not run
+     - not run
+
+Between the two crossed temperature corners the mean step moves by 1.28 times in the DQS line and 1.40 times in the
+deskew. At ss, -40 C and 1.71 V one code of the DQS line (56, where the seventh segment replaces the binary bits)
+reads about 30 ps early on both edges, which makes a 41.5 ps step, and the deskew's clk and clkb part by 5.2 ps. At
+ff, 105 C and 1.71 V the deskew spans 220 ps, under its 230 ps reach. These are open.
 
 From the device sizes (an estimate, not a simulation), the fixed capacitance on a ramp node is about 40 fF: the
 precharge and switch drains, the reader and kicker, the off units' residue and the wire. That is a fifth of the
@@ -286,8 +324,10 @@ These are open in this release, and each stands in the pending list of the sign-
 - **Strobe path length.** The one-shot lines settle every edge, so the first pulse after idle now leaves within
   16 ps of the rest at every corner, but at ss they are 792 ps (DQS line) and 524 ps (deskew) long at code 0,
   against 550 ps for both in the insertion budget (dqs_delay and deskew benches above). Their ranges keep to the
-  budget. The strobe bench was not run with these lines, so the strobe path's length and m at the code corners,
-  and the lines at ss, -40 C and 1.71 V with the longest codes, stand as they were last measured.
+  budget. The strobe bench was not run with these lines, so the strobe path's length and m at the code corners stand
+  as they were last measured.
+- **Lines at the crossed corners.** See the crossed-corner table: one 41.5 ps step in the DQS line at ss, -40 C and
+  1.71 V, and the deskew's reach of 220 ps at ff, 105 C and 1.71 V.
 - **Settled-bias start.** The start from the settled bias agrees with the long run within 0.17 to 0.89 ps, against
   0.5 ps (table above).
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
