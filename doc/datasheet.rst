@@ -324,8 +324,11 @@ These are open in this release, and each stands in the pending list of the sign-
 - **Strobe path length.** The one-shot lines settle every edge, so the first pulse after idle now leaves within
   16 ps of the rest at every corner, but at ss they are 792 ps (DQS line) and 524 ps (deskew) long at code 0,
   against 550 ps for both in the insertion budget (dqs_delay and deskew benches above). Their ranges keep to the
-  budget. The strobe bench was not run with these lines, so the strobe path's length and m at the code corners stand
-  as they were last measured.
+  budget. A scratch copy of the strobe bench at ss, started from the settled bias at ss (not a sign-off run), gave
+  1722 ps from the DQS amplifier output to the slicer clock at codes 0 and 0 and 2734 ps at codes 63 and 31,
+  against 2.05 ns in the budget, with m = 3 at the middle of the reach and no write-edge fault over its eight
+  bursts. The lane at tt carries all 144 bits without error (``signoff sim signoff/damrx.toml lane --corner tt``,
+  2026-12-20), at 9.16 pJ/bit.
 - **Lines at the crossed corners.** See the crossed-corner table: one 41.5 ps step in the DQS line at ss, -40 C and
   1.71 V, and the deskew's reach of 220 ps at ff, 105 C and 1.71 V.
 - **Settled-bias start.** The start from the settled bias agrees with the long run within 0.17 to 0.89 ps, against

@@ -52,6 +52,11 @@ The rows of the delay lines and the delay reference come instead from `signoff s
 dqs_delay, deskew and bias benches at each corner on 2026-12-20, after the lines and their reference were redesigned;
 the lane, strobe and energy rows above predate that redesign.
 
+With the new lines the transistor lane at tt carries all 144 bits without error, with a 199 mV eye, 9.16 pJ/bit,
+m = 2 and DQS code 27 (`signoff sim signoff/damrx.toml lane --corner tt`, 2026-12-20); ss and ff were not run. A
+scratch copy of the strobe bench at ss, started from the settled bias at ss, gave 1722 ps from the DQS amplifier to
+the slicer clock at codes 0 and 0, a joint reach of 1012 ps, m = 3 and no write-edge fault.
+
 The lane's codes at each corner (DQS, deskew, VREF) were 9, 0, 23 at tt; 18, 0, 27 at ss; 63, 0, 17 at ff, with
 the strobe's whole-UI offset m = 2, 3 and 2. The rows of the model, the training and the logic's flow are not built
 yet, and every missed or unbuilt row stands in `signoff/pending` with its reason. `signoff run` therefore ends
