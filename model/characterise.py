@@ -24,7 +24,9 @@ JITTER_RMS = 3e-12
 
 
 def lane_text():
-    return (ROOT / "analog" / "rx_lane.spice").read_text()
+    """rx_lane's netlist without its own bias start, which the decks here replace with the corner's settled nodes."""
+    text = (ROOT / "analog" / "rx_lane.spice").read_text()
+    return "\n".join(line for line in text.split("\n") if not (line.lower().startswith(".ic") and "{bias_" in line))
 
 
 def front_text():
