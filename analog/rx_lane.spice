@@ -5,13 +5,18 @@
 + deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0
 + gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd vss
 + params: bias_ref_top=1.1891 bias_amp_out=1.3736 bias_vbn_raw=0.89391 bias_vbn_dly=0.89281
++ bias_bank_a={bias_ref_top+0.007} bias_bank_b={vdd}
 
 * bias and reference, shared by the byte
 * The operating point sees the delay reference's switched capacitor as open and would start the
 * lines dead, so the slow nodes start from a settling run at the deck's corner (the defaults are
-* the settled values at tt) and need 50 ns of ref_clk before the first strobe edge.
+* the settled values at tt) and need 50 ns of ref_clk before the first strobe edge. The run is
+* sampled with ref_clk low, when bank_a passes its charge to ref_top from a few millivolts above
+* it and bank_b sits at vdd, and the banks start there too. Left to the operating point, the
+* lost charge would slow the lines by about 0.05%.
 Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd vss rx_bias
 .ic v(xbias.ref_top)={bias_ref_top} v(xbias.amp_out)={bias_amp_out} v(xbias.vbn_raw)={bias_vbn_raw} v(vbn_dly)={bias_vbn_dly}
+.ic v(xbias.bank_a)={bias_bank_a} v(xbias.bank_b)={bias_bank_b}
 Xvref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref vdd vss rx_vref
 
 * pad terminations
@@ -48,7 +53,7 @@ XMdeskew_edge_p deskew_edge strobe_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=1 L
 XMdeskew_edge_n deskew_edge strobe_delayed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7
 XMdeskew_input_p deskew_input strobe_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=7
 XMdeskew_input_n deskew_input strobe_delayed vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=7
-XMdeskew_sources vss vbn_dly vss vss sky130_fd_pr__nfet_01v8 W=47 L=0.25 nf=47 m=14 ad=6.815 as=7.105 pd=94 ps=96
+XMdeskew_sources vss vbn_dly vss vss sky130_fd_pr__nfet_01v8 W=43 L=0.25 nf=43 m=14 ad=6.235 as=6.525 pd=86 ps=88
 Cw_deskew_load deskew_input vss 6f
 Xdeskew strobe_delayed deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0 vbn_dly vbp_dly
 + clk clkb vdd vss rx_deskew

@@ -8,16 +8,22 @@
 
 * Settled bias for the short runs. The long run measures these and alterparam puts them in,
 * because the operating point sees the switched capacitor as open and starts with dead lines.
+* The bank that is passing its charge to ref_top sits a few millivolts above it, and a start
+* that leaves the banks to the operating point loses that charge, 0.05% of the current.
 .param ref_top_start = 1.2
 .param amp_start = 1.5
 .param raw_start = 0.85
 .param vbn_start = 0.85
+.param bank_a_start = 1.2
+.param bank_b_start = {vdd}
 .ic v(xbias.ref_top)={ref_top_start} v(xbias.amp_out)={amp_start} v(xbias.vbn_raw)={raw_start} v(vbn_dly)={vbn_start}
++ v(xbias.bank_a)={bank_a_start} v(xbias.bank_b)={bank_b_start}
 
 * Run plan, in ns from the start of a short run (the long run is 790 ns later). The check run
 * has 50 ns of ref_clk alone, then one pulse after idle at codes 31, 0, 15 and 16 from 50, 75,
-* 100 and 125 ns, each followed by three more. The sweep run has a steady strobe from 50 ns,
-* the code counting up every 5 ns (four periods).
+* 100 and 125 ns, each followed by three more. The sweep run gives each code a 5 ns slot from
+* 50 ns with two strobe pulses, and the code changes in the idle half of the slot, as the logic
+* changes it between bursts. Six more slots hold code 0 again after code 31.
 .param shift = 0
 .param burst = {50n+shift}
 .param sweep = 1
@@ -37,8 +43,9 @@ Vtrain train 0 pulse(0 {vdd} {burst+0.2n} 50p 50p 575p 1.25n)
 Vwindow window 0 pwl(0 0 {burst-0.4n} 0 {burst-0.1n} 1 {burst+4.9n} 1 {burst+5n} 0 {burst+24.6n} 0
 + {burst+24.9n} 1 {burst+29.9n} 1 {burst+30n} 0 {burst+49.6n} 0 {burst+49.9n} 1 {burst+54.9n} 1 {burst+55n} 0
 + {burst+74.6n} 0 {burst+74.9n} 1 {burst+79.9n} 1 {burst+80n} 0)
-Vsteady steady 0 pwl(0 0 49.6n 0 49.9n 1 209.7n 1 210n 0)
-Bstrobe strobe_src 0 V = v(train) * (sweep ? v(steady) : v(window))
+Vpair pair 0 pulse(0 1 49.9n 50p 50p 2.4n 5n)
+Vsteady steady 0 pwl(0 0 49.6n 0 49.9n 1 239.6n 1 239.9n 0)
+Bstrobe strobe_src 0 V = v(train) * (sweep ? v(pair) * v(steady) : v(window))
 Rsrc strobe_src strobe_in 50
 XMpb1 strobe_b strobe_in vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMnb1 strobe_b strobe_in 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -54,19 +61,20 @@ XMip other_b dqs vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 m=7 ad=0.87 as=
 XMin other_b dqs 0 0 sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 m=7 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Cwire dqs 0 60f
 
-* codes: the burst codes in the check runs, or a count that changes in the middle of a strobe low
-* phase in the sweep run
-.param change = 51.1n
+* Codes: the burst codes in the check runs, or a count that steps in the idle half of each slot
+* and stops at code 0 after code 31
+.param change = 49.2n
+.param count_end = 210n
 Vcount0 count0 0 pulse(0 {vdd} {change+5n} 20p 20p {5n-20p} 10n)
 Vcount1 count1 0 pulse(0 {vdd} {change+10n} 20p 20p {10n-20p} 20n)
 Vcount2 count2 0 pulse(0 {vdd} {change+20n} 20p 20p {20n-20p} 40n)
 Vcount3 count3 0 pulse(0 {vdd} {change+40n} 20p 20p {40n-20p} 80n)
 Vcount4 count4 0 pulse(0 {vdd} {change+80n} 20p 20p {80n-20p} 160n)
-Bcode4 code4 0 V = sweep ? v(count4) : vdd*(time < burst+15n ? 1 : time < burst+65n ? 0 : 1)
-Bcode3 code3 0 V = sweep ? v(count3) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
-Bcode2 code2 0 V = sweep ? v(count2) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
-Bcode1 code1 0 V = sweep ? v(count1) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
-Bcode0 code0 0 V = sweep ? v(count0) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode4 code4 0 V = sweep ? v(count4)*(time < count_end) : vdd*(time < burst+15n ? 1 : time < burst+65n ? 0 : 1)
+Bcode3 code3 0 V = sweep ? v(count3)*(time < count_end) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode2 code2 0 V = sweep ? v(count2)*(time < count_end) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode1 code1 0 V = sweep ? v(count1)*(time < count_end) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
+Bcode0 code0 0 V = sweep ? v(count0)*(time < count_end) : vdd*(time < burst+15n ? 1 : time < burst+40n ? 0 : time < burst+65n ? 1 : 0)
 
 Xdut dqs code4 code3 code2 code1 code0 vbn_dly vbp_dly clk clkb vdd_line 0 rx_deskew
 
@@ -98,19 +106,25 @@ let idd = vector(32)
 let first = vector(8)
 compose burst_codes values 31 0 15 16
 let failed = 0
-let settled = vector(4)
+let settled = vector(6)
 let long = vector(2)
-save dqs clk clkb vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly
+save dqs clk clkb vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly xbias.bank_a xbias.bank_b
 
-* long run: the bias settles, then the reference burst at code 31
+* Long run: the bias settles, then the reference burst at code 31. It and the check run from
+* the settled nodes take a 1 ns step bound, because the line idles through most of them, and a
+* tenth of the default reltol. At the default the two runs part by up to 1.7 ps at ss cold
+* from integration error alone.
 alterparam sweep = 0
 alterparam shift = 790n
 reset
-tran 5p 860n 0 100p
+option reltol=1e-4
+tran 5p 860n 0 1n
 meas tran ref_top_settled find v(xbias.ref_top) at=790n
 meas tran amp_settled find v(xbias.amp_out) at=790n
 meas tran raw_settled find v(xbias.vbn_raw) at=790n
 meas tran vbn_settled find v(vbn_dly) at=790n
+meas tran bank_a_settled find v(xbias.bank_a) at=790n
+meas tran bank_b_settled find v(xbias.bank_b) at=790n
 let long_rise = -1
 let long_fall = -1
 meas tran long_rise trig v(dqs) val=$&half td=839n rise=3 targ v(clk) val=$&half td=839n rise=3
@@ -122,6 +136,8 @@ let settled[0] = ref_top_settled
 let settled[1] = amp_settled
 let settled[2] = raw_settled
 let settled[3] = vbn_settled
+let settled[4] = bank_a_settled
+let settled[5] = bank_b_settled
 let long[0] = long_rise
 let long[1] = long_fall
 destroy all
@@ -136,8 +152,13 @@ let value = settled[2]
 alterparam raw_start = $&value
 let value = settled[3]
 alterparam vbn_start = $&value
+let value = settled[4]
+alterparam bank_a_start = $&value
+let value = settled[5]
+alterparam bank_b_start = $&value
 reset
-tran 5p 152n 0 100p
+option reltol=1e-4
+tran 5p 152n 0 1n
 let short_rise = -1
 let short_fall = -1
 meas tran short_rise trig v(dqs) val=$&half td=49n rise=3 targ v(clk) val=$&half td=49n rise=3
@@ -188,10 +209,12 @@ destroy all
 * sweep run
 alterparam sweep = 1
 reset
-tran 5p 212n 0 200p
+option reltol=1e-3
+tran 5p 242n 0 200p
 
 * Every rising strobe edge must make one clk edge, so edges pair by count from 49 ns. Each code
-* is read on the second pulse of its window.
+* is read on the second pulse of its slot, 2.25 ns after the code changed. The supply current is
+* taken over the 4 ns of a slot that hold both pulses, and scaled to a steady 800 MHz strobe.
 let late = time gt 49e-9
 let above = (v(clk) gt half) * late
 let count = length(above)
@@ -205,8 +228,8 @@ if edges_in ne edges_out
   let failed = failed + 1
 end
 let code = 0
-while code < 32
-  let edge = 3 + 4*code
+while code < 38
+  let edge = 2 + 2*code
   let in_rise = -1
   let in_fall = -1
   let clk_rise = -1
@@ -220,17 +243,27 @@ while code < 32
   meas tran clk_fall when v(clk)=$&half td=49n fall=$&edge
   meas tran clkb_fall when v(clkb)=$&half td=49n fall=$&edge
   meas tran clkb_rise when v(clkb)=$&half td=49n rise=$&edge
-  let window_start = 51.1e-9 + 5e-9*code + 1.5e-9
-  let window_end = window_start + 2.5e-9
+  let window_start = 50e-9 + 5e-9*code
+  let window_end = window_start + 4e-9
   meas tran current avg i(vline) from=$&window_start to=$&window_end
   if in_rise < 0 | in_fall < 0 | clk_rise < 0 | clk_fall < 0 | clkb_rise < 0 | clkb_fall < 0 | current > 0
     let failed = failed + 1
   end
-  let rise[code] = (clk_rise - in_rise)*1e12
-  let fall[code] = (clk_fall - in_fall)*1e12
-  let skew_up[code] = (clkb_fall - clk_rise)*1e12
-  let skew_down[code] = (clkb_rise - clk_fall)*1e12
-  let idd[code] = -current*1e6
+  if code < 32
+    let rise[code] = (clk_rise - in_rise)*1e12
+    let fall[code] = (clk_fall - in_fall)*1e12
+    let skew_up[code] = (clkb_fall - clk_rise)*1e12
+    let skew_down[code] = (clkb_rise - clk_fall)*1e12
+    let idd[code] = -current*1.6e6
+  end
+  if code = 32
+    let code_return_ps = max(abs((clk_rise - in_rise)*1e12 - rise[0]), abs((clk_fall - in_fall)*1e12 - fall[0]))
+    print code_return_ps
+  end
+  if code = 37
+    let code_return_held_ps = max(abs((clk_rise - in_rise)*1e12 - rise[0]), abs((clk_fall - in_fall)*1e12 - fall[0]))
+    print code_return_held_ps
+  end
   let code = code + 1
 end
 
@@ -261,6 +294,7 @@ if failed = 0
 else
   echo "no table written, $&failed measurements failed"
 end
+rusage
 .endc
 
 .end

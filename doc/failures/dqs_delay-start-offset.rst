@@ -1,4 +1,8 @@
 Start from the settled bias off by more than 0.5 ps
 ===================================================
 
-The check of the settled-bias start against the long run reads 0.63 to 0.79 ps in the dqs_delay bench and 0.17 to 1.62 ps in the deskew bench over tt, ss and ff (``signoff sim signoff/damrx.toml dqs_delay`` and ``deskew`` at each corner, 2026-12-20), against 0.5 ps. A settled long run of 1.19 us instead of 790 ns gave the same 0.64 ps at ss, and five bursts at code 63 from 50 to 250 ns after the start agreed with each other within 0.3 ps, so neither the long run nor the short run is still settling. A tighter truncation bound (trtol=1) moved the ss figure to 0.88 ps, and between repeated runs of the unchanged deskew bench the figure moved from 0.51 to 0.89 ps at ss and from 1.62 to 0.17 ps at ff. The difference is therefore mostly the integration history of the two runs, about 0.05% of a 1.5 ns line, and not a state that the four start values miss. It stays open.
+The check of the settled-bias start against the long run read 0.63 to 0.79 ps in the dqs_delay bench and 0.17 to 1.62 ps in the deskew bench over tt, ss and ff, and 2.76 ps in the dqs_delay bench at ss, -40 C and 1.71 V (``signoff sim signoff/damrx.toml dqs_delay`` and ``deskew`` at each corner, 2026-12-20), against 0.5 ps. A settled long run of 1.19 us instead of 790 ns gave the same 0.64 ps at ss, and five bursts at code 63 from 50 to 250 ns after the start agreed with each other within 0.3 ps, so neither run was still settling. Between repeated runs of the unchanged deskew bench the figure moved from 0.51 to 0.89 ps at ss and from 1.62 to 0.17 ps at ff.
+
+There were two causes. The short run started ref_top, amp_out, vbn_raw and vbn_dly from the long run but left the two capacitor banks to the operating point. The long run is sampled with ref_clk low, when bank_a is passing its charge to ref_top from 7 mV above it (17 mV at ss), and the operating point starts bank_a at ref_top, which loses about 0.05% of a period's charge. In scratch copies of the bench at tt with a 1 ns step bound, the figure was 0.47 ps with the four nodes started (``dqs_t1n.sp`` in build/work/lines) and 0.11 ps with the two banks started as well (``startchk6.sp``). The rest is integration error. At ss, -40 C and 1.71 V a start-check deck with both banks started gave 1.75 ps at the default reltol and 0.37 ps with reltol=1e-4 in both runs, and the long run's falling-edge delay alone moved by 3.3 ps between the two tolerances (``startchk_rt.sp`` in build/work/mem).
+
+Both benches now start the banks from the long run, and time the long run and the check run at reltol=1e-4, which adds about 10 s to a run. rx_lane takes the bank voltages as two more start parameters.
