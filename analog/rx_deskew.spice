@@ -1,7 +1,7 @@
 * rx_deskew: 5-bit per-bit deskew of one-shot ramp cells with matched clk and clkb outputs
 
 * The load unit and the ramp cell are those of rx_dqs_delay, with a larger current source, so
-* each deskew step is about two thirds of a DQS step.
+* each deskew step is about three quarters of a DQS step.
 
 .subckt rx_deskew_unit node ctlb vdd count=1
 XC node plate sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.95 m={count} $ 6.9 fF, same unit as the DQS line and the reference in rx_bias
@@ -30,7 +30,7 @@ XMk2 run_b run vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.12
 * ramp
 XMpre ramp run vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=20.64 ps=25.8 $ ramp within 1 mV of vdd before the next edge at code 31
 XMsw ramp run tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small drop at 0.6 mA
-XMsrc tail vbn vss vss sky130_fd_pr__nfet_01v8 W=47 L=0.25 nf=47 ad=6.815 as=7.105 pd=94 ps=96 $ 23.5 rx_bias diodes, short so that its gate charge moves vbn little
+XMsrc tail vbn vss vss sky130_fd_pr__nfet_01v8 W=43 L=0.25 nf=43 ad=6.235 as=6.525 pd=86 ps=88 $ 21.5 rx_bias diodes, for 230 ps of reach at ff, 105 C and 1.71 V
 
 * reader, with a small kicker that finishes the ramp once the reader turns
 XMrp done ramp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold near mid-rail
@@ -46,20 +46,21 @@ Cw_run run vss 3f
 
 .subckt rx_deskew in code4 code3 code2 code1 code0 vbn vbp clk clkb vdd vss
 
-* thermometer decode of code4 and code3 into active-low selects, static and minimum size
+* Thermometer decode of code4 and code3 into active-low selects, static, every side as strong as
+* a single 0.84 um NMOS or 1.26 um PMOS so that a select settles on its 16 switch gates quickly
 * therm1 = code4 | code3
-XMt1a t1_a code4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt1b therm1_b code3 t1_a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt1c therm1_b code4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt1d therm1_b code3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt1a t1_a code4 vdd vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMt1b therm1_b code3 t1_a vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMt1c therm1_b code4 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt1d therm1_b code3 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * therm2 = code4
-XMt2a therm2_b code4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt2b therm2_b code4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt2a therm2_b code4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMt2b therm2_b code4 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * therm3 = code4 & code3
-XMt3a therm3_b code4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt3b therm3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt3c therm3_b code4 t3_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMt3d t3_a code3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt3a therm3_b code4 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMt3b therm3_b code3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMt3c therm3_b code4 t3_a vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMt3d t3_a code3 vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * binary bits
 XMb2p code2_b code2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb2n code2_b code2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,8 +112,8 @@ XMspln split held vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 nf=1 ad=1.015 as=
 * their drivers. The weak cross-coupled pair pulls the two crossings together.
 XMtgn clk_pre vdd split vss sky130_fd_pr__nfet_01v8 W=2.2 L=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ sized against the clkb inverter
 XMtgp clk_pre vss split vdd sky130_fd_pr__pfet_01v8 W=3.3 L=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
-XMinvp clkb_pre split vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches the gate delay into the larger clkb driver
-XMinvn clkb_pre split vss vss sky130_fd_pr__nfet_01v8 W=1.75 L=0.15 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMinvp clkb_pre split vdd vdd sky130_fd_pr__pfet_01v8 W=4.6 L=0.15 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ with MINVN, sets the clkb duty cycle against clk
+XMinvn clkb_pre split vss vss sky130_fd_pr__nfet_01v8 W=1.9 L=0.15 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMhold1p clkb_pre clk_pre vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, it only pulls the crossings together
 XMhold1n clkb_pre clk_pre vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhold2p clk_pre clkb_pre vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -20,10 +20,10 @@ Rref_clk ref_clk_gated ref_clk 200
 Xbias en ref_clk vbp_ctle vbn_dly vbp_dly vdd_bias 0 rx_bias
 
 * Loads: the CTLE tails' gates, and the gates of every current source in the byte's lines (the
-* DQS line's four cells of W=32 and two cells of W=47 in each of eight deskew lines, all L=0.25)
+* DQS line's four cells of W=32 and two cells of W=43 in each of eight deskew lines, all L=0.25)
 * as one device in inversion.
 XMctle vdd_cell vbp_ctle vdd_cell vdd_cell sky130_fd_pr__pfet_01v8 W=36 L=0.5 nf=18 ad=5.22 as=5.51 pd=40 ps=42
-XMsources 0 vbn_dly 0 0 sky130_fd_pr__nfet_01v8 W=220 L=0.25 nf=110 ad=31.9 as=32.2 pd=440 ps=442
+XMsources 0 vbn_dly 0 0 sky130_fd_pr__nfet_01v8 W=816 L=0.25 nf=408 ad=118.3 as=118.6 pd=1632 ps=1634
 
 * one source unit, held at mid-rail, reads the reference current
 Vsense sense 0 {vdd/2}
