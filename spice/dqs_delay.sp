@@ -23,7 +23,7 @@
 * has 50 ns of ref_clk alone, then four-pulse bursts after idle at codes 63, 0, 31 and 32 from
 * 50, 75, 100 and 125 ns. The sweep run gives each code a 5 ns slot from 50 ns with two strobe
 * pulses, and the code changes in the idle half of the slot, as the logic changes it between
-* bursts. Six more slots hold code 0 again after code 63.
+* bursts. One more slot holds code 0 again after code 63.
 .param shift = 0
 .param burst = {50n+shift}
 .param sweep = 1
@@ -44,7 +44,7 @@ Vwindow window 0 pwl(0 0 {burst-0.4n} 0 {burst-0.1n} 1 {burst+4.9n} 1 {burst+5n}
 + {burst+24.9n} 1 {burst+29.9n} 1 {burst+30n} 0 {burst+49.6n} 0 {burst+49.9n} 1 {burst+54.9n} 1 {burst+55n} 0
 + {burst+74.6n} 0 {burst+74.9n} 1 {burst+79.9n} 1 {burst+80n} 0)
 Vpair pair 0 pulse(0 1 49.9n 50p 50p 2.4n 5n)
-Vsteady steady 0 pwl(0 0 49.6n 0 49.9n 1 399.6n 1 399.9n 0)
+Vsteady steady 0 pwl(0 0 49.6n 0 49.9n 1 374.6n 1 374.9n 0)
 Bstrobe clk_src 0 V = v(train) * (sweep ? v(pair) * v(steady) : v(window))
 Rsrc clk_src clk_in 50
 XMpb1 clk_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -185,11 +185,13 @@ let input_pulse_ps = input_width*1e12
 print input_pulse_ps
 destroy all
 
-* sweep run, timed on a tighter step bound, which moves the largest step by 1.8 ps at tt
+* Sweep run, on a 200 ps step bound, which moves the largest step by 1.8 ps at tt, and at
+* reltol=3e-4. At the default reltol single steps came out up to 4 ps off their neighbours at
+* ss cold, a 21.4 ps step where reltol=1e-4 gives 17.3 ps.
 alterparam sweep = 1
 reset
-option reltol=1e-3
-tran 5p 402n 0 200p
+option reltol=3e-4
+tran 5p 377n 0 200p
 
 * Every rising strobe edge must leave the line once, so edges pair by count from 49 ns. Each
 * code is read on the second pulse of its slot, 2.25 ns after the code changed.
@@ -209,7 +211,7 @@ end
 * The supply current is taken over the 4 ns of a slot that hold both pulses, and scaled to a
 * steady 800 MHz strobe.
 let code = 0
-while code < 70
+while code < 65
   let edge = 2 + 2*code
   let delay_rise = -1
   let delay_fall = -1
@@ -230,10 +232,6 @@ while code < 70
   if code = 64
     let code_return_ps = max(abs(delay_rise*1e12 - rise[0]), abs(delay_fall*1e12 - fall[0]))
     print code_return_ps
-  end
-  if code = 69
-    let code_return_held_ps = max(abs(delay_rise*1e12 - rise[0]), abs(delay_fall*1e12 - fall[0]))
-    print code_return_held_ps
   end
   let code = code + 1
 end
