@@ -138,11 +138,26 @@ swallow the strobe, and after a start or a restart the reference settles within 
 logic must hold training and reads for twice that, counted in ref_clk cycles. ngspice's operating point sees the
 switched capacitor as open, so every deck that uses the lines starts the slow nodes of rx_bias (ref_top, amp_out,
 vbn_raw and vbn_dly) from a settling run at its corner and lets ref_clk run for 50 ns before the first strobe edge.
-rx_lane takes these four start values as parameters, whose defaults are the settled values at tt, and it also
+The two capacitor banks start from that run too. It is sampled with ref_clk low, when bank_a is passing its charge
+to ref_top from a few millivolts above it, and a bank left to the operating point would lose that charge and slow
+the lines by about 0.05%. rx_lane takes these six start values as parameters (bias_ref_top, bias_amp_out,
+bias_vbn_raw, bias_vbn_dly, bias_bank_a and bias_bank_b), whose defaults are the settled values at tt, and it also
 starts the lines' run latches and output latches idle, because the operating point can land on the balanced point of
 a one-shot cell's loop, which then fires before any strobe edge.
 
-.. list-table:: Delay lines and reference (``signoff sim signoff/damrx.toml`` with dqs_delay, deskew and bias at each corner, 2026-12-20)
+A cell must finish its ramp, clear its run latch and refill the ramp within one strobe period, or the next edge
+starts from a partly refilled ramp and leaves early. The DQS line's first cell is tightest, with up to 32 units on
+its ramp. At ss, -40 C and 1.71 V the second edge of a burst at code 63 finds that ramp at 1.66 V, so it leaves
+32 ps earlier than the first edge and 9 ps earlier than the later ones (scratch burst deck, see the failure note on
+the cold refill). The dqs_delay sweep reads every code on the second pulse of a burst.
+
+The lines also remember earlier codes a little. A unit that is switched off keeps part of its switch's charge on
+its plate, 40 to 100 mV above vdd, until leakage takes it away, and vbn_dly sags by about 1 mV while the line runs
+at large codes. Code 0 read right after code 63 is within 4.3 ps of code 0 after a settled start
+(code_return rows) at tt, ss and both crossed corners and within 6.8 ps at ff. Neither cause settles within tens
+of nanoseconds, so waiting after a code change does not help.
+
+.. list-table:: Delay lines and reference (``signoff sim signoff/damrx.toml`` with dqs_delay, deskew and bias at each corner, ``--at`` giving the corner's own temperature and supply, 2026-12-20)
    :header-rows: 1
 
    * - Figure (bench)
@@ -150,44 +165,52 @@ a one-shot cell's loop, which then fires before any strobe edge.
      - ss
      - ff
    * - DQS line: code-0 delay, range, largest step, ps; reversals (dqs_delay)
-     - 648, 748, 15.6; 0
-     - 792, 738, 16.8; 0
-     - 569, 734, 15.8; 0
+     - 673, 744, 13.5; 0
+     - 822, 760, 14.4; 0
+     - 596, 712, 12.6; 0
    * - DQS line: rise less fall delay at code 0 and 63, ps; supply current at code 0 and 63, mA (dqs_delay)
-     - 13.1, 4.5; 1.13, 2.21
-     - 14.0, 6.6; 1.09, 2.30
-     - 2.1, 7.1; 1.18, 2.09
+     - 21.6, 8.0; 1.17, 2.18
+     - 25.1, 15.4; 1.14, 2.30
+     - 19.5, 3.1; 1.22, 2.02
    * - Deskew: code-0 delay, range, largest step, ps; reversals (deskew)
-     - 411, 256, 9.8; 0
-     - 524, 281, 10.7; 0
-     - 336, 247, 9.6; 0
+     - 413, 276, 10.1; 0
+     - 524, 291, 12.0; 0
+     - 339, 267, 10.7; 0
    * - Deskew: duty error, clk against clkb, ps; supply current at code 31, mA (deskew)
-     - 1.6, 4.0; 1.34
-     - 4.0, 5.0; 1.36
-     - 8.7, 3.4; 1.28
+     - 0.9, 1.4; 1.34
+     - 7.9, 2.3; 1.38
+     - 7.0, 1.2; 1.28
    * - First pulse after 20 ns idle, width lost against the third pulse, worst code, ps (dqs_delay; deskew)
-     - 6.5; 1.8
-     - 3.7; 0.9
-     - 15.8; 1.8
+     - 8.6; -0.3
+     - 3.2; 1.5
+     - 12.4; -0.8
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
-     - 0.79; 0.31
-     - 0.63; 0.89
-     - 0.77; 0.17
+     - 0.15; 0.03
+     - 0.04; 0.02
+     - 1.87; 0.10
+   * - Code 0 right after the largest code against code 0 after the start, ps (dqs_delay; deskew)
+     - 2.9; 0.8
+     - 1.9; 0.9
+     - 6.8; 2.8
    * - Reference current, uA; bias supply current, uA (bias)
      - 41.6; 120
      - 47.6; 127
      - 35.8; 114
    * - Reference settling after a start and after a restart, ns; ripple, % (bias)
-     - 280, 360; 0.092
-     - 350, 400; 0.053
-     - 270, 310; 0.218
+     - 380, 450; 0.067
+     - 430, 500; 0.040
+     - 310, 390; 0.155
 
-The mean step at ss is 1.005 times the mean step at ff in the DQS line and 1.137 times in the deskew, against 2.2
+The bias bench loads vbn_dly with the sources of the DQS line and all eight deskew lines, as in the byte. With that
+load the reference settles in 500 ns at ss, at the limit, and in 520 ns at ss, -40 C and 1.71 V, within the 1 us
+for which the logic holds reads after a start.
+
+The mean step at ss is 1.067 times the mean step at ff in the DQS line and 1.091 times in the deskew, against 2.2
 for the first lane's vdd/R reference.
 
-The crossed corners were run once, with ``signoff sim`` and ``--at temp=-40 --at vdd=1.71`` at ss and ``--at
-temp=105 --at vdd=1.71`` at ff, and for tt transistors with high and with low resistors and capacitors in copies of
-the tt decks with the kit's res and cap sections swapped by hand (2026-12-20).
+The crossed corners were run with ``signoff sim`` and ``--at temp=-40 --at vdd=1.71`` at ss and ``--at temp=105
+--at vdd=1.71`` at ff (2026-12-20). Runs of the earlier lines at tt with high and with low resistors and capacitors
+were not repeated.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -195,33 +218,21 @@ the tt decks with the kit's res and cap sections swapped by hand (2026-12-20).
    * - Figure (bench)
      - ss, -40 C, 1.71 V
      - ff, 105 C, 1.71 V
-     - tt, R and C high
-     - tt, R and C low
-   * - DQS line: code-0 delay, range, largest step, ps; first pulse, ps (dqs_delay)
-     - 785, 835, 41.5; 3.3
-     - 653, 653, 13.0; 8.1
-     - 632, 762, 17.1; 4.8
-     - 670, 726, 16.6; 8.1
+   * - DQS line: code-0 delay, range, largest step, ps; reversals; first pulse, ps (dqs_delay)
+     - 812, 901, 16.9; 0; 4.7
+     - 680, 643, 11.7; 0; 8.8
    * - Deskew: code-0 delay, range, largest step, ps; clk against clkb, ps (deskew)
-     - 514, 309, 14.3; 5.2
-     - 403, 220, 9.2; 1.8
-     - 408, 263, 10.2; 3.9
-     - 416, 248, 9.4; 3.9
+     - 515, 325, 14.2; 2.6
+     - 406, 237, 9.2; 3.0
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
-     - 2.76; 1.12
-     - 0.21; 0.31
-     - 0.54; 0.35
-     - 0.29; 0.22
+     - 0.41; 0.12
+     - 0.01; 0.09
    * - Reference settling after a start and a restart, ns; ripple, % (bias)
-     - 490, 500; 0.079
-     - 210, 280; 0.091
-     - not run
-     - not run
+     - 490, 520; 0.059
+     - 360, 390; 0.065
 
-Between the two crossed temperature corners the mean step moves by 1.28 times in the DQS line and 1.40 times in the
-deskew. At ss, -40 C and 1.71 V one code of the DQS line (56, where the seventh segment replaces the binary bits)
-reads about 30 ps early on both edges, which makes a 41.5 ps step, and the deskew's clk and clkb part by 5.2 ps. At
-ff, 105 C and 1.71 V the deskew spans 220 ps, under its 230 ps reach. These are open.
+Between the two crossed temperature corners the mean step moves by 1.40 times in the DQS line and 1.37 times in the
+deskew. Every row of the lines is met at both crossed corners.
 
 From the device sizes (an estimate, not a simulation), the fixed capacitance on a ramp node is about 40 fF: the
 precharge and switch drains, the reader and kicker, the off units' residue and the wire. That is a fifth of the
@@ -331,17 +342,17 @@ These are open in this release, and each stands in the pending list of the sign-
 - **Codes are not trained.** The sequencer, register block, model and flow are not built, so the lane runs on the
   stand-in code rule above, and every row of the logic, the model and the flow is open.
 - **Strobe path length.** The one-shot lines settle every edge, so the first pulse after idle now leaves within
-  16 ps of the rest at every corner, but at ss they are 792 ps (DQS line) and 524 ps (deskew) long at code 0,
+  13 ps of the rest at every corner, but at ss they are 822 ps (DQS line) and 524 ps (deskew) long at code 0,
   against 550 ps for both in the insertion budget (dqs_delay and deskew benches above). Their ranges keep to the
   budget. A scratch copy of the strobe bench at ss, started from the settled bias at ss (not a sign-off run), gave
   1722 ps from the DQS amplifier output to the slicer clock at codes 0 and 0 and 2734 ps at codes 63 and 31,
   against 2.05 ns in the budget, with m = 3 at the middle of the reach and no write-edge fault over its eight
   bursts. The lane at tt carries all 144 bits without error (``signoff sim signoff/damrx.toml lane --corner tt``,
   2026-12-20), at 9.16 pJ/bit.
-- **Lines at the crossed corners.** See the crossed-corner table: one 41.5 ps step in the DQS line at ss, -40 C and
-  1.71 V, and the deskew's reach of 220 ps at ff, 105 C and 1.71 V.
-- **Settled-bias start.** The start from the settled bias agrees with the long run within 0.17 to 0.89 ps, against
-  0.5 ps (table above).
+- **Settled-bias start at ff.** The DQS line's start from the settled bias agrees with the long run within 0.41 ps
+  at tt, ss and both crossed corners, but is 1.87 ps slower at ff, against 0.5 ps (table above).
+- **Memory of earlier codes at ff.** Code 0 read right after code 63 is 6.8 ps off code 0 after a settled start at
+  ff, more than half a step, so a code swept from above can read as its neighbour there.
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
   1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
   Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, which keeps the drift

@@ -6,3 +6,5 @@ The check of the settled-bias start against the long run read 0.63 to 0.79 ps in
 There were two causes. The short run started ref_top, amp_out, vbn_raw and vbn_dly from the long run but left the two capacitor banks to the operating point. The long run is sampled with ref_clk low, when bank_a is passing its charge to ref_top from 7 mV above it (17 mV at ss), and the operating point starts bank_a at ref_top, which loses about 0.05% of a period's charge. In scratch copies of the bench at tt with a 1 ns step bound, the figure was 0.47 ps with the four nodes started (``dqs_t1n.sp`` in build/work/lines) and 0.11 ps with the two banks started as well (``startchk6.sp``). The rest is integration error. At ss, -40 C and 1.71 V a start-check deck with both banks started gave 1.75 ps at the default reltol and 0.37 ps with reltol=1e-4 in both runs, and the long run's falling-edge delay alone moved by 3.3 ps between the two tolerances (``startchk_rt.sp`` in build/work/mem).
 
 Both benches now start the banks from the long run, and time the long run and the check run at reltol=1e-4, which adds about 10 s to a run. rx_lane takes the bank voltages as two more start parameters.
+
+With both fixes the dqs_delay check reads 0.15, 0.04 and 0.01 ps at tt, ss and ff hot and 0.41 ps at ss cold, and the deskew check 0.02 to 0.12 ps at every corner, but the dqs_delay check reads 1.87 ps at ff, where the short run is 1.8 ps slower than the long run on both edges (``signoff sim signoff/damrx.toml dqs_delay --corner ff``, 2026-12-20). That is not the long run still settling, since a long run of 1.49 us gives the same code-63 delay within 0.05 ps (``stff`` in build/work/mem). Nor is it rx_bias, since starting nine more of its nodes from the long run (the amplifier, level shift, divider and core nodes, vbp_dly and vbp_ctle) gave the same 1.9 ps (``stff2``). Some node in the line or its load still moves 50 ns after the start at -40 C and 1.89 V. This stays open.

@@ -31,26 +31,29 @@ R and C) and ff (1.89 V, -40 C, low R and C).
 | Receive energy, pJ/bit, termination excluded | at most 18 at tt | 7.72 | 7.40 | 8.84 | met |
 | CTLE boost at 800 MHz, dB | at least 7 | 9.23 | 9.35 | 8.87 | met |
 | Slicer offset sigma, 30 samples, mV | at most 7 | 3.92 | | | met |
-| DQS line step / range, ps | step at most 20, range at least 400 at ff | 15.6 / 748 | 16.8 / 738 | 15.8 / 734 | met |
-| Deskew step / range, ps | step at most 20, range at least 210 at ff | 9.8 / 256 | 10.7 / 281 | 9.6 / 247 | met |
+| DQS line step / range, ps | step at most 20, range at least 400 at ff | 13.5 / 744 | 14.4 / 760 | 12.6 / 712 | met |
+| Deskew step / range, ps | step at most 20, range at least 210 at ff | 10.1 / 276 | 12.0 / 291 | 10.7 / 267 | met |
 | DQS less DQ amplifier delay, ps (spread goal 15) | stretch | -11.8 | -31.4 | -6.4 | spread 25.0, missed |
 | Strobe whole-UI offset m at mid-reach | at most 3 | 3 | 5 | 2 | missed at ss |
 | Write-edge faults, eight isolated bursts | 0 | 0 | 2 | 0 | missed at ss |
-| First strobe pulse width lost against the third, DQS line, worst of four codes, ps | within 30 | 6.5 | 3.7 | 15.8 | met |
-| First strobe pulse width lost against the third, deskew, worst of four codes, ps | within 30 | 1.8 | 0.9 | 1.8 | met |
-| Delay reference settling after a start / a restart, ns | at most 500 | 280 / 360 | 350 / 400 | 270 / 310 | met |
-| Delay reference ripple, % (ps on 1.5 ns of ramps) | at most 0.3 | 0.092 (1.4) | 0.053 (0.8) | 0.218 (3.3) | met |
-| Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.005 / 1.137 | | met |
-| clk against clkb, worst over the codes, ps | at most 5 | 4.0 | 5.0 | 3.4 | met |
-| Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.79 / 0.31 | 0.63 / 0.89 | 0.77 / 0.17 | missed |
+| First strobe pulse width lost against the third, DQS line, worst of four codes, ps | within 30 | 8.6 | 3.2 | 12.4 | met |
+| First strobe pulse width lost against the third, deskew, worst of four codes, ps | within 30 | -0.3 | 1.5 | -0.8 | met |
+| Delay reference settling after a start / a restart, ns | at most 500 | 380 / 450 | 430 / 500 | 310 / 390 | met |
+| Delay reference ripple, % (ps on 1.5 ns of ramps) | at most 0.3 | 0.067 (1.0) | 0.040 (0.6) | 0.155 (2.3) | met |
+| Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.067 / 1.091 | | met |
+| clk against clkb, worst over the codes, ps | at most 5 | 1.4 | 2.3 | 1.2 | met |
+| Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.15 / 0.03 | 0.04 / 0.02 | 1.87 / 0.10 | missed at ff |
+| Code 0 right after the largest code against code 0 after the start, DQS line / deskew, ps | at most 5 | 2.9 / 0.8 | 1.9 / 0.9 | 6.8 / 2.8 | missed at ff |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 20.9 | | | met |
 | Demultiplexer hold after a write edge, ns | at least 2 | 4.38 | 4.38 | 4.37 | met |
 | Channel loss / neighbour coupling at 800 MHz, dB | at least 10 / at least -30 | 10.62 / -28.3 | | | met |
 | DRAM driver output resistance after calibration, ohm | 36 to 44 | 39.5 to 40.3 | 39.7 to 40.0 | 40.5 to 40.6 | met |
 
 The rows of the delay lines and the delay reference come instead from `signoff sim signoff/damrx.toml` runs of the
-dqs_delay, deskew and bias benches at each corner on 2026-12-20, after the lines and their reference were redesigned;
-the lane, strobe and energy rows above predate that redesign.
+dqs_delay, deskew and bias benches at each corner on 2026-12-20, after the lines and their reference were redesigned
+and the DQS cells were made to refill within a strobe period at ss cold; the lane, strobe and energy rows above
+predate those changes. The lines also meet their rows at ss, -40 C and 1.71 V and at ff, 105 C and 1.71 V (see the
+crossed-corner table in `doc/datasheet.rst`).
 
 With the new lines the transistor lane at tt carries all 144 bits without error, with a 199 mV eye, 9.16 pJ/bit,
 m = 2 and DQS code 27 (`signoff sim signoff/damrx.toml lane --corner tt`, 2026-12-20); ss and ff were not run. A
