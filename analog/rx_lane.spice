@@ -10,7 +10,7 @@
 * bias and reference, shared by the byte
 * The operating point sees the delay reference's switched capacitor as open and would start the
 * lines dead, so the slow nodes start from a settling run at the deck's corner (the defaults are
-* the settled values at tt) and need 50 ns of ref_clk before the first strobe edge. The run is
+* the settled values at tt) and need 150 ns of ref_clk before the first strobe edge. The run is
 * sampled with ref_clk low, when bank_a passes its charge to ref_top from a few millivolts above
 * it and bank_b sits at vdd, and the banks start there too. Left to the operating point, the
 * lost charge would slow the lines by about 0.05%.

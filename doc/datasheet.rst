@@ -137,7 +137,8 @@ The lines need ref_clk running. When it stops, the current collapses within a fe
 swallow the strobe, and after a start or a restart the reference settles within 0.5 us (bias bench below). The
 logic must hold training and reads for twice that, counted in ref_clk cycles. ngspice's operating point sees the
 switched capacitor as open, so every deck that uses the lines starts the slow nodes of rx_bias (ref_top, amp_out,
-vbn_raw and vbn_dly) from a settling run at its corner and lets ref_clk run for 50 ns before the first strobe edge.
+vbn_raw and vbn_dly) from a settling run at its corner and lets ref_clk run for 150 ns before the first strobe edge.
+At ff the DQS line is still 1.8 ps slow 50 ns after such a start, and within 0.05 ps of the long run after 150 ns.
 The two capacitor banks start from that run too. It is sampled with ref_clk low, when bank_a is passing its charge
 to ref_top from a few millivolts above it, and a bank left to the operating point would lose that charge and slow
 the lines by about 0.05%. rx_lane takes these six start values as parameters (bias_ref_top, bias_amp_out,
@@ -153,9 +154,9 @@ the cold refill). The dqs_delay sweep reads every code on the second pulse of a 
 
 The lines also remember earlier codes a little. A unit that is switched off keeps part of its switch's charge on
 its plate, 40 to 100 mV above vdd, until leakage takes it away, and vbn_dly sags by about 1 mV while the line runs
-at large codes. Code 0 read right after code 63 is within 4.3 ps of code 0 after a settled start
-(code_return rows) at tt, ss and both crossed corners and within 6.8 ps at ff. Neither cause settles within tens
-of nanoseconds, so waiting after a code change does not help.
+at large codes. Code 0 read right after code 63 is within 4.6 ps of code 0 after a settled start at every corner
+(code_return rows), under half a step. Neither cause settles within tens of nanoseconds, so waiting after a code
+change does not help, and none is needed.
 
 .. list-table:: Delay lines and reference (``signoff sim signoff/damrx.toml`` with dqs_delay, deskew and bias at each corner, ``--at`` giving the corner's own temperature and supply, 2026-12-20)
    :header-rows: 1
@@ -167,11 +168,11 @@ of nanoseconds, so waiting after a code change does not help.
    * - DQS line: code-0 delay, range, largest step, ps; reversals (dqs_delay)
      - 673, 744, 13.5; 0
      - 822, 760, 14.4; 0
-     - 596, 712, 12.6; 0
+     - 593, 714, 12.6; 0
    * - DQS line: rise less fall delay at code 0 and 63, ps; supply current at code 0 and 63, mA (dqs_delay)
      - 21.6, 8.0; 1.17, 2.18
      - 25.1, 15.4; 1.14, 2.30
-     - 19.5, 3.1; 1.22, 2.02
+     - 19.7, 3.1; 1.22, 2.02
    * - Deskew: code-0 delay, range, largest step, ps; reversals (deskew)
      - 413, 276, 10.1; 0
      - 524, 291, 12.0; 0
@@ -183,15 +184,15 @@ of nanoseconds, so waiting after a code change does not help.
    * - First pulse after 20 ns idle, width lost against the third pulse, worst code, ps (dqs_delay; deskew)
      - 8.6; -0.3
      - 3.2; 1.5
-     - 12.4; -0.8
+     - 12.2; -0.8
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
      - 0.15; 0.03
      - 0.04; 0.02
-     - 1.87; 0.10
+     - 0.04; 0.10
    * - Code 0 right after the largest code against code 0 after the start, ps (dqs_delay; deskew)
      - 2.9; 0.8
      - 1.9; 0.9
-     - 6.8; 2.8
+     - 4.5; 2.8
    * - Reference current, uA; bias supply current, uA (bias)
      - 41.6; 120
      - 47.6; 127
@@ -209,7 +210,7 @@ The mean step at ss is 1.067 times the mean step at ff in the DQS line and 1.091
 for the first lane's vdd/R reference.
 
 The crossed corners were run with ``signoff sim`` and ``--at temp=-40 --at vdd=1.71`` at ss and ``--at temp=105
---at vdd=1.71`` at ff (2026-12-20). Runs of the earlier lines at tt with high and with low resistors and capacitors
+--at vdd=1.71`` at ff (2026-12-20), with the DQS bench's earlier 50 ns start lead. Runs of the earlier lines at tt with high and with low resistors and capacitors
 were not repeated.
 
 .. list-table:: Crossed corners
@@ -349,10 +350,8 @@ These are open in this release, and each stands in the pending list of the sign-
   against 2.05 ns in the budget, with m = 3 at the middle of the reach and no write-edge fault over its eight
   bursts. The lane at tt carries all 144 bits without error (``signoff sim signoff/damrx.toml lane --corner tt``,
   2026-12-20), at 9.16 pJ/bit.
-- **Settled-bias start at ff.** The DQS line's start from the settled bias agrees with the long run within 0.41 ps
-  at tt, ss and both crossed corners, but is 1.87 ps slower at ff, against 0.5 ps (table above).
-- **Memory of earlier codes at ff.** Code 0 read right after code 63 is 6.8 ps off code 0 after a settled start at
-  ff, more than half a step, so a code swept from above can read as its neighbour there.
+- **Start lead of the other decks.** The lane, strobe and characterisation decks still let ref_clk run for 50 ns
+  after the settled start, which leaves the DQS line about 1.8 ps slow at ff.
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
   1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
   Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, which keeps the drift

@@ -19,11 +19,13 @@
 .ic v(xbias.ref_top)={ref_top_start} v(xbias.amp_out)={amp_start} v(xbias.vbn_raw)={raw_start} v(vbn_dly)={vbn_start}
 + v(xbias.bank_a)={bank_a_start} v(xbias.bank_b)={bank_b_start}
 
-* Run plan, in ns from the start of a short run (the long run is 790 ns later). The check run
-* has 50 ns of ref_clk alone, then four-pulse bursts after idle at codes 63, 0, 31 and 32 from
-* 50, 75, 100 and 125 ns. The sweep run gives each code a 5 ns slot from 50 ns with two strobe
-* pulses, and the code changes in the idle half of the slot, as the logic changes it between
-* bursts. One more slot holds code 0 again after code 63.
+* Run plan, in ns from the start of a short run (the long run's burst comes at 840 ns). The
+* check run has 150 ns of ref_clk alone, then four-pulse bursts after idle at codes 63, 0, 31
+* and 32 from 150, 175, 200 and 225 ns. The sweep run gives each code a 5 ns slot from 150 ns
+* with two strobe pulses, and the code changes in the idle half of the slot, as the logic
+* changes it between bursts. One more slot holds code 0 again after code 63.
+* At ff the line is still 1.8 ps slow 50 ns after a start from the settled nodes and within
+* 0.05 ps of the long run after 150 ns, so both short runs wait 150 ns.
 .param shift = 0
 .param burst = {50n+shift}
 .param sweep = 1
@@ -43,8 +45,8 @@ Vtrain train 0 pulse(0 {vdd} {burst+0.2n} 50p 50p 575p 1.25n)
 Vwindow window 0 pwl(0 0 {burst-0.4n} 0 {burst-0.1n} 1 {burst+4.9n} 1 {burst+5n} 0 {burst+24.6n} 0
 + {burst+24.9n} 1 {burst+29.9n} 1 {burst+30n} 0 {burst+49.6n} 0 {burst+49.9n} 1 {burst+54.9n} 1 {burst+55n} 0
 + {burst+74.6n} 0 {burst+74.9n} 1 {burst+79.9n} 1 {burst+80n} 0)
-Vpair pair 0 pulse(0 1 49.9n 50p 50p 2.4n 5n)
-Vsteady steady 0 pwl(0 0 49.6n 0 49.9n 1 374.6n 1 374.9n 0)
+Vpair pair 0 pulse(0 1 149.9n 50p 50p 2.4n 5n)
+Vsteady steady 0 pwl(0 0 149.6n 0 149.9n 1 474.6n 1 474.9n 0)
 Bstrobe clk_src 0 V = v(train) * (sweep ? v(pair) * v(steady) : v(window))
 Rsrc clk_src clk_in 50
 XMpb1 clk_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -54,8 +56,8 @@ XMnb2 dqs clk_b 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 
 * Codes: the burst codes in the check runs, or a count that steps 1.8 ns after the second pulse
 * of each slot has left the line at its longest, and stops at code 0 after code 63
-.param change = 49.2n
-.param count_end = 370n
+.param change = 149.2n
+.param count_end = 470n
 Vcount0 count0 0 pulse(0 {vdd} {change+5n} 20p 20p {5n-20p} 10n)
 Vcount1 count1 0 pulse(0 {vdd} {change+10n} 20p 20p {10n-20p} 20n)
 Vcount2 count2 0 pulse(0 {vdd} {change+20n} 20p 20p {20n-20p} 40n)
@@ -128,7 +130,7 @@ let long[1] = long_fall
 destroy all
 
 * check run from the settled nodes: the same burst, then the other first-pulse bursts
-alterparam shift = 0
+alterparam shift = 100n
 let value = settled[0]
 alterparam ref_top_start = $&value
 let value = settled[1]
@@ -143,11 +145,11 @@ let value = settled[5]
 alterparam bank_b_start = $&value
 reset
 option reltol=1e-4
-tran 5p 152n 0 1n
+tran 5p 252n 0 1n
 let short_rise = -1
 let short_fall = -1
-meas tran short_rise trig v(dqs) val=$&half td=49n rise=3 targ v(out) val=$&half td=49n rise=3
-meas tran short_fall trig v(dqs) val=$&half td=49n fall=3 targ v(out) val=$&half td=49n fall=3
+meas tran short_rise trig v(dqs) val=$&half td=149n rise=3 targ v(out) val=$&half td=149n rise=3
+meas tran short_fall trig v(dqs) val=$&half td=149n fall=3 targ v(out) val=$&half td=149n fall=3
 if short_rise < 0 | short_fall < 0
   let failed = failed + 1
 end
@@ -160,7 +162,7 @@ print start_error_ps
 * two cells of a side and the ramps are longest or shortest.
 let index = 0
 while index < 4
-  let start = 50e-9 + 25e-9*index
+  let start = 150e-9 + 25e-9*index
   let input_width = -1
   let steady_width = -1
   let first_width = -1
@@ -191,11 +193,11 @@ destroy all
 alterparam sweep = 1
 reset
 option reltol=3e-4
-tran 5p 377n 0 200p
+tran 5p 477n 0 200p
 
-* Every rising strobe edge must leave the line once, so edges pair by count from 49 ns. Each
+* Every rising strobe edge must leave the line once, so edges pair by count from 149 ns. Each
 * code is read on the second pulse of its slot, 2.25 ns after the code changed.
-let late = time gt 49e-9
+let late = time gt 149e-9
 let above = (v(out) gt half) * late
 let count = length(above)
 let rises = (above[1,count-1] - above[0,count-2]) gt 0.5
@@ -216,9 +218,9 @@ while code < 65
   let delay_rise = -1
   let delay_fall = -1
   let current = 1
-  meas tran delay_rise trig v(dqs) val=$&half td=49n rise=$&edge targ v(out) val=$&half td=49n rise=$&edge
-  meas tran delay_fall trig v(dqs) val=$&half td=49n fall=$&edge targ v(out) val=$&half td=49n fall=$&edge
-  let window_start = 50e-9 + 5e-9*code
+  meas tran delay_rise trig v(dqs) val=$&half td=149n rise=$&edge targ v(out) val=$&half td=149n rise=$&edge
+  meas tran delay_fall trig v(dqs) val=$&half td=149n fall=$&edge targ v(out) val=$&half td=149n fall=$&edge
+  let window_start = 150e-9 + 5e-9*code
   let window_end = window_start + 4e-9
   meas tran current avg i(vline) from=$&window_start to=$&window_end
   if delay_rise < 0 | delay_fall < 0 | current > 0
