@@ -167,7 +167,7 @@ change does not help, and none is needed.
      - ff
    * - DQS line: code-0 delay, range, largest step, ps; reversals (dqs_delay)
      - 673, 744, 13.5; 0
-     - 822, 760, 14.4; 0
+     - 822, 760, 14.3; 0
      - 593, 714, 12.6; 0
    * - DQS line: rise less fall delay at code 0 and 63, ps; supply current at code 0 and 63, mA (dqs_delay)
      - 21.6, 8.0; 1.17, 2.18
@@ -182,12 +182,12 @@ change does not help, and none is needed.
      - 7.9, 2.3; 1.38
      - 7.0, 1.2; 1.28
    * - First pulse after 20 ns idle, width lost against the third pulse, worst code, ps (dqs_delay; deskew)
-     - 8.6; -0.3
-     - 3.2; 1.5
+     - 8.5; -0.3
+     - 3.4; 1.5
      - 12.2; -0.8
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
-     - 0.15; 0.03
-     - 0.04; 0.02
+     - 0.20; 0.03
+     - 0.35; 0.02
      - 0.04; 0.10
    * - Code 0 right after the largest code against code 0 after the start, ps (dqs_delay; deskew)
      - 2.9; 0.8
@@ -206,7 +206,7 @@ The bias bench loads vbn_dly with the sources of the DQS line and all eight desk
 load the reference settles in 500 ns at ss, at the limit, and in 520 ns at ss, -40 C and 1.71 V, within the 1 us
 for which the logic holds reads after a start.
 
-The mean step at ss is 1.067 times the mean step at ff in the DQS line and 1.091 times in the deskew, against 2.2
+The mean step at ss is 1.063 times the mean step at ff in the DQS line and 1.091 times in the deskew, against 2.2
 for the first lane's vdd/R reference.
 
 The crossed corners were run with ``signoff sim`` and ``--at temp=-40 --at vdd=1.71`` at ss and ``--at temp=105

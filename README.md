@@ -31,18 +31,18 @@ R and C) and ff (1.89 V, -40 C, low R and C).
 | Receive energy, pJ/bit, termination excluded | at most 18 at tt | 7.72 | 7.40 | 8.84 | met |
 | CTLE boost at 800 MHz, dB | at least 7 | 9.23 | 9.35 | 8.87 | met |
 | Slicer offset sigma, 30 samples, mV | at most 7 | 3.92 | | | met |
-| DQS line step / range, ps | step at most 20, range at least 400 at ff | 13.5 / 744 | 14.4 / 760 | 12.6 / 714 | met |
+| DQS line step / range, ps | step at most 20, range at least 400 at ff | 13.5 / 744 | 14.3 / 760 | 12.6 / 714 | met |
 | Deskew step / range, ps | step at most 20, range at least 210 at ff | 10.1 / 276 | 12.0 / 291 | 10.7 / 267 | met |
 | DQS less DQ amplifier delay, ps (spread goal 15) | stretch | -11.8 | -31.4 | -6.4 | spread 25.0, missed |
 | Strobe whole-UI offset m at mid-reach | at most 3 | 3 | 5 | 2 | missed at ss |
 | Write-edge faults, eight isolated bursts | 0 | 0 | 2 | 0 | missed at ss |
-| First strobe pulse width lost against the third, DQS line, worst of four codes, ps | within 30 | 8.6 | 3.2 | 12.2 | met |
+| First strobe pulse width lost against the third, DQS line, worst of four codes, ps | within 30 | 8.5 | 3.4 | 12.2 | met |
 | First strobe pulse width lost against the third, deskew, worst of four codes, ps | within 30 | -0.3 | 1.5 | -0.8 | met |
 | Delay reference settling after a start / a restart, ns | at most 500 | 380 / 450 | 430 / 500 | 310 / 390 | met |
 | Delay reference ripple, % (ps on 1.5 ns of ramps) | at most 0.3 | 0.067 (1.0) | 0.040 (0.6) | 0.155 (2.3) | met |
-| Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.067 / 1.091 | | met |
+| Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.063 / 1.091 | | met |
 | clk against clkb, worst over the codes, ps | at most 5 | 1.4 | 2.3 | 1.2 | met |
-| Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.15 / 0.03 | 0.04 / 0.02 | 0.04 / 0.10 | met |
+| Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.20 / 0.03 | 0.35 / 0.02 | 0.04 / 0.10 | met |
 | Code 0 right after the largest code against code 0 after the start, DQS line / deskew, ps | at most 5 | 2.9 / 0.8 | 1.9 / 0.9 | 4.5 / 2.8 | met |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 20.9 | | | met |
 | Demultiplexer hold after a write edge, ns | at least 2 | 4.38 | 4.38 | 4.37 | met |
