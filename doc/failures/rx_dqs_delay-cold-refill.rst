@@ -11,4 +11,4 @@ Three changes were tried in the same deck:
 - Clear PMOS (MR1) 4 um: 1735, 1673, 1697, 1691, 1693 and 1694 ps.
 - Clear PMOS 4 um and precharge 20 um: 1757, 1725, 1734, 1732, 1733 and 1734 ps, with the ramp at 1.66 V at the second edge.
 
-We kept the last. It costs about 35 ps of insertion at code 63 at that corner.
+We kept the last. It costs about 35 ps at code 63 at that corner and 30 ps at code 0 at ss. With it and the sweep at reltol=3e-4 the bench at ss, -40 C and 1.71 V gives a 16.9 ps largest step and no reversal (``signoff sim signoff/damrx.toml dqs_delay --corner ss --at temp=-40 --at vdd=1.71``, 2026-12-20).
