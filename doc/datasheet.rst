@@ -210,7 +210,8 @@ The mean step at ss is 1.063 times the mean step at ff in the DQS line and 1.091
 for the first lane's vdd/R reference.
 
 The crossed corners were run with ``signoff sim`` and ``--at temp=-40 --at vdd=1.71`` at ss and ``--at temp=105
---at vdd=1.71`` at ff (2026-12-20), with the DQS bench's earlier 50 ns start lead. Runs of the earlier lines at tt with high and with low resistors and capacitors
+--at vdd=1.71`` at ff (2026-12-20). The DQS line at ff, 105 C and 1.71 V was run with the bench's earlier 50 ns
+start lead. Runs of the earlier lines at tt with high and with low resistors and capacitors
 were not repeated.
 
 .. list-table:: Crossed corners
@@ -220,20 +221,21 @@ were not repeated.
      - ss, -40 C, 1.71 V
      - ff, 105 C, 1.71 V
    * - DQS line: code-0 delay, range, largest step, ps; reversals; first pulse, ps (dqs_delay)
-     - 812, 901, 16.9; 0; 4.7
+     - 812, 901, 16.7; 0; 4.7
      - 680, 643, 11.7; 0; 8.8
    * - Deskew: code-0 delay, range, largest step, ps; clk against clkb, ps (deskew)
      - 515, 325, 14.2; 2.6
      - 406, 237, 9.2; 3.0
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
-     - 0.41; 0.12
+     - 0.73; 0.12
      - 0.01; 0.09
    * - Reference settling after a start and a restart, ns; ripple, % (bias)
      - 490, 520; 0.059
      - 360, 390; 0.065
 
 Between the two crossed temperature corners the mean step moves by 1.40 times in the DQS line and 1.37 times in the
-deskew. Every row of the lines is met at both crossed corners.
+deskew. Every row of the lines is met at both crossed corners except the DQS line's settled-bias start at ss cold,
+which reads 0.73 ps against 0.5 ps (0.41 ps with the earlier 50 ns lead).
 
 From the device sizes (an estimate, not a simulation), the fixed capacitance on a ramp node is about 40 fF: the
 precharge and switch drains, the reader and kicker, the off units' residue and the wire. That is a fifth of the

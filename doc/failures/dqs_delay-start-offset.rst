@@ -7,4 +7,4 @@ There were two causes. The short run started ref_top, amp_out, vbn_raw and vbn_d
 
 Both benches now start the banks from the long run, and time the long run and the check run at reltol=1e-4, which adds about 10 s to a run. rx_lane takes the bank voltages as two more start parameters.
 
-With both fixes the dqs_delay check reads 0.15, 0.04 and 0.01 ps at tt, ss and ff hot and 0.41 ps at ss cold, and the deskew check 0.02 to 0.12 ps at every corner, but the dqs_delay check reads 1.87 ps at ff, where the short run is 1.8 ps slower than the long run on both edges (``signoff sim signoff/damrx.toml dqs_delay --corner ff``, 2026-12-20). That is not the long run still settling, since a long run of 1.49 us gives the same code-63 delay within 0.05 ps (``stff`` in build/work/mem). Nor is it rx_bias, since starting nine more of its nodes from the long run (the amplifier, level shift, divider and core nodes, vbp_dly and vbp_ctle) gave the same 1.9 ps (``stff2``). Some node in the line or its load still moves 50 ns after the start at -40 C and 1.89 V. The same start at ff with the burst at 50, 150 and 250 ns gave 1305.1, 1303.3 and 1303.3 ps on the rising edge against 1303.2 ps in the long run (``stff3``), so the dqs_delay bench now lets ref_clk run for 150 ns before its check run and its sweep. The ff check then reads 0.04 ps (``signoff sim signoff/damrx.toml dqs_delay --corner ff``, 2026-12-20). The other decks that start from the settled bias still wait 50 ns.
+With both fixes the dqs_delay check reads 0.15, 0.04 and 0.01 ps at tt, ss and ff hot and 0.41 ps at ss cold, and the deskew check 0.02 to 0.12 ps at every corner, but the dqs_delay check reads 1.87 ps at ff, where the short run is 1.8 ps slower than the long run on both edges (``signoff sim signoff/damrx.toml dqs_delay --corner ff``, 2026-12-20). That is not the long run still settling, since a long run of 1.49 us gives the same code-63 delay within 0.05 ps (``stff`` in build/work/mem). Nor is it rx_bias, since starting nine more of its nodes from the long run (the amplifier, level shift, divider and core nodes, vbp_dly and vbp_ctle) gave the same 1.9 ps (``stff2``). Some node in the line or its load still moves 50 ns after the start at -40 C and 1.89 V. The same start at ff with the burst at 50, 150 and 250 ns gave 1305.1, 1303.3 and 1303.3 ps on the rising edge against 1303.2 ps in the long run (``stff3``), so the dqs_delay bench now lets ref_clk run for 150 ns before its check run and its sweep. The ff check then reads 0.04 ps (``signoff sim signoff/damrx.toml dqs_delay --corner ff``, 2026-12-20). The other decks that start from the settled bias still wait 50 ns. With the 150 ns lead the check at ss, -40 C and 1.71 V reads 0.73 ps instead of 0.41 ps, so the short run still moves by about 0.3 ps between 50 and 150 ns there, and that case stays open.
