@@ -52,8 +52,9 @@ R and C) and ff (1.89 V, -40 C, low R and C).
 The rows of the delay lines and the delay reference come instead from `signoff sim signoff/damrx.toml` runs of the
 dqs_delay, deskew and bias benches at each corner on 2026-12-20, after the lines and their reference were redesigned
 and the DQS cells were made to refill within a strobe period at ss cold; the lane, strobe and energy rows above
-predate those changes. The lines also meet their rows at ss, -40 C and 1.71 V and at ff, 105 C and 1.71 V (see the
-crossed-corner table in `doc/datasheet.rst`).
+predate those changes. The lines also meet their rows at ss, -40 C and 1.71 V and at ff, 105 C and 1.71 V, except
+the DQS line's settled-bias start at ss cold (0.73 ps against 0.5; see the crossed-corner table in
+`doc/datasheet.rst`).
 
 With the new lines the transistor lane at tt carries all 144 bits without error, with a 199 mV eye, 9.16 pJ/bit,
 m = 2 and DQS code 27 (`signoff sim signoff/damrx.toml lane --corner tt`, 2026-12-20); ss and ff were not run. A
