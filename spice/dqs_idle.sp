@@ -8,8 +8,9 @@ Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
 Vterm_en term_en 0 {vdd}
 
-* bias, with the logic's free-running 100 MHz clock through 200 ohm like the other logic outputs
-Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+* bias, with ref_clk held low: the amplifier takes only the constant-gm CTLE bias, and a running clock
+* would cost about a fifth of the run's time points in the delay reference
+Vref_clk ref_clk_src 0 0
 Rref_clk ref_clk_src ref_clk 200
 Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
 
@@ -19,8 +20,8 @@ Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
 * tCK driven low.
 .param clock_start=100n
 Vramp_t drive_t clock_t pwl(0 0 5n 0 45n 0.3 50n 0.3 90n 0)
-Vclock_t clock_t 0 pulse(0 {vddq} {clock_start} 50p 50p {tck/2-50p} {tck} 12)
-Vclock_c drive_c 0 pulse(0 {vddq} {clock_start-tck/2} 50p 50p {tck/2-50p} {tck} 13)
+Vclock_t clock_t 0 pulse(0 {vddq} {clock_start} 50p 50p {tck/2-50p} {tck} 9)
+Vclock_c drive_c 0 pulse(0 {vddq} {clock_start-tck/2} 50p 50p {tck/2-50p} {tck} 10)
 Rdrive_t drive_t line_t 40
 Rdrive_c drive_c line_c 40
 Xline_t line_t dqs_t dram_channel_line
@@ -44,7 +45,7 @@ Xgate strobe 0 vdd strobe_gated gate_open vdd 0 rx_dqs_gate
 * Step by the local truncation error with a tight trtol, so the slow ramps take long steps and the
 * strobe edges still land within about 1 ps.
 option trtol=1
-tran 5p 118n 0 200p
+tran 5p 110.5n 0 200p
 let pad = v(dqs_t) - v(dqs_c)
 let half = v(vdd)[0] / 2
 let idle_out_v = v(strobe)[0]
@@ -64,8 +65,9 @@ end
 
 * Duty-cycle error at the squarer output and the squarer's own delay, over four cycles once the channel
 * has settled. Rising and falling delays are averaged, so the designed offset cancels out of the delay.
+* The channel's tail settles in three cycles: the fourth cycle's high time is within 0.3 ps of the ninth's.
 let amp = v(amp_p) - v(amp_n)
-let settled = 107n
+let settled = 104n
 meas tran rise_1 when v(strobe)=$&half rise=1 td=$&settled
 meas tran rise_2 when v(strobe)=$&half rise=2 td=$&settled
 meas tran rise_3 when v(strobe)=$&half rise=3 td=$&settled
