@@ -179,12 +179,13 @@ echo "settle_step_ns = $&settle_step_ns"
 
 * Kick at code 32: the byte idles for 20 ns, then every bit runs its own PRBS7 for 136 bits. Each bit's
 * VREF is read at the clock edges, which fall at the bit centres, against its own level at 20 ns
-* (point 800 of the 25 ps grid).
+* (point 800 of the 25 ps grid). The step is left to the truncation error, since the slicers' regeneration
+* sets it during the burst and a 25 ps limit only costs points in the idle lead.
 alterparam code_from = 32
 alterparam code_to = 32
 alterparam data_start = 20n
 reset
-tran 25p 105n
+tran 25p 105n 0 200p
 linearize v(vref) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
 let first = 20.4e-9
 let position = (time - first) / 625e-12
