@@ -360,5 +360,6 @@ These are open in this release, and each stands in the pending list of the sign-
   2026-12-20). Every sample idles low.
 - **Release of the strobe.** When the DRAM releases DQS after the postamble, the CTLE's peaking turns the step into
   an overshoot that the squarer passes as one more pulse while the gate is still open. It comes after the last
-  write edge, never makes a write edge and never opens the demultiplexer's output latches, and the strobe bench
-  counts it.
+  write edge, never makes a write edge and never opens the demultiplexer's output latches. The strobe bench
+  counts it, and its row strobe_release_q checks in every run that no q output changes after the burst's last
+  write edge.

@@ -335,6 +335,13 @@ def write_faults(write_rises, clock_rises, sent_index, unit, count, first=2, eve
     return int(max(len(causes), count) - matched), causes
 
 
+
+def changes_after(time, traces, moment, level, band):
+    """Transitions of any of the traces later than moment, counted over all of them."""
+    if len(traces) == 0:
+        raise MeasureError("no traces to count changes on")
+    return int(sum(np.sum(np.concatenate(transitions(time, trace, level, band)) > moment) for trace in traces))
+
 # Channel pulse response in both domains
 
 def pulse_from_response(time, source, frequency, response, points=2 ** 15):

@@ -169,7 +169,8 @@ def first_pulse_loss():
 
 def strobe_run(data, vdd):
     """Pulses, pairing, delays and write edges of one strobe run."""
-    for name in ("time", "sent", "amp", "v(xlane.gate_open)", "v(xlane.clk)", "v(wclk)", "clear"):
+    outputs_q = [f"v(q{bit})" for bit in range(8)]
+    for name in ["time", "sent", "amp", "v(xlane.gate_open)", "v(xlane.clk)", "v(wclk)", "clear"] + outputs_q:
         if name not in data:
             raise MeasureError(f"a strobe table has no column {name}")
     time = data["time"]
@@ -195,14 +196,19 @@ def strobe_run(data, vdd):
     if cleared.size == 0:
         raise MeasureError("the clear pulse never ended")
     writes = measure.transitions(time, data["v(wclk)"], vdd / 2, 0.3 * vdd)[0]
-    faults, causes = measure.write_faults(writes[writes > cleared[-1]], pairs["clock"], pairs["sent_index"], UNIT,
-                                          len(range(2, count, 4)))
+    writes = writes[writes > cleared[-1]]
+    faults, causes = measure.write_faults(writes, pairs["clock"], pairs["sent_index"], UNIT, len(range(2, count, 4)))
+
+    # The release of the strobe can leave a pulse after the postamble. Whatever it clocks must not reach q
+    # once the burst's last group is written.
+    last_write = writes[-1] if writes.size else cleared[-1]
+    late_q = measure.changes_after(time, [data[name] for name in outputs_q], last_write, vdd / 2, 0.3 * vdd)
 
     # delays of the steady pulses, since the line benches judge the first pulse after idle
     rise = float(np.median(pairs["rise"][1:])) if pairs["rise"].size > 1 else float("nan")
     fall = float(np.median(pairs["fall"][1:])) if pairs["fall"].size > 1 else float("nan")
     index = pairs["sent_index"]
-    return {"lost": pairs["lost"], "extra": pairs["extra"], "faults": faults, "causes": causes,
+    return {"lost": pairs["lost"], "extra": pairs["extra"], "faults": faults, "causes": causes, "late_q": late_q,
             "clear_writes": int(np.sum(writes <= cleared[-1])),
             "rise": rise, "fall": fall, "delay": (rise + fall) / 2,
             "m": int(np.floor(max(rise, fall) / UNIT)) if np.isfinite(rise + fall) else -1,
@@ -214,7 +220,7 @@ def strobe():
     """Strobe path delay and whole-UI offset at the code corners, pulses lost, write edges, and the short start.
 
     Each run's table holds its own codes. The run with settle > 0 is the long one that settled the bias, and
-    the short run with the same settings must repeat its timing.
+    every short run with its codes and start must repeat its timing.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
@@ -237,13 +243,13 @@ def strobe():
         print(f"run {path.stem}: dqs {settings['dqs']:.0f} deskew {settings['dsk']:.0f} drop_ns "
               f"{settings['drop'] * 1e9:.0f} start_high {settings['start_high']:.0f} settle_ns {settings['settle'] * 1e9:.0f}"
               f" lost {result['lost']} extra {result['extra']} write_faults {result['faults']} write_edges_in_clear "
-              f"{result['clear_writes']} write_causes "
+              f"{result['clear_writes']} q_changes_after_write {result['late_q']} write_causes "
               f"{result['causes']} delay_ps {result['delay'] * 1e12:.1f} m {result['m']}")
     if len(runs) != runs[0]["runs"]:
         raise MeasureError(f"{len(runs)} strobe tables against {runs[0]['runs']:.0f} runs")
 
     figures = {"pulses_lost": sum(run["lost"] for run in runs), "pulses_extra": sum(run["extra"] for run in runs),
-               "wclk_faults": sum(run["faults"] for run in runs)}
+               "wclk_faults": sum(run["faults"] for run in runs), "late_q_changes": sum(run["late_q"] for run in runs)}
     short = [run for run in runs if run["settle"] == 0]
 
     # whole-UI offset at each code corner, and the largest
@@ -282,19 +288,23 @@ def strobe():
     longs = [run for run in runs if run["settle"] > 0]
     if len(longs) != 1:
         raise MeasureError("one run must be the long settling run")
-    twins = [run for run in short if all(run[name] == longs[0][name] for name in ("dqs", "dsk", "drop", "start_high"))]
-    if len(twins) != 1:
-        raise MeasureError("the long run has no short twin with the same settings")
-    common, in_long, in_short = np.intersect1d(longs[0]["index"], twins[0]["index"], return_indices=True)
-    if common.size < 3:
-        raise MeasureError("the long run and its short twin share too few paired pulses")
+    # The arm drop comes after the last strobe edge, so every short run at the long run's codes is its twin.
+    twins = [run for run in short if all(run[name] == longs[0][name] for name in ("dqs", "dsk", "start_high"))]
+    if not twins:
+        raise MeasureError("the long run has no short twin with the same codes")
 
     # the first pulse after idle and the steady pulses, each edge, timed from the edges sent
     def timing(run, chosen):
         return np.array([run[side][chosen][0] for side in ("out_rise", "out_fall")] +
                         [np.median(run[side][chosen][1:]) for side in ("out_rise", "out_fall")])
 
-    figures["start_error_ps"] = 1e12 * float(np.max(np.abs(timing(twins[0], in_short) - timing(longs[0], in_long))))
+    errors = []
+    for twin in twins:
+        common, in_long, in_short = np.intersect1d(longs[0]["index"], twin["index"], return_indices=True)
+        if common.size < 3:
+            raise MeasureError("the long run and a short twin share too few paired pulses")
+        errors.append(np.max(np.abs(timing(twin, in_short) - timing(longs[0], in_long))))
+    figures["start_error_ps"] = 1e12 * float(max(errors))
     return figures
 
 

@@ -10,15 +10,13 @@
 .param post_end={t0+19*ui}
 
 * The bias starts from the node voltages that the long run settled to, because ngspice's operating point
-* sees a switched-capacitor reference as open. The nodes are listed here and in bias_ports and bias_inner
-* in the control block.
-.param start_vbp_ctle=0 start_vbn_dly=0 start_vbp_dly=0 start_ref_top=0 start_amp_out=0 start_vbn_raw=0
-.ic v(xlane.vbp_ctle)={start_vbp_ctle} v(xlane.vbn_dly)={start_vbn_dly} v(xlane.vbp_dly)={start_vbp_dly}
-.ic v(xlane.xbias.ref_top)={start_ref_top} v(xlane.xbias.amp_out)={start_amp_out}
-.ic v(xlane.xbias.vbn_raw)={start_vbn_raw}
+* sees a switched-capacitor reference as open. rx_lane puts them in through .ic.
+.param start_ref_top=1.1891 start_amp_out=1.3736 start_vbn_raw=0.89391 start_vbn_dly=0.89281
 
 * Step by the local truncation error with a tight trtol, and no small tmax: the idle lead and the
-* settling then cost little, and the burst edges still land within 1 ps of a 10 ps tmax run.
+* settling then cost little, and the burst edges still land within 1 ps of a 10 ps tmax run. A trtol of 7
+* or a chgtol of 1e-13 moves them by 10 to 30 ps, and a 2 ns tmax flips the gate's latch when the strobe
+* driven high at the start is released.
 .option trtol=1 klu
 
 * supplies
@@ -77,6 +75,7 @@ Xlane dq_pad dqs_t_pad dqs_c_pad term_en term_en term_en term_en term_en
 + vref5 vref0 vref0 vref0 vref0 vref0
 + dqs5 dqs4 dqs3 dqs2 dqs1 dqs0 dsk4 dsk3 dsk2 dsk1 dsk0
 + gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd 0 rx_lane
++ bias_ref_top={start_ref_top} bias_amp_out={start_amp_out} bias_vbn_raw={start_vbn_raw} bias_vbn_dly={start_vbn_dly}
 Cwclk wclk 0 20f
 Cq q0 0 10f
 
@@ -85,20 +84,21 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Run 0 settles the bias for settle, then runs the case that run 1 repeats from the settled node
-* voltages, so the post script can check the short start. Runs 2 to 4 reach the other code corners, run
-* 2 with the strobe driven high at the start. Runs 0, 1, 5 and 6 use the longest lines and drop the arm
-* 4, 4, 0 and 2 ns after the postamble, while edges are still in them.
+* Run 0 settles the bias for settle and then runs a burst at the longest lines. Runs 1 and 5 repeat that
+* burst from the settled node voltages, so the post script can check the short start on both. Runs 0, 1
+* and 5 drop the arm 4, 0 and 2 ns after the postamble, while edges are still in the lines, and the drop
+* comes after the last edge that the start check compares. Runs 2 to 4 reach the other code corners, run 2
+* with the strobe driven high at the start.
 * Vectors made before the first analysis stay in the constants plot, so they outlive destroy all.
-compose dqs_codes values 63 63 0 63 0 63 63
-compose dsk_codes values 31 31 0 0 31 31 31
-compose drops values 4e-9 4e-9 6e-9 6e-9 6e-9 0 2e-9
-compose starts values 0 0 1 0 0 0 0
+compose dqs_codes values 63 63 0 63 0 63
+compose dsk_codes values 31 31 0 0 31 31
+compose drops values 4e-9 0 6e-9 6e-9 6e-9 2e-9
+compose starts values 0 0 1 0 0 0
 let runs = length(dqs_codes)
 let settle = 790e-9
 let run = 0
 let found = 0
-set bias_ports = ( vbp_ctle vbn_dly vbp_dly )
+set bias_ports = ( vbn_dly )
 set bias_inner = ( ref_top amp_out vbn_raw )
 
 * the long run starts from the bias block's own operating point
@@ -127,7 +127,7 @@ while run < runs
   alterparam start_high = $&start_now
   alterparam lead = $&lead_now
   reset
-  save dqs_t_src dqs_c_src xlane.amp_p xlane.amp_n xlane.gate_open xlane.clk wclk strobe_clr
+  save dqs_t_src dqs_c_src xlane.amp_p xlane.amp_n xlane.gate_open xlane.clk wclk strobe_clr q7 q6 q5 q4 q3 q2 q1 q0
   foreach node $bias_ports
     save xlane.$node
   end
@@ -145,7 +145,7 @@ while run < runs
   let settle_time = time * 0 + settle_now
   let run_count = time * 0 + runs
   let clear = v(strobe_clr)
-  wrdata strobe_{$&run}.txt sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear dqs_code deskew_code drop start_high settle_time run_count
+  wrdata strobe_{$&run}.txt sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) dqs_code deskew_code drop start_high settle_time run_count
   echo run $&run dqs $&dqs_now deskew $&dsk_now drop $&drop_now start_high $&start_now settle $&settle_now
 
   * bias node voltages at the end of the settling, at the same ref_clk phase as a short run's start

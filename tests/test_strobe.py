@@ -55,6 +55,11 @@ class Burst:
         self.clk = square(self.time, out_rises, out_falls, 0, VDD)
         counted = out_rises[write_from::4]
         self.wclk = square(self.time, counted + 400e-12, counted + 400e-12 + 4 * UNIT, 0, VDD)
+        # each group lands on q 200 ps before its write edge, bit b of group g high when g + b is odd
+        self.q = [np.zeros(self.time.size) for _ in range(8)]
+        for group, moment in enumerate(counted + 200e-12):
+            for bit in range(8):
+                self.q[bit][self.time > moment] = VDD * ((group + bit) % 2)
 
     def pair(self):
         sent = measure.pulses(self.time, self.sent, 0, 0.25 * VDD)
@@ -166,27 +171,34 @@ class WriteEdges(unittest.TestCase):
             measure.write_faults([1e-9], [5e-9], [2], UNIT, 0)
 
 
-def write_run(folder, name, burst, dqs, dsk, drop=6e-9, start_high=0, settle=0.0, runs=7):
-    columns = [burst.time, burst.sent, burst.amp, burst.gate, burst.clk, burst.wclk, burst.clear]
+def write_run(folder, name, burst, dqs, dsk, drop=6e-9, start_high=0, settle=0.0, runs=6):
+    columns = [burst.time, burst.sent, burst.amp, burst.gate, burst.clk, burst.wclk, burst.clear] + burst.q
     for value in (dqs, dsk, drop, start_high, settle, runs):
         columns.append(np.full(burst.time.size, float(value)))
-    names = ("time sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear dqs_code deskew_code drop start_high settle_time "
-             "run_count")
+    names = ("time sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear " + " ".join(f"v(q{bit})" for bit in range(8))
+             + " dqs_code deskew_code drop start_high settle_time run_count")
     np.savetxt(folder / f"strobe_{name}.txt", np.column_stack(columns), header=names, comments="")
 
 
-def strobe_folder(folder, delays, lose_first=None, start_late=0.0, fall_extra=0.0, early_write=None):
-    """The bench's eight runs, with the strobe path delay of each code corner."""
-    plan = [("0", (63, 31), {"settle": 200e-9, "drop": 4e-9}), ("1", (63, 31), {"drop": 4e-9}),
-            ("2", (0, 0), {"start_high": 1}), ("3", (63, 0), {}), ("4", (0, 31), {}), ("5", (63, 31), {"drop": 0}),
-            ("6", (63, 31), {"drop": 2e-9})]
+def strobe_folder(folder, delays, lose_first=None, start_late=(0.0, 0.0), fall_extra=0.0, early_write=None,
+                  late_q=None):
+    """The bench's six runs, with the strobe path delay of each code corner.
+
+    start_late delays the two short runs at the long run's codes, and late_q toggles q0 of run 3 that long
+    after its last write edge.
+    """
+    plan = [("0", (63, 31), {"settle": 200e-9, "drop": 4e-9}), ("1", (63, 31), {"drop": 0}),
+            ("2", (0, 0), {"start_high": 1}), ("3", (63, 0), {}), ("4", (0, 31), {}), ("5", (63, 31), {"drop": 2e-9})]
     for name, codes, extra in plan:
-        late = start_late if name == "1" else 0.0
+        late = {"1": start_late[0], "5": start_late[1]}.get(name, 0.0)
         burst = Burst(delay=delays[codes] + late, drop_first=(codes == lose_first and name == "1"),
                       start=10e-9 + (3e-9 if "settle" in extra else 0), fall_extra=fall_extra)
         if early_write is not None:
             shift = 3e-9 if "settle" in extra else 0
             burst.wclk += square(burst.time, [early_write + shift], [early_write + shift + 0.5e-9], 0, VDD)
+        if late_q is not None and name == "3":
+            last = measure.transitions(burst.time, burst.wclk, VDD / 2, 0.3 * VDD)[0][-1]
+            burst.q[0] = np.where(burst.time > last + late_q, VDD - burst.q[0], burst.q[0])
         write_run(folder, name, burst, *codes, **extra)
 
 
@@ -248,7 +260,7 @@ class Post(unittest.TestCase):
                 strobe_folder(Path(place), DELAYS, early_write=moment)
                 code, figures = post(Path(place))
                 self.assertEqual(code, 0)
-                self.assertEqual(figures["wclk_faults"], faults * 7)
+                self.assertEqual(figures["wclk_faults"], faults * 6)
 
     def test_first_pulse_lost(self):
         with tempfile.TemporaryDirectory() as place:
@@ -259,18 +271,40 @@ class Post(unittest.TestCase):
             self.assertEqual(figures["m"], 3)
 
     def test_start_error(self):
+        # worst of the two short twins, in either order
+        for late, expected in (((2e-12, 0.5e-12), 2), ((0.5e-12, -3e-12), 3)):
+            with tempfile.TemporaryDirectory() as place:
+                strobe_folder(Path(place), DELAYS, start_late=late)
+                code, figures = post(Path(place))
+                self.assertEqual(code, 0)
+                self.assertAlmostEqual(figures["start_error_ps"], expected, delta=0.01)
+
+    def test_q_change_after_the_last_write(self):
         with tempfile.TemporaryDirectory() as place:
-            strobe_folder(Path(place), DELAYS, start_late=2e-12)
+            strobe_folder(Path(place), DELAYS)
+            self.assertEqual(post(Path(place))[1]["late_q_changes"], 0)
+        with tempfile.TemporaryDirectory() as place:
+            strobe_folder(Path(place), DELAYS, late_q=1.5e-9)
             code, figures = post(Path(place))
-            self.assertAlmostEqual(figures["start_error_ps"], 2, delta=0.01)
+            self.assertEqual(code, 0)
+            self.assertEqual(figures["late_q_changes"], 1)
+            self.assertEqual(figures["wclk_faults"], 0)
+
+    def test_q_missing(self):
+        with tempfile.TemporaryDirectory() as place:
+            strobe_folder(Path(place), DELAYS)
+            path = Path(place) / "strobe_4.txt"
+            lines = path.read_text().split("\n")
+            path.write_text("\n".join([lines[0].replace("v(q7)", "v(x7)")] + lines[1:]))
+            self.assertNotEqual(post(Path(place))[0], 0)
 
     def test_missing_and_garbled(self):
         with tempfile.TemporaryDirectory() as place:
             self.assertNotEqual(post(Path(place))[0], 0)
             strobe_folder(Path(place), DELAYS)
-            (Path(place) / "strobe_5.txt").unlink()
+            (Path(place) / "strobe_4.txt").unlink()
             self.assertNotEqual(post(Path(place))[0], 0)
-            (Path(place) / "strobe_6.txt").write_text("time sent amp\n0 0 0\n1e-12 nan 0\n")
+            (Path(place) / "strobe_5.txt").write_text("time sent amp\n0 0 0\n1e-12 nan 0\n")
             code, figures = post(Path(place))
             self.assertNotEqual(code, 0)
             self.assertEqual(figures, {})

@@ -7,7 +7,19 @@ same burst again from ref_top, amp_out, vbn_raw, vbn_dly, vbp_dly and vbp_ctle t
 0.5 ps (``signoff sim signoff/damrx.toml strobe --corner tt`` and ``--corner ss`` of 2026-12-20). With the vdd/R
 reference the same check gave 0.07 ps at tt and 0.02 ps at ss.
 
-A steady shift of 41 ps on a 2.8 ns path is about 1.5% of ramp current, so the lane's vbn_dly is not where the long
-run left it. Either the lane's bias has not settled in 790 ns under the load of the DQS line and eight deskew
-lines, or a node outside the list drifts during the 50 ns lead. This is open. The next step is a long run that
-saves every node of rx_bias at 790 and at 1500 ns, to see which one moves.
+Most of that was a clash of two starts. rx_lane now sets ref_top, amp_out, vbn_raw and vbn_dly itself through .ic,
+from its parameters bias_ref_top, bias_amp_out, bias_vbn_raw and bias_vbn_dly, whose defaults are the tt values,
+and the bench's own .ic on the same nodes fought them. The bench now passes the values of its settling run as
+rx_lane's parameters and sets nothing else. At tt the short runs then come out 0.3 to 0.8 ps late on every pulse,
+with a steady shift near 0.6 ps, against 0.5 ps.
+
+A scratch pair of runs at tt (``nodes_tt.sp`` in build/work/r3) saved the bias nodes of the long run at 740, 790
+and 840 ns, all at the same ref_clk phase, and of a short run started from the 790 ns values. The long run is
+settled to six digits. The short run starts with the nodes that rx_lane does not set at their operating point
+instead of their running values: the amplifier's reference tap (divider) 0.8 mV high, follower_gate 2.8 mV high
+and amp_mirror 4.6 mV low. The reference loop, which crosses near 4 MHz, then moves ref_top by 0.1 mV and leaves
+vbn_dly 81 uV low at 50 ns and still 20 uV low at 100 ns. A ref_top 0.1 mV high takes 0.016% off the packet
+current, which is about the 0.6 ps seen on a 2.4 ns path.
+
+This is open. The fix belongs to rx_lane's start rule, by also starting divider, follower_gate and amp_mirror from
+the settled run, or by giving the lane about 100 ns of ref_clk before the first strobe edge.
