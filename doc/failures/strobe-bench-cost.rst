@@ -41,9 +41,9 @@ check compares, and the twin and those two runs gave the same edges within 0.13 
 0 and 2 ns are now the long run's twins and the bench has six runs. Each bench run also saves the q outputs to
 check that the pulse after the strobe's release never reaches them.
 
-With six runs the bench took 20.9 CPU minutes at tt and 17.4 at ss (``signoff sim signoff/damrx.toml strobe
---corner tt`` and ``--corner ss``, 2026-12-20, on the shared machine at a load of 7 to 9), so it still misses the
-budget of 8 by about a factor of two. The settling run alone costs about a third of that. Without dropping a case
+With six runs the bench took 20.9 CPU minutes at tt, 17.4 at ss and 22.9 at ff (``signoff sim signoff/damrx.toml
+strobe`` at each corner, 2026-12-20, on the shared machine at a load of 7 to 9), so it still misses the budget of 8
+by more than a factor of two. The settling run alone costs about a third of that. Without dropping a case
 the remaining choices are a cheaper settle, such as starting the long run from rx_lane's default bias instead of
 the operating point, which must first be shown to leave the long run settled at every corner, or several bursts
 in one run after a single lead, which saves only the leads (about a fifth of a short run each).

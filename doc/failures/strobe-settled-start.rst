@@ -10,8 +10,9 @@ reference the same check gave 0.07 ps at tt and 0.02 ps at ss.
 Most of that was a clash of two starts. rx_lane now sets ref_top, amp_out, vbn_raw and vbn_dly itself through .ic,
 from its parameters bias_ref_top, bias_amp_out, bias_vbn_raw and bias_vbn_dly, whose defaults are the tt values,
 and the bench's own .ic on the same nodes fought them. The bench now passes the values of its settling run as
-rx_lane's parameters and sets nothing else. At tt the short runs then come out 0.3 to 0.8 ps late on every pulse,
-with a steady shift near 0.6 ps, against 0.5 ps.
+rx_lane's parameters and sets nothing else. The short runs then come out late on every pulse by a steady 0.6 ps or
+so, and the start error is 0.66 ps at tt, 0.84 ps at ss and 0.38 ps at ff against 0.5 ps (``signoff sim
+signoff/damrx.toml strobe`` at each corner, 2026-12-20).
 
 A scratch pair of runs at tt (``nodes_tt.sp`` in build/work/r3) saved the bias nodes of the long run at 740, 790
 and 840 ns, all at the same ref_clk phase, and of a short run started from the 790 ns values. The long run is

@@ -57,6 +57,17 @@ m = 2 and DQS code 27 (`signoff sim signoff/damrx.toml lane --corner tt`, 2026-1
 scratch copy of the strobe bench at ss, started from the settled bias at ss, gave 1722 ps from the DQS amplifier to
 the slicer clock at codes 0 and 0, a joint reach of 1012 ps, m = 3 and no write-edge fault.
 
+The strobe bench itself (`signoff sim signoff/damrx.toml strobe`, 2026-12-20, six bursts at each corner) gives:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Strobe path at codes 0 and 0, ps | 1384 | 1738 | 1149 |
+| Joint reach of DQS line and deskew, ps | 990 | 1016 | 953 |
+| Whole-UI offset m, largest of the code corners | 3 | 4 | 3 |
+| Pulses lost / write-edge faults / q changes after the last write edge | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Settled-bias start against the long run, ps (at most 0.5) | 0.66 | 0.84 | 0.38 |
+| CPU time, minutes | 20.9 | 17.4 | 22.9 |
+
 The lane's codes at each corner (DQS, deskew, VREF) were 9, 0, 23 at tt; 18, 0, 27 at ss; 63, 0, 17 at ff, with
 the strobe's whole-UI offset m = 2, 3 and 2. The rows of the model, the training and the logic's flow are not built
 yet, and every missed or unbuilt row stands in `signoff/pending` with its reason. `signoff run` therefore ends
