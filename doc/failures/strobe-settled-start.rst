@@ -16,11 +16,14 @@ signoff/damrx.toml strobe`` at each corner, 2026-12-20).
 
 A scratch pair of runs at tt (``nodes_tt.sp`` in build/work/r3) saved the bias nodes of the long run at 740, 790
 and 840 ns, all at the same ref_clk phase, and of a short run started from the 790 ns values. The long run is
-settled to six digits. The short run starts with the nodes that rx_lane does not set at their operating point
-instead of their running values: the amplifier's reference tap (divider) 0.8 mV high, follower_gate 2.8 mV high
-and amp_mirror 4.6 mV low. The reference loop, which crosses near 4 MHz, then moves ref_top by 0.1 mV and leaves
-vbn_dly 81 uV low at 50 ns and still 20 uV low at 100 ns. A ref_top 0.1 mV high takes 0.016% off the packet
-current, which is about the 0.6 ps seen on a 2.4 ns path.
+settled to six digits. In the short run the reference loop moves amp_out by 0.18 mV and ref_top by 0.1 mV after
+the start, and vbn_dly is 81 uV low at 50 ns and still 20 uV low at 100 ns. A ref_top 0.1 mV high takes 0.016%
+off the packet current, which is about the 0.6 ps seen on a 2.4 ns path.
 
-This is open. The fix belongs to rx_lane's start rule, by also starting divider, follower_gate and amp_mirror from
-the settled run, or by giving the lane about 100 ns of ref_clk before the first strobe edge.
+The nodes that rx_lane does not set start at their operating point, a few millivolts off their running values
+(divider 0.8 mV, follower_gate 2.8 mV, amp_mirror 4.6 mV). Starting those four from the settled run as well
+(``nodes2_tt.sp``) still left vbn_dly 71 uV low at 50 ns, so they are not the cause. The switched banks are the
+next suspect, since bank_a starts 7 mV off its running value and a part of a packet then lands on ref_top.
+
+This is open. The fix belongs to rx_lane's start rule. The data support a longer ref_clk lead, since at 100 ns the
+error on vbn_dly is a quarter of that at 50 ns.
