@@ -343,8 +343,8 @@ These are open in this release, and each stands in the pending list of the sign-
 - **Settled-bias start.** The start from the settled bias agrees with the long run within 0.17 to 0.89 ps, against
   0.5 ps (table above). In the strobe bench, where rx_lane takes the settled values as its bias parameters and gets
   50 ns of ref_clk, the whole strobe path comes out 0.66 ps late at tt, 0.84 ps at ss and 0.38 ps at ff
-  (``signoff sim signoff/damrx.toml strobe``, 2026-12-20). The reference's amplifier nodes that rx_lane does not
-  set start a few millivolts off their running values, and its loop has not settled in 50 ns.
+  (``signoff sim signoff/damrx.toml strobe``, 2026-12-20). The reference loop is still moving vbn_dly by about
+  80 uV 50 ns after the start, and by a quarter of that at 100 ns.
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
   1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
   Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, which keeps the drift
