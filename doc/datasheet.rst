@@ -318,7 +318,7 @@ layout is extracted yet).
      - 40.5, 40.6
 
 At tt the slicer offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset), and the squarer's idle margin
-beyond its hysteresis is 20.9 to 70.3 mV over 30 samples (dqs_idle). The channel loses 10.62 dB at 800 MHz, and
+beyond its hysteresis is 72.4 to 110.9 mV over 30 samples (dqs_idle, 2026-12-20). The channel loses 10.62 dB at 800 MHz, and
 each neighbour couples in at -28.3 dB (channel).
 
 Known limitations
@@ -358,9 +358,11 @@ These are open in this release, and each stands in the pending list of the sign-
   one switching CTLE and seven static gate loads, so it can't show this.
 - **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration (``signoff sim
   signoff/damrx.toml term``, 2026-12-19).
-- **Squarer idle margin.** Over 30 mismatch samples the margin is 21 to 70 mV, with a mean of 47 mV and a sigma
-  of 13 mV, so the designed offset is about 3.5 sigma rather than four (dqs_idle bench in the signoff run of
-  2026-12-20). Every sample idles low.
+- **Squarer duty cycle when cold.** Every mismatch sample idles low, with a least margin of 66.5 mV at tt, ss and
+  ff and 50.3 mV at ss, -40 C and 1.71 V, and a sigma of at most 0.16 of the mean (``signoff sim
+  signoff/damrx.toml dqs_idle``, 2026-12-20). The duty-cycle error is 0.55 ps at ss but 48.6 ps at ss, -40 C and
+  1.71 V, against 10 ps, because the output inverter's correction of the designed offset grows when cold while
+  the offset's own cost shrinks. Three attempts at a fix did better than 43 ps at neither end.
 - **Release of the strobe.** When the DRAM releases DQS after the postamble, the CTLE's peaking turns the step into
   an overshoot that the squarer passes as one more pulse while the gate is still open. It comes after the last
   write edge, never makes a write edge and never opens the demultiplexer's output latches. The strobe bench

@@ -43,7 +43,7 @@ R and C) and ff (1.89 V, -40 C, low R and C).
 | Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.005 / 1.137 | | met |
 | clk against clkb, worst over the codes, ps | at most 5 | 4.0 | 5.0 | 3.4 | met |
 | Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.79 / 0.31 | 0.63 / 0.89 | 0.77 / 0.17 | missed |
-| Squarer idle margin, least of 30 samples, mV | at least 0 | 20.9 | | | met |
+| Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met |
 | Demultiplexer hold after a write edge, ns | at least 2 | 4.38 | 4.38 | 4.37 | met |
 | Channel loss / neighbour coupling at 800 MHz, dB | at least 10 / at least -30 | 10.62 / -28.3 | | | met |
 | DRAM driver output resistance after calibration, ohm | 36 to 44 | 39.5 to 40.3 | 39.7 to 40.0 | 40.5 to 40.6 | met |
