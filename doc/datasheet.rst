@@ -362,7 +362,7 @@ These are open in this release, and each stands in the pending list of the sign-
   ff and 50.3 mV at ss, -40 C and 1.71 V, and a sigma of at most 0.16 of the mean (``signoff sim
   signoff/damrx.toml dqs_idle``, 2026-12-20). The duty-cycle error is 0.55 ps at ss but 48.6 ps at ss, -40 C and
   1.71 V, against 10 ps, because the output inverter's correction of the designed offset grows when cold while
-  the offset's own cost shrinks. Three attempts at a fix did better than 43 ps at neither end.
+  the offset's own cost shrinks. Three attempts at a fix left it at 43 ps or more.
 - **Release of the strobe.** When the DRAM releases DQS after the postamble, the CTLE's peaking turns the step into
   an overshoot that the squarer passes as one more pulse while the gate is still open. It comes after the last
   write edge, never makes a write edge and never opens the demultiplexer's output latches. The strobe bench
