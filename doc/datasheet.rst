@@ -353,9 +353,10 @@ These are open in this release, and each stands in the pending list of the sign-
   corners, against a goal of 15 ps (tracking bench in the signoff run of 2026-12-20). The DQ CTLE sees a single-ended swing against a fixed VREF, while the DQS
   amplifier sees the full differential swing of the strobe, twice as large, and the two respond differently as
   the CTLE's bandwidth moves with the corner.
-- **VREF kickback.** Eight CTLE inputs switching together kick VREF by 41 mV peak to peak at tt
-  and 47 mV at ff (``signoff sim signoff/damrx.toml vref``, 2026-12-19). The lane carries
-  one switching CTLE and seven static gate loads, so it can't show this.
+- **VREF kickback.** With eight CTLE inputs switching on their own PRBS7, each bit's filtered VREF moves by at
+  most 1.59 mV (0.55 steps) at tt and 2.03 mV (0.68 steps) at ff at its sampling instants, and the shared VREF by
+  0.47 and 0.49 mV peak to peak (``signoff sim signoff/damrx.toml vref``, 2026-12-20). The lane carries one
+  switching CTLE and seven static gate loads, so it can't show this.
 - **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration (``signoff sim
   signoff/damrx.toml term``, 2026-12-19).
 - **Squarer duty cycle when cold.** Every mismatch sample idles low, with a least margin of 66.5 mV at tt, ss and
