@@ -354,8 +354,9 @@ These are open in this release, and each stands in the pending list of the sign-
   amplifier sees the full differential swing of the strobe, twice as large, and the two respond differently as
   the CTLE's bandwidth moves with the corner.
 - **VREF kickback.** With eight CTLE inputs switching on their own PRBS7, each bit's filtered VREF moves by at
-  most 1.59 mV (0.55 steps) at tt and 2.03 mV (0.68 steps) at ff at its sampling instants, and the shared VREF by
-  0.47 and 0.49 mV peak to peak (``signoff sim signoff/damrx.toml vref``, 2026-12-20). The lane carries one
+  most 1.59 mV (0.55 steps) at tt, 1.24 mV (0.46 steps) at ss and 2.03 mV (0.68 steps) at ff at its sampling
+  instants, and the shared VREF by 0.47 to 0.56 mV peak to peak (``signoff sim signoff/damrx.toml vref``,
+  2026-12-20). The lane carries one
   switching CTLE and seven static gate loads, so it can't show this.
 - **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration (``signoff sim
   signoff/damrx.toml term``, 2026-12-19).

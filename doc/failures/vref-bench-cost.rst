@@ -1,8 +1,8 @@
 VREF bench over its CPU budget
 ==============================
 
-The VREF bench takes 13.8 CPU minutes at tt and 25.7 at ff (``signoff sim signoff/damrx.toml vref --corner tt``
-and ``--corner ff``, 2026-12-20, on the shared machine at a load of 7 to 9) against 8 in the CI budget. A profile of the same deck at tt (``vref_tt.sp`` in build/work/vr3) split its 808 s as
+The VREF bench takes 13.8 CPU minutes at tt, 12.4 at ss and 25.7 at ff (``signoff sim signoff/damrx.toml vref``
+at each corner, 2026-12-20, on the shared machine at a load of 7 to 9) against 8 in the CI budget. A profile of the same deck at tt (``vref_tt.sp`` in build/work/vr3) split its 808 s as
 follows.
 
 .. list-table::
