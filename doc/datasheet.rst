@@ -332,7 +332,7 @@ layout is extracted yet).
      - 40.5, 40.6
 
 At tt the slicer offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset), and the squarer's idle margin
-beyond its hysteresis is 20.9 to 70.3 mV over 30 samples (dqs_idle). The channel loses 10.62 dB at 800 MHz, and
+beyond its hysteresis is 72.4 to 110.9 mV over 30 samples (dqs_idle, 2026-12-20). The channel loses 10.62 dB at 800 MHz, and
 each neighbour couples in at -28.3 dB (channel).
 
 Known limitations
@@ -354,6 +354,13 @@ These are open in this release, and each stands in the pending list of the sign-
   2026-12-20), at 9.16 pJ/bit.
 - **Start lead of the other decks.** The lane, strobe and characterisation decks still let ref_clk run for 50 ns
   after the settled start, which leaves the DQS line about 1.8 ps slow at ff.
+- **Lines at the crossed corners.** See the crossed-corner table: one 41.5 ps step in the DQS line at ss, -40 C and
+  1.71 V, and the deskew's reach of 220 ps at ff, 105 C and 1.71 V.
+- **Settled-bias start.** The start from the settled bias agrees with the long run within 0.17 to 0.89 ps, against
+  0.5 ps (table above). In the strobe bench, where rx_lane takes the settled values as its bias parameters and gets
+  50 ns of ref_clk, the whole strobe path comes out 0.66 ps late at tt, 0.84 ps at ss and 0.38 ps at ff
+  (``signoff sim signoff/damrx.toml strobe``, 2026-12-20). The reference loop is still moving vbn_dly by about
+  80 uV 50 ns after the start, and by a quarter of that at 100 ns.
 - **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
   1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
   Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, which keeps the drift
@@ -362,15 +369,20 @@ These are open in this release, and each stands in the pending list of the sign-
   corners, against a goal of 15 ps (tracking bench in the signoff run of 2026-12-20). The DQ CTLE sees a single-ended swing against a fixed VREF, while the DQS
   amplifier sees the full differential swing of the strobe, twice as large, and the two respond differently as
   the CTLE's bandwidth moves with the corner.
-- **VREF kickback.** Eight CTLE inputs switching together kick VREF by 41 mV peak to peak at tt
-  and 47 mV at ff (``signoff sim signoff/damrx.toml vref``, 2026-12-19). The lane carries
-  one switching CTLE and seven static gate loads, so it can't show this.
+- **VREF kickback.** With eight CTLE inputs switching on their own PRBS7, each bit's filtered VREF moves by at
+  most 1.59 mV (0.55 steps) at tt, 1.24 mV (0.46 steps) at ss and 2.03 mV (0.68 steps) at ff at its sampling
+  instants, and the shared VREF by 0.47 to 0.56 mV peak to peak (``signoff sim signoff/damrx.toml vref``,
+  2026-12-20). The lane carries one
+  switching CTLE and seven static gate loads, so it can't show this.
 - **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration (``signoff sim
   signoff/damrx.toml term``, 2026-12-19).
-- **Squarer idle margin.** Over 30 mismatch samples the margin is 21 to 70 mV, with a mean of 47 mV and a sigma
-  of 13 mV, so the designed offset is about 3.5 sigma rather than four (dqs_idle bench in the signoff run of
-  2026-12-20). Every sample idles low.
+- **Squarer duty cycle when cold.** Every mismatch sample idles low, with a least margin of 66.5 mV at tt, ss and
+  ff and 50.3 mV at ss, -40 C and 1.71 V, and a sigma of at most 0.16 of the mean (``signoff sim
+  signoff/damrx.toml dqs_idle``, 2026-12-20). The duty-cycle error is 0.55 ps at ss but 48.6 ps at ss, -40 C and
+  1.71 V, against 10 ps, because the output inverter's correction of the designed offset grows when cold while
+  the offset's own cost shrinks. Three attempts at a fix left it at 43 ps or more.
 - **Release of the strobe.** When the DRAM releases DQS after the postamble, the CTLE's peaking turns the step into
   an overshoot that the squarer passes as one more pulse while the gate is still open. It comes after the last
-  write edge, never makes a write edge and never opens the demultiplexer's output latches, and the strobe bench
-  counts it.
+  write edge, never makes a write edge and never opens the demultiplexer's output latches. The strobe bench
+  counts it, and its row strobe_release_q checks in every run that no q output changes after the burst's last
+  write edge.

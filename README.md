@@ -45,6 +45,14 @@ R and C) and ff (1.89 V, -40 C, low R and C).
 | Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.20 / 0.03 | 0.35 / 0.02 | 0.04 / 0.10 | met |
 | Code 0 right after the largest code against code 0 after the start, DQS line / deskew, ps | at most 5 | 2.9 / 0.8 | 1.9 / 0.9 | 4.5 / 2.8 | met |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 20.9 | | | met |
+| First strobe pulse width lost against the third, DQS line, worst of four codes, ps | within 30 | 6.5 | 3.7 | 15.8 | met |
+| First strobe pulse width lost against the third, deskew, worst of four codes, ps | within 30 | 1.8 | 0.9 | 1.8 | met |
+| Delay reference settling after a start / a restart, ns | at most 500 | 280 / 360 | 350 / 400 | 270 / 310 | met |
+| Delay reference ripple, % (ps on 1.5 ns of ramps) | at most 0.3 | 0.092 (1.4) | 0.053 (0.8) | 0.218 (3.3) | met |
+| Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.005 / 1.137 | | met |
+| clk against clkb, worst over the codes, ps | at most 5 | 4.0 | 5.0 | 3.4 | met |
+| Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.79 / 0.31 | 0.63 / 0.89 | 0.77 / 0.17 | missed |
+| Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met |
 | Demultiplexer hold after a write edge, ns | at least 2 | 4.38 | 4.38 | 4.37 | met |
 | Channel loss / neighbour coupling at 800 MHz, dB | at least 10 / at least -30 | 10.62 / -28.3 | | | met |
 | DRAM driver output resistance after calibration, ohm | 36 to 44 | 39.5 to 40.3 | 39.7 to 40.0 | 40.5 to 40.6 | met |
@@ -60,6 +68,17 @@ With the new lines the transistor lane at tt carries all 144 bits without error,
 m = 2 and DQS code 27 (`signoff sim signoff/damrx.toml lane --corner tt`, 2026-12-20); ss and ff were not run. A
 scratch copy of the strobe bench at ss, started from the settled bias at ss, gave 1722 ps from the DQS amplifier to
 the slicer clock at codes 0 and 0, a joint reach of 1012 ps, m = 3 and no write-edge fault.
+
+The strobe bench itself (`signoff sim signoff/damrx.toml strobe`, 2026-12-20, six bursts at each corner) gives:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Strobe path at codes 0 and 0, ps | 1384 | 1738 | 1149 |
+| Joint reach of DQS line and deskew, ps | 990 | 1016 | 953 |
+| Whole-UI offset m, largest of the code corners | 3 | 4 | 3 |
+| Pulses lost / write-edge faults / q changes after the last write edge | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Settled-bias start against the long run, ps (at most 0.5) | 0.66 | 0.84 | 0.38 |
+| CPU time, minutes | 20.9 | 17.4 | 22.9 |
 
 The lane's codes at each corner (DQS, deskew, VREF) were 9, 0, 23 at tt; 18, 0, 27 at ss; 63, 0, 17 at ff, with
 the strobe's whole-UI offset m = 2, 3 and 2. The rows of the model, the training and the logic's flow are not built
