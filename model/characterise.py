@@ -1,5 +1,6 @@
 """Block simulations at one corner that give every parameter of the real-number model."""
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -15,6 +16,7 @@ WINDOW = 4 * PERIOD
 SLOT = 4 * PERIOD
 BIAS_RUN = 2e-6
 DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "noise")
+MAX_STEP = {"data": 20e-12, "strobe": 10e-12, "lines": 10e-12}
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
 
 # Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random
@@ -31,6 +33,22 @@ def lane_text():
 
 def front_text():
     return (ROOT / "analog" / "rx_dq_front.spice").read_text()
+
+
+def kept_starts(kept):
+    """kept with each .ic line cut to the nodes that remain: an instance kept, or a net one of them uses."""
+    instances = {line.split()[0].lower() for line in kept if not line.startswith(".")}
+    nets = {node.lower() for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
+    out = []
+    for line in kept:
+        if not line.lower().startswith(".ic"):
+            out.append(line)
+            continue
+        starts = [entry for entry in re.findall(r"v\([^)]+\)\s*=\s*\S+", line)
+                  if (node := entry[2:entry.index(")")].lower()).split(".")[0] in instances or node in nets]
+        if starts:
+            out.append(".ic " + " ".join(starts))
+    return out
 
 
 def net_in(parent_ports, path, net):
@@ -59,7 +77,7 @@ class Bias:
                       f".ic v({path}.{node})={{bias_node{index}}}"]
         for port, net in nets.items():
             if port in self.outputs:
-                lines += [f".param bias_{port}={self.outputs[port]:.6g}", f".ic v({net})={{bias_{port}}}"]
+                lines += [f".param bias_out_{port}={self.outputs[port]:.6g}", f".ic v({net})={{bias_out_{port}}}"]
         return "\n".join(lines)
 
 
@@ -98,6 +116,37 @@ def read_bias(corner, bias):
     return bias
 
 
+def lane_parameters(bias):
+    """rx_lane's bias start parameters at this corner, so that its own .ic agrees with the deck's."""
+    text = (ROOT / "analog" / "rx_lane.spice").read_text()
+    name, nets = ngspice.instance(text, "rx_lane", "rx_bias")
+    outputs = dict(zip(nets, bias.ports))
+    starts = re.findall(r"v\(([^)]+)\)\s*=\s*\{(bias_\w+)\}", text, re.I)
+    if not starts:
+        raise RunError("rx_lane starts no bias node from a parameter")
+    values = []
+    for node, parameter in starts:
+        inside = node.lower().removeprefix(f"{name.lower()}.")
+        if inside != node.lower() and inside in bias.values:
+            value = bias.values[inside]
+        elif outputs.get(node) in bias.outputs:
+            value = bias.outputs[outputs[node]]
+        else:
+            raise RunError(f"rx_lane starts {node} from {parameter}, which the bias run does not give")
+        values.append(f"{parameter}={value:.6g}")
+    return " ".join(values)
+
+
+def lane_bench(bias):
+    """The lane testbench body with rx_lane's bias start set to this corner's settled values."""
+    lines = ngspice.logical_lines((ROOT / "spice" / "lane.sp").read_text())
+    found = [index for index, line in enumerate(lines) if line.lower().startswith("xlane ")]
+    if len(found) != 1:
+        raise RunError(f"the lane testbench holds {len(found)} lanes, not one")
+    lines[found[0]] += " " + lane_parameters(bias)
+    return "\n".join(lines)
+
+
 def lane_bias_start(bias, top, text=None):
     """Start lines for the lane's bias block inside the instance top of a subcircuit like rx_lane."""
     text = text or lane_text()
@@ -124,7 +173,7 @@ def front_subckt():
     if not {"clk", "clkb", "vref"} <= used:
         raise RunError("the lane's front has no clk, clkb or vref")
     ports = [port for port in ports if port in used] + ["clk", "clkb"]
-    return ports, "\n".join([f".subckt lane_front {' '.join(ports)}", *kept, ".ends lane_front"])
+    return ports, "\n".join([f".subckt lane_front {' '.join(ports)}", *kept_starts(kept), ".ends lane_front"])
 
 
 def far_end_for_data():
@@ -178,7 +227,7 @@ def data_deck(corner, bias, driver_code):
              f"Xlane {' '.join({'vdd': 'vdd_rx', 'vss': '0', 'dq': 'dq_pad'}.get(port, port) for port in ports)} lane_front",
              lane_bias_start(bias, "xlane")]
     vectors = ["v(dq_pad)", "v(xlane.xfront.outp)", "v(xlane.xfront.outn)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 20p",
+    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 {MAX_STEP['data']:.3g}",
               ngspice.wrdata("data.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "data", "\n".join(lines))
     return DataRun(launches, first)
@@ -234,7 +283,7 @@ def strobe_deck(corner, bias, driver_code):
     codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
     vdd = corner.vdd
     lines = [corner.cells("rx_dq_front", "rx_lane"), *[f".include {path}" for path in corner.farend],
-             ".include " + str(ROOT / "spice" / "lane.sp"),
+             lane_bench(bias),
              "Vdq dq_src 0 0", "Vnear1 near1_src 0 0", "Vnear2 near2_src 0 0",
              pwl("dqs_t", "dqs_t_src", levels_to_points(true, 0, EDGE), vdd),
              pwl("dqs_c", "dqs_c_src", levels_to_points(complement, 1, EDGE), vdd),
@@ -243,7 +292,7 @@ def strobe_deck(corner, bias, driver_code):
              f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
              lane_bias_start(bias, "xlane")]
     vectors = ["v(dqs_t_pad)", "v(dqs_c_pad)", "v(xlane.strobe)", "v(xlane.clk)", "v(xlane.clkb)", "v(wclk)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 {MAX_STEP['strobe']:.3g}",
               ngspice.wrdata("strobe.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "strobe", "\n".join(lines))
     return StrobeRun(rises, start)
@@ -285,7 +334,7 @@ def lines_subckt():
     code, and the strobe deck measures the whole path at codes 0 and 0.
     """
     ports, body = ngspice.subckt(lane_text(), "rx_lane")
-    dropped_nets = {"dqs_t", "dqs_c", "amp_p", "amp_n", "vref"}
+    dropped_nets = {"dqs_t", "dqs_c", "amp_p", "amp_n", "vref", "vref_load"}
     dropped_cells = {"rx_vref", "rx_term", "rx_dq_front", "rx_clkdiv", "rx_demux"}
     kept = []
     for line in body:
@@ -300,7 +349,7 @@ def lines_subckt():
     if not {"strobe", "clk", "clkb"} <= used:
         raise RunError("rx_lane has no net strobe between the squarer and the gate, or no clk and clkb")
     ports = [port for port in ports if port in used] + ["strobe"]
-    return ports, "\n".join([f".subckt lane_lines {' '.join(ports)}", *kept, ".ends lane_lines"])
+    return ports, "\n".join([f".subckt lane_lines {' '.join(ports)}", *kept_starts(kept), ".ends lane_lines"])
 
 
 @dataclass
@@ -360,7 +409,7 @@ def lines_deck(corner, bias):
     lines.append(f"Xl {' '.join(nets.get(port, port) for port in ports)} lane_lines")
     lines.append(lane_bias_start(bias, "xl"))
     vectors = ["v(strobe)", "v(xl.strobe_delayed)", "v(xl.clk)", "v(xl.clkb)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 {MAX_STEP['lines']:.3g}",
               ngspice.wrdata("lines.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "lines", "\n".join(lines))
     return LinesRun(slots, offset, strobe_on)
@@ -451,14 +500,14 @@ def read_vref(corner, text, node):
 
 # Noise at the CTLE output
 
-def noise_deck(corner, driver_code):
+def noise_deck(corner, bias, driver_code):
     """.noise of the whole lane at its operating point with DQ low, output across the CTLE."""
     vdd = corner.vdd
     codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
     output = f"v(xlane.xfront.{front_out(0)}, xlane.xfront.{front_out(1)})"
     lines = [corner.cells(), ".include " + str(ROOT / "analog" / "rx_dq_front.spice"),
              ".include " + str(ROOT / "analog" / "rx_lane.spice"), *[f".include {path}" for path in corner.farend],
-             ".include " + str(ROOT / "spice" / "lane.sp"),
+             lane_bench(bias),
              "Vdq dq_src 0 dc 0 ac 1", "Vdqs_t dqs_t_src 0 0", f"Vdqs_c dqs_c_src 0 {vdd}", "Vnear1 near1_src 0 0",
              "Vnear2 near2_src 0 0", "Varm arm_src 0 0", "Vclr clr_src 0 0", f"Vbias_en bias_en 0 {vdd}",
              *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
@@ -498,7 +547,7 @@ def characterise(corner, run_name):
     strobe = strobe_deck(corner, bias, driver_code)
     lines = lines_deck(corner, bias)
     vref_node = vref_deck(corner)
-    noise_deck(corner, driver_code)
+    noise_deck(corner, bias, driver_code)
     texts = ngspice.run_decks(corner, ["data", "strobe", "lines", "vref", "noise"])
 
     found = read_data(corner, data) | read_strobe(corner, strobe) | read_lines(corner, lines)

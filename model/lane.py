@@ -29,9 +29,8 @@ def stimulus(corner, pattern, codes, driver_code):
 
 
 def deck(corner, pattern, codes, found, table):
-    parts = [ROOT / "analog" / "rx_dq_front.spice", ROOT / "analog" / "rx_lane.spice", *corner.farend,
-             ROOT / "spice" / "lane.sp"]
-    return "\n".join([corner.cells(), *[f".include {path}" for path in parts],
+    parts = [ROOT / "analog" / "rx_dq_front.spice", ROOT / "analog" / "rx_lane.spice", *corner.farend]
+    return "\n".join([corner.cells(), *[f".include {path}" for path in parts], characterise.lane_bench(found.bias),
                       stimulus(corner, pattern, codes, found.driver_code),
                       characterise.lane_bias_start(found.bias, "xlane"),
                       ".control", f"save {' '.join(SAVED)}", f"tran 2p {pattern.end:.4e} 0 10p",

@@ -151,7 +151,11 @@ def subckt(text, name):
     for index, line in enumerate(lines):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            ports = [word for word in words[2:] if "=" not in word]
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
             body = []
             for inner in lines[index + 1:]:
                 if inner.split()[0].lower() == ".ends":

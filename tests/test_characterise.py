@@ -142,3 +142,50 @@ class CodeTable(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LaneBiasStart(unittest.TestCase):
+    def bias(self, **values):
+        from model.characterise import Bias
+        settled = {"ref_top": 1.2, "amp_out": 1.37, "vbn_raw": 0.9} | values
+        return Bias(["en", "ref_clk", "vbp_ctle", "vbn_dly", "vbp_dly", "vdd", "vss"], list(settled), settled,
+                    {"vbp_ctle": 0.58, "vbn_dly": 0.87, "vbp_dly": 0.44})
+
+    def test_parameters_take_the_corner_values(self):
+        from model.characterise import lane_parameters
+        found = dict(item.split("=") for item in lane_parameters(self.bias(ref_top=1.25)).split())
+        self.assertEqual(set(found), {"bias_ref_top", "bias_amp_out", "bias_vbn_raw", "bias_vbn_dly"})
+        self.assertEqual(float(found["bias_ref_top"]), 1.25)
+        self.assertEqual(float(found["bias_vbn_dly"]), 0.87)
+        self.assertEqual(float(found["bias_vbn_raw"]), 0.9)
+
+    def test_node_missing_from_the_bias_run_fails(self):
+        from model.characterise import lane_parameters
+        from model.ngspice import RunError
+        bias = self.bias()
+        del bias.values["amp_out"]
+        with self.assertRaises(RunError):
+            lane_parameters(bias)
+
+    def test_testbench_lane_gets_them(self):
+        from model.characterise import lane_bench
+        lanes = [line for line in lane_bench(self.bias(vbn_raw=0.95)).split("\n") if line.lower().startswith("xlane")]
+        self.assertEqual(len(lanes), 1)
+        self.assertIn("bias_vbn_raw=0.95", lanes[0])
+        self.assertIn(" rx_lane bias_", lanes[0])
+
+
+class KeptStarts(unittest.TestCase):
+    def test_starts_of_dropped_instances_go(self):
+        from model.characterise import kept_starts
+        kept = ["Xdelay a b vdd vss rx_dqs_delay", "Cw b vss 1f", ".ic v(xdelay.run_b)={vdd} v(xdeskew.held)=0 v(b)=0"]
+        self.assertEqual(kept_starts(kept)[-1], ".ic v(xdelay.run_b)={vdd} v(b)=0")
+
+    def test_line_with_no_start_left_goes(self):
+        from model.characterise import kept_starts
+        self.assertEqual(kept_starts(["Cw b vss 1f", ".ic v(xdeskew.held)=0"]), ["Cw b vss 1f"])
+
+    def test_subcircuit_parameters_are_not_ports(self):
+        from model.ngspice import subckt
+        ports, _ = subckt(".subckt cell a b params: x=1\nR1 a b 1k\n.ends cell", "cell")
+        self.assertEqual(ports, ["a", "b"])
