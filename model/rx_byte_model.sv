@@ -22,10 +22,14 @@ module rx_byte_model (
 );
 
   localparam int Bits = 8;
-  localparam int History = 64;
+  localparam int History = 16;   // a step response spans 8 UI, so 16 transitions a line is ample
   localparam int MaxSteps = 8192;
+  localparam int MaxOwed = 16384;
+  localparam real OwedPs = 1.0;
   localparam int Kinds = 6;
   localparam real ClockGapNs = 25.0;
+  localparam int NormalBits = 12;
+  localparam real VrefSettledTaus = 20.0;
 
   // step response kinds: own, lower neighbour, upper neighbour, each rising and falling
   localparam int OwnRise = 0, OwnFall = 1, BelowRise = 2, BelowFall = 3, AboveRise = 4, AboveFall = 5;
@@ -36,6 +40,8 @@ module rx_byte_model (
   int  vref_char_code, step_count;
   real step_table [0:Kinds*MaxSteps-1];
   real step_final [0:Kinds-1];
+  real owed [0:Kinds*MaxOwed-1];
+  real owed_per_ns, owed_span_ns, high_share [0:Kinds-1];
   real vref_table [0:63];
   real dqs_rise_ps [0:63];
   real dqs_fall_ps [0:63];
@@ -47,6 +53,10 @@ module rx_byte_model (
   real skew_ps [0:Bits-1];
   real strobe_offset_ps = 0.0;
   int unsigned random_state = 32'h1234_5678;
+  real spare_gaussian;
+  bit  spare_ready = 1'b0;
+  int unsigned draw_state = 1;
+  real normal_table [0:(1 << NormalBits)-1];
   real offset_a_v [0:Bits-1];
   real offset_b_v [0:Bits-1];
 
@@ -75,41 +85,61 @@ module rx_byte_model (
   real  ref_run_start_ns = 0.0;
 
   // Random numbers
+  //
+  // Functions and tasks here are static because Icarus builds a frame for every call of an automatic
+  // one. None of them waits or recurses.
 
-  function automatic real uniform();
+  function real uniform();
     random_state = random_state ^ (random_state << 13);
     random_state = random_state ^ (random_state >> 17);
     random_state = random_state ^ (random_state << 5);
     return (real'(random_state) + 0.5) / 4294967296.0;
   endfunction
 
-  function automatic real gaussian();
-    real first, second;
-    first = uniform();
-    second = uniform();
-    return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+  // Box-Muller gives two normal numbers a draw; the second is kept for the next call.
+  function real gaussian();
+    real radius, angle;
+    if (spare_ready) begin
+      spare_ready = 1'b0;
+      return spare_gaussian;
+    end
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    angle = 6.283185307179586 * uniform();
+    spare_gaussian = radius * $sin(angle);
+    spare_ready = 1'b1;
+    return radius * $cos(angle);
   endfunction
 
-  task automatic set_seed(input int seed);
+  // Noise and jitter draw from a table of normal numbers made at each seed, picked by a linear
+  // congruential step. The table costs a few statements a draw, where Box-Muller costs tens.
+  function real normal();
+    draw_state = draw_state * 32'd1664525 + 32'd1013904223;
+    return normal_table[draw_state >> (32 - NormalBits)];
+  endfunction
+
+  task set_seed(input int seed);
     random_state = 32'h9E37_79B9 ^ seed;
     if (random_state == 0) random_state = 1;
+    spare_ready = 1'b0;
+    for (int index = 0; index < (1 << NormalBits); index++) normal_table[index] = gaussian();
+    draw_state = random_state;
     for (int bit_index = 0; bit_index < Bits; bit_index++) begin
       offset_a_v[bit_index] = 1.0e-3 * offset_sigma_mv * gaussian();
       offset_b_v[bit_index] = 1.0e-3 * offset_sigma_mv * gaussian();
     end
   endtask
 
-  task automatic set_skew(input int bit_index, input real ps);
+  task set_skew(input int bit_index, input real ps);
     if (bit_index < 0 || bit_index >= Bits) $fatal(1, "rx_byte_model: no bit %0d", bit_index);
     if (ps < -unit_ps || ps > unit_ps) $fatal(1, "rx_byte_model: skew %0.1f ps is more than a UI", ps);
     skew_ps[bit_index] = ps;
   endtask
 
-  task automatic set_strobe_offset(input real ps);
+  task set_strobe_offset(input real ps);
     strobe_offset_ps = ps;
   endtask
 
-  task automatic set_divider_start(input bit high);
+  task set_divider_start(input bit high);
     for (int bit_index = 0; bit_index < Bits; bit_index++) begin
       div4[bit_index] = high;
       div2[bit_index] = 1'b1;
@@ -119,7 +149,7 @@ module rx_byte_model (
 
   // Parameter file
 
-  task automatic store(input logic [8*40-1:0] name, input int index, input int count, input real value);
+  task store(input logic [8*40-1:0] name, input int index, input int count, input real value);
     if (name == "unit_ps") unit_ps = value;
     else if (name == "step_ps") step_ps = value;
     else if (name == "out_low_v") out_low_v = value;
@@ -148,7 +178,7 @@ module rx_byte_model (
     else if (name == "step_above_fall") store_step(AboveFall, index, count, value);
   endtask
 
-  task automatic store_step(input int kind, input int index, input int count, input real value);
+  task store_step(input int kind, input int index, input int count, input real value);
     if (count > MaxSteps) $fatal(1, "rx_byte_model: %0d points a step response, at most %0d", count, MaxSteps);
     if (index == 0 && kind != OwnRise && count != step_count)
       $fatal(1, "rx_byte_model: step responses of %0d and %0d points", step_count, count);
@@ -157,7 +187,7 @@ module rx_byte_model (
     if (index == count - 1) step_final[kind] = value;
   endtask
 
-  function automatic int expected_count(input logic [8*40-1:0] name);
+  function int expected_count(input logic [8*40-1:0] name);
     if (name == "vref_v" || name == "dqs_rise_ps" || name == "dqs_fall_ps") return 64;
     if (name == "deskew_rise_ps" || name == "deskew_fall_ps") return 32;
     if (name == "step_dq_rise" || name == "step_dq_fall" || name == "step_below_rise" || name == "step_below_fall"
@@ -165,7 +195,7 @@ module rx_byte_model (
     return 1;
   endfunction
 
-  task automatic load(input string file);
+  task load(input string file);
     int handle, count, status, found;
     logic [8*40-1:0] name;
     logic [8*400-1:0] line;
@@ -191,6 +221,7 @@ module rx_byte_model (
     end
     $fclose(handle);
     check_parameters(file);
+    prepare_steps();
     vref_from = vref_table[vref_code];
     vref_to = vref_from;
     vref_changed_ns = $realtime;
@@ -199,7 +230,7 @@ module rx_byte_model (
   endtask
 
   // Input guards: the tables must be monotonic and every figure present.
-  task automatic check_parameters(input string file);
+  task check_parameters(input string file);
     if (!(unit_ps > 0.0 && step_ps > 0.0 && step_count >= 2 && vref_tau_ns > 0.0 && wclk_ps > 0.0))
       $fatal(1, "rx_byte_model: %s lacks a figure (unit, step, tau or write clock delay)", file);
     for (int code = 1; code < 64; code++) begin
@@ -212,6 +243,32 @@ module rx_byte_model (
       if (!(deskew_rise_ps[code] > deskew_rise_ps[code - 1] && deskew_fall_ps[code] > deskew_fall_ps[code - 1]))
         $fatal(1, "rx_byte_model: deskew table not monotonic at code %0d", code);
   endtask
+
+  // What a transition still owes to its settled level, against its age on a 1 ps grid. A sample rounds
+  // the age to that grid, so the CTLE output needs no interpolation at run time.
+  task prepare_steps();
+    int count;
+    count = $rtoi(step_ps * (step_count - 1) / OwedPs);
+    if (count >= MaxOwed) $fatal(1, "rx_byte_model: step responses of %0.1f ns are too long", 1.0e-3 * step_ps * step_count);
+    owed_per_ns = 1.0e3 / OwedPs;
+    owed_span_ns = 1.0e-3 * OwedPs * count;
+    for (int kind = 0; kind < Kinds; kind++) begin
+      for (int index = 0; index <= count; index++)
+        owed[kind * MaxOwed + index] = step_at(kind, OwedPs * index) - step_final[kind];
+      high_share[kind] = kind % 2 == 0 ? 0.5 * (step_final[kind] - step_final[kind + 1]) : 0.0;
+    end
+  endtask
+
+  function real step_at(input int kind, input real ps);
+    real position, fraction;
+    int index;
+    if (ps <= 0.0) return 0.0;
+    position = ps / step_ps;
+    index = $rtoi(position);
+    if (index >= step_count - 1) return step_final[kind];
+    fraction = position - index;
+    return (1.0 - fraction) * step_table[kind * MaxSteps + index] + fraction * step_table[kind * MaxSteps + index + 1];
+  endfunction
 
   // DQ transitions
 
@@ -241,7 +298,7 @@ module rx_byte_model (
         if ($isunknown(dram_dq[bit_index])) begin
           if (loaded) $error("rx_byte_model: dram_dq[%0d] is unknown at %0.3f ns", bit_index, $realtime);
         end else if (dram_dq[bit_index] != dq_level[bit_index]) begin
-          history_head[bit_index] = (history_head[bit_index] + 1) % History;
+          history_head[bit_index] = (history_head[bit_index] + 1) & (History - 1);
           history_time[bit_index * History + history_head[bit_index]] = $realtime + 1.0e-3 * skew_ps[bit_index];
           history_rise[bit_index * History + history_head[bit_index]] = dram_dq[bit_index];
           if (history_count[bit_index] < History) history_count[bit_index]++;
@@ -254,34 +311,23 @@ module rx_byte_model (
 
   // CTLE output: sum of step responses
 
-  function automatic real step_at(input int kind, input real ps);
-    real position, fraction;
-    int index;
-    if (ps <= 0.0) return 0.0;
-    position = ps / step_ps;
-    index = int'($floor(position));
-    if (index >= step_count - 1) return step_final[kind];
-    fraction = position - index;
-    return (1.0 - fraction) * step_table[kind * MaxSteps + index] + fraction * step_table[kind * MaxSteps + index + 1];
-  endfunction
-
-  // One line's share: its settled level, plus what its recent transitions still owe to that level.
-  function automatic real line_share(input int line, input int rise_kind, input real now_ns);
-    real total, age_ps, length_ps;
-    int slot;
-    total = dq_level[line] ? 0.5 * (step_final[rise_kind] - step_final[rise_kind + 1]) : 0.0;
-    length_ps = step_ps * (step_count - 1);
+  // One line's share: its settled level, plus what its recent transitions still owe to that level. A
+  // transition that the skew places after the sample owes its whole swing back.
+  function real line_share(input int line, input int rise_kind, input real now_ns);
+    real total, age_ns;
+    total = dq_level[line] ? high_share[rise_kind] : 0.0;
     for (int back = 0; back < history_count[line]; back++) begin
-      slot = line * History + (history_head[line] - back + History) % History;
-      age_ps = 1.0e3 * (now_ns - history_time[slot]);
-      if (age_ps >= length_ps) break;
-      if (history_rise[slot]) total += step_at(rise_kind, age_ps) - step_final[rise_kind];
-      else total += step_at(rise_kind + 1, age_ps) - step_final[rise_kind + 1];
+      age_ns = now_ns - history_time[line * History + ((history_head[line] - back) & (History - 1))];
+      if (age_ns >= owed_span_ns) break;
+      total += age_ns > 0.0
+        ? owed[(rise_kind + !history_rise[line * History + ((history_head[line] - back) & (History - 1))]) * MaxOwed
+               + $rtoi(age_ns * owed_per_ns + 0.5)]
+        : -step_final[rise_kind + !history_rise[line * History + ((history_head[line] - back) & (History - 1))]];
     end
     return total;
   endfunction
 
-  function automatic real ctle_out(input int bit_index);
+  function real ctle_out(input int bit_index);
     real now_ns, total;
     now_ns = $realtime;
     total = out_low_v + line_share(bit_index, OwnRise, now_ns);
@@ -292,7 +338,8 @@ module rx_byte_model (
 
   // VREF of the code, through its filter
 
-  function automatic real vref_now();
+  function real vref_now();
+    if ($realtime - vref_changed_ns > VrefSettledTaus * vref_tau_ns) return vref_to;
     return vref_to + (vref_from - vref_to) * $exp(-($realtime - vref_changed_ns) / vref_tau_ns);
   endfunction
 
@@ -308,10 +355,10 @@ module rx_byte_model (
   end
 
   // Slicer input: CTLE output less the VREF change from the characterised code, noise and offset.
-  function automatic bit slice(input int bit_index, input bit odd);
+  function bit slice(input int bit_index, input bit odd);
     real level;
     level = ctle_out(bit_index) - vref_gain * (vref_now() - vref_table[vref_char_code])
-            + 1.0e-3 * noise_mv * gaussian() - (odd ? offset_b_v[bit_index] : offset_a_v[bit_index]);
+            + 1.0e-3 * noise_mv * normal() - (odd ? offset_b_v[bit_index] : offset_a_v[bit_index]);
     return level > 0.0;
   endfunction
 
@@ -324,7 +371,7 @@ module rx_byte_model (
 
   always @(posedge bias_en) ref_run_start_ns = $realtime;
 
-  function automatic bit lines_alive();
+  function bit lines_alive();
     return bias_en === 1'b1 && $realtime - last_ref_ns <= ClockGapNs
            && $realtime - ref_run_start_ns >= bias_settle_ns;
   endfunction
@@ -347,14 +394,14 @@ module rx_byte_model (
 
   // Lines and deskew, one copy of the strobe a bit
 
-  function automatic real line_delay_ns(input int bit_index, input logic level);
+  function real line_delay_ns(input int bit_index, input logic level);
     int deskew;
     deskew = deskew_code[5 * bit_index +: 5];
     if (level)
       return 1.0e-3 * (strobe_rise_ps - gate_rise_ps + dqs_rise_ps[dqs_code] + deskew_rise_ps[deskew]
-                       + strobe_offset_ps + jitter_ps * gaussian());
+                       + strobe_offset_ps + jitter_ps * normal());
     return 1.0e-3 * (strobe_fall_ps - gate_fall_ps + dqs_fall_ps[dqs_code] + deskew_fall_ps[deskew]
-                     + strobe_offset_ps + jitter_ps * gaussian());
+                     + strobe_offset_ps + jitter_ps * normal());
   endfunction
 
   // The step responses hold for the termination they were measured with, every leg on.
@@ -400,7 +447,7 @@ module rx_byte_model (
   // (1,0), (1,1), (0,0) or (0,1). It takes slicer A's sample of that edge and slicer B's of the
   // falling edge into slots 2w and 2w+1, and the output latches follow while window 3 is open.
 
-  function automatic int window(input int bit_index);
+  function int window(input int bit_index);
     case ({div4[bit_index], div2[bit_index]})
       2'b10: return 0;
       2'b11: return 1;
@@ -409,7 +456,7 @@ module rx_byte_model (
     endcase
   endfunction
 
-  task automatic clock_edge(input int bit_index, input logic level);
+  task clock_edge(input int bit_index, input logic level);
     logic next4;
     clk[bit_index] = level;
     if (level) begin
