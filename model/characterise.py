@@ -16,7 +16,7 @@ WINDOW = 4 * PERIOD
 SLOT = 4 * PERIOD
 BIAS_RUN = 2e-6
 DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "noise")
-MAX_STEP = {"data": 20e-12, "strobe": 10e-12, "lines": 10e-12}
+MAX_STEP = {"data": 20e-12, "strobe": 10e-12, "lines": 25e-12}
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
 
 # Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random
