@@ -3,6 +3,7 @@
 import numpy as np
 
 from model import characterise, measure, ngspice, training
+from model.measure import MeasureError
 from model.ngspice import ROOT, RunError
 from model.stimulus import (EDGE, LOGIC_EDGE, SEED_NEAR1, SEED_NEAR2, SKEW, UNIT, Pattern, code_sources,
                             driver_sources, levels_to_points, pwl)
@@ -70,13 +71,41 @@ def run_model(corner, params_path, pattern, codes, settle_ns):
     if code != 0:
         raise RunError(f"the model's lane bench failed; see {corner.folder / 'model_lane.log'}")
     samples = np.loadtxt(corner.folder / "model_samples.txt", ndmin=2)
-    edges = np.loadtxt(corner.folder / "model_edges.txt", ndmin=1)
+    edges = np.loadtxt(corner.folder / "model_edges.txt", ndmin=2)
     groups = np.loadtxt(corner.folder / "model_groups.txt", ndmin=2)
-    if samples.shape[1] != 2 or groups.shape[1] != 9:
+    if samples.shape[1] != 2 or edges.shape[1] != 2 or groups.shape[1] != 9:
         raise RunError("the model's lane bench wrote garbled tables")
     shift = 1e9 * start
-    return {"time": (samples[:, 0] - shift) * 1e-9, "signal": samples[:, 1], "edges": (edges - shift) * 1e-9,
-            "group_times": (groups[:, 0] - shift) * 1e-9, "groups": groups[:, 1:].astype(int).tolist()}
+    times = (edges[:, 0] - shift) * 1e-9
+    return {"time": (samples[:, 0] - shift) * 1e-9, "signal": samples[:, 1], "edges": times[edges[:, 1] == 1],
+            "falls": times[edges[:, 1] == 0], "group_times": (groups[:, 0] - shift) * 1e-9,
+            "groups": groups[:, 1:].astype(int).tolist()}
+
+
+def strobe_pairing(pattern, clock, writes, longest):
+    """Strobe pulses of each burst paired by count from the burst's end, and the write edges they make.
+
+    clock is (rises, falls) of the slicer clock and writes the write clock rises. Returns the pulses lost
+    and extra, the write edges missing, extra or made by the wrong sent edge, and the delay from each
+    steady pulse sent to its clock rise in the last burst.
+    """
+    lost = extra = faults = 0
+    delays = np.array([])
+    for index in range(len(pattern.bursts)):
+        sent = (np.array(pattern.strobe_launches(index)), np.array(pattern.strobe_launches(index, rising=False)))
+        window = (sent[0][0], sent[0][-1] + longest)
+        inside = (clock[0] > window[0]) & (clock[0] < window[1])
+        falls = np.array([clock[1][clock[1] > rise][0] if np.any(clock[1] > rise) else np.nan
+                          for rise in clock[0][inside]])
+        pairs = measure.pair_strobe(sent, sent, (clock[0][inside], falls), UNIT)
+        lost, extra = lost + pairs["lost"], extra + pairs["extra"]
+        burst_writes = writes[(writes > window[0]) & (writes < window[1] + UNIT)]
+        faults += measure.write_faults(burst_writes, pairs["clock"], pairs["sent_index"], UNIT,
+                                       len(range(2, sent[0].size, 4)))[0]
+        delays = pairs["rise"][1:]
+    if not delays.size:
+        raise MeasureError("no strobe pulse of the last burst reached the slicer clock")
+    return {"lost": lost, "extra": extra, "faults": faults, "path": float(np.median(delays))}
 
 
 # The lane
@@ -126,9 +155,11 @@ def lane(corner, found, trained, name="lane", pattern=None):
     lane_rises = inside(clock)
     lane_falls = inside(measure.crossings(time, table["v(xlane.clkb)"], half, True))
     model_rises = inside(model["edges"])
-    launches = np.array(pattern.strobe_launches(len(pattern.bursts) - 1))
-    lane_path = measure.strobe_delay(launches, clock, UNIT)
-    model_path = measure.strobe_delay(launches, model["edges"], UNIT)
+    parameters = found.parameters
+    longest = 1e-12 * (parameters["strobe_rise_ps"] + parameters["dqs_rise_ps"][-1] + parameters["deskew_rise_ps"][-1]) + 2 * UNIT
+    lane_pairs = strobe_pairing(pattern, measure.pulses(time, table["v(xlane.clk)"], half, 0.3 * corner.vdd),
+                                measure.transitions(time, table["v(wclk)"], half, 0.3 * corner.vdd)[0], longest)
+    model_pairs = strobe_pairing(pattern, (model["edges"], model["falls"]), np.array(model["group_times"]), longest)
 
     burst_time = len(burst_bits) * UNIT
     energy = measure.energy_per_bit(time, -table["i(vdd_rx)"], corner.vdd, start, start + burst_time, len(burst_bits))
@@ -148,7 +179,9 @@ def lane(corner, found, trained, name="lane", pattern=None):
         "clk_offset_ui": measure.placement(lane_rises, best, UNIT),
         "clkb_offset_ui": measure.placement(lane_falls, best + UNIT, UNIT),
         "model_clk_offset_ui": measure.placement(model_rises, best, UNIT),
-        "lane_strobe_path_ps": lane_path * 1e12, "model_strobe_path_ps": model_path * 1e12,
+        "lane_strobe_path_ps": lane_pairs["path"] * 1e12, "model_strobe_path_ps": model_pairs["path"] * 1e12,
+        "pulses_lost": lane_pairs["lost"], "pulses_extra": lane_pairs["extra"], "write_faults": lane_pairs["faults"],
+        "model_pulses_lost": model_pairs["lost"], "model_write_faults": model_pairs["faults"],
         "model_errors": model_errors, "vref_code": codes["vref_code"], "dqs_code": codes["dqs_code"],
         "deskew_code": codes["deskew_code"], "slip": codes["slip"], "data_delay_ps": delay * 1e12,
         "code_pu": found.driver_code[0], "code_pd": found.driver_code[1], "bits_simulated": simulated,

@@ -51,11 +51,11 @@ def driver_sources(driver_code, vdd):
 
 
 class Pattern:
-    """The read sequence: an isolated BL16 burst, an idle gap, then eight seamless BL16 bursts."""
+    """The read sequence: an isolated BL16 burst, an idle gap, then seven seamless BL16 bursts (128 bits)."""
 
     # The gap is the shortest that lets the arm drop 6 ns after the postamble, the clear pulse and the new arm
     # all fall while the strobe is undriven.
-    def __init__(self, lengths=(16, 128), first=6.5e-9, gap_units=23, tail=5e-9):
+    def __init__(self, lengths=(16, 112), first=6.5e-9, gap_units=23, tail=5e-9):
         stream = measure.prbs7(sum(lengths), SEED_DQ)
         self.bursts, start, used = [], first, 0
         for length in lengths:

@@ -23,7 +23,7 @@ module tb_lane_model;
 
   int edges_file, groups_file;
 
-  always @(posedge dut.clk[bit_index]) $fwrite(edges_file, "%.6f\n", $realtime);
+  always @(dut.clk[bit_index]) $fwrite(edges_file, "%.6f %0d\n", $realtime, dut.clk[bit_index]);
 
   always @(posedge wclk[bit_index]) begin
     $fwrite(groups_file, "%.6f", $realtime);

@@ -127,3 +127,47 @@ class Codes(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StrobePairing(unittest.TestCase):
+    delay = 2.7e-9
+
+    def setUp(self):
+        from model.stimulus import Pattern
+        self.pattern = Pattern(lengths=(16, 32))
+
+    def clock(self, drop_first=False, late_writes=False):
+        rises, falls, writes = [], [], []
+        for index in range(len(self.pattern.bursts)):
+            sent = np.array(self.pattern.strobe_launches(index)) + self.delay
+            sent_falls = np.array(self.pattern.strobe_launches(index, rising=False)) + self.delay
+            kept = slice(1, None) if drop_first else slice(None)
+            rises += list(sent[kept])
+            falls += list(sent_falls[kept])
+            writes += list(sent[2 + int(late_writes)::4][:len(range(2, sent.size, 4))] + 0.3e-9)
+        return (np.array(rises), np.array(falls)), np.array(writes)
+
+    def test_clean(self):
+        from model.lane import strobe_pairing
+        clock, writes = self.clock()
+        found = strobe_pairing(self.pattern, clock, writes, 5e-9)
+        self.assertEqual((found["lost"], found["extra"], found["faults"]), (0, 0, 0))
+        self.assertAlmostEqual(found["path"], self.delay, delta=1e-15)
+
+    def test_first_pulse_lost_keeps_the_delay(self):
+        from model.lane import strobe_pairing
+        clock, writes = self.clock(drop_first=True)
+        found = strobe_pairing(self.pattern, clock, writes, 5e-9)
+        self.assertEqual(found["lost"], 2)
+        self.assertAlmostEqual(found["path"], self.delay, delta=1e-15)
+
+    def test_writes_one_strobe_edge_late_are_faults(self):
+        from model.lane import strobe_pairing
+        clock, writes = self.clock(late_writes=True)
+        self.assertGreater(strobe_pairing(self.pattern, clock, writes, 5e-9)["faults"], 0)
+
+    def test_no_clock_fails(self):
+        from model.lane import strobe_pairing
+        _, writes = self.clock()
+        with self.assertRaises(MeasureError):
+            strobe_pairing(self.pattern, (np.array([]), np.array([])), writes, 5e-9)
