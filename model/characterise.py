@@ -16,7 +16,16 @@ WINDOW = 4 * PERIOD
 SLOT = 4 * PERIOD
 BIAS_RUN = 2e-6
 DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "noise")
-MAX_STEP = {"data": 20e-12, "strobe": 10e-12, "lines": 25e-12}
+# Step control of the transient decks: the longest step, ngspice's truncation-error factor (7 is its
+# default) and whether the KLU solver is used.
+STEP_CONTROL = {"data": (20e-12, 7, False), "strobe": (10e-12, 7, False), "lines": (10e-12, 7, False),
+        "lane": (10e-12, 7, False)}
+
+
+def transient(deck, stop):
+    """The .options line and the control block's tran line of a transient deck under its step control."""
+    longest, trtol, klu = STEP_CONTROL[deck]
+    return f".options trtol={trtol:g}{' klu' if klu else ''}", f"tran 2p {stop:.4e} 0 {longest:.3g}"
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
 
 # Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random
@@ -33,6 +42,35 @@ def lane_text():
 
 def front_text():
     return (ROOT / "analog" / "rx_dq_front.spice").read_text()
+
+
+SUPPLIES = {"vdd", "vss", "0"}
+
+
+def without_floating_loads(kept, ports):
+    """kept less the capacitors and gate loads left on nets that nothing else holds at DC.
+
+    Cutting a block out of a subcircuit can leave its wire cap or a lumped gate load on a net of its
+    own, which makes the operating point singular.
+    """
+    def dc_nodes(line):
+        nodes = ngspice.instance_nodes(line)
+        model = [word for word in line.split() if "=" not in word][-1].lower() if line[0].lower() == "x" else ""
+        if line[0].lower() == "c" or "__cap" in model:
+            return []
+        if "fet" in model:
+            return [nodes[0], nodes[2], nodes[3]]
+        return nodes
+
+    while True:
+        held = set(ports) | SUPPLIES
+        for line in kept:
+            if not line.startswith("."):
+                held |= set(dc_nodes(line))
+        floating = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)} - held
+        if not floating:
+            return kept
+        kept = [line for line in kept if line.startswith(".") or not floating & set(ngspice.instance_nodes(line))]
 
 
 def kept_starts(kept):
@@ -169,6 +207,7 @@ def front_subckt():
     """rx_lane without its strobe path: pads, termination, VREF, bias and the DQ front, the slicer clocks as ports."""
     ports, body = ngspice.subckt(lane_text(), "rx_lane")
     kept = [line for line in body if line.startswith(".") or not STROBE_NETS & set(ngspice.instance_nodes(line))]
+    kept = without_floating_loads(kept, ports)
     used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
     if not {"clk", "clkb", "vref"} <= used:
         raise RunError("the lane's front has no clk, clkb or vref")
@@ -227,7 +266,8 @@ def data_deck(corner, bias, driver_code):
              f"Xlane {' '.join({'vdd': 'vdd_rx', 'vss': '0', 'dq': 'dq_pad'}.get(port, port) for port in ports)} lane_front",
              lane_bias_start(bias, "xlane")]
     vectors = ["v(dq_pad)", "v(xlane.xfront.outp)", "v(xlane.xfront.outn)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 {MAX_STEP['data']:.3g}",
+    options, tran = transient("data", stop)
+    lines += [options, ".control", f"save {' '.join(vectors)}", tran,
               ngspice.wrdata("data.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "data", "\n".join(lines))
     return DataRun(launches, first)
@@ -292,7 +332,8 @@ def strobe_deck(corner, bias, driver_code):
              f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
              lane_bias_start(bias, "xlane")]
     vectors = ["v(dqs_t_pad)", "v(dqs_c_pad)", "v(xlane.strobe)", "v(xlane.clk)", "v(xlane.clkb)", "v(wclk)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 {MAX_STEP['strobe']:.3g}",
+    options, tran = transient("strobe", stop)
+    lines += [options, ".control", f"save {' '.join(vectors)}", tran,
               ngspice.wrdata("strobe.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "strobe", "\n".join(lines))
     return StrobeRun(rises, start)
@@ -334,7 +375,7 @@ def lines_subckt():
     code, and the strobe deck measures the whole path at codes 0 and 0.
     """
     ports, body = ngspice.subckt(lane_text(), "rx_lane")
-    dropped_nets = {"dqs_t", "dqs_c", "amp_p", "amp_n", "vref", "vref_load"}
+    dropped_nets = {"dqs_t", "dqs_c", "amp_p", "amp_n", "vref"}
     dropped_cells = {"rx_vref", "rx_term", "rx_dq_front", "rx_clkdiv", "rx_demux"}
     kept = []
     for line in body:
@@ -345,6 +386,7 @@ def lines_subckt():
         cell = line.split()[-1].lower() if line[0].lower() == "x" else ""
         if not (nodes & dropped_nets or cell in dropped_cells):
             kept.append(line)
+    kept = without_floating_loads(kept, ports)
     used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
     if not {"strobe", "clk", "clkb"} <= used:
         raise RunError("rx_lane has no net strobe between the squarer and the gate, or no clk and clkb")
@@ -409,7 +451,8 @@ def lines_deck(corner, bias):
     lines.append(f"Xl {' '.join(nets.get(port, port) for port in ports)} lane_lines")
     lines.append(lane_bias_start(bias, "xl"))
     vectors = ["v(strobe)", "v(xl.strobe_delayed)", "v(xl.clk)", "v(xl.clkb)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 {MAX_STEP['lines']:.3g}",
+    options, tran = transient("lines", stop)
+    lines += [options, ".control", f"save {' '.join(vectors)}", tran,
               ngspice.wrdata("lines.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "lines", "\n".join(lines))
     return LinesRun(slots, offset, strobe_on)
@@ -500,17 +543,22 @@ def read_vref(corner, text, node):
 
 # Noise at the CTLE output
 
-def noise_deck(corner, bias, driver_code):
-    """.noise of the whole lane at its operating point with DQ low, output across the CTLE."""
+def noise_deck(corner, driver_code):
+    """.noise of the lane's front at its operating point with DQ low, output across the CTLE.
+
+    The strobe path adds no noise source at the CTLE output, so it is left out, and the slicer clocks
+    are held with clk low.
+    """
     vdd = corner.vdd
+    ports, text = front_subckt()
     codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
     output = f"v(xlane.xfront.{front_out(0)}, xlane.xfront.{front_out(1)})"
-    lines = [corner.cells(), ".include " + str(ROOT / "analog" / "rx_dq_front.spice"),
-             ".include " + str(ROOT / "analog" / "rx_lane.spice"), *[f".include {path}" for path in corner.farend],
-             lane_bench(bias),
-             "Vdq dq_src 0 dc 0 ac 1", "Vdqs_t dqs_t_src 0 0", f"Vdqs_c dqs_c_src 0 {vdd}", "Vnear1 near1_src 0 0",
-             "Vnear2 near2_src 0 0", "Varm arm_src 0 0", "Vclr clr_src 0 0", f"Vbias_en bias_en 0 {vdd}",
+    lines = [corner.cells("rx_dq_front"), *[f".include {path}" for path in corner.farend], text,
+             *far_end_for_data(),
+             "Vdq dq_src 0 dc 0 ac 1", "Vnear1 near1_src 0 0", "Vnear2 near2_src 0 0", "Vclock clk 0 0",
+             f"Vclockb clkb 0 {vdd}", f"Vbias_en bias_en 0 {vdd}",
              *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
+             f"Xlane {' '.join({'vdd': 'vdd_rx', 'vss': '0', 'dq': 'dq_pad'}.get(port, port) for port in ports)} lane_front",
              ".options sparse", ".control", f"noise {output} Vdq dec 20 1e6 2e10", "setplot noise1",
              ngspice.wrdata("noise.txt", ["onoise_spectrum"]), ".endc"]
     ngspice.write_deck(corner, "noise", "\n".join(lines))
@@ -547,7 +595,7 @@ def characterise(corner, run_name):
     strobe = strobe_deck(corner, bias, driver_code)
     lines = lines_deck(corner, bias)
     vref_node = vref_deck(corner)
-    noise_deck(corner, bias, driver_code)
+    noise_deck(corner, driver_code)
     texts = ngspice.run_decks(corner, ["data", "strobe", "lines", "vref", "noise"])
 
     found = read_data(corner, data) | read_strobe(corner, strobe) | read_lines(corner, lines)

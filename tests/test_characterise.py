@@ -189,3 +189,18 @@ class KeptStarts(unittest.TestCase):
         from model.ngspice import subckt
         ports, _ = subckt(".subckt cell a b params: x=1\nR1 a b 1k\n.ends cell", "cell")
         self.assertEqual(ports, ["a", "b"])
+
+
+class FloatingLoads(unittest.TestCase):
+    def test_cap_and_gate_on_a_cut_net_go(self):
+        from model.characterise import without_floating_loads
+        kept = ["XCload cut vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=28",
+                "XMload vdd cut vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.2 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06",
+                "Cw_held held vss 6f", "Rheld a held 1k", ".ic v(held)=0"]
+        self.assertEqual(without_floating_loads(kept, ["a"]), kept[2:])
+
+    def test_net_held_by_a_drain_stays(self):
+        from model.characterise import without_floating_loads
+        kept = ["XMdrive out a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                "Cw out vss 6f"]
+        self.assertEqual(without_floating_loads(kept, ["a"]), kept)
