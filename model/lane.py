@@ -31,11 +31,11 @@ def stimulus(corner, pattern, codes, driver_code):
 
 def deck(corner, pattern, codes, found, table):
     parts = [ROOT / "analog" / "rx_dq_front.spice", ROOT / "analog" / "rx_lane.spice", *corner.farend]
+    options, tran = characterise.transient("lane", pattern.end)
     return "\n".join([corner.cells(), *[f".include {path}" for path in parts], characterise.lane_bench(found.bias),
                       stimulus(corner, pattern, codes, found.driver_code),
                       characterise.lane_bias_start(found.bias, "xlane"),
-                      ".control", f"save {' '.join(SAVED)}", f"tran 2p {pattern.end:.4e} 0 10p",
-                      ngspice.wrdata(table, SAVED), ".endc"])
+                      options, ".control", f"save {' '.join(SAVED)}", tran, ngspice.wrdata(table, SAVED), ".endc"])
 
 
 # Model on the lane's pattern
@@ -59,11 +59,13 @@ def model_events(pattern, start):
     return "\n".join(f"{1e9 * (start + time):.6f} {signal} {level}" for time, signal, level in events) + "\n"
 
 
-def run_model(corner, params_path, pattern, codes, settle_ns):
-    """The model on the lane's pattern and codes: CTLE output of its bit, its clock edges and its groups."""
+def run_model(corner, params_path, pattern, codes, settle_ns, instants):
+    """The model on the lane's pattern and codes: CTLE output of its bit at the given instants, its clock edges
+    and its groups."""
     start = 10e-9 * np.ceil((settle_ns + 100) / 10)
     (corner.folder / "model_events.txt").write_text(model_events(pattern, start))
-    arguments = [f"+params={params_path}", "+events=model_events.txt", f"+start={1e9 * start:.3f}",
+    (corner.folder / "model_instants.txt").write_text("".join(f"{1e9 * (start + when):.6f}\n" for when in instants))
+    arguments = [f"+params={params_path}", "+events=model_events.txt", "+instants=model_instants.txt",
                  f"+stop={1e9 * (start + pattern.end):.3f}", f"+vref={codes['vref_code']}",
                  f"+dqs={codes['dqs_code']}", f"+deskew={codes['deskew_code']}", f"+bit={MODEL_BIT}"]
     code, _ = training.icarus(corner, "model_lane", [ROOT / "model" / "tb_lane_model.sv", training.MODEL],
@@ -116,7 +118,19 @@ def lane(corner, found, trained, name="lane", pattern=None):
     ngspice.ngspice(corner, name, deck(corner, pattern, codes, found, f"{name}.txt"))
     table = ngspice.read_table(corner.folder / f"{name}.txt")
     time, half = table["time"], corner.vdd / 2
-    model = run_model(corner, corner.folder / "params.txt", pattern, codes, found.parameters["bias_settle_ns"])
+
+    # bit centres of the eye at the CTLE output, over both bursts
+    signal = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
+    start, burst_bits = pattern.bursts[-1]
+    delay = measure.data_delay(time, signal, measure.transition_launches(start, burst_bits, UNIT, SKEW), 4e-9)
+    centers, eye_bits = [], []
+    for burst_start, burst_bits in pattern.bursts:
+        centers.append(burst_start + SKEW + delay + (np.arange(1, len(burst_bits)) + 0.5) * UNIT)
+        eye_bits.append(burst_bits[1:])
+    centers, eye_bits = np.concatenate(centers), np.concatenate(eye_bits)
+    instants = np.unique((centers[:, None] + measure.eye_offsets(UNIT)[None, :]).ravel())
+    model = run_model(corner, corner.folder / "params.txt", pattern, codes, found.parameters["bias_settle_ns"],
+                      instants)
 
     # every bit sent, at the FIFO of the lane and of the model
     errors = bits = missing = unsteady = model_errors = 0
@@ -133,17 +147,9 @@ def lane(corner, found, trained, name="lane", pattern=None):
         inside = [group for when, group in zip(model["group_times"], model["groups"]) if window[0] < when < window[1]]
         model_errors += measure.compare_read(sent, inside, codes["slip"])[0]
 
-    # eye at the CTLE output over both bursts at the best phase, transistors and model
-    signal = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
-    start, burst_bits = pattern.bursts[-1]
-    delay = measure.data_delay(time, signal, measure.transition_launches(start, burst_bits, UNIT, SKEW), 4e-9)
-    centers, sent = [], []
-    for burst_start, burst_bits in pattern.bursts:
-        centers.append(burst_start + SKEW + delay + (np.arange(1, len(burst_bits)) + 0.5) * UNIT)
-        sent.append(burst_bits[1:])
-    centers, sent = np.concatenate(centers), np.concatenate(sent)
-    opening = measure.eye(time, signal, centers, sent, UNIT)
-    model_opening = measure.eye(model["time"], model["signal"], centers, sent, UNIT)
+    # eye at the best phase, transistors and model
+    opening = measure.eye(time, signal, centers, eye_bits, UNIT)
+    model_opening = measure.eye(model["time"], model["signal"], centers, eye_bits, UNIT)
 
     # where the slicer clocks fall in the lane's eye, and where the model put them
     start, burst_bits = pattern.bursts[-1]
@@ -164,7 +170,7 @@ def lane(corner, found, trained, name="lane", pattern=None):
     burst_time = len(burst_bits) * UNIT
     energy = measure.energy_per_bit(time, -table["i(vdd_rx)"], corner.vdd, start, start + burst_time, len(burst_bits))
     simulated = sum(len(bits_sent) for _, bits_sent in pattern.bursts)
-    np.savez_compressed(corner.folder / "eye.npz", time=time, signal=signal, centers=centers, bits=sent,
+    np.savez_compressed(corner.folder / "eye.npz", time=time, signal=signal, centers=centers, bits=eye_bits,
                         heights=opening["heights"], height=opening["height"], phase=opening["phase"], unit=UNIT,
                         corner=corner.name, model_time=model["time"], model_signal=model["signal"],
                         model_height=model_opening["height"])

@@ -76,6 +76,11 @@ def unslip(stream, slip, count):
 
 # Eye at a fixed bit timing
 
+def eye_offsets(unit, phases=64):
+    """Sampling offsets from the nominal bit centres at which the eye is measured, -0.5 UI up."""
+    return (np.arange(phases) / phases - 0.5) * unit
+
+
 def eye(time, voltage, centers, bits, unit, phases=64):
     """Eye of a differential waveform whose bits are centred near the given times.
 
@@ -89,7 +94,7 @@ def eye(time, voltage, centers, bits, unit, phases=64):
         raise MeasureError("the eye needs a centre for each of at least eight bits with both values")
     if not unit > 0:
         raise MeasureError("the unit interval must be positive")
-    offsets = (np.arange(phases) / phases - 0.5) * unit
+    offsets = eye_offsets(unit, phases)
     if centers.min() + offsets[0] < time[0] or centers.max() + offsets[-1] > time[-1]:
         raise MeasureError("the waveform does not cover every bit of the eye")
     heights = np.empty(phases)

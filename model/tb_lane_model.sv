@@ -1,7 +1,7 @@
 `timescale 1ns / 1fs
 
-// The model run on the transistor lane's own events: its CTLE output every 5 ps, its slicer clock edges
-// and the groups it writes, for one bit.
+// The model run on the transistor lane's own events: its CTLE output at the instants the eye is measured, its
+// slicer clock edges and the groups it writes, for one bit.
 module tb_lane_model;
 
   logic ref_clk = 1'b0;
@@ -32,15 +32,15 @@ module tb_lane_model;
   end
 
   initial begin
-    string params_file, events_name;
-    int vref, dqs, deskew, events, samples, status, signal, level;
-    real start, stop, when;
+    string params_file, events_name, instants_name;
+    int vref, dqs, deskew, events, instants, samples, status, signal, level;
+    real stop, when, sample_at;
 
     if (!($value$plusargs("params=%s", params_file) && $value$plusargs("events=%s", events_name)
-          && $value$plusargs("start=%f", start) && $value$plusargs("stop=%f", stop)
+          && $value$plusargs("instants=%s", instants_name) && $value$plusargs("stop=%f", stop)
           && $value$plusargs("vref=%d", vref) && $value$plusargs("dqs=%d", dqs)
           && $value$plusargs("deskew=%d", deskew) && $value$plusargs("bit=%d", bit_index)))
-      $fatal(1, "tb_lane_model: +params +events +start +stop +vref +dqs +deskew +bit are all needed");
+      $fatal(1, "tb_lane_model: +params +events +instants +stop +vref +dqs +deskew +bit are all needed");
     vref_code = 6'(vref);
     dqs_code = 6'(dqs);
     deskew_code = {8{5'd16}};
@@ -52,14 +52,18 @@ module tb_lane_model;
     samples = $fopen("model_samples.txt", "w");
     events = $fopen(events_name, "r");
     if (events == 0) $fatal(1, "tb_lane_model: can't open %s", events_name);
+    instants = $fopen(instants_name, "r");
+    if (instants == 0) $fatal(1, "tb_lane_model: can't open %s", instants_name);
 
     fork
       begin
-        #(start);
-        while ($realtime < stop) begin
-          $fwrite(samples, "%.6f %.6e\n", $realtime, dut.ctle_out(bit_index));
-          #0.005;
+        while ($fscanf(instants, "%f", sample_at) == 1) begin
+          if (sample_at < $realtime) $fatal(1, "tb_lane_model: %s is not in time order", instants_name);
+          #(sample_at - $realtime);
+          $fwrite(samples, "%.6f %.9e\n", $realtime, dut.ctle_out(bit_index));
         end
+        if (!$feof(instants)) $fatal(1, "tb_lane_model: %s is garbled", instants_name);
+        if ($realtime < stop) #(stop - $realtime);
       end
       begin
         while (!$feof(events)) begin
