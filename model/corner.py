@@ -81,7 +81,7 @@ def main(argv=None):
     finally:
         if corner is not None:
             spent = corner.cpu_seconds
-            show({f"cpu_{name}_s": spent[name] for name in characterise.DECKS if name in spent})
+            show({f"cpu_{name}_s": spent[name] for name in (*characterise.DECKS, "lane") if name in spent})
             show({"characterise_cpu_s": sum(seconds for name, seconds in spent.items() if name in characterise.DECKS),
                   "icarus_cpu_s": spent.get("train", 0.0) + spent.get("model_lane", 0.0)})
     return 0

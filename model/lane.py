@@ -78,8 +78,10 @@ def run_model(corner, params_path, pattern, codes, settle_ns, instants):
     if samples.shape[1] != 2 or edges.shape[1] != 2 or groups.shape[1] != 9:
         raise RunError("the model's lane bench wrote garbled tables")
     shift = 1e9 * start
+    if samples.shape[0] != len(instants) or np.max(np.abs((samples[:, 0] - shift) * 1e-9 - instants)) > 1e-14:
+        raise RunError("the model's lane bench did not sample at the instants given")
     times = (edges[:, 0] - shift) * 1e-9
-    return {"time": (samples[:, 0] - shift) * 1e-9, "signal": samples[:, 1], "edges": times[edges[:, 1] == 1],
+    return {"time": np.asarray(instants), "signal": samples[:, 1], "edges": times[edges[:, 1] == 1],
             "falls": times[edges[:, 1] == 0], "group_times": (groups[:, 0] - shift) * 1e-9,
             "groups": groups[:, 1:].astype(int).tolist()}
 
