@@ -78,6 +78,7 @@ module rx_byte_model (
   logic [Bits-1:0] div2, div4;
   logic [Bits-1:0] d_even, d_odd;
   logic [7:0] slots [0:Bits-1];
+  int   open_window [0:Bits-1];
   int   edges_lost = 0;
   int   clock_faults = 0;
   real  vref_from, vref_to, vref_changed_ns;
@@ -137,6 +138,7 @@ module rx_byte_model (
 
   task set_strobe_offset(input real ps);
     strobe_offset_ps = ps;
+    update_paths();
   endtask
 
   task set_divider_start(input bit high);
@@ -144,6 +146,7 @@ module rx_byte_model (
       div4[bit_index] = high;
       div2[bit_index] = 1'b1;
       wclk[bit_index] = high;
+      open_window[bit_index] = window(bit_index);
     end
   endtask
 
@@ -226,6 +229,7 @@ module rx_byte_model (
     vref_to = vref_from;
     vref_changed_ns = $realtime;
     loaded = 1;
+    update_paths();
     set_seed(1);
   endtask
 
@@ -394,15 +398,22 @@ module rx_byte_model (
 
   // Lines and deskew, one copy of the strobe a bit
 
-  function real line_delay_ns(input int bit_index, input logic level);
+  // Path from the gate to each slicer clock at the codes held, jitter aside. It is worked out again
+  // whenever a code or the strobe offset changes, so a strobe edge only adds the jitter.
+  real path_rise_ns [0:Bits-1];
+  real path_fall_ns [0:Bits-1];
+
+  task update_paths();
     int deskew;
-    deskew = deskew_code[5 * bit_index +: 5];
-    if (level)
-      return 1.0e-3 * (strobe_rise_ps - gate_rise_ps + dqs_rise_ps[dqs_code] + deskew_rise_ps[deskew]
-                       + strobe_offset_ps + jitter_ps * normal());
-    return 1.0e-3 * (strobe_fall_ps - gate_fall_ps + dqs_fall_ps[dqs_code] + deskew_fall_ps[deskew]
-                     + strobe_offset_ps + jitter_ps * normal());
-  endfunction
+    if (!loaded || $isunknown(dqs_code) || $isunknown(deskew_code)) return;
+    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+      deskew = deskew_code[5 * bit_index +: 5];
+      path_rise_ns[bit_index] = 1.0e-3 * (strobe_rise_ps - gate_rise_ps + dqs_rise_ps[dqs_code]
+                                          + deskew_rise_ps[deskew] + strobe_offset_ps);
+      path_fall_ns[bit_index] = 1.0e-3 * (strobe_fall_ps - gate_fall_ps + dqs_fall_ps[dqs_code]
+                                          + deskew_fall_ps[deskew] + strobe_offset_ps);
+    end
+  endtask
 
   // The step responses hold for the termination they were measured with, every leg on.
   bit term_reported = 1'b0;
@@ -423,7 +434,7 @@ module rx_byte_model (
       end else
         for (int bit_index = 0; bit_index < Bits; bit_index++) begin
           real delay_ns;
-          delay_ns = line_delay_ns(bit_index, gated);
+          delay_ns = (gated ? path_rise_ns[bit_index] : path_fall_ns[bit_index]) + 1.0e-3 * jitter_ps * normal();
           if ($realtime + delay_ns <= last_arrival_ns[bit_index]) begin
             clock_faults++;
             $error("rx_byte_model: bit %0d strobe edge at %0.3f ns overtakes the one before it", bit_index, $realtime);
@@ -435,6 +446,7 @@ module rx_byte_model (
   end
 
   always @(dqs_code or deskew_code) begin
+    update_paths();
     for (int bit_index = 0; bit_index < Bits; bit_index++)
       if ($realtime < last_arrival_ns[bit_index])
         $display("rx_byte_model: codes changed at %0.3f ns with a strobe edge in bit %0d's lines",
@@ -467,11 +479,12 @@ module rx_byte_model (
         if (next4 !== div4[bit_index]) wclk[bit_index] <= #(1.0e-3 * wclk_ps) next4;
         div4[bit_index] = next4;
       end
-      slots[bit_index][2 * window(bit_index)] = d_even[bit_index];
+      open_window[bit_index] = window(bit_index);
+      slots[bit_index][2 * open_window[bit_index]] = d_even[bit_index];
     end else begin
       d_odd[bit_index] = slice(bit_index, 1'b1);
-      slots[bit_index][2 * window(bit_index) + 1] = d_odd[bit_index];
-      if (window(bit_index) == 3) q[8 * bit_index +: 8] = slots[bit_index];
+      slots[bit_index][2 * open_window[bit_index] + 1] = d_odd[bit_index];
+      if (open_window[bit_index] == 3) q[8 * bit_index +: 8] = slots[bit_index];
     end
   endtask
 
@@ -486,6 +499,7 @@ module rx_byte_model (
       if (div4[bit_index] !== 1'b1) wclk[bit_index] <= #(1.0e-3 * wclk_ps) 1'b1;
       div4[bit_index] = 1'b1;
       div2[bit_index] = 1'b1;
+      open_window[bit_index] = window(bit_index);
     end
   end
 
