@@ -464,7 +464,7 @@ def read_lines(corner, run):
     time, half = table["time"], corner.vdd / 2
     longest = 6e-9
     found = {}
-    misses = []
+    misses, pooled = [], []
     for edge, rising, clock in (("rise", True, "v(xl.clk)"), ("fall", False, "v(xl.clkb)")):
         edges = [measure.crossings(time, table[vector], half, direction) for vector, direction in
                  (("v(strobe)", rising), ("v(xl.strobe_delayed)", rising), (clock, True))]
@@ -472,10 +472,13 @@ def read_lines(corner, run):
         slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
         found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
-        found[f"dqs_{edge}_ps"], line_miss = measure.code_table(DQS_CODES, 1e12 * line, 6)
-        found[f"deskew_{edge}_ps"], deskew_miss = measure.code_table(DESKEW_CODES, 1e12 * deskew, 5)
-        misses += [line_miss, deskew_miss]
+        for name, codes, delays, width in (("dqs", DQS_CODES, line, 6), ("deskew", DESKEW_CODES, deskew, 5)):
+            table, miss = measure.code_table(codes, 1e12 * delays, width)
+            found[f"{name}_{edge}_ps"], moved = measure.monotone(table)
+            misses.append(miss)
+            pooled.append(moved)
     found["table_miss_ps"] = max(misses)
+    found["table_pooled_ps"] = max(pooled)
     return found
 
 
@@ -614,7 +617,8 @@ def figures(parameters):
              for name in ("dqs", "deskew")}
     return {
         "strobe_path_ps": parameters["strobe_rise_ps"], "strobe_path_fall_ps": parameters["strobe_fall_ps"],
-        "data_path_ps": parameters["data_ps"], "table_miss_ps": parameters["table_miss_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
+        "data_path_ps": parameters["data_ps"], "table_miss_ps": parameters["table_miss_ps"],
+        "table_pooled_ps": parameters["table_pooled_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
         "dqs_step_max_ps": steps["dqs"]["step_max"], "dqs_range_ps": steps["dqs"]["range"],
         "deskew_step_max_ps": steps["deskew"]["step_max"], "deskew_range_ps": steps["deskew"]["range"],
         "line_repeat_ps": max(parameters["line_repeat_rise_ps"], parameters["line_repeat_fall_ps"]),

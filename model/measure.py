@@ -525,6 +525,28 @@ def code_table(codes, delays, width, segment_bits=3):
     return table, miss
 
 
+def monotone(table, least_step=0.01):
+    """The nearest rising table, by pooling adjacent codes that fall, and the largest move it made.
+
+    A line's delay can't fall with its code, so a fall in a table built from stepped measurements is
+    their error. Pooled codes are spread by least_step each about their mean so the table still rises.
+    Returns (table, largest move).
+    """
+    values = _finite("table", table)
+    blocks = []
+    for value in values:
+        blocks.append([value, 1])
+        while len(blocks) > 1 and blocks[-2][0] / blocks[-2][1] >= blocks[-1][0] / blocks[-1][1]:
+            total, count = blocks.pop()
+            blocks[-1][0] += total
+            blocks[-1][1] += count
+    pooled = []
+    for total, count in blocks:
+        pooled += list(total / count + least_step * (np.arange(count) - (count - 1) / 2))
+    pooled = np.array(pooled)
+    return pooled, float(np.max(np.abs(pooled - values)))
+
+
 # Bit compare of the lane
 
 def compare_read(sent, groups, slip):

@@ -204,3 +204,21 @@ class FloatingLoads(unittest.TestCase):
         kept = ["XMdrive out a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
                 "Cw out vss 6f"]
         self.assertEqual(without_floating_loads(kept, ["a"]), kept)
+
+
+class MonotoneTable(unittest.TestCase):
+    def test_rising_table_is_kept(self):
+        table, moved = measure.monotone([0.0, 3.0, 15.0, 27.0])
+        self.assertTrue(np.allclose(table, [0.0, 3.0, 15.0, 27.0]))
+        self.assertEqual(moved, 0.0)
+
+    def test_fall_is_pooled_about_its_mean(self):
+        table, moved = measure.monotone([0.0, 634.7, 634.1, 647.9])
+        self.assertTrue(np.all(np.diff(table) > 0))
+        self.assertAlmostEqual(table[1] + table[2], 634.7 + 634.1)
+        self.assertAlmostEqual(moved, 0.3 + 0.005)
+        self.assertEqual(table[3], 647.9)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.monotone([0.0, float("nan"), 2.0])
