@@ -473,8 +473,8 @@ def read_lines(corner, run):
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
         found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
         for name, codes, delays, width in (("dqs", DQS_CODES, line, 6), ("deskew", DESKEW_CODES, deskew, 5)):
-            table, miss = measure.code_table(codes, 1e12 * delays, width)
-            found[f"{name}_{edge}_ps"], moved = measure.monotone(table)
+            measured, miss = measure.code_table(codes, 1e12 * delays, width)
+            found[f"{name}_{edge}_ps"], moved = measure.monotone(measured)
             misses.append(miss)
             pooled.append(moved)
     found["table_miss_ps"] = max(misses)
