@@ -12,8 +12,9 @@ How the model works
 Data
 ~~~~
 
-The DRAM launches each DQ bit on the UI grid, and the model keeps the last 64 transitions of each bit with their
-times, the bit's injected skew already added. The CTLE output of bit b at time t is the settled level of its own
+The DRAM launches each DQ bit on the UI grid, and the model keeps the last 16 transitions of each bit with their
+times, the bit's injected skew already added. A step response spans eight UIs, so older transitions owe nothing.
+The CTLE output of bit b at time t is the settled level of its own
 line plus what each recent transition still owes to that level, taken from the measured step responses:
 
 .. code-block:: none
@@ -24,7 +25,14 @@ line plus what each recent transition still owes to that level, taken from the m
 Here s is one of six step responses measured from the DRAM launch: the bit's own rising and falling step, and the
 rising and falling crosstalk of the neighbour below and the neighbour above. A_l is half the difference between the
 settled values of the rising and falling steps, so a long run of ones or zeros never drifts. The output is only
-evaluated at the instants that a slicer samples, from the stored history, which is what keeps the model fast.
+evaluated at the instants that a slicer samples, from the stored history, and nothing is scheduled while the lines
+are idle.
+
+Icarus spends about a microsecond on every statement, so the sum is written to cost one statement a transition. At
+load, each step response is turned into a table of what a transition still owes to its settled value, on a 1 ps
+grid, and a sample rounds each transition's age to that grid and adds the entry. Rounding to 1 ps moves a sample
+on the steepest edge by well under 1 mV. The functions are static, because Icarus builds a frame for every call of
+an automatic one.
 
 The slicer decides on
 
@@ -35,7 +43,8 @@ The slicer decides on
 where G_vref is the CTLE's gain from its VREF input (measured at DC around code 32), VREF(code, t) follows the
 ladder's table through a first-order filter whose time constant was measured after a code step, n is a seeded
 Gaussian noise term with the rms that ``.noise`` gave at the CTLE output, and each slicer of each bit has its own
-seeded offset. Slicer A samples on the rising strobe edge and slicer B on the falling one.
+seeded offset. Noise and jitter are drawn from a table of 4096 normal numbers that each seed fills, picked by a
+linear congruential step. Slicer A samples on the rising strobe edge and slicer B on the falling one.
 
 Strobe
 ~~~~~~
@@ -50,6 +59,7 @@ the strobe is low, and strobe_clr closes it at once. Each edge that passes the g
 
 where T_strobe is the whole path from the DQS launch to the slicer clock at codes 0 and 0, T_dqs and T_deskew are
 the measured tables relative to code 0, offset is the bench's strobe offset and j is seeded Gaussian jitter. The
+sum without j is worked out again whenever a code or the offset changes. The
 lines pass nothing until ref_clk has run for the bias settling time after bias_en rises or after ref_clk has stopped
 for more than 25 ns. Each edge lost that way is counted and the first eight are reported. An edge that would
 overtake the one before it is an error.
@@ -140,7 +150,8 @@ and that many numbers. The model needs the names below and ignores the rest, whi
      - mV, ps rms
      - Stated assumptions, not measured (see below)
 
-``tests/cases/model_tt.params`` and ``tests/cases/model_ff.params`` are such files from runs at tt and ff, and
+``tests/cases/model_tt.params``, ``model_ss.params`` and ``model_ff.params`` are such files from runs at each
+corner (each names its run in its first line), and
 ``tests/cases/model_closed.params`` is the tt file with its DQ step responses spread over eight UIs, a channel that
 no VREF code can open (rx_train raises its closed-channel flag on it).
 
@@ -150,7 +161,10 @@ Characterisation
 ``model/characterise.py`` writes its decks into the run folder and runs them one after another, each in a single
 ngspice process, through the header and netlist that signoff hands over. Every deck that uses the delay lines starts
 its bias block from node voltages settled in one long run of the bias block alone (``.ic`` through ``.param``
-values), and saves only the vectors that are read.
+values), and saves only the vectors that are read. A deck that places the whole rx_lane passes those settled values
+onto the Xlane line as rx_lane's own bias parameters, so that every node starts from one value. A deck that cuts a
+smaller subcircuit out of rx_lane keeps only the ``.ic`` entries of what it still holds, and drops any capacitor or
+gate load left on a net with no DC path, which would make the operating point singular.
 
 .. list-table::
    :header-rows: 1
@@ -177,7 +191,8 @@ values), and saves only the vectors that are read.
      - The ladder at every code, the CTLE's output at codes 28 and 36 with DQ at the VREF of code 32, and a step
        from code 0 to 63.
    * - noise
-     - ``.noise`` of the whole lane at its operating point with DQ low, Sparse solver.
+     - ``.noise`` of the lane without its strobe path at its operating point with DQ low and clk held low,
+       Sparse solver.
 
 The lines deck measures every binary pattern at the lowest and the highest thermometer segment and every segment,
 and the table at the other codes takes each binary pattern's share as moving in a straight line between the two.
@@ -186,6 +201,16 @@ about four times as long. Code 0 is measured again at the end of the run, and th
 ``line_repeat_ps``. Most of both figures is the lines' memory of earlier codes: with both codes held at 0 for
 130 ns the same deck moved by 0.2 ps (DQS line) and 0.6 ps (deskew) at tt, so the settled bias start holds, while
 stepping through the codes and back to 0 moved it by 8.8 ps and 7.8 ps (scratch runs at tt).
+
+The lane and every read hold their codes, so the delay that matters is the one of a code held long. The deck
+can't give that for every code at an affordable cost, because a load unit that was on keeps charge on its plate for
+longer than a slot. The tables therefore keep the stepped delays, and what remains shows in two places. The lines
+deck prints it as line_repeat_ps and table_miss_ps, and the lane, which holds the trained codes from its start,
+prints its strobe path next to the model's at the same codes (lane_strobe_path_ps and model_strobe_path_ps). A
+segment seam can come out falling when the memory there is larger than the step across it. Since a line's delay
+can't fall with its code, the table is then made monotonic by pooling the codes that fall about their mean, and the
+largest move is printed as ``table_pooled_ps``. At ff the fall was 0.6 ps with a 10 ps longest step in the lines
+deck and 6.0 ps with 25 ps, so the deck keeps 10 ps.
 
 Stated assumptions
 ~~~~~~~~~~~~~~~~~~
@@ -216,7 +241,15 @@ Benches
 
 As ``model`` it characterises the blocks, writes ``params.txt``, trains eight bits on the model with skews spread
 from -100 ps (bit 0) to +100 ps (bit 7), and runs the budget. As ``lane`` it does the same, then runs the corner's
-transistor lane with the trained codes of bit 7 and compares it with the model on the same pattern.
+transistor lane with the trained codes of bit 7 and compares it with the model on the same pattern. The pattern is
+an isolated BL16 burst and, after an idle gap, seven seamless BL16 bursts, 128 bits in all.
+
+The lane pairs its strobe pulses by count (design review DR17). The pulses sent in each burst and the pulses at the
+slicer clock are counted and paired from the end of the burst, where the lines run steadily, so a first pulse
+lost after the idle strobe shows as ``pulses_lost`` instead of moving every pair by one tCK. Each write edge is
+traced to the last paired clock rise before it and from there to the pulse sent, which must be the 3rd, 7th, 11th
+and so on. The strobe path is the median over the steady pulses of the seamless run. The model's clock edges are
+paired the same way, and its CTLE output is sampled only at the instants where the eye is measured.
 
 .. list-table::
    :header-rows: 1
@@ -231,26 +264,36 @@ transistor lane with the trained codes of bit 7 and compares it with the model o
    * - errors, bits, bits_missing
      - Lane bits compared against those sent; a bit that never reaches a written group is missing and an error
    * - groups_isolated, groups_seamless
-     - Groups written for the isolated burst (3) and for the eight seamless bursts (17)
+     - Groups written for the isolated burst (3) and for the seven seamless bursts (15)
    * - eye_model_error_pct
      - Model against transistor eye height at the CTLE output, same pattern, same bit centres
    * - clk_offset_ui, model_clk_offset_ui
      - Where the lane's slicer clock and the model's fall against the lane's best sampling phase
    * - lane_strobe_path_ps, model_strobe_path_ps
-     - DQS launch to slicer clock over the seamless run, in the lane and in the model
+     - DQS launch to slicer clock over the steady pulses of the seamless run, in the lane and in the model
+   * - pulses_lost, pulses_extra, write_faults
+     - Strobe pulses sent that never reach the lane's slicer clock, pulses there that nothing sent, and write
+       edges missing, extra or made by the wrong sent edge (model_pulses_lost and model_write_faults for the
+       model)
    * - model_errors
      - The model's own bit compare on the lane's pattern and codes
    * - cpu_s_per_bit
      - ngspice CPU seconds of the lane deck over the bits simulated
+   * - characterise_cpu_s, icarus_cpu_s
+     - CPU seconds of the characterisation's decks (each also as cpu_DECK_s) and of the Icarus runs
 
 Results
 -------
 
-All figures are from the schematic netlists with estimated wire loads, on 2026-12-20. Training ran on the model with
-the logic's sequencer (rx_ctrl) and its training bench.
+All figures are from the schematic netlists with estimated wire loads, from lane benches run on 2026-12-20 as
+``signoff sim signoff/damrx.toml lane --corner CORNER --out build/signoff/lane_CORNER``. Training ran on the model
+with the logic's sequencer (rx_ctrl) and its training bench as merged on main. The ss run is older than the other
+two. Its lines deck took a 25 ps longest step and its noise deck placed the whole lane, and the run itself stopped at
+the model's lane run because ``tb_lane_model.sv`` was changed while it ran. Its transistor lane tables were then read
+again with ``model/lane.py`` as committed, which gives the ss column of the lane table, and the CPU time of its lane
+deck is that deck's wall time.
 
-.. list-table:: Characterisation, training and budget. tt: ``signoff sim signoff/damrx.toml model --corner tt``;
-   ss: ``signoff sim signoff/damrx.toml lane --corner ss``; ff: ``signoff sim signoff/damrx.toml model --corner ff``
+.. list-table:: Characterisation, training and budget
    :header-rows: 1
    :widths: 52 16 16 16
 
@@ -259,102 +302,116 @@ the logic's sequencer (rx_ctrl) and its training bench.
      - ss
      - ff
    * - Strobe path, DQS launch to clk at codes 0 and 0, ps
-     - 2836
-     - 3439
-     - 2370
+     - 2659
+     - 3134
+     - 2306
    * - Data path, DQ launch to the CTLE output's mid crossing, ps
-     - 1240
-     - 1392
-     - 1142
+     - 1256
+     - 1411
+     - 1155
    * - DQS line range and largest step in the model's table, ps
-     - 663, 19.5
-     - 928, 36.1
-     - 428, 12.1
+     - 741, 21.9
+     - 733, 30.8
+     - 725, 19.3
    * - Deskew range and largest step in the model's table, ps
-     - 346, 20.8
-     - 462, 29.9
-     - 235, 14.2
-   * - Worst check code against the table; code 0 again after the sweep, ps
-     - 14.6; 17.7
-     - 19.5; 20.0
-     - 8.8; 11.4
+     - 252, 21.1
+     - 276, 23.6
+     - 244, 16.8
+   * - Worst check code against the table; code 0 again after the sweep; largest pooling move, ps
+     - 19.5; 14.9; 0.0
+     - 24.4; 15.3; not printed
+     - 20.8; 17.9; 0.3
    * - Noise at the CTLE output, mV rms
-     - 0.46
-     - 0.52
-     - 0.40
+     - 0.39
+     - 0.43
+     - 0.35
    * - Bias settling; VREF settling from code 0 to 63, ns
-     - 360; 320
-     - 410; 420
-     - 310; 240
+     - 370; 350
+     - 410; 460
+     - 310; 260
    * - Training: word clocks
-     - 13404
-     - 9959
-     - closed-channel flag after 11972
+     - 10001
+     - 10001
+     - 9879
    * - Training: VREF, DQS, bit 7 deskew and slip codes
-     - 15, 15, 3, 6
-     - 31, 41, 23, 4
-     - none
+     - 31, 11, 27, 6
+     - 31, 33, 26, 5
+     - 25, 27, 28, 6
    * - Margin at 1e-12, an estimate, UI
      - 0.47
-     - 0.42
-     - not reached
-   * - Characterisation CPU, s
-     - 543
-     - 564
-     - not printed
+     - 0.41
+     - 0.72
 
-The ss column's tables were taken back to the middle of the run by a straight-line correction that was later
-removed (see the failure notes). The margin assumes 3 ps rms of random jitter, the noise in the table, 14.8 mV of
-untrained offset (three sigma of the difference of two 7 mV slicers) and the duty-cycle error and quantisation of
-the trained codes (5.9 and 20.1 ps at tt). At tt the characterisation's decks took 25 s (driver), 2 s (bias), 88 s
-(data), 132 s (strobe), 153 s (lines), 120 s (VREF) and 22 s (noise) of CPU time.
-
-.. list-table:: Transistor lane against the model, ``signoff sim signoff/damrx.toml lane --corner tt`` and ``--corner ss``
+.. list-table:: Transistor lane against the model
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 52 16 16 16
 
    * - Figure
      - tt
      - ss
-   * - Training: word clocks; codes (VREF, DQS, bit 7 deskew, bit 7 slip)
-     - 10001; 31, 51, 24, 5
-     - 9959; 31, 41, 23, 4
-   * - Margin at 1e-12, an estimate, UI
-     - 0.45
-     - 0.42
+     - ff
    * - Errors in bits compared; bits missing; groups written (isolated, seamless)
-     - 0 in 144; 0; 3 and 17
-     - 1 in 144; 0; 3 and 17
+     - 0 in 128; 0; 3 and 15
+     - 0 in 128; 0; 3 and 15
+     - not run in not run; not run; not run and not run
+   * - Strobe pulses lost; write edges at fault (lane, model)
+     - 0, 0 (model 0, 0)
+     - 0, 0 (model 0, 0)
+     - not run, not run (model not run, not run)
    * - Eye height at the CTLE output, lane and model, mV; model against lane
-     - 278.2, 287.0; 3.1%
-     - 231.1, 223.4; 3.3%
+     - 266.5, 280.8; 5.4%
+     - 210.6, 220.9; 4.9%
+     - not run, not run; not run%
    * - Eye width at the CTLE output, lane, UI
-     - 0.81
+     - 0.78
      - 0.70
+     - not run
    * - Slicer clock against the lane's best phase, lane and model, UI
-     - 0.064, 0.040
-     - 0.143, 0.104
-   * - Strobe path over the seamless run, lane and model, ps
-     - 3631.0, 3615.6
-     - 4398.1, 4373.8
+     - 0.036, 0.014
+     - 0.104, 0.083
+     - not run, not run
+   * - Strobe path over the steady pulses of the seamless run, lane and model, ps
+     - 3005.1, 2991.4
+     - 3767.2, 3754.1
+     - not run, not run
    * - Model's own errors on the lane's pattern
      - 0
      - 0
+     - not run
    * - Receive energy, pJ/bit
-     - 8.30
-     - 7.81
-   * - CPU: characterisation, s; Icarus, s; lane deck, s a bit simulated
-     - 585; 137; 8.2
-     - 564; 42; 7.1
+     - 9.38
+     - 9.42
+     - not run
 
-The tt lane ran with the sequencer as merged at noon, the ss lane with the earlier one, and the model bench's tt
-column above with the earlier one too (13404 word clocks against 10001). Each lane bench took about 35 minutes of
-wall time on a shared machine. The one error at
-ss is bit 3 of the seamless run, sampled by the fourth preamble edge because the trained slip is 4 (see the failure
-notes). At ff, rx_train raised the closed-channel flag on the model after 11972 word clocks in both benches, so the lane
-bench stopped before the transistor lane and the model bench before the budget. The sequencer as merged later the
-same day timed out in its coarse step instead (5301 word clocks, training bench on ``tests/cases/model_ff.params``), although the model reads every bit at VREF code 32 and DQS code 0 for any
-strobe offset from -600 to +400 ps (``tests/tb_model_check.sv`` on the ff parameters).
+.. list-table:: CPU time of the lane bench
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Characterisation, s (driver, bias, data, strobe, lines, vref, noise)
+     - 543 (30, 11, 91, 148, 196, 62, 6)
+     - 433 (37, 14, 84, 125, 116, 45, 12)
+     - not run (not run, not run, not run, not run, not run, not run, not run)
+   * - Icarus (training and the model's lane run), s
+     - 72
+     - 77
+     - not run
+   * - Transistor lane deck, s; s a bit simulated
+     - 1105; 8.63
+     - 1027; 8.02 (wall time)
+     - not run; not run
+
+The CPU figures were taken while other simulations shared the machine, so they are higher than on an idle one and
+vary between runs. They are well over the CI budgets of 4 CPU minutes for the model bench (characterisation at most
+3) and 15 for the lane bench. What was cut this round is the noise deck (41 to 6 s at tt, the front instead of the
+whole lane, noise 0.3903 to 0.3910 mV), 16 seamless bits of the lane (144 to 128 bits), the model's 5 ps sampling
+of its lane run, and a third of a training in Icarus (100 to 65 CPU s on the same parameter file). A 25 ps longest
+step in the lines deck saved 40% of its time at tt but broke the table's order at ff. KLU with trtol=1 and a 200 ps
+longest step in the lane deck at ss moved no lane figure by more than 0.3 mV or 0.3 ps, and it took 7.5 CPU s a bit
+against 8.0 s of wall time a bit for the deck as it stands, too close to call on a loaded machine. Neither was kept.
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
 ``make dqs-sweep`` (DR8) is written and was not run.
