@@ -353,35 +353,35 @@ deck is that deck's wall time.
    * - Errors in bits compared; bits missing; groups written (isolated, seamless)
      - 0 in 128; 0; 3 and 15
      - 0 in 128; 0; 3 and 15
-     - not run in not run; not run; not run and not run
+     - 0 in 128; 0; 3 and 15
    * - Strobe pulses lost; write edges at fault (lane, model)
      - 0, 0 (model 0, 0)
      - 0, 0 (model 0, 0)
-     - not run, not run (model not run, not run)
+     - 0, 0 (model 0, 0)
    * - Eye height at the CTLE output, lane and model, mV; model against lane
      - 266.5, 280.8; 5.4%
      - 210.6, 220.9; 4.9%
-     - not run, not run; not run%
+     - 279.9, 275.8; 1.5%
    * - Eye width at the CTLE output, lane, UI
      - 0.78
      - 0.70
-     - not run
+     - 0.83
    * - Slicer clock against the lane's best phase, lane and model, UI
      - 0.036, 0.014
      - 0.104, 0.083
-     - not run, not run
+     - -0.011, -0.042
    * - Strobe path over the steady pulses of the seamless run, lane and model, ps
      - 3005.1, 2991.4
      - 3767.2, 3754.1
-     - not run, not run
+     - 2853.8, 2833.9
    * - Model's own errors on the lane's pattern
      - 0
      - 0
-     - not run
+     - 0
    * - Receive energy, pJ/bit
      - 9.38
      - 9.42
-     - not run
+     - 10.33
 
 .. list-table:: CPU time of the lane bench
    :header-rows: 1
@@ -394,19 +394,20 @@ deck is that deck's wall time.
    * - Characterisation, s (driver, bias, data, strobe, lines, vref, noise)
      - 543 (30, 11, 91, 148, 196, 62, 6)
      - 433 (37, 14, 84, 125, 116, 45, 12)
-     - not run (not run, not run, not run, not run, not run, not run, not run)
+     - 726 (41, 10, 110, 215, 205, 139, 8)
    * - Icarus (training and the model's lane run), s
      - 72
      - 77
-     - not run
+     - 79
    * - Transistor lane deck, s; s a bit simulated
      - 1105; 8.63
      - 1027; 8.02 (wall time)
-     - not run; not run
+     - 1077; 8.42
 
 The CPU figures were taken while other simulations shared the machine, so they are higher than on an idle one and
-vary between runs. They are well over the CI budgets of 4 CPU minutes for the model bench (characterisation at most
-3) and 15 for the lane bench. What was cut this round is the noise deck (41 to 6 s at tt, the front instead of the
+vary between runs. The whole lane bench took 28.7 CPU minutes at tt and 31.4 at ff, and the model bench at tt 9.4
+(``signoff sim signoff/damrx.toml model --corner tt``, the same day), all well over the CI budgets of 4 CPU minutes
+for the model bench (characterisation at most 3) and 15 for the lane bench. What was cut this round is the noise deck (41 to 6 s at tt, the front instead of the
 whole lane, noise 0.3903 to 0.3910 mV), 16 seamless bits of the lane (144 to 128 bits), the model's 5 ps sampling
 of its lane run, and a third of a training in Icarus (100 to 65 CPU s on the same parameter file). A 25 ps longest
 step in the lines deck saved 40% of its time at tt but broke the table's order at ff. KLU with trtol=1 and a 200 ps
