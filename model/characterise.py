@@ -1,5 +1,6 @@
 """Block simulations at one corner that give every parameter of the real-number model."""
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -15,6 +16,16 @@ WINDOW = 4 * PERIOD
 SLOT = 4 * PERIOD
 BIAS_RUN = 2e-6
 DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "noise")
+# Step control of the transient decks: the longest step, ngspice's truncation-error factor (7 is its
+# default) and whether the KLU solver is used.
+STEP_CONTROL = {"data": (20e-12, 7, False), "strobe": (10e-12, 7, False), "lines": (10e-12, 7, False),
+        "lane": (10e-12, 7, False)}
+
+
+def transient(deck, stop):
+    """The .options line and the control block's tran line of a transient deck under its step control."""
+    longest, trtol, klu = STEP_CONTROL[deck]
+    return f".options trtol={trtol:g}{' klu' if klu else ''}", f"tran 2p {stop:.4e} 0 {longest:.3g}"
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
 
 # Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random
@@ -31,6 +42,51 @@ def lane_text():
 
 def front_text():
     return (ROOT / "analog" / "rx_dq_front.spice").read_text()
+
+
+SUPPLIES = {"vdd", "vss", "0"}
+
+
+def without_floating_loads(kept, ports):
+    """kept less the capacitors and gate loads left on nets that nothing else holds at DC.
+
+    Cutting a block out of a subcircuit can leave its wire cap or a lumped gate load on a net of its
+    own, which makes the operating point singular.
+    """
+    def dc_nodes(line):
+        nodes = ngspice.instance_nodes(line)
+        model = [word for word in line.split() if "=" not in word][-1].lower() if line[0].lower() == "x" else ""
+        if line[0].lower() == "c" or "__cap" in model:
+            return []
+        if "fet" in model:
+            return [nodes[0], nodes[2], nodes[3]]
+        return nodes
+
+    while True:
+        held = set(ports) | SUPPLIES
+        for line in kept:
+            if not line.startswith("."):
+                held |= set(dc_nodes(line))
+        floating = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)} - held
+        if not floating:
+            return kept
+        kept = [line for line in kept if line.startswith(".") or not floating & set(ngspice.instance_nodes(line))]
+
+
+def kept_starts(kept):
+    """kept with each .ic line cut to the nodes that remain: an instance kept, or a net one of them uses."""
+    instances = {line.split()[0].lower() for line in kept if not line.startswith(".")}
+    nets = {node.lower() for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
+    out = []
+    for line in kept:
+        if not line.lower().startswith(".ic"):
+            out.append(line)
+            continue
+        starts = [entry for entry in re.findall(r"v\([^)]+\)\s*=\s*\S+", line)
+                  if (node := entry[2:entry.index(")")].lower()).split(".")[0] in instances or node in nets]
+        if starts:
+            out.append(".ic " + " ".join(starts))
+    return out
 
 
 def net_in(parent_ports, path, net):
@@ -59,7 +115,7 @@ class Bias:
                       f".ic v({path}.{node})={{bias_node{index}}}"]
         for port, net in nets.items():
             if port in self.outputs:
-                lines += [f".param bias_{port}={self.outputs[port]:.6g}", f".ic v({net})={{bias_{port}}}"]
+                lines += [f".param bias_out_{port}={self.outputs[port]:.6g}", f".ic v({net})={{bias_out_{port}}}"]
         return "\n".join(lines)
 
 
@@ -98,6 +154,37 @@ def read_bias(corner, bias):
     return bias
 
 
+def lane_parameters(bias):
+    """rx_lane's bias start parameters at this corner, so that its own .ic agrees with the deck's."""
+    text = (ROOT / "analog" / "rx_lane.spice").read_text()
+    name, nets = ngspice.instance(text, "rx_lane", "rx_bias")
+    outputs = dict(zip(nets, bias.ports))
+    starts = re.findall(r"v\(([^)]+)\)\s*=\s*\{(bias_\w+)\}", text, re.I)
+    if not starts:
+        raise RunError("rx_lane starts no bias node from a parameter")
+    values = []
+    for node, parameter in starts:
+        inside = node.lower().removeprefix(f"{name.lower()}.")
+        if inside != node.lower() and inside in bias.values:
+            value = bias.values[inside]
+        elif outputs.get(node) in bias.outputs:
+            value = bias.outputs[outputs[node]]
+        else:
+            raise RunError(f"rx_lane starts {node} from {parameter}, which the bias run does not give")
+        values.append(f"{parameter}={value:.6g}")
+    return " ".join(values)
+
+
+def lane_bench(bias):
+    """The lane testbench body with rx_lane's bias start set to this corner's settled values."""
+    lines = ngspice.logical_lines((ROOT / "spice" / "lane.sp").read_text())
+    found = [index for index, line in enumerate(lines) if line.lower().startswith("xlane ")]
+    if len(found) != 1:
+        raise RunError(f"the lane testbench holds {len(found)} lanes, not one")
+    lines[found[0]] += " " + lane_parameters(bias)
+    return "\n".join(lines)
+
+
 def lane_bias_start(bias, top, text=None):
     """Start lines for the lane's bias block inside the instance top of a subcircuit like rx_lane."""
     text = text or lane_text()
@@ -120,11 +207,12 @@ def front_subckt():
     """rx_lane without its strobe path: pads, termination, VREF, bias and the DQ front, the slicer clocks as ports."""
     ports, body = ngspice.subckt(lane_text(), "rx_lane")
     kept = [line for line in body if line.startswith(".") or not STROBE_NETS & set(ngspice.instance_nodes(line))]
+    kept = without_floating_loads(kept, ports)
     used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
     if not {"clk", "clkb", "vref"} <= used:
         raise RunError("the lane's front has no clk, clkb or vref")
     ports = [port for port in ports if port in used] + ["clk", "clkb"]
-    return ports, "\n".join([f".subckt lane_front {' '.join(ports)}", *kept, ".ends lane_front"])
+    return ports, "\n".join([f".subckt lane_front {' '.join(ports)}", *kept_starts(kept), ".ends lane_front"])
 
 
 def far_end_for_data():
@@ -178,7 +266,8 @@ def data_deck(corner, bias, driver_code):
              f"Xlane {' '.join({'vdd': 'vdd_rx', 'vss': '0', 'dq': 'dq_pad'}.get(port, port) for port in ports)} lane_front",
              lane_bias_start(bias, "xlane")]
     vectors = ["v(dq_pad)", "v(xlane.xfront.outp)", "v(xlane.xfront.outn)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 20p",
+    options, tran = transient("data", stop)
+    lines += [options, ".control", f"save {' '.join(vectors)}", tran,
               ngspice.wrdata("data.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "data", "\n".join(lines))
     return DataRun(launches, first)
@@ -234,7 +323,7 @@ def strobe_deck(corner, bias, driver_code):
     codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
     vdd = corner.vdd
     lines = [corner.cells("rx_dq_front", "rx_lane"), *[f".include {path}" for path in corner.farend],
-             ".include " + str(ROOT / "spice" / "lane.sp"),
+             lane_bench(bias),
              "Vdq dq_src 0 0", "Vnear1 near1_src 0 0", "Vnear2 near2_src 0 0",
              pwl("dqs_t", "dqs_t_src", levels_to_points(true, 0, EDGE), vdd),
              pwl("dqs_c", "dqs_c_src", levels_to_points(complement, 1, EDGE), vdd),
@@ -243,7 +332,8 @@ def strobe_deck(corner, bias, driver_code):
              f"Vbias_en bias_en 0 {vdd}", *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
              lane_bias_start(bias, "xlane")]
     vectors = ["v(dqs_t_pad)", "v(dqs_c_pad)", "v(xlane.strobe)", "v(xlane.clk)", "v(xlane.clkb)", "v(wclk)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+    options, tran = transient("strobe", stop)
+    lines += [options, ".control", f"save {' '.join(vectors)}", tran,
               ngspice.wrdata("strobe.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "strobe", "\n".join(lines))
     return StrobeRun(rises, start)
@@ -296,11 +386,12 @@ def lines_subckt():
         cell = line.split()[-1].lower() if line[0].lower() == "x" else ""
         if not (nodes & dropped_nets or cell in dropped_cells):
             kept.append(line)
+    kept = without_floating_loads(kept, ports)
     used = {node for line in kept if not line.startswith(".") for node in ngspice.instance_nodes(line)}
     if not {"strobe", "clk", "clkb"} <= used:
         raise RunError("rx_lane has no net strobe between the squarer and the gate, or no clk and clkb")
     ports = [port for port in ports if port in used] + ["strobe"]
-    return ports, "\n".join([f".subckt lane_lines {' '.join(ports)}", *kept, ".ends lane_lines"])
+    return ports, "\n".join([f".subckt lane_lines {' '.join(ports)}", *kept_starts(kept), ".ends lane_lines"])
 
 
 @dataclass
@@ -360,7 +451,8 @@ def lines_deck(corner, bias):
     lines.append(f"Xl {' '.join(nets.get(port, port) for port in ports)} lane_lines")
     lines.append(lane_bias_start(bias, "xl"))
     vectors = ["v(strobe)", "v(xl.strobe_delayed)", "v(xl.clk)", "v(xl.clkb)"]
-    lines += [".control", f"save {' '.join(vectors)}", f"tran 2p {stop:.4e} 0 10p",
+    options, tran = transient("lines", stop)
+    lines += [options, ".control", f"save {' '.join(vectors)}", tran,
               ngspice.wrdata("lines.txt", vectors), ".endc"]
     ngspice.write_deck(corner, "lines", "\n".join(lines))
     return LinesRun(slots, offset, strobe_on)
@@ -372,7 +464,7 @@ def read_lines(corner, run):
     time, half = table["time"], corner.vdd / 2
     longest = 6e-9
     found = {}
-    misses = []
+    misses, pooled = [], []
     for edge, rising, clock in (("rise", True, "v(xl.clk)"), ("fall", False, "v(xl.clkb)")):
         edges = [measure.crossings(time, table[vector], half, direction) for vector, direction in
                  (("v(strobe)", rising), ("v(xl.strobe_delayed)", rising), (clock, True))]
@@ -380,10 +472,13 @@ def read_lines(corner, run):
         slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
         found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
-        found[f"dqs_{edge}_ps"], line_miss = measure.code_table(DQS_CODES, 1e12 * line, 6)
-        found[f"deskew_{edge}_ps"], deskew_miss = measure.code_table(DESKEW_CODES, 1e12 * deskew, 5)
-        misses += [line_miss, deskew_miss]
+        for name, codes, delays, width in (("dqs", DQS_CODES, line, 6), ("deskew", DESKEW_CODES, deskew, 5)):
+            measured, miss = measure.code_table(codes, 1e12 * delays, width)
+            found[f"{name}_{edge}_ps"], moved = measure.monotone(measured)
+            misses.append(miss)
+            pooled.append(moved)
     found["table_miss_ps"] = max(misses)
+    found["table_pooled_ps"] = max(pooled)
     return found
 
 
@@ -452,16 +547,21 @@ def read_vref(corner, text, node):
 # Noise at the CTLE output
 
 def noise_deck(corner, driver_code):
-    """.noise of the whole lane at its operating point with DQ low, output across the CTLE."""
+    """.noise of the lane's front at its operating point with DQ low, output across the CTLE.
+
+    The strobe path adds no noise source at the CTLE output, so it is left out, and the slicer clocks
+    are held with clk low.
+    """
     vdd = corner.vdd
+    ports, text = front_subckt()
     codes = {"term_en": 31, "vref_code": VREF_CODE, "dqs_code": 0, "deskew_code": 0}
     output = f"v(xlane.xfront.{front_out(0)}, xlane.xfront.{front_out(1)})"
-    lines = [corner.cells(), ".include " + str(ROOT / "analog" / "rx_dq_front.spice"),
-             ".include " + str(ROOT / "analog" / "rx_lane.spice"), *[f".include {path}" for path in corner.farend],
-             ".include " + str(ROOT / "spice" / "lane.sp"),
-             "Vdq dq_src 0 dc 0 ac 1", "Vdqs_t dqs_t_src 0 0", f"Vdqs_c dqs_c_src 0 {vdd}", "Vnear1 near1_src 0 0",
-             "Vnear2 near2_src 0 0", "Varm arm_src 0 0", "Vclr clr_src 0 0", f"Vbias_en bias_en 0 {vdd}",
+    lines = [corner.cells("rx_dq_front"), *[f".include {path}" for path in corner.farend], text,
+             *far_end_for_data(),
+             "Vdq dq_src 0 dc 0 ac 1", "Vnear1 near1_src 0 0", "Vnear2 near2_src 0 0", "Vclock clk 0 0",
+             f"Vclockb clkb 0 {vdd}", f"Vbias_en bias_en 0 {vdd}",
              *code_sources(codes, vdd), *driver_sources(driver_code, vdd),
+             f"Xlane {' '.join({'vdd': 'vdd_rx', 'vss': '0', 'dq': 'dq_pad'}.get(port, port) for port in ports)} lane_front",
              ".options sparse", ".control", f"noise {output} Vdq dec 20 1e6 2e10", "setplot noise1",
              ngspice.wrdata("noise.txt", ["onoise_spectrum"]), ".endc"]
     ngspice.write_deck(corner, "noise", "\n".join(lines))
@@ -517,7 +617,8 @@ def figures(parameters):
              for name in ("dqs", "deskew")}
     return {
         "strobe_path_ps": parameters["strobe_rise_ps"], "strobe_path_fall_ps": parameters["strobe_fall_ps"],
-        "data_path_ps": parameters["data_ps"], "table_miss_ps": parameters["table_miss_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
+        "data_path_ps": parameters["data_ps"], "table_miss_ps": parameters["table_miss_ps"],
+        "table_pooled_ps": parameters["table_pooled_ps"], "dq_swing_mv": 1e3 * parameters["step_dq_rise"][-1],
         "dqs_step_max_ps": steps["dqs"]["step_max"], "dqs_range_ps": steps["dqs"]["range"],
         "deskew_step_max_ps": steps["deskew"]["step_max"], "deskew_range_ps": steps["deskew"]["range"],
         "line_repeat_ps": max(parameters["line_repeat_rise_ps"], parameters["line_repeat_fall_ps"]),
