@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
-// Centring arithmetic of fine timing.
+// Centring arithmetic of the timing steps.
 // Bit centres come in DQS codes at deskew code 16 (4 fraction bits), known only modulo the period of
-// one UI. They are unwrapped around bit 0's centre, the midpoint of the earliest and latest is moved by
-// whole periods to the one nearest the middle of the DQS line, and each bit's remaining offset from that
-// code is turned into a deskew code through the measured deskew-to-DQS step ratio.
+// one UI. They are unwrapped around bit 0's centre, and their midpoint is moved by whole periods to the
+// earliest place on the DQS line from which the deskews still reach every bit, so the strobe keeps the
+// smallest whole-UI offset. Each bit's remaining offset from that code becomes a deskew code through the
+// measured deskew-to-DQS step ratio.
 module rx_centre
   import rx_pkg::*;
 (
@@ -12,6 +13,8 @@ module rx_centre
   input  logic                          start,
   input  logic [NumBits-1:0][15:0]      centre,
   input  logic [15:0]                   period,
+  input  logic [15:0]                   ratio_low,      // DQS shift of deskew 16 to 0, in sixteenths of a code
+  input  logic [15:0]                   ratio_high,     // the same for 16 steps upward
   input  logic [15:0]                   inverse_low,
   input  logic [15:0]                   inverse_high,
   output logic                          done,
@@ -20,6 +23,9 @@ module rx_centre
 );
 
   localparam logic signed [15:0] LineMiddle = 16'sd504;  // code 31.5
+  localparam logic signed [16:0] LineEnd    = 17'sd1008; // code 63
+  // Half a code is kept off each end of the reach, for the rounding of the DQS code.
+  localparam logic signed [16:0] ReachMargin = 17'sd8;
 
   typedef enum logic [1:0] {
     CentreIdle,
@@ -40,8 +46,11 @@ module rx_centre
 
   logic signed [16:0] period_signed;
   logic signed [16:0] half_period;
+  logic signed [16:0] reach_low, reach_high;
   assign period_signed = {1'b0, period};
   assign half_period   = period_signed >>> 1;
+  assign reach_low     = $signed({1'b0, ratio_low}) - ReachMargin;
+  assign reach_high    = $signed({1'b0, 16'((20'(ratio_high) * 20'd15) >> 4)}) - ReachMargin;
 
   always_comb begin
     logic signed [16:0] offset;
@@ -50,6 +59,8 @@ module rx_centre
     logic signed [16:0] rounded;
     logic signed [25:0] product;
     logic signed [25:0] code;
+    logic signed [16:0] wrap, shift, lowest, highest;
+    logic               placed;
 
     state_d    = state_q;
     bit_d      = bit_q;
@@ -66,6 +77,11 @@ module rx_centre
     rounded    = '0;
     product    = '0;
     code       = '0;
+    wrap       = '0;
+    shift      = '0;
+    lowest     = '0;
+    highest    = '0;
+    placed     = 1'b0;
 
     unique case (state_q)
       CentreIdle: begin
@@ -89,15 +105,31 @@ module rx_centre
         if (bit_q == 3'(NumBits - 1)) state_d = CentreTarget;
       end
 
-      // midpoint, moved by whole periods toward the middle of the line
+      // Midpoint, moved by whole periods to the wrap nearest the middle of the line, then to the earliest
+      // wrap whose reach meets the line. Within that reach the code stays as near the midpoint as it can.
       CentreTarget: begin
         midpoint = (17'(earliest_q) + 17'(latest_q)) >>> 1;
-        target   = midpoint;
+        wrap     = midpoint;
         for (int i = 0; i < 4; i++) begin
-          if (target > 17'(LineMiddle) + half_period) target = target - period_signed;
-          else if (target <= 17'(LineMiddle) - half_period) target = target + period_signed;
+          if (wrap > 17'(LineMiddle) + half_period) wrap = wrap - period_signed;
+          else if (wrap <= 17'(LineMiddle) - half_period) wrap = wrap + period_signed;
         end
-        shift_d = 16'(target - midpoint);
+        target  = wrap;
+        shift_d = 16'(wrap - midpoint);
+        for (int k = -2; k <= 1; k++) begin
+          shift   = wrap - midpoint + 17'(k) * period_signed;
+          lowest  = 17'(latest_q) + shift - reach_high;
+          highest = 17'(earliest_q) + shift + reach_low;
+          if (lowest < 0) lowest = '0;
+          if (highest > LineEnd) highest = LineEnd;
+          if (!placed && lowest <= highest) begin
+            placed  = 1'b1;
+            shift_d = 16'(shift);
+            target  = midpoint + shift;
+            if (target < lowest) target = lowest;
+            else if (target > highest) target = highest;
+          end
+        end
         rounded = (target + 17'sd8) >>> 4;
         if (rounded < 0) dqs_d = '0;
         else if (rounded > 17'sd63) dqs_d = 6'd63;

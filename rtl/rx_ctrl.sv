@@ -80,9 +80,9 @@ module rx_ctrl
   logic                          reg_train_start, auto_train, sensor_from_reg;
   logic signed [7:0]             sensor_temp, trained_temp_q;
   logic [10:0]                   sensor_vdd, trained_vdd_q;
-  logic [7:0]                    retrain_temp, vref_settle;
+  logic [7:0]                    retrain_temp, vref_step_wait, vref_jump_wait;
   logic [10:0]                   retrain_vdd;
-  logic                          apply, pending, vref_pending;
+  logic                          apply, pending, vref_pending, vref_jump;
   logic [NumBits*SlipBits-1:0]   slip_code;
   logic [GateBits-1:0]           gate_delay;
   logic                          read_timeout_set, ref_stop_set, ref_stopped;
@@ -120,7 +120,8 @@ module rx_ctrl
     .sensor_vdd       (sensor_vdd),
     .retrain_temp     (retrain_temp),
     .retrain_vdd      (retrain_vdd),
-    .vref_settle      (vref_settle),
+    .vref_step_wait   (vref_step_wait),
+    .vref_jump_wait   (vref_jump_wait),
     .train_write      (train_busy || train_busy_q),
     .train_vref       (train_vref),
     .train_dqs        (train_dqs),
@@ -144,6 +145,7 @@ module rx_ctrl
     .apply            (apply),
     .pending          (pending),
     .vref_pending     (vref_pending),
+    .vref_jump        (vref_jump),
     .term_en          (term_en),
     .vref_code        (vref_code),
     .dqs_code         (dqs_code),
@@ -281,7 +283,7 @@ module rx_ctrl
     // codes move only between runs, and a new VREF needs its settling time
     apply    = pending && lane_idle && flush_q == FlushIdle;
     settle_d = settle_q != '0 ? settle_q - 8'd1 : settle_q;
-    if (apply && vref_pending) settle_d = vref_settle;
+    if (apply && vref_pending) settle_d = vref_jump ? vref_jump_wait : vref_step_wait;
 
     // who may read
     wanted = train_busy ? (train_active_q && train_left_q != '0) : 1'b1;
@@ -511,7 +513,7 @@ module rx_ctrl
     .rst_n          (rst_n),
     .start          (train_start),
     .abort          (train_abort),
-    .vref_settle    (vref_settle),
+    .vref_jump_wait (vref_jump_wait),
     .read_req       (train_read_req),
     .read_words     (train_read_words),
     .read_done      (train_read_done_q),

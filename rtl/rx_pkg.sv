@@ -33,6 +33,11 @@ package rx_pkg;
   // Words accepted but not yet delivered
   localparam int unsigned MaxOutstanding = 15;
 
+  // Reads wait this many clk cycles after a VREF change of one code, and after a larger one. The VREF
+  // bench settles one code in 100 to 184 ns and the whole ladder in up to 1.8 us.
+  localparam logic [7:0] VrefStepWaitDefault = 8'd20;
+  localparam logic [7:0] VrefJumpWaitDefault = 8'd190;
+
   // PRBS7 seed of each bit (bit 7 last), the state before its first bit; bit 7 matches the lane's own data
   localparam logic [NumBits*7-1:0] PrbsSeeds = {7'h7f, 7'h0d, 7'h6b, 7'h59, 7'h47, 7'h35, 7'h23, 7'h11};
 

@@ -28,7 +28,8 @@ module rx_regs
   output logic [10:0]                   sensor_vdd,
   output logic [7:0]                    retrain_temp,
   output logic [10:0]                   retrain_vdd,
-  output logic [7:0]                    vref_settle,
+  output logic [7:0]                    vref_step_wait,
+  output logic [7:0]                    vref_jump_wait,
 
   // sequencer writes
   input  logic                          train_write,
@@ -58,6 +59,7 @@ module rx_regs
   input  logic                          apply,
   output logic                          pending,
   output logic                          vref_pending,
+  output logic                          vref_jump,
   output logic [TermBits-1:0]           term_en,
   output logic [VrefBits-1:0]           vref_code,
   output logic [DqsBits-1:0]            dqs_code,
@@ -94,7 +96,8 @@ module rx_regs
   logic [10:0]                   sensor_vdd_d, sensor_vdd_q;
   logic [7:0]                    retrain_temp_d, retrain_temp_q;
   logic [10:0]                   retrain_vdd_d, retrain_vdd_q;
-  logic [7:0]                    vref_settle_d, vref_settle_q;
+  logic [7:0]                    vref_step_wait_d, vref_step_wait_q;
+  logic [7:0]                    vref_jump_wait_d, vref_jump_wait_q;
   logic                          read_timeout_d, read_timeout_q;
   logic                          ref_stopped_d, ref_stopped_q;
 
@@ -123,7 +126,8 @@ module rx_regs
     sensor_vdd_d      = sensor_vdd_q;
     retrain_temp_d    = retrain_temp_q;
     retrain_vdd_d     = retrain_vdd_q;
-    vref_settle_d     = vref_settle_q;
+    vref_step_wait_d  = vref_step_wait_q;
+    vref_jump_wait_d  = vref_jump_wait_q;
     read_timeout_d    = read_timeout_q | read_timeout_set;
     ref_stopped_d     = ref_stopped_q | ref_stop_set;
     term_d            = term_q;
@@ -166,7 +170,10 @@ module rx_regs
           retrain_temp_d = pwdata[7:0];
           retrain_vdd_d  = pwdata[18:8];
         end
-        AddrSettle: vref_settle_d = pwdata[7:0];
+        AddrSettle: begin
+          vref_step_wait_d = pwdata[7:0];
+          vref_jump_wait_d = pwdata[15:8];
+        end
         default: ;
       endcase
     end
@@ -191,7 +198,8 @@ module rx_regs
       sensor_vdd_q      <= 11'd1800;
       retrain_temp_q    <= 8'd40;
       retrain_vdd_q     <= 11'd30;
-      vref_settle_q     <= 8'd40;
+      vref_step_wait_q  <= VrefStepWaitDefault;
+      vref_jump_wait_q  <= VrefJumpWaitDefault;
       read_timeout_q    <= 1'b0;
       ref_stopped_q     <= 1'b0;
       term_q            <= TermDefault;
@@ -209,7 +217,8 @@ module rx_regs
       sensor_vdd_q      <= sensor_vdd_d;
       retrain_temp_q    <= retrain_temp_d;
       retrain_vdd_q     <= retrain_vdd_d;
-      vref_settle_q     <= vref_settle_d;
+      vref_step_wait_q  <= vref_step_wait_d;
+      vref_jump_wait_q  <= vref_jump_wait_d;
       read_timeout_q    <= read_timeout_d;
       ref_stopped_q     <= ref_stopped_d;
       term_q            <= term_d;
@@ -243,6 +252,7 @@ module rx_regs
   assign pending = live_term_q != term_q || live_vref_q != vref_q || live_dqs_q != dqs_q ||
                    live_deskew_q != deskew_q || live_slip_q != slip_q || live_gate_q != gate_q;
   assign vref_pending = live_vref_q != vref_q;
+  assign vref_jump    = {1'b0, live_vref_q} + 7'd1 != {1'b0, vref_q} && {1'b0, vref_q} + 7'd1 != {1'b0, live_vref_q};
 
   // read data
   always_comb begin
@@ -261,7 +271,7 @@ module rx_regs
         AddrRetrain:  prdata = {13'd0, retrain_vdd_q, retrain_temp_q};
         AddrTrained:  prdata = {13'd0, trained_vdd, trained_temp};
         AddrCycles:   prdata = {16'd0, train_cycles};
-        AddrSettle:   prdata = {24'd0, vref_settle_q};
+        AddrSettle:   prdata = {16'd0, vref_jump_wait_q, vref_step_wait_q};
         default:      pslverr = psel && penable;
       endcase
     end else if (write) begin
@@ -282,7 +292,8 @@ module rx_regs
   assign sensor_vdd      = sensor_vdd_q;
   assign retrain_temp    = retrain_temp_q;
   assign retrain_vdd     = retrain_vdd_q;
-  assign vref_settle     = vref_settle_q;
+  assign vref_step_wait  = vref_step_wait_q;
+  assign vref_jump_wait  = vref_jump_wait_q;
   assign read_timeout    = read_timeout_q;
   assign ref_stopped     = ref_stopped_q;
   assign term_en         = live_term_q;

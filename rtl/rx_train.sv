@@ -13,7 +13,7 @@ module rx_train
   input  logic                          rst_n,
   input  logic                          start,
   input  logic                          abort,
-  input  logic [7:0]                    vref_settle,
+  input  logic [7:0]                    vref_jump_wait,
 
   // reads
   output logic                          read_req,
@@ -204,6 +204,8 @@ module rx_train
     .start         (centre_start),
     .centre        (centre_q),
     .period        (period_q),
+    .ratio_low     (ratio_low_q),
+    .ratio_high    (ratio_high_q),
     .inverse_low   (inverse_low_q),
     .inverse_high  (inverse_high_q),
     .done          (centre_done),
@@ -284,7 +286,7 @@ module rx_train
       StepFine:   limit = 17'd16384;
       StepSlip:   limit = 17'd2048;
       // a VREF step may scan four DQS codes at every VREF code
-      default:    limit = ({9'd0, vref_settle} + 17'd128) << 7;
+      default:    limit = ({9'd0, vref_jump_wait} + 17'd128) << 7;
     endcase
   end
 

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 // Centring arithmetic: the midpoint of the earliest and latest centres, not their mean, with unequal
-// centres in both orders, centres that straddle the UI boundary, and a target moved by a whole UI
+// centres in both orders, centres that straddle the UI boundary, and the earliest wrap the reach allows
 module tb_centre;
   import rx_pkg::*;
 
@@ -10,12 +10,13 @@ module tb_centre;
 
   logic                    start = 1'b0, done;
   logic [7:0][15:0]        centre;
-  logic [15:0]             period, inverse_low, inverse_high;
+  logic [15:0]             period, ratio_low, ratio_high, inverse_low, inverse_high;
   logic [5:0]              dqs;
   logic [39:0]             deskew;
 
   rx_centre u_centre (
     .clk (clk), .rst_n (rst_n), .start (start), .centre (centre), .period (period),
+    .ratio_low (ratio_low), .ratio_high (ratio_high),
     .inverse_low (inverse_low), .inverse_high (inverse_high), .done (done), .dqs (dqs), .deskew (deskew)
   );
 
@@ -30,6 +31,8 @@ module tb_centre;
     for (int b = 0; b < 8; b++) centre[b] = 16'($rtoi(value[b] * 16.0 + (value[b] >= 0 ? 0.5 : -0.5)));
     period = 16'($rtoi(unit_codes * 16.0 + 0.5));
     if (ratio_above == 0.0) ratio_above = ratio;
+    ratio_low = 16'($rtoi(256.0 * ratio + 0.5));
+    ratio_high = 16'($rtoi(256.0 * ratio_above + 0.5));
     inverse_low = 16'($rtoi(256.0 / ratio + 0.5));
     inverse_high = 16'($rtoi(256.0 / ratio_above + 0.5));
     @(negedge clk);
@@ -83,17 +86,30 @@ module tb_centre;
     value[7] = 37.4;
     check("one late, last", 46.3, 0.97, 30, 1.17);
 
-    // centres on both sides of the wrap, unwrapped around bit 0 either way
+    // centres on both sides of the wrap, unwrapped around bit 0 either way; the midpoint sits at code 0
     for (int b = 0; b < 8; b++) value[b] = 46.0;
     value[0] = 2.0;
-    check("straddling, early bit first", 48.0, 1.14, 48);
+    check("straddling, early bit first", 48.0, 1.14, 0);
     for (int b = 0; b < 8; b++) value[b] = 2.0;
     value[0] = 46.0;
-    check("straddling, late bit first", 48.0, 1.14, 48);
+    check("straddling, late bit first", 48.0, 1.14, 0);
 
     // a midpoint past the middle of the line moves one UI earlier
     for (int b = 0; b < 8; b++) value[b] = 58.0 + 0.5 * b;
     check("moved a UI", 48.0, 0.80, 12);
+
+    // two wraps on the line: the earlier one
+    for (int b = 0; b < 8; b++) value[b] = 40.0 + 0.5 * b;
+    check("earlier of two wraps", 36.0, 1.0, 6);
+
+    // the earlier wrap lies just below code 0, and the deskews reach it from code 0
+    for (int b = 0; b < 8; b++) value[b] = 33.0;
+    check("earlier wrap below the line", 36.0, 1.0, 0);
+
+    // the same wrap out of reach once a bit needs more than the deskew gives
+    for (int b = 0; b < 8; b++) value[b] = 22.0;
+    value[3] = 36.0;
+    check("earlier wrap out of reach", 40.0, 0.8, 29);
 
     $display("centre_failures = %0d", failures);
     $finish;

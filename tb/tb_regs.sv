@@ -10,7 +10,7 @@ module tb_regs;
   logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0, pready, pslverr;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0, prdata;
-  logic        apply = 1'b0, pending, vref_pending;
+  logic        apply = 1'b0, pending, vref_pending, vref_jump;
   logic        train_write = 1'b0, read_timeout_set = 1'b0;
   logic [4:0]  term_en;
   logic [5:0]  vref_code, dqs_code;
@@ -23,13 +23,13 @@ module tb_regs;
     .clk (clk), .rst_n (rst_n), .psel (psel), .penable (penable), .pwrite (pwrite), .paddr (paddr),
     .pwdata (pwdata), .prdata (prdata), .pready (pready), .pslverr (pslverr),
     .train_start (), .auto_train (), .bias_en (), .sensor_from_reg (), .sensor_temp (), .sensor_vdd (),
-    .retrain_temp (), .retrain_vdd (), .vref_settle (),
+    .retrain_temp (), .retrain_vdd (), .vref_step_wait (), .vref_jump_wait (),
     .train_write (train_write), .train_vref (6'd17), .train_dqs (6'd45), .train_deskew ({8{5'd9}}),
     .train_slip ({8{4'd7}}), .train_gate (4'd3),
     .train_done (1'b1), .train_busy (1'b0), .train_error (1'b0), .bias_ready (1'b1), .retrain_req (1'b0),
     .closed_channel (1'b0), .step_flags (6'b000100), .read_timeout_set (read_timeout_set), .ref_stop_set (1'b0),
     .train_cycles (16'd1234), .trained_temp (8'sd25), .trained_vdd (11'd1800), .read_timeout (read_timeout),
-    .ref_stopped (), .apply (apply), .pending (pending), .vref_pending (vref_pending),
+    .ref_stopped (), .apply (apply), .pending (pending), .vref_pending (vref_pending), .vref_jump (vref_jump),
     .term_en (term_en), .vref_code (vref_code), .dqs_code (dqs_code), .deskew_code (deskew_code),
     .slip_code (slip_code), .gate_delay (gate_delay)
   );
@@ -86,7 +86,7 @@ module tb_regs;
     check_read(8'h10, 32'h1010_1010, "DESKEW_HI reset");
     check_read(8'h14, 32'h6666_6666, "SLIP reset");
     check_read(8'h1c, 32'h0000_1e28, "RETRAIN reset");
-    check_read(8'h28, 32'h0000_0028, "VREF_SETTLE reset");
+    check_read(8'h28, 32'h0000_be14, "VREF_WAIT reset");
     check_read(8'h24, 32'h0000_04d2, "TRAIN_CYCLES");
     check_read(8'h04, 32'h0000_0409, "STATUS");
 
@@ -101,13 +101,17 @@ module tb_regs;
     check_read(8'h14, 32'h0123_4567, "SLIP");
     write(8'h18, 32'h0006_f3e2);
     check_read(8'h18, 32'h0006_f3e2, "SENSOR");
-    write(8'h28, 32'h0000_0063);
-    check_read(8'h28, 32'h0000_0063, "VREF_SETTLE");
+    write(8'h28, 32'h0000_c863);
+    check_read(8'h28, 32'h0000_c863, "VREF_WAIT");
 
     // codes reach the lane only when applied
     if (vref_code !== 6'd32 || !pending || !vref_pending) begin
       failures++;
       $display("FAIL: live VREF %0d moved before apply, or nothing pending", vref_code);
+    end
+    if (!vref_jump) begin
+      failures++;
+      $display("FAIL: VREF 32 to 17 not taken for a jump");
     end
     @(negedge clk);
     apply = 1'b1;
@@ -119,6 +123,24 @@ module tb_regs;
       $display("FAIL: live codes after apply: %0d %0d %0d %0d %h %h", term_en, vref_code, dqs_code, gate_delay,
                deskew_code, slip_code);
     end
+
+    // one code either way is a step, two codes a jump
+    write(8'h08, 32'h0b2d_1007);
+    if (!vref_pending || vref_jump) begin
+      failures++;
+      $display("FAIL: VREF 17 to 16 not taken for a step");
+    end
+    write(8'h08, 32'h0b2d_1207);
+    if (vref_jump) begin
+      failures++;
+      $display("FAIL: VREF 17 to 18 not taken for a step");
+    end
+    write(8'h08, 32'h0b2d_1307);
+    if (!vref_jump) begin
+      failures++;
+      $display("FAIL: VREF 17 to 19 not taken for a jump");
+    end
+    write(8'h08, 32'h0b2d_1107);
 
     // the sequencer's writes win
     @(negedge clk);

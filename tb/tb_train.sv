@@ -300,13 +300,50 @@ module tb_train;
   logic [7:0] pass_line [64];
   logic [7:0] pass_up [32];
   logic [7:0] pass_down [32];
+  bit         line_read [64];
+  bit         up_read [32];
+  bit         down_read [32];
+  int         probes = 0;
   real        delay [160];
-  bit         passed [160];
   logic [7:0] probe_pass;
+
+  // Probes are made only where a window walk asks for them, and each once. The walk visits the bit's
+  // delays in order: down the deskew at DQS code 0, the DQS line, up the deskew at 63.
+  task automatic delay_passes(input int b, input int index, input int deskew, input bit need_down,
+                              output bit pass);
+    int below, line;
+    below = need_down ? deskew : 0;
+    if (index < below) begin
+      if (!down_read[deskew - index]) begin
+        probe(0, index - deskew, probe_pass);
+        pass_down[deskew - index] = probe_pass;
+        down_read[deskew - index] = 1'b1;
+        probes++;
+      end
+      pass = pass_down[deskew - index][b];
+    end else if (index < below + 64) begin
+      line = index - below;
+      if (!line_read[line]) begin
+        probe(line, 0, probe_pass);
+        pass_line[line] = probe_pass;
+        line_read[line] = 1'b1;
+        probes++;
+      end
+      pass = pass_line[line][b];
+    end else begin
+      if (!up_read[index - below - 63]) begin
+        probe(63, index - below - 63, probe_pass);
+        pass_up[index - below - 63] = probe_pass;
+        up_read[index - below - 63] = 1'b1;
+        probes++;
+      end
+      pass = pass_up[index - below - 63][b];
+    end
+  endtask
 
   task automatic check_centres();
     logic [5:0] trained;
-    bit need_up, need_down;
+    bit need_up, need_down, pass;
     int  low, high, deskew, position, count, off_centre, unmeasured;
     real error_ps, limit_ps, dqs_step, deskew_step, edge_low, edge_high;
     int  misses;
@@ -318,59 +355,46 @@ module tb_train;
     apb_read(8'h10, saved_high);
     mission = 1'b1;
     probing = 1'b1;
-    need_up = 1'b0;
-    need_down = 1'b0;
-    for (int x = 0; x < 64; x++) begin
+    for (int x = 0; x < 64; x++) line_read[x] = 1'b0;
+    for (int k = 0; k < 32; k++) begin
+      up_read[k] = 1'b0;
+      down_read[k] = 1'b0;
+    end
+
+    // the deskew beyond either end of the line counts when some bit still passes at that end
+    for (int x = 0; x < 64; x += 63) begin
       probe(x, 0, probe_pass);
       pass_line[x] = probe_pass;
+      line_read[x] = 1'b1;
+      probes++;
     end
-    for (int b = 0; b < 8; b++) begin
-      if (pass_line[63][b]) need_up = 1'b1;
-      if (pass_line[0][b]) need_down = 1'b1;
-    end
-    for (int k = 1; k < 32; k++) begin
-      if (need_up) begin
-        probe(63, k, probe_pass);
-        pass_up[k] = probe_pass;
-      end
-      if (need_down) begin
-        probe(0, -k, probe_pass);
-        pass_down[k] = probe_pass;
-      end
-    end
-    probing = 1'b0;
-    apb_write(8'h0c, saved_low);
-    apb_write(8'h10, saved_high);
-    apb_write(8'h08, saved_codes);
-    repeat (40) @(negedge clk);
+    need_down = pass_line[0] != '0;
+    need_up = pass_line[63] != '0;
 
     off_centre = 0;
     unmeasured = 0;
     for (int b = 0; b < 8; b++) begin
-      // the bit's delays in order: down the deskew at DQS code 0, the DQS line, up the deskew at 63
-      count = 0;
       deskew = trained_deskew[5*b +: 5];
+      count = 0;
       for (int k = 31; k >= 1; k--) begin
         if (need_down && deskew - k >= 0) begin
           delay[count] = strobe_ps(0, deskew - k);
-          passed[count] = pass_down[k][b];
           count++;
         end
       end
       for (int x = 0; x < 64; x++) begin
         if (x == trained) position = count;
         delay[count] = strobe_ps(x, deskew);
-        passed[count] = pass_line[x][b];
         count++;
       end
       for (int k = 1; k < 32; k++) begin
         if (need_up && deskew + k <= 31) begin
           delay[count] = strobe_ps(63, deskew + k);
-          passed[count] = pass_up[k][b];
           count++;
         end
       end
-      if (!passed[position]) begin
+      delay_passes(b, position, deskew, need_down, pass);
+      if (!pass) begin
         fail($sformatf("bit %0d fails at its own trained codes", b));
         continue;
       end
@@ -379,7 +403,8 @@ module tb_train;
       low = position;
       misses = 0;
       for (int i = position - 1; i >= 0 && misses < 4; i--) begin
-        if (passed[i]) begin
+        delay_passes(b, i, deskew, need_down, pass);
+        if (pass) begin
           low = i;
           misses = 0;
         end else begin
@@ -389,7 +414,8 @@ module tb_train;
       high = position;
       misses = 0;
       for (int i = position + 1; i < count && misses < 4; i++) begin
-        if (passed[i]) begin
+        delay_passes(b, i, deskew, need_down, pass);
+        if (pass) begin
           high = i;
           misses = 0;
         end else begin
@@ -415,8 +441,34 @@ module tb_train;
       end
       if (deskew == 0 || deskew == 31) fail($sformatf("bit %0d: deskew code at the end of its range (%0d)", b, deskew));
     end
+    probing = 1'b0;
+    apb_write(8'h0c, saved_low);
+    apb_write(8'h10, saved_high);
+    apb_write(8'h08, saved_codes);
+    repeat (40) @(negedge clk);
+    $display("centre_probes = %0d", probes);
     $display("bits_off_centre = %0d", off_centre);
     $display("bits_not_measured = %0d", unmeasured);
+  endtask
+
+  // The strobe must sit at the earliest wrap the joint reach allows. With the model's own tables, look for
+  // a DQS code from which every bit's trained delay less one UI lies at least one deskew step inside
+  // the deskew's reach; if there is one, a smaller m was there to take.
+  task automatic check_earliest_wrap();
+    real want;
+    bit  fits;
+    int  earlier;
+    earlier = -1;
+    for (int code = 0; code < 64 && earlier < 0; code++) begin
+      fits = 1'b1;
+      for (int b = 0; b < 8; b++) begin
+        want = strobe_ps(dqs_code, deskew_code[5*b +: 5]) - u_model.unit_ps - u_model.dqs_rise_ps[code];
+        if (want < u_model.deskew_rise_ps[1] || want > u_model.deskew_rise_ps[30]) fits = 1'b0;
+      end
+      if (fits) earlier = code;
+    end
+    $display("earlier_wrap_code = %0d", earlier);
+    if (earlier >= 0) fail($sformatf("DQS code %0d reaches every bit one UI earlier, so m is not the smallest", earlier));
   endtask
 
   // retraining is asked for at 40 C or 30 mV from the trained point, and not short of it
@@ -555,6 +607,7 @@ module tb_train;
       if (u_dram.overlaps != 0) fail($sformatf("%0d runs started before the strobe was released", u_dram.overlaps));
     end
 
+    if (train_done) check_earliest_wrap();
     if (train_done && centre_check) check_centres();
     if (train_done && retrain_check) check_retrain();
     if (train_done && stop_read) read_without_ref_clk();
