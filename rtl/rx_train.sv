@@ -149,6 +149,7 @@ module rx_train
   logic [15:0]                   period_d, period_q;          // DQS codes in one UI, 4 fraction bits
   logic [NumBits-1:0][15:0]      coarse_centre_d, coarse_centre_q;
   logic [NumBits-1:0][15:0]      centre_d, centre_q;
+  logic [NumBits-1:0][10:0]      width_d, width_q;
   logic [NumBits-1:0]            centre_valid_d, centre_valid_q;
 
   logic [NumBits-1:0]            seen_d, seen_q;
@@ -316,6 +317,7 @@ module rx_train
     logic signed [25:0] moved;
     int unsigned        slot;
     logic [VrefBits-1:0] final_low, final_high;
+    logic [10:0]        half_width;
 
     state_d          = state_q;
     return_d         = return_q;
@@ -366,6 +368,7 @@ module rx_train
     period_d         = period_q;
     coarse_centre_d  = coarse_centre_q;
     centre_d         = centre_q;
+    width_d          = width_q;
     centre_valid_d   = centre_valid_q;
     seen_d           = seen_q;
     window_seen_d    = window_seen_q;
@@ -417,6 +420,7 @@ module rx_train
     slot             = 0;
     final_low        = '0;
     final_high       = '0;
+    half_width       = '0;
 
     unique case (state_q)
       TrainIdle: begin
@@ -552,7 +556,7 @@ module rx_train
 
         // the next point is read at once; coarse timing reads every other code
         last_code = fine_q ? 6'd63 : 6'd62;
-        if (code_q != last_code || (sweep_q != 2'd2 && !refine_q)) begin
+        if (code_q != last_code || (sweep_q != 2'd2 && !fine_q)) begin
           if (code_q != last_code) begin
             code_d = code_q + (fine_q ? 6'd1 : 6'd2);
           end else begin
@@ -741,13 +745,14 @@ module rx_train
             position_j = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
             difference = position_j - position_i;
             if (2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) &&
-                rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && difference > widest) begin
+                rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && difference > widest && !(fine_q && s != 0 && have)) begin
               have         = 1'b1;
               widest       = difference;
               found_centre = (position_i + position_j) >>> 1;
             end
           end
         end
+        width_d[bit_q] = have ? widest[10:0] : '0;
         if (!have) begin
           for (int s = 0; s < Sweeps; s++) begin
             for (int k = 0; k < Edges - 1; k++) begin
@@ -773,6 +778,7 @@ module rx_train
         end
         if (fine_q) begin
           centre_d[bit_q] = (have && abs16(offset) <= $signed(period_q >> 3)) ? found_centre : coarse_centre_q[bit_q];
+          if (abs16(offset) > $signed(period_q >> 3)) width_d[bit_q] = '0;
         end else begin
           coarse_centre_d[bit_q] = found_centre;
           centre_d[bit_q]        = found_centre;
@@ -835,6 +841,24 @@ module rx_train
               difference < 16'sd64 && difference > -16'sd64 && (!have || abs16(difference) < abs16(residual))) begin
             have     = 1'b1;
             residual = difference;
+          end
+        end
+        // A window cut by an end of the line shows one edge, and its middle lies half the width that fine
+        // timing measured away from it. The earliest wrap often puts the DQS code near code 0.
+        half_width = width_q[bit_q] >> 1;
+        if (!have && width_q[bit_q] != '0) begin
+          for (int k = 0; k < Edges; k++) begin
+            position_i = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
+            if (rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k))) position_i = position_i + $signed({5'd0, half_width});
+            else position_i = position_i - $signed({5'd0, half_width});
+            difference = position_i - $signed({6'd0, target_dqs_q, 4'd0});
+            if (3'(k) < count_at(edge_count_q, 2'd0, 3'(bit_q)) &&
+                ((k == 0 && !rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k))) ||
+                 (3'(k + 1) == count_at(edge_count_q, 2'd0, 3'(bit_q)) && rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k)))) &&
+                difference < 16'sd64 && difference > -16'sd64 && (!have || abs16(difference) < abs16(residual))) begin
+              have     = 1'b1;
+              residual = difference;
+            end
           end
         end
         if (have) begin
@@ -992,7 +1016,8 @@ module rx_train
             fine_d          = 1'b1;
             sweep_d         = '0;
             code_d          = '0;
-            edge_count_d    = '0;
+            // the coarse edges at deskew 0 and 31 stay, for a bit with no whole window at 16
+            edge_count_d[NumBits*3-1:0] = '0;
             state_d         = TrainSweepSet;
           end
         end
@@ -1133,6 +1158,7 @@ module rx_train
       period_q         <= 16'd768;
       coarse_centre_q  <= '0;
       centre_q         <= '0;
+      width_q          <= '0;
       centre_valid_q   <= '0;
       seen_q           <= '0;
       window_seen_q    <= '0;
@@ -1205,6 +1231,7 @@ module rx_train
       period_q         <= period_d;
       coarse_centre_q  <= coarse_centre_d;
       centre_q         <= centre_d;
+      width_q          <= width_d;
       centre_valid_q   <= centre_valid_d;
       seen_q           <= seen_d;
       window_seen_q    <= window_seen_d;
