@@ -84,8 +84,9 @@ own, and the gate must close, be cleared and be armed again in between. The cont
 5 cycles after the last read of the run (``GateHold``). A read that is not seamless is therefore accepted no
 sooner than 7 clk cycles after the last read of the run before it, and rd_ready stays low until then. Codes
 written through the registers, or by the sequencer, reach the lane only while no run is under way and gate_arm is
-low, so a run that follows a code change waits until the gate of the run before has dropped, and a new VREF code
-holds reads back for another VREF_SETTLE cycles.
+low, so a run that follows a code change waits until the gate of the run before has dropped. A new VREF code then
+holds reads back while the reference settles: vref_step_wait cycles (20) after a change of one code, and
+vref_jump_wait cycles (190) after any larger change (see Registers for the reasons).
 
 A read that brings no complete word within 48 clk cycles sets ``read_timeout``. Every read in flight is then
 dropped, and the FIFOs are flushed once the gate has closed. The controller also flushes the FIFOs whenever the
@@ -123,11 +124,14 @@ order:
    centre is the middle of its widest whole window, or the middle of a whole failing stretch plus half a UI.
 3. VREF search at that timing. From code 32 the ends of the passing range are found by bisection, and VREF goes
    to its middle.
-4. Fine timing. The three sweeps are repeated on every code at the trained VREF. The centres are unwrapped
-   around bit 0's centre, the midpoint of the earliest and latest is moved by whole UIs to the one nearest the
-   middle of the DQS line and becomes the DQS code, and each deskew code moves its bit to its centre through the
-   measured ratio. One more sweep with those deskews then finds the window of each bit around the DQS code, and a
-   bit whose whole window is seen there moves its deskew by what is left.
+4. Fine timing. The sweep at deskew 16 is repeated on every code at the trained VREF, and each bit takes the
+   middle of its widest whole window there. A bit with no whole window at deskew 16 takes its window from the
+   coarse sweeps at deskew 0 and 31, which are not read again. The centres are unwrapped around bit 0's centre,
+   and their midpoint becomes the DQS code at the earliest wrap from which the deskews still reach every bit
+   (see Centring). Each deskew code moves its bit to its centre through the measured ratio. One more sweep with
+   those deskews then finds the window of each bit around the DQS code, and the bit's deskew moves by what is
+   left. A window cut by an end of the line shows only one edge in that sweep, and its middle is then put half
+   the width measured at deskew 16 away from that edge.
 5. Slip. Isolated reads at slips 0 to 15 are compared with the sequence from each bit's seed, and each bit takes
    the one slip at which its word matches.
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.
@@ -148,11 +152,25 @@ deskew 16, slip 6, gate delay 4) are put back and ``train_error`` is set.
    * - Coarse timing
      - 8,192
    * - VREF search and last check
-     - 128 x (VREF_SETTLE + 128)
+     - 128 x (vref_jump_wait + 128)
    * - Fine timing
      - 16,384
    * - Slip
      - 2,048
+
+Centring
+~~~~~~~~
+
+The DQS line reaches about 740 ps and a UI is 625 ps, so a target near the start of the line often has a second
+wrap one UI later on the same line. We always take the earliest one, because each UI of strobe delay is a UI of
+read latency (m in the framing). The centring unit tries the wraps of the midpoint from two UIs below the one
+nearest the middle of the line upward, and takes the first for which some DQS code from 0 to 63 leaves every bit's
+centre within the deskew's reach. The reach is the measured shift of deskew 0 and deskew 31 from deskew 16, less
+half a DQS code for rounding. Within that wrap the DQS code stays as near the midpoint as the reach allows, so a
+midpoint just below code 0 gives DQS code 0 and deskews that move every bit earlier.
+
+For example, centres between codes 40 and 43.5 with a UI of 36 codes and one DQS code a deskew step put the DQS code
+at 6, and deskew codes 14 to 18 (case "earlier of two wraps" of the centring unit test).
 
 Retraining
 ~~~~~~~~~~
@@ -176,8 +194,10 @@ Verification
 The logic bench (``python3 tb/logic_bench.py``, the ``logic`` bench of the sign-off configuration) runs the unit
 benches, training of eight bits on the byte model with the tt parameter file in tests/cases, and the reset test in
 Icarus. It prints ``failures``, ``closed_channel_flag`` and ``reset_unknown_outputs``. Every training case also
-checks that no code moves while gate_arm is high, and that no read, arm or training request comes inside the
-delay reference hold.
+checks that no code moves while gate_arm is high, that no read, arm or training request comes inside the
+delay reference hold, and that m is the smallest the reach allows. For the last check the bench looks, with the
+model's own delay tables, for a DQS code from which every bit's trained delay less one UI lies at least one deskew
+step inside the deskew's reach, and fails the case if it finds one (``earlier_wrap_code``).
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +210,9 @@ delay reference hold.
        reset
    * - prbs, regs, centre
      - Generator against checker in both modes (the first words from seed 0x7F as the lane's PRBS7 gives them),
-       register reset values, read-back, live copies and errors, and the centring arithmetic with one bit
-       against seven in both orders and centres on both sides of the wrap
+       register reset values, read-back, live copies, VREF steps and jumps and errors, and the centring
+       arithmetic with one bit against seven in both orders, centres on both sides of the wrap, and the earliest
+       wrap taken when it is in reach and passed over when it is not
    * - spread_reads
      - Skews spread from -100 to +100 ps, then 30 runs of one to three reads asked for 1 to 9 cycles apart, the
        retraining request on both sides of 40 C and 30 mV, and each bit's window against its trained codes
@@ -215,6 +236,8 @@ delay reference hold.
 The window check finds each bit's window along its strobe delay with the model's delay tables and requires its
 middle to lie within one DQS step and one deskew step of the trained delay, with half a DQS step more for the
 resolution of the check's own sweep. A window that reaches the end of the joint reach is reported and not judged.
+The check walks out from the trained codes and reads a point only when its walk gets there, so it reads about 45
+points instead of up to 126, and each point is read once for all eight bits.
 
 The last whole run of the bench, one case at a time (2026-12-20, 3,476 CPU seconds), gave 5 failed checks,
 closed_channel_flag = 1 and reset_unknown_outputs = 0. Training took 10,001 word clocks in every passing case.

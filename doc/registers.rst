@@ -5,7 +5,8 @@ The register block is an APB slave with 32-bit registers at byte addresses. Ever
 phase (``pready`` is tied high), and an access to an address that is not listed, or a write to a read-only register,
 ends with ``pslverr``. The code registers hold what the sequencer trained, and software may overwrite them. The lane
 does not see a write at once: the codes are copied to the lane only between bursts, while the gate is closed, and a
-new VREF code then holds reads back for VREF_SETTLE clk cycles.
+new VREF code then holds reads back while the reference settles. A change of one code waits vref_step_wait clk
+cycles, and any larger change waits vref_jump_wait.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +182,17 @@ new VREF code then holds reads back for VREF_SETTLE clk cycles.
      - R
      - clk cycles of the last training, from its start to its end
    * - 0x28
-     - vref_settle
+     - vref_step_wait
      - 7:0
-     - 40
+     - 20
      - RW
-     - clk cycles that reads wait after a VREF change
+     - clk cycles that reads wait after a VREF change of one code. One step settles in 100 to 184 ns over the
+       corners (``signoff sim signoff/damrx.toml vref`` at tt, ss and ff, 2026-12-20), so the reset value is
+       200 ns
+   * - 0x28
+     - vref_jump_wait
+     - 15:8
+     - 190
+     - RW
+     - clk cycles that reads wait after a VREF change of two codes or more. A full-scale step settles in up to
+       1.8 us at ss in the same runs, so the reset value is 1.9 us

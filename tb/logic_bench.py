@@ -71,21 +71,24 @@ def run_case(folder, binaries, case, timeout):
     log = folder / f"{case['name']}.log"
     trace = folder / f"{case['name']}.trace"
     arguments = case["arguments"] + ([f"+trace={trace}"] if case["bench"] == "train" else [])
-    start = os.times()
     try:
         done = subprocess.run(["vvp", "-n", str(binaries[case["bench"]]), *arguments], cwd=folder,
                               capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{case['name']} ran past {timeout} s") from None
-    end = os.times()
+    except subprocess.TimeoutExpired as expired:
+        text = expired.stdout or ""
+        if isinstance(text, bytes):
+            text = text.decode(errors="replace")
+        log.write_text(text + f"\nran past {timeout} s\n")
+        return text, None
     text = done.stdout + done.stderr
     log.write_text(text)
-    cpu = end.children_user - start.children_user + end.children_system - start.children_system
-    return text, done.returncode, cpu
+    return text, done.returncode
 
 
 def judge(case, text, code):
     """The failed checks of one case, as a list of reasons; BenchError if it could not be judged."""
+    if code is None:
+        return ["ran past the time-out"]
     found = figures(text)
     reasons = []
     if case["expect"] == "unit":
@@ -160,7 +163,7 @@ def unit_only(args):
         for case in listed:
             binaries = {case["bench"]: compile_bench(folder, case["bench"], f"tb_{case['bench']}",
                                                      rtl + [ROOT / "tb" / f"tb_{case['bench']}.sv"])}
-            text, code, _ = run_case(folder, binaries, case, args.timeout)
+            text, code = run_case(folder, binaries, case, args.timeout)
             reasons = judge(case, text, code)
             print(f"{case['name']}: {'; '.join(reasons) if reasons else 'pass'}")
             failures += len(reasons)
@@ -186,6 +189,8 @@ def main(argv=None):
         return unit_only(args)
 
     started = time.time()
+    # children's CPU over the whole bench: a per-case difference would also count cases that end meanwhile
+    cpu_start = os.times()
     try:
         for path in (args.params, args.closed, args.model):
             if not Path(path).is_file():
@@ -202,13 +207,12 @@ def main(argv=None):
             "reset": compile_bench(folder, "reset", "tb_reset", rtl + [ROOT / "tb" / "tb_reset.sv"]),
         }
 
-        failures, cpu, closed_flag = 0, 0.0, 0
+        failures, closed_flag = 0, 0
         listed = cases(Path(args.params).resolve(), Path(args.closed).resolve(), args.rounds)
 
         # m of 1, 2 and 3 from the strobe offset, once the base case shows where m sits
         base = listed.pop(4)
-        text, code, seconds = run_case(folder, binaries, base, args.timeout)
-        cpu += seconds
+        text, code = run_case(folder, binaries, base, args.timeout)
         reasons = judge(base, text, code)
         base_slip = figures(text).get("slip_7")
         if base_slip is None:
@@ -223,14 +227,12 @@ def main(argv=None):
             running = {pool.submit(run_case, folder, binaries, case, args.timeout): case for case in listed}
             for future in concurrent.futures.as_completed(running):
                 case = running[future]
-                text, code, seconds = future.result()
-                cpu += seconds
+                text, code = future.result()
                 results.append((case, judge(case, text, code)))
                 if case["expect"] == "closed":
                     closed_flag = int(figures(text).get("closed_channel_flag", 0))
 
-        text, code, seconds = run_case(folder, binaries, unit("reset", "reset", "reset_unknown_outputs"), args.timeout)
-        cpu += seconds
+        text, code = run_case(folder, binaries, unit("reset", "reset", "reset_unknown_outputs"), args.timeout)
         found = figures(text)
         if "reset_unknown_outputs" not in found:
             raise BenchError(f"the reset test printed no reset_unknown_outputs (exit {code})")
@@ -245,6 +247,8 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"closed_channel_flag = {closed_flag}")
     print(f"reset_unknown_outputs = {unknowns}")
+    cpu_end = os.times()
+    cpu = cpu_end.children_user - cpu_start.children_user + cpu_end.children_system - cpu_start.children_system
     print(f"cpu_seconds = {cpu:.1f}")
     print(f"wall_seconds = {time.time() - started:.1f}")
     return 0

@@ -495,16 +495,28 @@ module tb_train;
   endtask
 
   // a read with ref_clk stopped brings no write clock, and its time-out must raise the flag
+  // The read is asked for once the controller would take it at once, so that it is accepted before the
+  // controller sees the stop (8 clk cycles); a VREF wait can hold reads back for up to 190 cycles.
   task automatic read_without_ref_clk();
-    int target;
+    int target, waited;
     mission = 1'b1;
     stopping = 1'b1;
     repeat (20) @(negedge clk);
+    waited = 0;
+    while (!rd_ready && waited < 400) begin
+      @(negedge clk);
+      waited++;
+    end
     ref_running = 1'b0;
     target = accepts + 1;
     mission_cmd = 1'b1;
-    while (accepts < target) @(negedge clk);
+    waited = 0;
+    while (accepts < target && waited < 40) begin
+      @(negedge clk);
+      waited++;
+    end
     mission_cmd = 1'b0;
+    if (accepts < target) fail("the read under a stopped ref_clk was never accepted");
     repeat (ReadTimeout + 40) @(negedge clk);
     $display("read_timeout_after_stop = %0d", read_timeout);
     if (!read_timeout) fail("a read with ref_clk stopped raised no time-out");

@@ -51,6 +51,10 @@ class Judge(unittest.TestCase):
     def test_nonzero_exit_fails(self):
         self.assertEqual(len(logic_bench.judge(self.trained(), GOOD, 1)), 1)
 
+    def test_time_out_fails_even_with_good_figures(self):
+        self.assertEqual(logic_bench.judge(self.trained(), GOOD, None), ["ran past the time-out"])
+        self.assertEqual(len(logic_bench.judge(logic_bench.unit("fifo", "fifo", "fifo_failures"), "", None)), 1)
+
     def test_closed_channel_needs_the_flag(self):
         case = self.trained(expect="closed")
         closed = replaced(replaced(GOOD, "train_done", 0), "closed_channel_flag", 1)
