@@ -23,7 +23,7 @@ register block (see Registers) holds them.
    * - rx_train
      - Training sequencer, with a PRBS7 checker a bit
    * - rx_centre
-     - Centring arithmetic of fine timing
+     - Centring arithmetic, at the earliest wrap the deskews reach
    * - prbs7_gen, prbs7_check
      - x^7 + x^6 + 1 generator, and a checker that self-synchronises or compares with a seed
    * - rx_ref_timer
@@ -239,19 +239,58 @@ resolution of the check's own sweep. A window that reaches the end of the joint 
 The check walks out from the trained codes and reads a point only when its walk gets there, so it reads about 45
 points instead of up to 126, and each point is read once for all eight bits.
 
-The last whole run of the bench, one case at a time (2026-12-20, 3,476 CPU seconds), gave 5 failed checks,
-closed_channel_flag = 1 and reset_unknown_outputs = 0. Training took 10,001 word clocks in every passing case.
-Three cases failed: phase_6 (no slip matched) and target_4 and target_5 (a bit off its window's middle, and deskew
-codes at 0 and 31). After the fine centre was bound to the coarse one, these three were run again alone: phase_6
-passes, and target_4 and target_5 each keep one failed check, bit 7 at 33.9 and 27.9 ps from the middle of its
-window against limits of 21.6 and 23.4 ps. When the parameter files in tests/cases were made again from the
-model's characterisation, spread_reads and closed were run once more on them and pass. The whole bench has not been
-run again since.
+Results
+~~~~~~~
+
+The whole bench was run once on the final RTL with two cases at a time (``python3 tb/logic_bench.py --jobs 2``,
+2026-12-20, on the shared machine at a load of about 6). It took 2,299 CPU seconds and 1,198 s of wall time, and
+gave failures = 2, closed_channel_flag = 1 and reset_unknown_outputs = 0. Every training took 9,763 word clocks
+(9,762 in target_7), and no case found a smaller m than the one trained (earlier_wrap_code = -1 throughout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Case
+     - Result
+     - Figures
+   * - fifo, prbs, regs, centre, reset
+     - pass
+     -
+   * - spread_reads, one_early, one_late
+     - pass
+     - DQS code 51, 50, 50, every bit within 22.0 ps of its window's middle
+   * - phase_0 to phase_7
+     - pass
+     - DQS codes 51, 44, 36, 28, 22, 14, 8 and 1, m = 3 throughout
+   * - target_0 to target_3, target_5, target_6
+     - pass
+     - Every measured bit within 22.3 ps of its window's middle
+   * - target_4
+     - 1 check failed
+     - DQS code 21, bit 7 34.0 ps from its window's middle against 27.3 ps
+   * - target_7
+     - 2 checks failed
+     - DQS code 0, bits 1 and 7 22.4 and 20.7 ps from their middles against 16.7 and 15.6 ps
+   * - m_1, m_2, m_3
+     - pass
+     - slip 7, 6 and 5
+   * - closed, reset_in_training, ref_clk_stop, divider_low
+     - pass
+     -
+
+The two failures are open and described in the failure notes. The bench is still four times over its CPU budget
+of 10 minutes. Nearly all of the time goes into the byte model's burst reads (30 to 43 ms each), and training
+reads 672 bursts in coarse timing and 896 in fine timing, plus a few hundred in the gate, VREF and slip steps. The parameter files at ss and ff could not be made again, because the model bench at
+those corners stops in ngspice on the lane's data deck, so training at ss and ff has not been run on the current
+lines.
 
 Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
-warning and gives 54,790 generic cells (2026-12-20), 4,554 of them flip-flops. By module, synthesised as
-tops: each read FIFO 1,243, the register block 969, the centring arithmetic 6,618 and each PRBS7 checker 459; the
-rest is the sequencer's edge lists and their arithmetic. The flow has not been run on it.
+warning and gives 58,822 generic cells (2026-12-20), 4,650 of them flip-flops. This is well above the 12,000 cells
+we aim for. An earlier run of the same flow, before this round's changes, gave 54,790 cells and split them by module
+as follows: each read FIFO 1,243, the register block 969, the centring arithmetic 6,618 and each PRBS7 checker 459,
+and the rest is the sequencer's edge lists and the arithmetic that reads them for each bit in parallel. The flow
+has not been run on it.
