@@ -3,6 +3,7 @@
 import numpy as np
 
 from model import characterise, measure, ngspice, training
+from model.measure import MeasureError
 from model.ngspice import ROOT, RunError
 from model.stimulus import (EDGE, LOGIC_EDGE, SEED_NEAR1, SEED_NEAR2, SKEW, UNIT, Pattern, code_sources,
                             driver_sources, levels_to_points, pwl)
@@ -29,13 +30,12 @@ def stimulus(corner, pattern, codes, driver_code):
 
 
 def deck(corner, pattern, codes, found, table):
-    parts = [ROOT / "analog" / "rx_dq_front.spice", ROOT / "analog" / "rx_lane.spice", *corner.farend,
-             ROOT / "spice" / "lane.sp"]
-    return "\n".join([corner.cells(), *[f".include {path}" for path in parts],
+    parts = [ROOT / "analog" / "rx_dq_front.spice", ROOT / "analog" / "rx_lane.spice", *corner.farend]
+    options, tran = characterise.transient("lane", pattern.end)
+    return "\n".join([corner.cells(), *[f".include {path}" for path in parts], characterise.lane_bench(found.bias),
                       stimulus(corner, pattern, codes, found.driver_code),
                       characterise.lane_bias_start(found.bias, "xlane"),
-                      ".control", f"save {' '.join(SAVED)}", f"tran 2p {pattern.end:.4e} 0 10p",
-                      ngspice.wrdata(table, SAVED), ".endc"])
+                      options, ".control", f"save {' '.join(SAVED)}", tran, ngspice.wrdata(table, SAVED), ".endc"])
 
 
 # Model on the lane's pattern
@@ -59,11 +59,13 @@ def model_events(pattern, start):
     return "\n".join(f"{1e9 * (start + time):.6f} {signal} {level}" for time, signal, level in events) + "\n"
 
 
-def run_model(corner, params_path, pattern, codes, settle_ns):
-    """The model on the lane's pattern and codes: CTLE output of its bit, its clock edges and its groups."""
+def run_model(corner, params_path, pattern, codes, settle_ns, instants):
+    """The model on the lane's pattern and codes: CTLE output of its bit at the given instants, its clock edges
+    and its groups."""
     start = 10e-9 * np.ceil((settle_ns + 100) / 10)
     (corner.folder / "model_events.txt").write_text(model_events(pattern, start))
-    arguments = [f"+params={params_path}", "+events=model_events.txt", f"+start={1e9 * start:.3f}",
+    (corner.folder / "model_instants.txt").write_text("".join(f"{1e9 * (start + when):.6f}\n" for when in instants))
+    arguments = [f"+params={params_path}", "+events=model_events.txt", "+instants=model_instants.txt",
                  f"+stop={1e9 * (start + pattern.end):.3f}", f"+vref={codes['vref_code']}",
                  f"+dqs={codes['dqs_code']}", f"+deskew={codes['deskew_code']}", f"+bit={MODEL_BIT}"]
     code, _ = training.icarus(corner, "model_lane", [ROOT / "model" / "tb_lane_model.sv", training.MODEL],
@@ -71,13 +73,43 @@ def run_model(corner, params_path, pattern, codes, settle_ns):
     if code != 0:
         raise RunError(f"the model's lane bench failed; see {corner.folder / 'model_lane.log'}")
     samples = np.loadtxt(corner.folder / "model_samples.txt", ndmin=2)
-    edges = np.loadtxt(corner.folder / "model_edges.txt", ndmin=1)
+    edges = np.loadtxt(corner.folder / "model_edges.txt", ndmin=2)
     groups = np.loadtxt(corner.folder / "model_groups.txt", ndmin=2)
-    if samples.shape[1] != 2 or groups.shape[1] != 9:
+    if samples.shape[1] != 2 or edges.shape[1] != 2 or groups.shape[1] != 9:
         raise RunError("the model's lane bench wrote garbled tables")
     shift = 1e9 * start
-    return {"time": (samples[:, 0] - shift) * 1e-9, "signal": samples[:, 1], "edges": (edges - shift) * 1e-9,
-            "group_times": (groups[:, 0] - shift) * 1e-9, "groups": groups[:, 1:].astype(int).tolist()}
+    if samples.shape[0] != len(instants) or np.max(np.abs((samples[:, 0] - shift) * 1e-9 - instants)) > 1e-14:
+        raise RunError("the model's lane bench did not sample at the instants given")
+    times = (edges[:, 0] - shift) * 1e-9
+    return {"time": np.asarray(instants), "signal": samples[:, 1], "edges": times[edges[:, 1] == 1],
+            "falls": times[edges[:, 1] == 0], "group_times": (groups[:, 0] - shift) * 1e-9,
+            "groups": groups[:, 1:].astype(int).tolist()}
+
+
+def strobe_pairing(pattern, clock, writes, longest):
+    """Strobe pulses of each burst paired by count from the burst's end, and the write edges they make.
+
+    clock is (rises, falls) of the slicer clock and writes the write clock rises. Returns the pulses lost
+    and extra, the write edges missing, extra or made by the wrong sent edge, and the delay from each
+    steady pulse sent to its clock rise in the last burst.
+    """
+    lost = extra = faults = 0
+    delays = np.array([])
+    for index in range(len(pattern.bursts)):
+        sent = (np.array(pattern.strobe_launches(index)), np.array(pattern.strobe_launches(index, rising=False)))
+        window = (sent[0][0], sent[0][-1] + longest)
+        inside = (clock[0] > window[0]) & (clock[0] < window[1])
+        falls = np.array([clock[1][clock[1] > rise][0] if np.any(clock[1] > rise) else np.nan
+                          for rise in clock[0][inside]])
+        pairs = measure.pair_strobe(sent, sent, (clock[0][inside], falls), UNIT)
+        lost, extra = lost + pairs["lost"], extra + pairs["extra"]
+        burst_writes = writes[(writes > window[0]) & (writes < window[1] + UNIT)]
+        faults += measure.write_faults(burst_writes, pairs["clock"], pairs["sent_index"], UNIT,
+                                       len(range(2, sent[0].size, 4)))[0]
+        delays = pairs["rise"][1:]
+    if not delays.size:
+        raise MeasureError("no strobe pulse of the last burst reached the slicer clock")
+    return {"lost": lost, "extra": extra, "faults": faults, "path": float(np.median(delays))}
 
 
 # The lane
@@ -88,7 +120,19 @@ def lane(corner, found, trained, name="lane", pattern=None):
     ngspice.ngspice(corner, name, deck(corner, pattern, codes, found, f"{name}.txt"))
     table = ngspice.read_table(corner.folder / f"{name}.txt")
     time, half = table["time"], corner.vdd / 2
-    model = run_model(corner, corner.folder / "params.txt", pattern, codes, found.parameters["bias_settle_ns"])
+
+    # bit centres of the eye at the CTLE output, over both bursts
+    signal = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
+    start, burst_bits = pattern.bursts[-1]
+    delay = measure.data_delay(time, signal, measure.transition_launches(start, burst_bits, UNIT, SKEW), 4e-9)
+    centers, eye_bits = [], []
+    for burst_start, burst_bits in pattern.bursts:
+        centers.append(burst_start + SKEW + delay + (np.arange(1, len(burst_bits)) + 0.5) * UNIT)
+        eye_bits.append(burst_bits[1:])
+    centers, eye_bits = np.concatenate(centers), np.concatenate(eye_bits)
+    instants = np.unique((centers[:, None] + measure.eye_offsets(UNIT)[None, :]).ravel())
+    model = run_model(corner, corner.folder / "params.txt", pattern, codes, found.parameters["bias_settle_ns"],
+                      instants)
 
     # every bit sent, at the FIFO of the lane and of the model
     errors = bits = missing = unsteady = model_errors = 0
@@ -105,17 +149,9 @@ def lane(corner, found, trained, name="lane", pattern=None):
         inside = [group for when, group in zip(model["group_times"], model["groups"]) if window[0] < when < window[1]]
         model_errors += measure.compare_read(sent, inside, codes["slip"])[0]
 
-    # eye at the CTLE output over both bursts at the best phase, transistors and model
-    signal = table["v(xlane.xfront.outp)"] - table["v(xlane.xfront.outn)"]
-    start, burst_bits = pattern.bursts[-1]
-    delay = measure.data_delay(time, signal, measure.transition_launches(start, burst_bits, UNIT, SKEW), 4e-9)
-    centers, sent = [], []
-    for burst_start, burst_bits in pattern.bursts:
-        centers.append(burst_start + SKEW + delay + (np.arange(1, len(burst_bits)) + 0.5) * UNIT)
-        sent.append(burst_bits[1:])
-    centers, sent = np.concatenate(centers), np.concatenate(sent)
-    opening = measure.eye(time, signal, centers, sent, UNIT)
-    model_opening = measure.eye(model["time"], model["signal"], centers, sent, UNIT)
+    # eye at the best phase, transistors and model
+    opening = measure.eye(time, signal, centers, eye_bits, UNIT)
+    model_opening = measure.eye(model["time"], model["signal"], centers, eye_bits, UNIT)
 
     # where the slicer clocks fall in the lane's eye, and where the model put them
     start, burst_bits = pattern.bursts[-1]
@@ -127,14 +163,16 @@ def lane(corner, found, trained, name="lane", pattern=None):
     lane_rises = inside(clock)
     lane_falls = inside(measure.crossings(time, table["v(xlane.clkb)"], half, True))
     model_rises = inside(model["edges"])
-    launches = np.array(pattern.strobe_launches(len(pattern.bursts) - 1))
-    lane_path = measure.strobe_delay(launches, clock, UNIT)
-    model_path = measure.strobe_delay(launches, model["edges"], UNIT)
+    parameters = found.parameters
+    longest = 1e-12 * (parameters["strobe_rise_ps"] + parameters["dqs_rise_ps"][-1] + parameters["deskew_rise_ps"][-1]) + 2 * UNIT
+    lane_pairs = strobe_pairing(pattern, measure.pulses(time, table["v(xlane.clk)"], half, 0.3 * corner.vdd),
+                                measure.transitions(time, table["v(wclk)"], half, 0.3 * corner.vdd)[0], longest)
+    model_pairs = strobe_pairing(pattern, (model["edges"], model["falls"]), np.array(model["group_times"]), longest)
 
     burst_time = len(burst_bits) * UNIT
     energy = measure.energy_per_bit(time, -table["i(vdd_rx)"], corner.vdd, start, start + burst_time, len(burst_bits))
     simulated = sum(len(bits_sent) for _, bits_sent in pattern.bursts)
-    np.savez_compressed(corner.folder / "eye.npz", time=time, signal=signal, centers=centers, bits=sent,
+    np.savez_compressed(corner.folder / "eye.npz", time=time, signal=signal, centers=centers, bits=eye_bits,
                         heights=opening["heights"], height=opening["height"], phase=opening["phase"], unit=UNIT,
                         corner=corner.name, model_time=model["time"], model_signal=model["signal"],
                         model_height=model_opening["height"])
@@ -149,7 +187,9 @@ def lane(corner, found, trained, name="lane", pattern=None):
         "clk_offset_ui": measure.placement(lane_rises, best, UNIT),
         "clkb_offset_ui": measure.placement(lane_falls, best + UNIT, UNIT),
         "model_clk_offset_ui": measure.placement(model_rises, best, UNIT),
-        "lane_strobe_path_ps": lane_path * 1e12, "model_strobe_path_ps": model_path * 1e12,
+        "lane_strobe_path_ps": lane_pairs["path"] * 1e12, "model_strobe_path_ps": model_pairs["path"] * 1e12,
+        "pulses_lost": lane_pairs["lost"], "pulses_extra": lane_pairs["extra"], "write_faults": lane_pairs["faults"],
+        "model_pulses_lost": model_pairs["lost"], "model_write_faults": model_pairs["faults"],
         "model_errors": model_errors, "vref_code": codes["vref_code"], "dqs_code": codes["dqs_code"],
         "deskew_code": codes["deskew_code"], "slip": codes["slip"], "data_delay_ps": delay * 1e12,
         "code_pu": found.driver_code[0], "code_pd": found.driver_code[1], "bits_simulated": simulated,

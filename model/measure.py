@@ -76,6 +76,11 @@ def unslip(stream, slip, count):
 
 # Eye at a fixed bit timing
 
+def eye_offsets(unit, phases=64):
+    """Sampling offsets from the nominal bit centres at which the eye is measured, -0.5 UI up."""
+    return (np.arange(phases) / phases - 0.5) * unit
+
+
 def eye(time, voltage, centers, bits, unit, phases=64):
     """Eye of a differential waveform whose bits are centred near the given times.
 
@@ -89,7 +94,7 @@ def eye(time, voltage, centers, bits, unit, phases=64):
         raise MeasureError("the eye needs a centre for each of at least eight bits with both values")
     if not unit > 0:
         raise MeasureError("the unit interval must be positive")
-    offsets = (np.arange(phases) / phases - 0.5) * unit
+    offsets = eye_offsets(unit, phases)
     if centers.min() + offsets[0] < time[0] or centers.max() + offsets[-1] > time[-1]:
         raise MeasureError("the waveform does not cover every bit of the eye")
     heights = np.empty(phases)
@@ -518,6 +523,28 @@ def code_table(codes, delays, width, segment_bits=3):
         table[code] = mean[segment * patterns] - mean[0] + bottom + (upper - bottom) * segment / top
     miss = max(abs(value - mean[0] - table[code]) for code, values in measured.items() for value in values)
     return table, miss
+
+
+def monotone(table, least_step=0.01):
+    """The nearest rising table, by pooling adjacent codes that fall, and the largest move it made.
+
+    A line's delay can't fall with its code, so a fall in a table built from stepped measurements is
+    their error. Pooled codes are spread by least_step each about their mean so the table still rises.
+    Returns (table, largest move).
+    """
+    values = _finite("table", table)
+    blocks = []
+    for value in values:
+        blocks.append([value, 1])
+        while len(blocks) > 1 and blocks[-2][0] / blocks[-2][1] >= blocks[-1][0] / blocks[-1][1]:
+            total, count = blocks.pop()
+            blocks[-1][0] += total
+            blocks[-1][1] += count
+    pooled = []
+    for total, count in blocks:
+        pooled += list(total / count + least_step * (np.arange(count) - (count - 1) / 2))
+    pooled = np.array(pooled)
+    return pooled, float(np.max(np.abs(pooled - values)))
 
 
 # Bit compare of the lane
