@@ -165,8 +165,8 @@ The DQS line reaches about 740 ps and a UI is 625 ps, so a target near the start
 wrap one UI later on the same line. We always take the earliest one, because each UI of strobe delay is a UI of
 read latency (m in the framing). The centring unit tries the wraps of the midpoint from two UIs below the one
 nearest the middle of the line upward, and takes the first for which some DQS code from 0 to 63 leaves every bit's
-centre within the deskew's reach. The reach is the measured shift of deskew 0 and deskew 31 from deskew 16, less
-half a DQS code for rounding. Within that wrap the DQS code stays as near the midpoint as the reach allows, so a
+centre within the deskew's reach. The reach is the measured shift from deskew 16 down to deskew 1 and up to
+deskew 30, so that every bit keeps a step of room, less half a DQS code for rounding. Within that wrap the DQS code stays as near the midpoint as the reach allows, so a
 midpoint just below code 0 gives DQS code 0 and deskews that move every bit earlier.
 
 For example, centres between codes 40 and 43.5 with a UI of 36 codes and one DQS code a deskew step put the DQS code

@@ -24,7 +24,8 @@ module rx_centre
 
   localparam logic signed [15:0] LineMiddle = 16'sd504;  // code 31.5
   localparam logic signed [16:0] LineEnd    = 17'sd1008; // code 63
-  // Half a code is kept off each end of the reach, for the rounding of the DQS code.
+  // The reach ends at deskew codes 1 and 30, so that every bit keeps a step of room, and half a DQS code
+  // more is kept off each end for the rounding of the DQS code.
   localparam logic signed [16:0] ReachMargin = 17'sd8;
 
   typedef enum logic [1:0] {
@@ -49,8 +50,8 @@ module rx_centre
   logic signed [16:0] reach_low, reach_high;
   assign period_signed = {1'b0, period};
   assign half_period   = period_signed >>> 1;
-  assign reach_low     = $signed({1'b0, ratio_low}) - ReachMargin;
-  assign reach_high    = $signed({1'b0, 16'((20'(ratio_high) * 20'd15) >> 4)}) - ReachMargin;
+  assign reach_low     = $signed({1'b0, 16'((20'(ratio_low) * 20'd15) >> 4)}) - ReachMargin;
+  assign reach_high    = $signed({1'b0, 16'((20'(ratio_high) * 20'd14) >> 4)}) - ReachMargin;
 
   always_comb begin
     logic signed [16:0] offset;
