@@ -242,10 +242,12 @@ points instead of up to 126, and each point is read once for all eight bits.
 Results
 ~~~~~~~
 
-The whole bench was run once on the final RTL with two cases at a time (``python3 tb/logic_bench.py --jobs 2``,
-2026-12-20, on the shared machine at a load of about 6). It took 2,299 CPU seconds and 1,198 s of wall time, and
-gave failures = 2, closed_channel_flag = 1 and reset_unknown_outputs = 0. Every training took 9,763 word clocks
-(9,762 in target_7), and no case found a smaller m than the one trained (earlier_wrap_code = -1 throughout).
+The whole bench was run once on the final RTL with the tt and closed parameter files in tests/cases
+(``python3 tb/logic_bench.py --jobs 1``, 2026-12-20, on the shared machine). It took 1,469 CPU seconds and
+1,472 s of wall time, and gave failures = 2, closed_channel_flag = 1 and reset_unknown_outputs = 0. The run
+before it, on the same files with the reach margin of half a DQS code, took 1,380 CPU seconds and 728 s with
+``--jobs 2``. Every training took 9,763 word clocks (9,762 and 9,722 in two cases), and no case found a smaller m
+than the one trained (earlier_wrap_code = -1 throughout).
 
 .. list-table::
    :header-rows: 1
@@ -259,19 +261,19 @@ gave failures = 2, closed_channel_flag = 1 and reset_unknown_outputs = 0. Every 
      -
    * - spread_reads, one_early, one_late
      - pass
-     - DQS code 51, 50, 50, every bit within 22.0 ps of its window's middle
+     - DQS codes 13, 12 and 11, m = 2, every bit within 12.3 ps of its window's middle
    * - phase_0 to phase_7
      - pass
-     - DQS codes 51, 44, 36, 28, 22, 14, 8 and 1, m = 3 throughout
-   * - target_0 to target_3, target_5, target_6
+     - DQS codes 13, 5 and 0 at m = 2, then 44, 38, 31, 25 and 18 at m = 3
+   * - target_0 to target_2, target_4, target_5, target_7
      - pass
-     - Every measured bit within 22.3 ps of its window's middle
-   * - target_4
+     - Every measured bit within 23.6 ps of its window's middle
+   * - target_3
      - 1 check failed
-     - DQS code 21, bit 7 34.0 ps from its window's middle against 27.3 ps
-   * - target_7
-     - 2 checks failed
-     - DQS code 0, bits 1 and 7 22.4 and 20.7 ps from their middles against 16.7 and 15.6 ps
+     - DQS code 43, bit 7 45.4 ps from its window's middle against 29.0 ps
+   * - target_6
+     - 1 check failed
+     - DQS code 24, bit 7 30.4 ps from its window's middle against 18.5 ps
    * - m_1, m_2, m_3
      - pass
      - slip 7, 6 and 5
@@ -279,11 +281,14 @@ gave failures = 2, closed_channel_flag = 1 and reset_unknown_outputs = 0. Every 
      - pass
      -
 
-The two failures are open and described in the failure notes. The bench is still four times over its CPU budget
-of 10 minutes. Nearly all of the time goes into the byte model's burst reads (30 to 43 ms each), and training
-reads 672 bursts in coarse timing and 896 in fine timing, plus a few hundred in the gate, VREF and slip steps. The parameter files at ss and ff could not be made again, because the model bench at
-those corners stops in ngspice on the lane's data deck, so training at ss and ff has not been run on the current
-lines.
+The two failures are open (see the failure notes). The bench is still over its CPU budget of 10 minutes. Nearly
+all of its time goes into the byte model's burst reads, and training reads 672 bursts in coarse timing and 896 in
+fine timing, plus a few hundred in the gate, VREF and slip steps.
+
+Training at ss on tests/cases/model_ss.params, with the spread skews and the window check, completed in 9,763
+word clocks at DQS code 33 and m = 3 with every bit within 13.7 ps of its middle (``tb/tb_train.sv``, 2026-12-20).
+The model bench at ff stops in the characterisation before it writes a parameter file, so training at ff has not
+been run on the current lines. On the older ff file in tests/cases it completes in 9,552 word clocks.
 
 Synthesis
 ~~~~~~~~~

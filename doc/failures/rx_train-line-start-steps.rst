@@ -7,9 +7,11 @@ of their windows, against limits of 16.7 and 15.6 ps. At code 0 the refining swe
 these windows and places each middle half the window's width below it, in DQS codes. That width was measured
 near the middle of the line, where a code is 11.2 ps, while the first six codes of the line are 4.8 to 10.2 ps
 (7.8 ps on average, tt parameter file in tests/cases). Half a window is then about 35 ps short in delay, which
-matches the sign and size of the error. This is open. A fix must measure the cut side of the window itself, for
+matches the sign and size of the error. A fix must measure the cut side of the window itself, for
 example by stepping every deskew down at DQS code 0 as the bench's window check does.
 
-target_4 fails on bit 7 alone, 34.0 ps from its middle against 27.3 ps, with its whole window on the line. Its
-window is soft at both ends (390 to 455 ps wide from run to run against 340 ps for the other bits), and the
-refining sweep and the bench's check place its edges up to 45 ps apart. This is open too.
+On the tt parameter file made on the one-shot lines, target_7 trains at DQS code 17 and passes, but bit 7 still
+fails in target_3 and target_6, 45.4 and 30.4 ps from its middle against 29.0 and 18.5 ps (whole bench of
+2026-12-20 with ``--jobs 1``). In the alternating cases bit 7 has one neighbour, 200 ps away in time, and its
+window is soft at both ends (390 to 455 ps wide from run to run against 340 ps for the other bits). The refining
+sweep and the bench's check then place its edges up to 45 ps apart. This is open.
