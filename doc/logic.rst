@@ -294,7 +294,7 @@ Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
-warning and gives 58,822 generic cells (2026-12-20), 4,650 of them flip-flops. This is well above the 12,000 cells
+warning and gives 60,409 generic cells (2026-12-20), 4,650 of them flip-flops. This is well above the 12,000 cells
 we aim for. An earlier run of the same flow, before this round's changes, gave 54,790 cells and split them by module
 as follows: each read FIFO 1,243, the register block 969, the centring arithmetic 6,618 and each PRBS7 checker 459,
 and the rest is the sequencer's edge lists and the arithmetic that reads them for each bit in parallel. The flow
