@@ -147,14 +147,16 @@ if __name__ == "__main__":
 class LaneBiasStart(unittest.TestCase):
     def bias(self, **values):
         from model.characterise import Bias
-        settled = {"ref_top": 1.2, "amp_out": 1.37, "vbn_raw": 0.9} | values
+        settled = {"ref_top": 1.2, "amp_out": 1.37, "vbn_raw": 0.9, "bank_a": 1.207, "bank_b": 1.8} | values
         return Bias(["en", "ref_clk", "vbp_ctle", "vbn_dly", "vbp_dly", "vdd", "vss"], list(settled), settled,
                     {"vbp_ctle": 0.58, "vbn_dly": 0.87, "vbp_dly": 0.44})
 
     def test_parameters_take_the_corner_values(self):
         from model.characterise import lane_parameters
         found = dict(item.split("=") for item in lane_parameters(self.bias(ref_top=1.25)).split())
-        self.assertEqual(set(found), {"bias_ref_top", "bias_amp_out", "bias_vbn_raw", "bias_vbn_dly"})
+        self.assertEqual(set(found), {"bias_ref_top", "bias_amp_out", "bias_vbn_raw", "bias_vbn_dly",
+                                      "bias_bank_a", "bias_bank_b"})
+        self.assertEqual(float(found["bias_bank_a"]), 1.207)
         self.assertEqual(float(found["bias_ref_top"]), 1.25)
         self.assertEqual(float(found["bias_vbn_dly"]), 0.87)
         self.assertEqual(float(found["bias_vbn_raw"]), 0.9)
