@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,6 +18,9 @@ PAGE = Path("doc/crossed.rst")
 BLOCKS = [("rx_term", "term"), ("rx_vref", "vref"), ("rx_bias", "bias"), ("rx_ctle", "ctle_ac"),
           ("rx_slicer", "slicer_offset"), ("rx_dqs_squarer", "dqs_idle"), ("rx_dqs_delay", "dqs_delay"),
           ("rx_deskew", "deskew"), ("rx_demux", "demux"), ("strobe path", "strobe")]
+
+# started first, so that a few runs at once end together
+LONGEST = ("strobe", "vref", "dqs_delay", "deskew")
 
 # name, corner, signoff sim settings
 CROSSINGS = [("ss, -40 C, 1.71 V", "ss", ["temp=-40", "vdd=1.71"]),
@@ -101,7 +105,8 @@ def table_text(rows, crossings, today, config, benches):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--benches", nargs="*", help="only these benches")
-    parser.add_argument("-j", "--cores", type=int, default=2)
+    parser.add_argument("-j", "--cores", type=int, default=1, help="cores for each signoff sim")
+    parser.add_argument("--runs", type=int, default=2, help="signoff sim runs at once")
     args = parser.parse_args(argv)
     wanted = [(block, bench) for block, bench in BLOCKS if not args.benches or bench in args.benches]
     if args.benches and len(wanted) != len(set(args.benches)):
@@ -111,15 +116,26 @@ def main(argv=None):
     benches = {entry["name"] for entry in tomllib.loads((ROOT / config).read_text()).get("bench", [])}
     today = datetime.date.today().isoformat()
     rows, failed, missed = [], [], []
+    pairs = [(bench, crossing) for _, bench in wanted if bench in benches for crossing in CROSSINGS]
+    pairs.sort(key=lambda pair: LONGEST.index(pair[0]) if pair[0] in LONGEST else len(LONGEST))
+    failed += [f"{bench}: no such bench in {CONFIG}" for _, bench in wanted if bench not in benches]
+
+    # one signoff sim a pair, a few at once; each is a single ngspice run
+    with ThreadPoolExecutor(max_workers=args.runs) as pool:
+        futures = [(bench, name, pool.submit(run, config, bench, corner, settings, args.cores))
+                   for bench, (name, corner, settings) in pairs]
+        done = {}
+        for bench, name, future in futures:
+            done[bench, name] = future.result()
+            print(f"{bench} at {name}", flush=True)
+
     for block, bench in wanted:
         results = {}
-        for name, corner, settings in CROSSINGS:
+        for name, _, _ in CROSSINGS:
             if bench not in benches:
                 results[name] = None
-                failed.append(f"{bench}: no such bench in {CONFIG}")
                 continue
-            print(f"{bench} at {name}", flush=True)
-            results[name], code, command, log = run(config, bench, corner, settings, args.cores)
+            results[name], code, command, log = done[bench, name]
             if results[name] is None:
                 failed.append(f"{bench} at {name}: {command} printed no figures (exit {code}, {log})")
             elif code != 0:
