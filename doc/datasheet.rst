@@ -115,6 +115,40 @@ writes the last group. With a group written on wclk, the bit slip is 8 - m.
 The divider is cleared by strobe_clr only. An earlier version held it in reset while the gate was closed, but at ss with long
 codes the postamble's write edge is still in the delay lines when the gate closes (see the failure notes).
 
+VREF
+----
+
+rx_vref is one 64-tap ladder for the byte. Each bit's front (rx_dq_front) takes VREF through a filter of its own,
+5.9 kohm of res_high_po and 5 pF of MIM, so what the other seven CTLE inputs kick onto the shared node reaches a
+bit only after that filter. A bit's own kick lands on its own filter capacitor in phase with its data, so the CTLE
+also carries 70 fF neutralisation capacitors from each input gate to the opposite output, which cancel most of the
+charge that the input pair's gate-drain capacitance moves on a DQ edge. The VREF bench drives eight fronts, each
+with its own PRBS7 through its own channel, and measures every bit's filtered VREF at its sampling instants.
+
+The filter slows a code change. One code step settles in 100 to 184 ns and a change from one end of the ladder to
+the other in up to 1.8 us at ss, so the sequencer steps VREF one code at a time with a short wait and waits the
+full-scale time only after a jump (see Registers).
+
+.. list-table:: VREF (``signoff sim signoff/damrx.toml vref`` at each corner, 2026-12-20)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Largest move of a bit's filtered VREF at its sampling instants, own kick included, steps
+     - 0.555
+     - 0.455
+     - 0.676
+   * - Settling after a full-scale code change, ns
+     - 1361
+     - 1800
+     - 1008
+   * - Settling after one code step, ns
+     - 137
+     - 184
+     - 100
+
 Delay lines and their reference
 -------------------------------
 
@@ -241,9 +275,6 @@ From the device sizes (an estimate, not a simulation), the fixed capacitance on 
 precharge and switch drains, the reader and kicker, the off units' residue and the wire. That is a fifth of the
 222 fF switched at the largest code of a DQS cell and of the 215 fF in a deskew cell.
 
-Code choice in this release
----------------------------
-
 Codes of the lane
 -----------------
 
@@ -260,44 +291,54 @@ corner. The model, its characterisation and the budget are described in ``doc/mo
 Measured figures
 ----------------
 
-From one ``signoff run signoff/damrx.toml`` of 2026-12-20, on the transistor netlists with estimated wire loads (no
-layout is extracted yet).
+From the CI run on a clean clone (``bash .ci/run``, ``signoff run signoff/damrx.toml``, 2026-12-20), on the
+schematic netlists with estimated wire loads. No layout is extracted yet. The lane compares 16 isolated bits and
+112 seamless bits of PRBS7 with +100 ps of DQ skew and both neighbours on their own PRBS, and runs with the codes
+that training found on the model at the same corner.
 
-.. list-table:: Lane, 16 isolated bits and 128 seamless bits of PRBS7, +100 ps of DQ skew, both neighbours on PRBS
+.. list-table:: Lane and model
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Errors / bits compared
-     - 0 / 144
-     - 0 / 144
-     - 0 / 144
-   * - CTLE output eye height, mV
-     - 194.3
-     - 169.6
-     - 209.4
-   * - CTLE output eye width, UI
-     - 0.797
-     - 0.578
-     - 0.875
+   * - Errors / bits compared / bits missing
+     - 0 / 128 / 0
+     - 0 / 128 / 0
+     - 0 / 128 / 0
+   * - CTLE output eye height, mV; width, UI (lane)
+     - 266.1; 0.781
+     - 210.8; 0.688
+     - 273.2; 0.828
+   * - Eye height in the model, mV; difference from the lane, %
+     - 280.8; 5.5
+     - 220.8; 4.8
+     - 275.8; 0.9
    * - Receive energy, pJ/bit (termination excluded)
-     - 7.72
-     - 7.40
-     - 8.84
-   * - Slicer clock against the eye centre, UI (clk, clkb; stand-in rule's prediction)
-     - -0.143, -0.136; -0.133
-     - -0.046, -0.023; -0.029
-     - 0.004, 0.039; -0.016
-   * - Codes: DQS, deskew, VREF; m; bit slip
-     - 9, 0, 23; 2; 6
-     - 18, 0, 27; 3; 5
-     - 63, 0, 17; 2; 6
-   * - q samples unsteady at the write edges
-     - 0
-     - 0
-     - 0
+     - 9.35
+     - 9.36
+     - 10.24
+   * - Training, word clocks; codes VREF, DQS, bit 7's deskew; bit 7's slip
+     - 9,763; 31, 10, 25; 6
+     - 9,763; 31, 30, 26; 5
+     - 9,681; 27, 23, 27; 6
+   * - Strobe path from the DQS pad to the slicer clock at the trained codes, lane / model, ps
+     - 3029 / 3016
+     - 3782 / 3763
+     - 2847 / 2829
+   * - Slicer clocks against the eye centre, clk / clkb, UI; model's prediction, UI
+     - 0.090 / 0.054; 0.069
+     - 0.128 / 0.083; 0.097
+     - 0.009 / -0.009; -0.019
+   * - Timing margin at 1e-12, UI (model estimate, 3 ps rms jitter and 7 mV offset sigma assumed)
+     - 0.45
+     - 0.38
+     - 0.70
+   * - Transistor deck, CPU seconds a simulated bit
+     - 9.0
+     - 8.3
+     - 9.9
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -307,82 +348,76 @@ layout is extracted yet).
      - ss
      - ff
    * - CTLE boost at 800 MHz, dB; zero, MHz (ctle_ac)
-     - 9.23; 111
-     - 9.35; 85
-     - 8.87; 149
+     - 8.93; 110
+     - 8.84; 84
+     - 8.72; 147
    * - DQS amplifier less DQ CTLE delay, ps (tracking)
-     - -11.8
-     - -31.4
-     - -6.4
-   * - Strobe path at codes 0 and 0, ps; joint reach, ps; m (strobe)
-     - 1586; 1001; 3
-     - 2074; 2665; 5
-     - 1243; 641; 2
-   * - Write-edge faults over eight isolated bursts (strobe)
-     - 0
-     - 2
-     - 0
+     - 58.5
+     - 52.4
+     - 57.6
+   * - Strobe path at codes 0 and 0, ps; joint reach, ps; m; skew room, ps (strobe)
+     - see below
+     - 1772; 1053; 4; 315
+     - see below
+   * - Pulses lost, write-edge faults, q changes after the last write edge (strobe)
+     - see below
+     - 0, 0, 0
+     - see below
+   * - Squarer idle margin, least of 30 samples, mV; duty-cycle error, ps (dqs_idle)
+     - 72.4
+     - 66.5; 0.55
+     - 72.6
    * - Demultiplexer hold after a write edge, ns; wclk delay, ps (demux)
      - 4.38; 393
      - 4.38; 511
      - 4.37; 313
    * - DRAM driver output resistance after calibration, ohm (driver)
-     - 39.5, 40.3
-     - 40.0, 39.7
-     - 40.5, 40.6
+     - 40.3
+     - 39.7
+     - 40.6
 
-At tt the slicer offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset), and the squarer's idle margin
-beyond its hysteresis is 72.4 to 110.9 mV over 30 samples (dqs_idle, 2026-12-20). The channel loses 10.62 dB at 800 MHz, and
-each neighbour couples in at -28.3 dB (channel).
+The strobe bench ran past its time limit at tt and ff in that CI run. From ``signoff sim signoff/damrx.toml strobe``
+on 2026-12-20, with the delay lines before their last change, it gave m = 3 at tt and ff, a strobe path of 1384
+and 1149 ps at codes 0 and 0, and no pulse lost, write-edge fault or q change after the last write edge. At ss,
+-40 C and 1.71 V the squarer's least idle margin is 50.3 mV and its duty-cycle error 48.6 ps. At tt the slicer
+offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset). The channel loses 10.62 dB at 800 MHz, and each
+neighbour couples in at -28.3 dB (channel).
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at ss, -40 C and 1.71 V, at ff, 105 C and 1.71 V, and at tt with high and
+with low resistors and capacitors (``make crossed``, 2026-12-20). Its table is in ``doc/crossed.rst``. The rows
+that signoff can express there stand in the configuration with ``at``: the DQS line's step, monotonicity and
+settled start and the deskew's clk and clkb match at ss cold, and the deskew's reach at ff hot. Two figures miss
+at the crossings. The squarer's duty-cycle error is 48.6 ps at ss cold, against 10 ps (15.1 ps at ff hot, 24.6 and
+32.0 ps at tt with high and low R and C, and 7.9 ps at tt nominal). The DQS line's settled start is 0.73 ps at ss
+cold against 0.5 ps. Both stand in the pending list.
 
 Known limitations
 -----------------
 
 These are open in this release, and each stands in the pending list of the sign-off configuration.
 
-- **Lane figures above.** They were taken with the earlier stand-in code rule, before the lane took its codes from
-  training on the model.
-- **Codes are not trained.** The sequencer, register block, model and flow are not built, so the lane runs on the
-  stand-in code rule above, and every row of the logic, the model and the flow is open.
-- **Strobe path length.** The one-shot lines settle every edge, so the first pulse after idle now leaves within
-  13 ps of the rest at every corner, but at ss they are 822 ps (DQS line) and 524 ps (deskew) long at code 0,
-  against 550 ps for both in the insertion budget (dqs_delay and deskew benches above). Their ranges keep to the
-  budget. A scratch copy of the strobe bench at ss, started from the settled bias at ss (not a sign-off run), gave
-  1722 ps from the DQS amplifier output to the slicer clock at codes 0 and 0 and 2734 ps at codes 63 and 31,
-  against 2.05 ns in the budget, with m = 3 at the middle of the reach and no write-edge fault over its eight
-  bursts. The lane at tt carries all 144 bits without error (``signoff sim signoff/damrx.toml lane --corner tt``,
-  2026-12-20), at 9.16 pJ/bit.
-- **Start lead of the other decks.** The lane, strobe and characterisation decks still let ref_clk run for 50 ns
-  after the settled start, which leaves the DQS line about 1.8 ps slow at ff.
-- **Lines at the crossed corners.** See the crossed-corner table: one 41.5 ps step in the DQS line at ss, -40 C and
-  1.71 V, and the deskew's reach of 220 ps at ff, 105 C and 1.71 V.
-- **Settled-bias start.** The start from the settled bias agrees with the long run within 0.17 to 0.89 ps, against
-  0.5 ps (table above). In the strobe bench, where rx_lane takes the settled values as its bias parameters and gets
-  50 ns of ref_clk, the whole strobe path comes out 0.66 ps late at tt, 0.84 ps at ss and 0.38 ps at ff
-  (``signoff sim signoff/damrx.toml strobe``, 2026-12-20). The reference loop is still moving vbn_dly by about
-  80 uV 50 ns after the start, and by a quarter of that at 100 ns.
-- **Drift.** At the slow process and fixed codes 0 and 0, the strobe path moved by 149 ps from -40 C to 105 C at
-  1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``), about 1 ps per degree and 1.6 ps per mV.
-  Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, which keeps the drift
-  under 0.1 UI, and the controller raises retrain_req at that change (see Retraining).
-- **DQ to DQS tracking.** The delay difference between the DQ CTLE and the DQS amplifier moves by 25.0 ps over the
-  corners, against a goal of 15 ps (tracking bench in the signoff run of 2026-12-20). The DQ CTLE sees a single-ended swing against a fixed VREF, while the DQS
-  amplifier sees the full differential swing of the strobe, twice as large, and the two respond differently as
-  the CTLE's bandwidth moves with the corner.
-- **VREF kickback.** With eight CTLE inputs switching on their own PRBS7, each bit's filtered VREF moves by at
-  most 1.59 mV (0.55 steps) at tt, 1.24 mV (0.46 steps) at ss and 2.03 mV (0.68 steps) at ff at its sampling
-  instants, and the shared VREF by 0.47 to 0.56 mV peak to peak (``signoff sim signoff/damrx.toml vref``,
-  2026-12-20). The lane carries one
-  switching CTLE and seven static gate loads, so it can't show this.
-- **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration (``signoff sim
-  signoff/damrx.toml term``, 2026-12-19).
-- **Squarer duty cycle when cold.** Every mismatch sample idles low, with a least margin of 66.5 mV at tt, ss and
-  ff and 50.3 mV at ss, -40 C and 1.71 V, and a sigma of at most 0.16 of the mean (``signoff sim
-  signoff/damrx.toml dqs_idle``, 2026-12-20). The duty-cycle error is 0.55 ps at ss but 48.6 ps at ss, -40 C and
-  1.71 V, against 10 ps, because the output inverter's correction of the designed offset grows when cold while
+- **Strobe path length.** At ss the DQS line and the deskew are 822 and 524 ps long at code 0, against 550 ps for
+  both in the insertion budget, after three recorded designs. The strobe path is then 1772 ps at codes 0 and 0,
+  and m reaches 4 at the largest codes, where the preamble's four edges are all used. Training takes the earliest
+  wrap that the deskews reach, so the lane ran at m of 3 or less at every corner.
+- **Settled-bias start.** The delay benches start from the settled bias with a 150 ns lead and meet 0.5 ps at tt,
+  ss and ff (0.73 ps at ss cold). The strobe bench still uses a 50 ns lead and comes out 0.65 ps late at ss,
+  because the reference loop is still moving vbn_dly by about 80 uV 50 ns after the start.
+- **Squarer duty cycle when cold.** The output inverter's correction of the designed offset grows when cold while
   the offset's own cost shrinks. Three attempts at a fix left it at 43 ps or more.
+- **Training at the window's soft ends.** Two cases of the logic bench (bits alternately at -100 and +100 ps, the
+  strobe moved by 3/8 and 6/8 UI) leave bit 7 45.4 and 30.4 ps from its window's middle against 29.0 and 18.5 ps.
+- **Drift.** At the slow process and fixed codes 0 and 0, the first lane's strobe path moved by 149 ps from -40 C
+  to 105 C at 1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``). It was not run again on the
+  one-shot lines. Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, and the
+  controller raises retrain_req at that change (see Retraining).
+- **Logic area.** rx_ctrl synthesises to about 60,000 generic cells with 4,650 flip-flops, five times what the
+  logic's flow can route in its time.
+- **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration.
 - **Release of the strobe.** When the DRAM releases DQS after the postamble, the CTLE's peaking turns the step into
   an overshoot that the squarer passes as one more pulse while the gate is still open. It comes after the last
-  write edge, never makes a write edge and never opens the demultiplexer's output latches. The strobe bench
-  counts it, and its row strobe_release_q checks in every run that no q output changes after the burst's last
-  write edge.
+  write edge and never makes one, and the strobe bench's row strobe_release_q checks in every run that no q output
+  changes after the burst's last write edge.

@@ -1,110 +1,121 @@
 # damrx
 
-damrx is the read-path receiver of an LPDDR-style DRAM interface on SKY130 at 1.8 V. It receives one DQ bit at
+damrx is the read-path receiver of an LPDDR-style DRAM interface on SKY130 at 1.8 V. A bit slice receives DQ at
 1.6 Gb/s with its forwarded differential strobe (DQS_t, DQS_c), equalises the data with a source-degenerated CTLE
-against VREF ahead of the retiming slicers, and amplifies the strobe with a copy of the same CTLE so that both paths
-track over corners. A byte is eight such bit slices sharing one strobe path, one VREF ladder and one bias block.
-The training sequencer and register block (rtl/) and the real-number SystemVerilog model (model/) complete the IP,
-and what is still open stands in the pending list.
+against VREF and samples it at half rate with two slicers, one on each strobe edge. The strobe goes through a copy
+of the same CTLE, a squarer, a preamble gate, a 6-bit DQS delay line and a 5-bit deskew line a bit, so both paths
+track over corners. A byte is eight bit slices sharing one strobe path, one VREF ladder and one bias block. The IP
+ships with its read logic (FIFOs, APB registers, PRBS7 checkers and a training sequencer, in rtl/) and a
+real-number SystemVerilog model of the byte (model/), on which the sequencer trains the codes that the transistor
+lane then runs with.
 
 ```
- DRAM side (bench)                       damrx lane
+ DRAM side (bench)                         damrx bit slice
  driver --DQ channel--> pad --+-- rx_term
-                              +-- rx_ctle (DQ vs VREF) --+-- rx_slicer A (clk)  --+-- rx_demux --> q[7:0], wclk
- rx_vref ---------------------/                          +-- rx_slicer B (clkb) --+      ^
- driver x2 --DQS channels--> pads -- rx_term x2                                         | div2, div4
+                              +-- rx_dq_front: VREF filter, rx_ctle --+-- rx_slicer A (clk)  --+-- rx_demux --> q[7:0], wclk
+ rx_vref (byte) --------------/                                       +-- rx_slicer B (clkb) --+       ^
+ driver x2 --DQS channels--> pads -- rx_term x2                                                       | div2, div4
    -- rx_ctle copy (DQS amp) -- rx_dqs_squarer -- rx_dqs_gate -- rx_dqs_delay -- rx_deskew -- clk, clkb -- rx_clkdiv
- rx_bias feeds both CTLEs and the delay cells
+ rx_bias (byte): constant-gm CTLE bias, switched-capacitor delay reference clocked by ref_clk
+
+ q[7:0], wclk (x8) --> rx_read_fifo (x8) --> rx_ctrl --> 128-bit read words
+                        rx_train, rx_centre, prbs7_check (x8), rx_regs (APB) --> term, VREF, DQS, deskew codes, slips
 ```
 
 ## Results
 
-All figures are from one `signoff run signoff/damrx.toml` of 2026-12-20 on the transistor netlists (schematic
-with estimated wire loads), at the three corners of the specification: tt (1.8 V, 25 C), ss (1.71 V, 105 C, high
-R and C) and ff (1.89 V, -40 C, low R and C).
+The table gives every row of the specification and the project's own main rows from one run of CI (`bash .ci/run`
+on a clean clone, `signoff run signoff/damrx.toml`, 2026-12-20), on the schematic netlists with estimated wire
+loads. Nothing is extracted yet. tt is 1.8 V and 25 C, ss 1.71 V and 105 C with high R and C, ff 1.89 V and -40 C
+with low R and C. The lane runs with the codes that the training sequencer found on the real-number model at the
+same corner, and the margin at 1e-12 is the model's statistical estimate.
 
 | Figure | Limit | tt | ss | ff | State |
 |---|---|---|---|---|---|
-| PRBS7 errors in the transistor lane (bits compared) | 0 | 0 (144) | 0 (144) | 0 (144) | met |
-| CTLE output eye height, mV | at least 90 at ss | 194 | 170 | 209 | met |
-| CTLE output eye width, UI | at least 0.6 at ss (stretch) | 0.80 | 0.58 | 0.88 | missed at ss |
-| Receive energy, pJ/bit, termination excluded | at most 18 at tt | 7.72 | 7.40 | 8.84 | met |
-| CTLE boost at 800 MHz, dB | at least 7 | 9.23 | 9.35 | 8.87 | met |
+| PRBS7 errors / bits compared, transistor lane | 0 errors, at least 127 bits | 0 / 128 | 0 / 128 | 0 / 128 | met |
+| Bits sent that never reach the FIFO | 0 | 0 | 0 | 0 | met |
+| CTLE output eye height, mV | at least 90 at ss | 266.1 | 210.8 | 273.2 | met |
+| CTLE output eye width, UI | at least 0.6 at ss (stretch) | 0.781 | 0.688 | 0.828 | met |
+| Receive energy, pJ/bit, termination excluded | at most 18 at tt | 9.35 | 9.36 | 10.24 | met |
+| Model against lane eye height, % | at most 20 | 5.5 | 4.8 | 0.9 | met |
+| Training on the model, word clocks | at most 20,000 | 9,763 | 9,763 | 9,681 | met |
+| Trained codes: VREF, DQS, bit 7's deskew, bit 7's slip | | 31, 10, 25, 6 | 31, 30, 26, 5 | 27, 23, 27, 6 | |
+| Timing margin at 1e-12, UI (model estimate) | at least 0.3 (stretch) | 0.45 | 0.38 | 0.70 | met |
+| CTLE boost at 800 MHz, dB | at least 7 | 8.93 | 8.84 | 8.72 | met |
 | Slicer offset sigma, 30 samples, mV | at most 7 | 3.92 | | | met |
-| DQS line step / range, ps | step at most 20, range at least 400 at ff | 13.5 / 744 | 14.3 / 760 | 12.6 / 714 | met |
-| Deskew step / range, ps | step at most 20, range at least 210 at ff | 10.1 / 276 | 12.0 / 291 | 10.7 / 267 | met |
-| DQS less DQ amplifier delay, ps (spread goal 15) | stretch | -11.8 | -31.4 | -6.4 | spread 25.0, missed |
-| Strobe whole-UI offset m at mid-reach | at most 3 | 3 | 5 | 2 | missed at ss |
-| Write-edge faults, eight isolated bursts | 0 | 0 | 2 | 0 | missed at ss |
-| First strobe pulse width lost against the third, DQS line, worst of four codes, ps | within 30 | 8.5 | 3.4 | 12.2 | met |
-| First strobe pulse width lost against the third, deskew, worst of four codes, ps | within 30 | -0.3 | 1.5 | -0.8 | met |
-| Delay reference settling after a start / a restart, ns | at most 500 | 380 / 450 | 430 / 500 | 310 / 390 | met |
-| Delay reference ripple, % (ps on 1.5 ns of ramps) | at most 0.3 | 0.067 (1.0) | 0.040 (0.6) | 0.155 (2.3) | met |
-| Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.063 / 1.091 | | met |
-| clk against clkb, worst over the codes, ps | at most 5 | 1.4 | 2.3 | 1.2 | met |
-| Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.20 / 0.03 | 0.35 / 0.02 | 0.04 / 0.10 | met |
-| Code 0 right after the largest code against code 0 after the start, DQS line / deskew, ps | at most 5 | 2.9 / 0.8 | 1.9 / 0.9 | 4.5 / 2.8 | met |
-| Squarer idle margin, least of 30 samples, mV | at least 0 | 20.9 | | | met |
-| First strobe pulse width lost against the third, DQS line, worst of four codes, ps | within 30 | 6.5 | 3.7 | 15.8 | met |
-| First strobe pulse width lost against the third, deskew, worst of four codes, ps | within 30 | 1.8 | 0.9 | 1.8 | met |
-| Delay reference settling after a start / a restart, ns | at most 500 | 280 / 360 | 350 / 400 | 270 / 310 | met |
-| Delay reference ripple, % (ps on 1.5 ns of ramps) | at most 0.3 | 0.092 (1.4) | 0.053 (0.8) | 0.218 (3.3) | met |
-| Mean step at ss over mean step at ff, DQS line / deskew | under 1.4 | | 1.005 / 1.137 | | met |
-| clk against clkb, worst over the codes, ps | at most 5 | 4.0 | 5.0 | 3.4 | met |
-| Settled-bias start against the long run, DQS line / deskew, ps | at most 0.5 | 0.79 / 0.31 | 0.63 / 0.89 | 0.77 / 0.17 | missed |
-| Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met |
+| DQS line largest step / range, ps | at most 20 / at least 640 | 13.5 / 744 | 14.3 / 760 | 12.6 / 714 | met |
+| Deskew largest step / range, ps | at most 20 / at least 230 | 10.1 / 276 | 12.0 / 291 | 10.7 / 267 | met |
+| Mean step at ss over ff, DQS line / deskew | under 1.4 (goal) | | 1.064 / 1.091 | | met |
+| First strobe pulse after idle, width lost, DQS line / deskew, ps | within 30 | 8.5 / -0.3 | 3.4 / 1.5 | 12.2 / -0.8 | met |
+| DQS amplifier less DQ CTLE delay, ps | spread at most 15 (goal) | 58.5 | 52.4 | 57.6 | spread 6.1, met |
+| Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 (a) | 4 | 3 (a) | missed at ss |
+| Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 (a) | 0 / 0 | 0 / 0 (a) | met where run |
+| Delay reference settling after a start, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met (restart at most 500) |
+| Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.555 | 0.455 | 0.676 | met |
+| Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.3 at ss cold |
+| Squarer duty-cycle error, ps | at most 10 at ss | | 0.55 | | met, 48.6 at ss cold missed |
 | Demultiplexer hold after a write edge, ns | at least 2 | 4.38 | 4.38 | 4.37 | met |
 | Channel loss / neighbour coupling at 800 MHz, dB | at least 10 / at least -30 | 10.62 / -28.3 | | | met |
-| DRAM driver output resistance after calibration, ohm | 36 to 44 | 39.5 to 40.3 | 39.7 to 40.0 | 40.5 to 40.6 | met |
+| DRAM driver output resistance after calibration, ohm | 36 to 44 | 40.3 | 39.7 | 40.6 | met |
+| Logic bench: failed checks, closed-channel flag, unknown outputs after reset | 0, 1, 0 | 2, 1, 0 | | | 2 checks missed |
+| Logic flow slacks and violations | | | | | not built |
 
-The rows of the delay lines and the delay reference come instead from `signoff sim signoff/damrx.toml` runs of the
-dqs_delay, deskew and bias benches at each corner on 2026-12-20, after the lines and their reference were redesigned
-and the DQS cells were made to refill within a strobe period at ss cold; the lane, strobe and energy rows above
-predate those changes. The lines also meet their rows at ss, -40 C and 1.71 V and at ff, 105 C and 1.71 V, except
-the DQS line's settled-bias start at ss cold (0.73 ps against 0.5; see the crossed-corner table in
-`doc/datasheet.rst`).
+(a) The strobe bench ran past its time limit at tt and ff in the CI run. These figures are from
+`signoff sim signoff/damrx.toml strobe` on 2026-12-20 with the delay lines before their last change, and at ff,
+105 C and 1.71 V from `make crossed` on the current lines (m = 3, no pulse lost, no fault).
 
-With the new lines the transistor lane at tt carries all 144 bits without error, with a 199 mV eye, 9.16 pJ/bit,
-m = 2 and DQS code 27 (`signoff sim signoff/damrx.toml lane --corner tt`, 2026-12-20); ss and ff were not run. A
-scratch copy of the strobe bench at ss, started from the settled bias at ss, gave 1722 ps from the DQS amplifier to
-the slicer clock at codes 0 and 0, a joint reach of 1012 ps, m = 3 and no write-edge fault.
+The transistor lane's deck costs 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff.
 
-The strobe bench itself (`signoff sim signoff/damrx.toml strobe`, 2026-12-20, six bursts at each corner) gives:
+`signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
+and CI prints that list. The main open items are the strobe's whole-UI offset at ss (m = 4 at the largest codes,
+because the delay lines at code 0 are longer than the insertion budget), two cases of the logic bench, the
+squarer's duty-cycle error at ss, -40 C and 1.71 V, the settled-bias start of the strobe bench, the logic's area,
+and the parts of the specification not built yet (the drawn DQ front, the logic's flow, the planted circuit faults
+and the IBIS-AMI view).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Strobe path at codes 0 and 0, ps | 1384 | 1738 | 1149 |
-| Joint reach of DQS line and deskew, ps | 990 | 1016 | 953 |
-| Whole-UI offset m, largest of the code corners | 3 | 4 | 3 |
-| Pulses lost / write-edge faults / q changes after the last write edge | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Settled-bias start against the long run, ps (at most 0.5) | 0.66 | 0.84 | 0.38 |
-| CPU time, minutes | 20.9 | 17.4 | 22.9 |
+## CI time
 
-The lane's codes at each corner (DQS, deskew, VREF) were 9, 0, 23 at tt; 18, 0, 27 at ss; 63, 0, 17 at ff, with
-the strobe's whole-UI offset m = 2, 3 and 2. The rows of the model, the training and the logic's flow are not built
-yet, and every missed or unbuilt row stands in `signoff/pending` with its reason. `signoff run` therefore ends
-SIGNOFF OPEN, not PASS.
-
-Nothing is extracted yet.
-The lane's codes now come from the sequencer trained on the real-number model at the same corner (see
-`doc/model.rst`); the lane figures above were taken with the earlier stand-in code rule.
+The CI run of 2026-12-20 on a clean clone took 82 minutes of wall time and 417 CPU minutes (24,869 s user and
+144 s system) on 8 cores, with three single-threaded `make crossed` runs beside it. It ended SIGNOFF FAIL only
+because the strobe bench ran past its 30 minutes at tt and ff under that load. The bench costs 17 to 23 CPU minutes
+a corner and now has 45. The whole is well over the 30 minutes that CI aims at, and the bench costs against their
+budget stand in the pending list (ci_time).
 
 ## Set-up and use
 
-The machine needs ngspice, Python 3 with venv, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item is on the pending list (`signoff/pending`).
+The machine needs ngspice, Icarus Verilog (iverilog and vvp), Python 3 with venv, GNU make, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list.
+
+Two commands set up a fresh machine and run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, runs the transistor lane at the typical corner and writes `doc/plots/lane_eye_tt.png` |
-| `make model` | Characterises the blocks, trains on the real-number model and runs the budget at one corner, and writes the training trace and bathtub plots |
-| `make dqs-sweep` | Runs the transistor lane at tt with the trained DQS code and three steps either way of it, into `doc/sweeps/` (about three hours) |
-| `make test` | Sets up the Python environment and runs the tests of the project's own measurements |
+| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (about 30 CPU minutes) |
+| `make test` | Sets up the Python environment and runs the tests of the project's own measurements and scripts |
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make model CORNER=ss` | Characterisation, training on the model and the budget at one corner, with the training trace and bathtub plots |
 | `make bench BENCH=ctle_ac CORNER=ss` | One bench at one corner, through `signoff sim` |
+| `make crossed` | Each block's shortest bench at the crossed corners, into `doc/crossed.rst` (about 4 CPU hours) |
+| `make drift` | The strobe path at fixed codes over temperature and supply at ss |
+| `make dqs-sweep` | The transistor lane at tt with the trained DQS code and three steps either way (about three hours) |
 | `make signoff` | `signoff run` on the whole configuration, as CI does |
 
 CI runs `.ci/run`: set-up, `make test`, `signoff run` on every configuration in `signoff/`, and the pending list.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/datasheet.rst` | Blocks, ports, read sequence, VREF, delay lines, read logic and registers, measured figures, limitations |
+| `doc/model.rst` | The real-number model, its characterisation and the budget |
+| `doc/design_review.rst` | The review findings DR1 to DR30, each with its fix and covering test or run |
+| `doc/crossed.rst` | Each block's shortest bench at the crossed corners |
+| `doc/failures/` | One short note for each design failure met, with its cause and fix |
 
 ## Layout of the repository
 
@@ -113,9 +124,9 @@ CI runs `.ci/run`: set-up, `make test`, `signoff run` on every configuration in 
 | analog | one hand-written SPICE subcircuit a block |
 | dram | the bench's far end: DRAM driver in transistors and the RLGC channel with neighbours |
 | spice | ngspice benches |
-| model | the lane and corner script, the measurement code and the plots |
+| model | the real-number model, characterisation, corner script, budget, measurements and plots |
 | rtl | SystemVerilog read logic: FIFOs, register block, PRBS7 generator and checker, sequencer and controller |
 | tb | testbenches of the logic, the DRAM model and the logic bench |
 | signoff | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests | tests of the project's own measurements |
-| doc | datasheet, design review, failure notes and plots |
+| tests | tests of the project's own measurements and scripts, with their cases and planted faults |
+| doc | datasheet, model, design review, crossed corners, failure notes and plots |
