@@ -47,3 +47,8 @@ by more than a factor of two. The settling run alone costs about a third of that
 the remaining choices are a cheaper settle, such as starting the long run from rx_lane's default bias instead of
 the operating point, which must first be shown to leave the long run settled at every corner, or several bursts
 in one run after a single lead, which saves only the leads (about a fifth of a short run each).
+
+In the CI run on a clean clone of 2026-12-20 the bench again ran past its 30 minutes at tt and ff, with every
+other bench of the run and three ``make crossed`` runs sharing the 8 cores, while ss finished. Its limit is now 45
+minutes, about twice its measured CPU time, which covers that load but not a machine with fewer cores. The bench's
+cost stays open in the pending list (ci_time).
