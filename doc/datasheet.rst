@@ -389,10 +389,17 @@ Crossed corners
 Each block's shortest bench was run once at ss, -40 C and 1.71 V, at ff, 105 C and 1.71 V, and at tt with high and
 with low resistors and capacitors (``make crossed``, 2026-12-20). Its table is in ``doc/crossed.rst``. The rows
 that signoff can express there stand in the configuration with ``at``: the DQS line's step, monotonicity and
-settled start and the deskew's clk and clkb match at ss cold, and the deskew's reach at ff hot. Two figures miss
-at the crossings. The squarer's duty-cycle error is 48.6 ps at ss cold, against 10 ps (15.1 ps at ff hot, 24.6 and
-32.0 ps at tt with high and low R and C, and 7.9 ps at tt nominal). The DQS line's settled start is 0.73 ps at ss
-cold against 0.5 ps. Both stand in the pending list.
+settled start and the deskew's clk and clkb match at ss cold, and the deskew's reach at ff hot. These figures miss
+at the crossings:
+
+- The squarer's duty-cycle error is 48.6 ps at ss cold, 15.1 ps at ff hot and 11.1 ps at tt with high R and C,
+  against 10 ps (0.55 ps at ss).
+- The delay reference settles in 520 ns at ss cold, against 500 ns. The logic holds reads for 1 us after a start.
+- The DQS line's settled start is 0.73 ps off at ss cold, and the strobe bench's 3.07 ps, against 0.5 ps.
+- The strobe bench gives m = 4 at ss cold, as at ss.
+
+The strobe bench at tt with high and with low R and C ran past its time limit on the loaded machine and gave no
+figures. Every other row of every block is met at every crossing. All of these stand in the pending list.
 
 Known limitations
 -----------------
