@@ -379,9 +379,8 @@ that training found on the model at the same corner.
 The strobe bench ran past its time limit at tt and ff in that CI run. Run again at tt on the same design
 (``signoff sim signoff/damrx.toml strobe --corner tt``, 2026-12-20) it gave a strobe path of 1414 ps at codes 0 and
 0, a joint reach of 1013 ps, m = 3, 139 ps of skew room, a settled start within 0.14 ps, and no pulse lost,
-write-edge fault or q change after the last write edge. At ff it was last run with the delay lines before their
-last change (m = 3, 1149 ps at codes 0 and 0, no fault), and at ff, 105 C and 1.71 V on the current lines (see
-Crossed corners). At ss, -40 C and 1.71 V the squarer's least idle margin is 50.3 mV and its duty-cycle error 48.6 ps. At tt the slicer
+write-edge fault or q change after the last write edge. At ff (``--corner ff``, the same day) it gave 1176 ps at
+codes 0 and 0, m = 3, 287 ps of skew room and no fault, with the settled start 0.52 ps off against 0.5 ps. At ss, -40 C and 1.71 V the squarer's least idle margin is 50.3 mV and its duty-cycle error 48.6 ps. At tt the slicer
 offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset). The channel loses 10.62 dB at 800 MHz, and each
 neighbour couples in at -28.3 dB (channel).
 

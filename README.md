@@ -48,8 +48,8 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Mean step at ss over ff, DQS line / deskew | under 1.4 (goal) | | 1.064 / 1.091 | | met |
 | First strobe pulse after idle, width lost, DQS line / deskew, ps | within 30 | 8.5 / -0.3 | 3.4 / 1.5 | 12.2 / -0.8 | met |
 | DQS amplifier less DQ CTLE delay, ps | spread at most 15 (goal) | 58.5 | 52.4 | 57.6 | spread 6.1, met |
-| Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 (a) | 4 | 3 (b) | missed at ss |
-| Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 (a) | 0 / 0 | 0 / 0 (b) | met |
+| Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 (a) | 4 | 3 (a) | missed at ss |
+| Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 (a) | 0 / 0 | 0 / 0 (a) | met |
 | Delay reference settling after a start, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met (restart at most 500) |
 | Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.555 | 0.455 | 0.676 | met |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.3 at ss cold |
@@ -60,10 +60,9 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Logic bench: failed checks, closed-channel flag, unknown outputs after reset | 0, 1, 0 | 2, 1, 0 | | | 2 checks missed |
 | Logic flow slacks and violations | | | | | not built |
 
-(a) The strobe bench ran past its time limit at tt and ff in the CI run. The tt figures are from
-`signoff sim signoff/damrx.toml strobe --corner tt` on the same design after CI (2026-12-20), with every strobe row
-met there, the settled start within 0.14 ps among them. (b) From the strobe bench before the last change of the
-delay lines, and at ff, 105 C and 1.71 V from `make crossed` on the current lines (m = 3, no pulse lost, no fault).
+(a) The strobe bench ran past its time limit at tt and ff in the CI run. These figures are from
+`signoff sim signoff/damrx.toml strobe --corner tt` and `--corner ff` on the same design after CI (2026-12-20). Every
+strobe row was met there except the settled start at ff (0.52 ps against 0.5), which stands in the pending list.
 
 The transistor lane's deck costs 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff.
 
