@@ -51,7 +51,7 @@ drift: $(PYTHON)
 
 # each block's shortest bench at the crossed corners, outside CI, e.g. make crossed BENCHES="term dqs_idle"
 crossed: $(PYTHON)
-	$(PYTHON) model/crossed.py --runs $(or $(RUNS),2) $(if $(BENCHES),--benches $(BENCHES))
+	$(PYTHON) model/crossed.py $(if $(RUNS),--runs $(RUNS)) $(if $(BENCHES),--benches $(BENCHES))
 
 signoff: $(PYTHON)
 	signoff run $(CONFIG)
