@@ -45,6 +45,7 @@ module rx_train
   localparam int unsigned Sweeps     = 3;
   localparam int unsigned SweepWords = 7;
   localparam int unsigned Confirm    = 4;    // codes a new level must hold in a sweep
+  localparam int unsigned Solid      = 6;    // passes in a row that a fine sweep takes as part of a window
   localparam int unsigned EdgeBits   = 7;    // edge places in half DQS codes
 
   // window edges are searched for between these shifts, in DQS codes
@@ -135,6 +136,8 @@ module rx_train
   logic [NumBits-1:0]                                     level_d, level_q;
   logic [2*NumBits-1:0]                                   change_d, change_q;
   logic [DqsBits*NumBits-1:0]                             last_old_d, last_old_q;
+  logic [NumBits-1:0][2:0]                                run_d, run_q;
+  logic [NumBits-1:0][DqsBits-1:0]                        solid_d, solid_q;
 
   logic [2:0]                    bit_d, bit_q;
   logic [3:0]                    entry_d, entry_q;
@@ -278,6 +281,11 @@ module rx_train
     return position;
   endfunction
 
+  logic [DqsBits-1:0] step_size;
+  logic [2:0]         solid_run;
+  assign step_size = fine_q ? 6'd1 : 6'd2;
+  assign solid_run = fine_q ? 3'(Solid) : 3'(Confirm);
+
   // twice each step's planned length, in clk cycles
   logic [16:0] limit;
   always_comb begin
@@ -352,6 +360,8 @@ module rx_train
     level_d          = level_q;
     change_d         = change_q;
     last_old_d       = last_old_q;
+    run_d            = run_q;
+    solid_d          = solid_q;
     bit_d            = bit_q;
     entry_d          = entry_q;
     low_sum_d        = low_sum_q;
@@ -523,34 +533,47 @@ module rx_train
 
       TrainSweepEval: begin
         window_seen_d = window_seen_q | pass_q;
-        // a level change counts once it holds for four codes, so short runs of lucky passes near an eye's
-        // edge are not taken for windows; the edge goes halfway between the last code of the old level and
-        // the first of the four, in half codes
+        // A level change counts once it holds for four points. Both edges of a window are put at the outer
+        // ends of its outermost solid runs of passes (six in a row in fine sweeps, four in coarse ones).
+        // Short islands of passes lie 40 to 80 ps outside some windows, and where the gap to them is under
+        // four points they would otherwise widen the window on one side only. An edge goes halfway
+        // between the two points around it, in half codes.
         for (int b = 0; b < NumBits; b++) begin
           if (code_q == '0) begin
             level_d[b]             = pass_q[b];
             change_d[b*2 +: 2]     = '0;
             last_old_d[b*DqsBits +: DqsBits] = '0;
-          end else if (pass_q[b] != level_q[b]) begin
-            if (change_q[b*2 +: 2] == 2'(Confirm - 1)) begin
-              // a level seen only at the first code of the sweep gives no edge: that first read comes right
-              // after the largest code change and is not trusted
-              if (count_at(edge_count_q, sweep_q, 3'(b)) != 3'(Edges) && last_old_q[b*DqsBits +: DqsBits] != '0) begin
-                slot = list_index(sweep_q, 3'(b)) * Edges + int'(count_at(edge_count_q, sweep_q, 3'(b)));
-                edge_code_d[slot * EdgeBits +: EdgeBits] = {1'b0, last_old_q[b*DqsBits +: DqsBits]} +
-                                                           {1'b0, code_q - 6'(Confirm - 1)};
-                edge_rise_d[slot] = pass_q[b];
-                edge_count_d[list_index(sweep_q, 3'(b)) * 3 +: 3] = count_at(edge_count_q, sweep_q, 3'(b)) + 3'd1;
+            run_d[b]               = {2'd0, pass_q[b]};
+            solid_d[b]             = '0;
+          end else begin
+            if (!pass_q[b]) run_d[b] = '0;
+            else if (run_q[b] != solid_run) run_d[b] = run_q[b] + 3'd1;
+            if (run_d[b] == solid_run) solid_d[b] = code_q;
+
+            if (pass_q[b] != level_q[b]) begin
+              if (change_q[b*2 +: 2] == 2'(Confirm - 1)) begin
+                // a level seen only at the first code of the sweep gives no edge: that first read comes
+                // right after the largest code change and is not trusted
+                if (count_at(edge_count_q, sweep_q, 3'(b)) != 3'(Edges) && last_old_q[b*DqsBits +: DqsBits] != '0) begin
+                  slot = list_index(sweep_q, 3'(b)) * Edges + int'(count_at(edge_count_q, sweep_q, 3'(b)));
+                  if (!pass_q[b] && solid_q[b] != '0)
+                    edge_code_d[slot * EdgeBits +: EdgeBits] = {1'b0, solid_q[b]} + {1'b0, solid_q[b] + step_size};
+                  else
+                    edge_code_d[slot * EdgeBits +: EdgeBits] = {1'b0, last_old_q[b*DqsBits +: DqsBits]} +
+                                                               {1'b0, code_q - 6'(Confirm - 1) * step_size};
+                  edge_rise_d[slot] = pass_q[b];
+                  edge_count_d[list_index(sweep_q, 3'(b)) * 3 +: 3] = count_at(edge_count_q, sweep_q, 3'(b)) + 3'd1;
+                end
+                level_d[b]         = pass_q[b];
+                change_d[b*2 +: 2] = '0;
+                last_old_d[b*DqsBits +: DqsBits] = code_q;
+              end else begin
+                change_d[b*2 +: 2] = change_q[b*2 +: 2] + 2'd1;
               end
-              level_d[b]         = pass_q[b];
+            end else begin
               change_d[b*2 +: 2] = '0;
               last_old_d[b*DqsBits +: DqsBits] = code_q;
-            end else begin
-              change_d[b*2 +: 2] = change_q[b*2 +: 2] + 2'd1;
             end
-          end else begin
-            change_d[b*2 +: 2] = '0;
-            last_old_d[b*DqsBits +: DqsBits] = code_q;
           end
         end
 
@@ -838,7 +861,7 @@ module rx_train
           position_j = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
           difference = ((position_i + position_j) >>> 1) - $signed({6'd0, target_dqs_q, 4'd0});
           if (3'(k + 1) < count_at(edge_count_q, 2'd0, 3'(bit_q)) && rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k)) &&
-              difference < 16'sd64 && difference > -16'sd64 && (!have || abs16(difference) < abs16(residual))) begin
+              abs16(difference) < $signed(period_q >> 2) && (!have || abs16(difference) < abs16(residual))) begin
             have     = 1'b1;
             residual = difference;
           end
@@ -855,7 +878,7 @@ module rx_train
             if (3'(k) < count_at(edge_count_q, 2'd0, 3'(bit_q)) &&
                 ((k == 0 && !rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k))) ||
                  (3'(k + 1) == count_at(edge_count_q, 2'd0, 3'(bit_q)) && rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k)))) &&
-                difference < 16'sd64 && difference > -16'sd64 && (!have || abs16(difference) < abs16(residual))) begin
+                abs16(difference) < $signed(period_q >> 2) && (!have || abs16(difference) < abs16(residual))) begin
               have     = 1'b1;
               residual = difference;
             end
@@ -1142,6 +1165,8 @@ module rx_train
       level_q          <= '0;
       change_q         <= '0;
       last_old_q       <= '0;
+      run_q            <= '0;
+      solid_q          <= '0;
       bit_q            <= '0;
       entry_q          <= '0;
       low_sum_q        <= '0;
@@ -1215,6 +1240,8 @@ module rx_train
       level_q          <= level_d;
       change_q         <= change_d;
       last_old_q       <= last_old_d;
+      run_q            <= run_d;
+      solid_q          <= solid_d;
       bit_q            <= bit_d;
       entry_q          <= entry_d;
       low_sum_q        <= low_sum_d;

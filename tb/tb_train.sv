@@ -243,8 +243,10 @@ module tb_train;
   // DQS codes 0 to 63 with the trained deskews, then further out through the deskew at either end of
   // the DQS line. The delays come from the model's own tables. The window's middle must lie within one
   // DQS step and one deskew step of the trained delay, with half a DQS step more for the resolution.
-  // A window is read the way the sequencer reads one: it ends at four failing delays in a row.
+  // A window is read the way the sequencer reads one: the walk ends at four failing delays in a row, and
+  // the edges sit at the outer ends of the outermost runs of six passes.
   localparam int ProbeWords = 7;
+  localparam int SolidRun = 6;
   logic [NumBits*WordBits-1:0] probe_words [ProbeWords];
   int probe_count = 0;
 
@@ -344,7 +346,8 @@ module tb_train;
   task automatic check_centres();
     logic [5:0] trained;
     bit need_up, need_down, pass;
-    int  low, high, deskew, position, count, off_centre, unmeasured;
+    int  low, high, first, last, run, deskew, position, count, off_centre, unmeasured;
+    bit  walked [160];
     real error_ps, limit_ps, dqs_step, deskew_step, edge_low, edge_high;
     int  misses;
 
@@ -361,15 +364,9 @@ module tb_train;
       down_read[k] = 1'b0;
     end
 
-    // the deskew beyond either end of the line counts when some bit still passes at that end
-    for (int x = 0; x < 64; x += 63) begin
-      probe(x, 0, probe_pass);
-      pass_line[x] = probe_pass;
-      line_read[x] = 1'b1;
-      probes++;
-    end
-    need_down = pass_line[0] != '0;
-    need_up = pass_line[63] != '0;
+    // the walk goes on through the deskew beyond either end of the line
+    need_down = 1'b1;
+    need_up = 1'b1;
 
     off_centre = 0;
     unmeasured = 0;
@@ -398,29 +395,38 @@ module tb_train;
         fail($sformatf("bit %0d fails at its own trained codes", b));
         continue;
       end
-      // the window ends where four delays in a row fail, halfway between its last pass and the first
-      // of those fails, so that a lone fail near the eye's edge does not cut it short
-      low = position;
+      // The walk ends at four failing delays in a row. The window then runs from the first point of its
+      // lowest run of six passes to the last point of its highest, the edge rule of the sequencer.
+      walked[position] = 1'b1;
       misses = 0;
+      first = position;
       for (int i = position - 1; i >= 0 && misses < 4; i--) begin
         delay_passes(b, i, deskew, need_down, pass);
-        if (pass) begin
-          low = i;
-          misses = 0;
-        end else begin
-          misses++;
-        end
+        walked[i] = pass;
+        first = i;
+        misses = pass ? 0 : misses + 1;
       end
-      high = position;
       misses = 0;
+      last = position;
       for (int i = position + 1; i < count && misses < 4; i++) begin
         delay_passes(b, i, deskew, need_down, pass);
-        if (pass) begin
+        walked[i] = pass;
+        last = i;
+        misses = pass ? 0 : misses + 1;
+      end
+      low = -1;
+      high = -1;
+      run = 0;
+      for (int i = first; i <= last; i++) begin
+        run = walked[i] ? run + 1 : 0;
+        if (run >= SolidRun) begin
+          if (low < 0) low = i - SolidRun + 1;
           high = i;
-          misses = 0;
-        end else begin
-          misses++;
         end
+      end
+      if (low < 0) begin
+        fail($sformatf("bit %0d: no run of six passing delays around its trained codes", b));
+        continue;
       end
       dqs_step    = strobe_ps((trained < 63) ? trained + 1 : 63, deskew) - strobe_ps((trained < 63) ? trained : 62, deskew);
       deskew_step = strobe_ps(trained, (deskew < 31) ? deskew + 1 : 31) - strobe_ps(trained, (deskew < 31) ? deskew : 30);
