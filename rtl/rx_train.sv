@@ -129,10 +129,17 @@ module rx_train
   logic [DqsBits-1:0]            code_d, code_q;
 
   // edge lists, flattened: sweep, then bit, then entry
-  localparam int unsigned Lists = Sweeps * NumBits;
-  logic [Lists*Edges*EdgeBits-1:0] edge_code_d, edge_code_q;
-  logic [Lists*Edges-1:0]         edge_rise_d, edge_rise_q;
-  logic [Lists*3-1:0]             edge_count_d, edge_count_q;
+  // Edge lists, one block a bit, and in it a list a sweep. The sequencer reads the lists of one bit at
+  // a time, picked out once, which keeps the wide selects off every read.
+  localparam int unsigned CodeBlock  = Sweeps * Edges * EdgeBits;
+  localparam int unsigned RiseBlock  = Sweeps * Edges;
+  localparam int unsigned CountBlock = Sweeps * 3;
+  logic [NumBits*CodeBlock-1:0]   edge_code_d, edge_code_q;
+  logic [NumBits*RiseBlock-1:0]   edge_rise_d, edge_rise_q;
+  logic [NumBits*CountBlock-1:0]  edge_count_d, edge_count_q;
+  logic [CodeBlock-1:0]           bit_codes;
+  logic [RiseBlock-1:0]           bit_rises;
+  logic [CountBlock-1:0]          bit_counts;
   logic [NumBits-1:0]                                     level_d, level_q;
   logic [2*NumBits-1:0]                                   change_d, change_q;
   logic [DqsBits*NumBits-1:0]                             last_old_d, last_old_q;
@@ -151,6 +158,10 @@ module rx_train
   logic [15:0]                   period_count_d, period_count_q;
   logic [15:0]                   period_d, period_q;          // DQS codes in one UI, 4 fraction bits
   logic [NumBits-1:0][15:0]      coarse_centre_d, coarse_centre_q;
+  logic                          stretch_d, stretch_q;
+  logic                          best_have_d, best_have_q;
+  logic signed [15:0]            best_width_d, best_width_q;
+  logic signed [15:0]            best_centre_d, best_centre_q;
   logic [NumBits-1:0][15:0]      centre_d, centre_q;
   logic [NumBits-1:0][10:0]      width_d, width_q;
   logic [NumBits-1:0]            centre_valid_d, centre_valid_q;
@@ -251,24 +262,22 @@ module rx_train
     assign check_errors[n] = errors;
   end
 
-  function automatic int unsigned list_index(input logic [1:0] sweep, input logic [2:0] bit_index);
-    return int'(sweep) * NumBits + int'(bit_index);
+  function automatic logic [EdgeBits-1:0] code_at(input logic [CodeBlock-1:0] codes, input logic [1:0] sweep,
+                                                  input logic [1:0] entry);
+    return codes[(int'(sweep) * Edges + int'(entry)) * EdgeBits +: EdgeBits];
   endfunction
 
-  function automatic logic [EdgeBits-1:0] code_at(input logic [Lists*Edges*EdgeBits-1:0] codes, input logic [1:0] sweep,
-                                                  input logic [2:0] bit_index, input logic [1:0] entry);
-    return codes[(list_index(sweep, bit_index) * Edges + int'(entry)) * EdgeBits +: EdgeBits];
+  function automatic logic rise_at(input logic [RiseBlock-1:0] rises, input logic [1:0] sweep, input logic [1:0] entry);
+    return rises[int'(sweep) * Edges + int'(entry)];
   endfunction
 
-  function automatic logic rise_at(input logic [Lists*Edges-1:0] rises, input logic [1:0] sweep,
-                                   input logic [2:0] bit_index, input logic [1:0] entry);
-    return rises[list_index(sweep, bit_index) * Edges + int'(entry)];
+  function automatic logic [2:0] count_at(input logic [CountBlock-1:0] counts, input logic [1:0] sweep);
+    return counts[int'(sweep) * 3 +: 3];
   endfunction
 
-  function automatic logic [2:0] count_at(input logic [Lists*3-1:0] counts, input logic [1:0] sweep,
-                                          input logic [2:0] bit_index);
-    return counts[list_index(sweep, bit_index) * 3 +: 3];
-  endfunction
+  assign bit_codes  = edge_code_q[bit_q * CodeBlock +: CodeBlock];
+  assign bit_rises  = edge_rise_q[bit_q * RiseBlock +: RiseBlock];
+  assign bit_counts = edge_count_q[bit_q * CountBlock +: CountBlock];
 
   // Edge positions in DQS codes at deskew 16, 4 fraction bits
 
@@ -323,7 +332,9 @@ module rx_train
     logic signed [15:0] residual;
     logic signed [15:0] offset;
     logic signed [25:0] moved;
-    int unsigned        slot;
+    logic [9:0]         magnitude;
+    logic [21:0]        scaled;
+    logic [EdgeBits-1:0] edge_value;
     logic [VrefBits-1:0] final_low, final_high;
     logic [10:0]        half_width;
 
@@ -377,6 +388,10 @@ module rx_train
     period_count_d   = period_count_q;
     period_d         = period_q;
     coarse_centre_d  = coarse_centre_q;
+    stretch_d        = stretch_q;
+    best_have_d      = best_have_q;
+    best_width_d     = best_width_q;
+    best_centre_d    = best_centre_q;
     centre_d         = centre_q;
     width_d          = width_q;
     centre_valid_d   = centre_valid_q;
@@ -427,7 +442,9 @@ module rx_train
     residual         = '0;
     offset           = '0;
     moved            = '0;
-    slot             = 0;
+    magnitude        = '0;
+    scaled           = '0;
+    edge_value       = '0;
     final_low        = '0;
     final_high       = '0;
     half_width       = '0;
@@ -554,15 +571,20 @@ module rx_train
               if (change_q[b*2 +: 2] == 2'(Confirm - 1)) begin
                 // a level seen only at the first code of the sweep gives no edge: that first read comes
                 // right after the largest code change and is not trusted
-                if (count_at(edge_count_q, sweep_q, 3'(b)) != 3'(Edges) && last_old_q[b*DqsBits +: DqsBits] != '0) begin
-                  slot = list_index(sweep_q, 3'(b)) * Edges + int'(count_at(edge_count_q, sweep_q, 3'(b)));
-                  if (!pass_q[b] && solid_q[b] != '0)
-                    edge_code_d[slot * EdgeBits +: EdgeBits] = {1'b0, solid_q[b]} + {1'b0, solid_q[b] + step_size};
-                  else
-                    edge_code_d[slot * EdgeBits +: EdgeBits] = {1'b0, last_old_q[b*DqsBits +: DqsBits]} +
-                                                               {1'b0, code_q - 6'(Confirm - 1) * step_size};
-                  edge_rise_d[slot] = pass_q[b];
-                  edge_count_d[list_index(sweep_q, 3'(b)) * 3 +: 3] = count_at(edge_count_q, sweep_q, 3'(b)) + 3'd1;
+                if (!pass_q[b] && solid_q[b] != '0)
+                  edge_value = {1'b0, solid_q[b]} + {1'b0, solid_q[b] + step_size};
+                else
+                  edge_value = {1'b0, last_old_q[b*DqsBits +: DqsBits]} + {1'b0, code_q - 6'(Confirm - 1) * step_size};
+                if (last_old_q[b*DqsBits +: DqsBits] != '0) begin
+                  for (int l = 0; l < Sweeps; l++) begin
+                    for (int k = 0; k < Edges; k++) begin
+                      if (sweep_q == 2'(l) && edge_count_q[b*CountBlock + l*3 +: 3] == 3'(k)) begin
+                        edge_code_d[b*CodeBlock + (l*Edges + k)*EdgeBits +: EdgeBits] = edge_value;
+                        edge_rise_d[b*RiseBlock + l*Edges + k] = pass_q[b];
+                        edge_count_d[b*CountBlock + l*3 +: 3] = 3'(k + 1);
+                      end
+                    end
+                  end
                 end
                 level_d[b]         = pass_q[b];
                 change_d[b*2 +: 2] = '0;
@@ -600,7 +622,10 @@ module rx_train
         end else if (refine_q) begin
           bit_d   = '0;
           state_d = TrainRefine;
-        end else if (!fine_q && !(&window_seen_d)) begin
+        end else if (fine_q) begin
+          bit_d   = '0;
+          state_d = TrainCentres;
+        end else if (!(&window_seen_d)) begin
           // some bit never passed: look for a VREF code that opens it, or call the channel closed
           if (rescued_q) begin
             state_d = TrainClosed;
@@ -612,16 +637,13 @@ module rx_train
             phase_d       = '0;
             seen_d        = '0;
           end
-        end else if (!fine_q) begin
+        end else begin
           bit_d         = '0;
           low_sum_d     = '0;
           low_steps_d   = '0;
           high_sum_d    = '0;
           high_steps_d  = '0;
           state_d       = TrainRatio;
-        end else begin
-          bit_d   = '0;
-          state_d = TrainCentres;
         end
       end
 
@@ -633,18 +655,18 @@ module rx_train
         pair_count = '0;
         for (int i = 0; i < Edges; i++) begin
           for (int j = 0; j < Edges; j++) begin
-            if (3'(i) < count_at(edge_count_q, 2'(0), 3'(bit_q)) && 3'(j) < count_at(edge_count_q, 2'(1), 3'(bit_q)) &&
-                rise_at(edge_rise_q, 2'(0), 3'(bit_q), 2'(i)) == rise_at(edge_rise_q, 2'(1), 3'(bit_q), 2'(j)) &&
-                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} >= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 8'(2 * ShiftMin0) &&
-                {1'b0, code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j))} <= {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} + 8'(2 * ShiftMax0)) begin
-              sum   = sum + 16'(code_at(edge_code_q, 2'(1), 3'(bit_q), 2'(j)) - code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i)));
+            if (3'(i) < count_at(bit_counts, 2'(0)) && 3'(j) < count_at(bit_counts, 2'(1)) &&
+                rise_at(bit_rises, 2'(0), 2'(i)) == rise_at(bit_rises, 2'(1), 2'(j)) &&
+                {1'b0, code_at(bit_codes, 2'(1), 2'(j))} >= {1'b0, code_at(bit_codes, 2'(0), 2'(i))} + 8'(2 * ShiftMin0) &&
+                {1'b0, code_at(bit_codes, 2'(1), 2'(j))} <= {1'b0, code_at(bit_codes, 2'(0), 2'(i))} + 8'(2 * ShiftMax0)) begin
+              sum   = sum + 16'(code_at(bit_codes, 2'(1), 2'(j)) - code_at(bit_codes, 2'(0), 2'(i)));
               steps = steps + 16'd32;
             end
-            if (3'(i) < count_at(edge_count_q, 2'(0), 3'(bit_q)) && 3'(j) < count_at(edge_count_q, 2'(2), 3'(bit_q)) &&
-                rise_at(edge_rise_q, 2'(0), 3'(bit_q), 2'(i)) == rise_at(edge_rise_q, 2'(2), 3'(bit_q), 2'(j)) &&
-                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} >= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 8'(2 * ShiftMin31) &&
-                {1'b0, code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i))} <= {1'b0, code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j))} + 8'(2 * ShiftMax31)) begin
-              pair_sum   = pair_sum + 24'(code_at(edge_code_q, 2'(0), 3'(bit_q), 2'(i)) - code_at(edge_code_q, 2'(2), 3'(bit_q), 2'(j)));
+            if (3'(i) < count_at(bit_counts, 2'(0)) && 3'(j) < count_at(bit_counts, 2'(2)) &&
+                rise_at(bit_rises, 2'(0), 2'(i)) == rise_at(bit_rises, 2'(2), 2'(j)) &&
+                {1'b0, code_at(bit_codes, 2'(0), 2'(i))} >= {1'b0, code_at(bit_codes, 2'(2), 2'(j))} + 8'(2 * ShiftMin31) &&
+                {1'b0, code_at(bit_codes, 2'(0), 2'(i))} <= {1'b0, code_at(bit_codes, 2'(2), 2'(j))} + 8'(2 * ShiftMax31)) begin
+              pair_sum   = pair_sum + 24'(code_at(bit_codes, 2'(0), 2'(i)) - code_at(bit_codes, 2'(2), 2'(j)));
               pair_count = pair_count + 16'd30;
             end
           end
@@ -714,16 +736,16 @@ module rx_train
       TrainPeriod: begin
         sweep_i    = 2'(entry_q >> 2);
         entry_i    = entry_q[1:0];
-        position_i = edge_position(sweep_i, code_at(edge_code_q, 2'(sweep_i), 3'(bit_q), 2'(entry_i)), ratio_low_q, ratio_high_q);
+        position_i = edge_position(sweep_i, code_at(bit_codes, 2'(sweep_i), 2'(entry_i)), ratio_low_q, ratio_high_q);
         pair_sum   = '0;
         pair_count = '0;
         for (int j = 0; j < Sweeps * Edges; j++) begin
           sweep_j    = 2'(j / Edges);
           entry_j    = 2'(j % Edges);
-          position_j = edge_position(sweep_j, code_at(edge_code_q, 2'(sweep_j), 3'(bit_q), 2'(entry_j)), ratio_low_q, ratio_high_q);
+          position_j = edge_position(sweep_j, code_at(bit_codes, 2'(sweep_j), 2'(entry_j)), ratio_low_q, ratio_high_q);
           difference = position_j - position_i;
-          if (3'(entry_i) < count_at(edge_count_q, 2'(sweep_i), 3'(bit_q)) && 3'(entry_j) < count_at(edge_count_q, 2'(sweep_j), 3'(bit_q)) &&
-              rise_at(edge_rise_q, 2'(sweep_i), 3'(bit_q), 2'(entry_i)) == rise_at(edge_rise_q, 2'(sweep_j), 3'(bit_q), 2'(entry_j)) &&
+          if (3'(entry_i) < count_at(bit_counts, 2'(sweep_i)) && 3'(entry_j) < count_at(bit_counts, 2'(sweep_j)) &&
+              rise_at(bit_rises, 2'(sweep_i), 2'(entry_i)) == rise_at(bit_rises, 2'(sweep_j), 2'(entry_j)) &&
               difference >= $signed(16'(PeriodMin * 16)) && difference <= $signed(16'(PeriodMax * 16))) begin
             pair_sum   = pair_sum + 24'(difference);
             pair_count = pair_count + 16'd1;
@@ -757,73 +779,67 @@ module rx_train
         end
       end
 
-      // Each bit's centre from its widest whole window, or from its widest whole closed stretch and half a period
+      // Each bit's centre from its widest whole window, or failing that from its widest whole closed
+      // stretch and half a period. One pair of neighbouring edges is looked at each cycle. Fine timing
+      // reads the coarse lists at deskew 0 and 31 only for a bit with no whole window at 16.
       TrainCentres: begin
-        have       = 1'b0;
-        last_sweep = 2'd2;
-        widest     = '0;
-        for (int s = 0; s < Sweeps; s++) begin
-          for (int k = 0; k < Edges - 1; k++) begin
-            position_i = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
-            position_j = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
-            difference = position_j - position_i;
-            if (2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) &&
-                rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && difference > widest && !(fine_q && s != 0 && have)) begin
-              have         = 1'b1;
-              widest       = difference;
-              found_centre = (position_i + position_j) >>> 1;
-            end
-          end
+        sweep_i    = 2'(entry_q / 4'd3);
+        entry_i    = 2'(entry_q % 4'd3);
+        position_i = edge_position(sweep_i, code_at(bit_codes, sweep_i, entry_i), ratio_low_q, ratio_high_q);
+        position_j = edge_position(sweep_i, code_at(bit_codes, sweep_i, entry_i + 2'd1), ratio_low_q, ratio_high_q);
+        difference = position_j - position_i;
+        if (3'(entry_i) + 3'd1 < count_at(bit_counts, sweep_i) &&
+            rise_at(bit_rises, sweep_i, entry_i) != stretch_q && difference > best_width_q &&
+            !(fine_q && sweep_i != 2'd0 && best_have_q)) begin
+          best_have_d   = 1'b1;
+          best_width_d  = difference;
+          best_centre_d = ((position_i + position_j) >>> 1) + (stretch_q ? $signed(period_q >> 1) : 16'sd0);
         end
-        width_d[bit_q] = have ? widest[10:0] : '0;
-        if (!have) begin
-          for (int s = 0; s < Sweeps; s++) begin
-            for (int k = 0; k < Edges - 1; k++) begin
-              position_i = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
-              position_j = edge_position(2'(s), code_at(edge_code_q, 2'(s), 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
-              difference = position_j - position_i;
-              if (2'(s) <= last_sweep && 3'(k + 1) < count_at(edge_count_q, 2'(s), 3'(bit_q)) &&
-                  !rise_at(edge_rise_q, 2'(s), 3'(bit_q), 2'(k)) && difference > widest) begin
-                have         = 1'b1;
-                widest       = difference;
-                found_centre = ((position_i + position_j) >>> 1) + $signed(period_q >> 1);
+
+        entry_d = entry_q + 4'd1;
+        if (entry_q == 4'(Sweeps * (Edges - 1) - 1)) begin
+          entry_d = '0;
+          if (!stretch_q && !best_have_d) begin
+            stretch_d = 1'b1;
+          end else begin
+            // a fine centre more than an eighth of a UI from the coarse one, modulo a UI, came from a
+            // piece of a window, and the coarse centre stands
+            offset = best_centre_d - $signed(coarse_centre_q[bit_q]);
+            for (int i = 0; i < 3; i++) begin
+              if (offset > $signed(period_q >> 1)) offset = offset - $signed(period_q);
+              else if (offset < -$signed(period_q >> 1)) offset = offset + $signed(period_q);
+            end
+            width_d[bit_q] = stretch_q ? '0 : best_width_d[10:0];
+            if (fine_q) begin
+              centre_d[bit_q] = (best_have_d && abs16(offset) <= $signed(period_q >> 3)) ? best_centre_d : coarse_centre_q[bit_q];
+              if (abs16(offset) > $signed(period_q >> 3)) width_d[bit_q] = '0;
+            end else begin
+              coarse_centre_d[bit_q] = best_centre_d;
+              centre_d[bit_q]        = best_centre_d;
+              centre_valid_d[bit_q]  = best_have_d;
+            end
+            best_have_d           = 1'b0;
+            best_width_d          = '0;
+            best_centre_d         = '0;
+            stretch_d             = 1'b0;
+            bit_d                 = bit_q + 3'd1;
+            if (bit_q == 3'(NumBits - 1)) begin
+              if (!fine_q && !(&centre_valid_d)) begin
+                if (rescued_q) begin
+                  state_d = TrainClosed;
+                end else begin
+                  state_d       = TrainRescueSet;
+                  step_d        = StepVref;
+                  step_cycles_d = '0;
+                  vref_d        = '0;
+                  phase_d       = '0;
+                  seen_d        = '0;
+                end
+              end else begin
+                centre_start = 1'b1;
+                state_d      = TrainCentring;
               end
             end
-          end
-        end
-
-        // a fine centre more than an eighth of a UI from the coarse one, modulo a UI, came from a piece of
-        // a window, and the coarse centre stands
-        offset = found_centre - $signed(coarse_centre_q[bit_q]);
-        for (int i = 0; i < 3; i++) begin
-          if (offset > $signed(period_q >> 1)) offset = offset - $signed(period_q);
-          else if (offset < -$signed(period_q >> 1)) offset = offset + $signed(period_q);
-        end
-        if (fine_q) begin
-          centre_d[bit_q] = (have && abs16(offset) <= $signed(period_q >> 3)) ? found_centre : coarse_centre_q[bit_q];
-          if (abs16(offset) > $signed(period_q >> 3)) width_d[bit_q] = '0;
-        end else begin
-          coarse_centre_d[bit_q] = found_centre;
-          centre_d[bit_q]        = found_centre;
-          centre_valid_d[bit_q]  = have;
-        end
-
-        bit_d = bit_q + 3'd1;
-        if (bit_q == 3'(NumBits - 1)) begin
-          if (!fine_q && !(&centre_valid_d)) begin
-            if (rescued_q) begin
-              state_d = TrainClosed;
-            end else begin
-              state_d       = TrainRescueSet;
-              step_d        = StepVref;
-              step_cycles_d = '0;
-              vref_d        = '0;
-              phase_d       = '0;
-              seen_d        = '0;
-            end
-          end else begin
-            centre_start = 1'b1;
-            state_d      = TrainCentring;
           end
         end
       end
@@ -857,10 +873,10 @@ module rx_train
         have     = 1'b0;
         residual = '0;
         for (int k = 0; k < Edges - 1; k++) begin
-          position_i = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
-          position_j = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k + 1)), ratio_low_q, ratio_high_q);
+          position_i = edge_position(2'd0, code_at(bit_codes, 2'd0, 2'(k)), ratio_low_q, ratio_high_q);
+          position_j = edge_position(2'd0, code_at(bit_codes, 2'd0, 2'(k + 1)), ratio_low_q, ratio_high_q);
           difference = ((position_i + position_j) >>> 1) - $signed({6'd0, target_dqs_q, 4'd0});
-          if (3'(k + 1) < count_at(edge_count_q, 2'd0, 3'(bit_q)) && rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k)) &&
+          if (3'(k + 1) < count_at(bit_counts, 2'd0) && rise_at(bit_rises, 2'd0, 2'(k)) &&
               abs16(difference) < $signed(period_q >> 2) && (!have || abs16(difference) < abs16(residual))) begin
             have     = 1'b1;
             residual = difference;
@@ -871,13 +887,13 @@ module rx_train
         half_width = width_q[bit_q] >> 1;
         if (!have && width_q[bit_q] != '0) begin
           for (int k = 0; k < Edges; k++) begin
-            position_i = edge_position(2'd0, code_at(edge_code_q, 2'd0, 3'(bit_q), 2'(k)), ratio_low_q, ratio_high_q);
-            if (rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k))) position_i = position_i + $signed({5'd0, half_width});
+            position_i = edge_position(2'd0, code_at(bit_codes, 2'd0, 2'(k)), ratio_low_q, ratio_high_q);
+            if (rise_at(bit_rises, 2'd0, 2'(k))) position_i = position_i + $signed({5'd0, half_width});
             else position_i = position_i - $signed({5'd0, half_width});
             difference = position_i - $signed({6'd0, target_dqs_q, 4'd0});
-            if (3'(k) < count_at(edge_count_q, 2'd0, 3'(bit_q)) &&
-                ((k == 0 && !rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k))) ||
-                 (3'(k + 1) == count_at(edge_count_q, 2'd0, 3'(bit_q)) && rise_at(edge_rise_q, 2'd0, 3'(bit_q), 2'(k)))) &&
+            if (3'(k) < count_at(bit_counts, 2'd0) &&
+                ((k == 0 && !rise_at(bit_rises, 2'd0, 2'(k))) ||
+                 (3'(k + 1) == count_at(bit_counts, 2'd0) && rise_at(bit_rises, 2'd0, 2'(k)))) &&
                 abs16(difference) < $signed(period_q >> 2) && (!have || abs16(difference) < abs16(residual))) begin
               have     = 1'b1;
               residual = difference;
@@ -885,7 +901,10 @@ module rx_train
           end
         end
         if (have) begin
-          moved = 26'($signed(residual)) * 26'(signed'({1'b0, (residual < 0) ? inverse_low_q[11:0] : inverse_high_q[11:0]}));
+          // magnitude times inverse ratio, so the multiplier is 10 by 12 bits and not as wide as the sum
+          magnitude = 10'(abs16(residual));
+          scaled    = magnitude * ((residual < 0) ? inverse_low_q[11:0] : inverse_high_q[11:0]);
+          moved     = (residual < 0) ? -26'($signed({4'd0, scaled})) : 26'($signed({4'd0, scaled}));
           moved = ((moved + 26'sd2048) >>> 12) + 26'($signed({1'b0, base_deskew_q[bit_q*DeskewBits +: DeskewBits]}));
           if (moved < 0) deskew_d[bit_q*DeskewBits +: DeskewBits] = '0;
           else if (moved > 26'sd31) deskew_d[bit_q*DeskewBits +: DeskewBits] = 5'd31;
@@ -1040,7 +1059,7 @@ module rx_train
             sweep_d         = '0;
             code_d          = '0;
             // the coarse edges at deskew 0 and 31 stay, for a bit with no whole window at 16
-            edge_count_d[NumBits*3-1:0] = '0;
+            for (int b = 0; b < NumBits; b++) edge_count_d[b*CountBlock +: 3] = '0;
             state_d         = TrainSweepSet;
           end
         end
@@ -1182,6 +1201,10 @@ module rx_train
       period_count_q   <= '0;
       period_q         <= 16'd768;
       coarse_centre_q  <= '0;
+      stretch_q        <= 1'b0;
+      best_have_q      <= 1'b0;
+      best_width_q     <= '0;
+      best_centre_q    <= '0;
       centre_q         <= '0;
       width_q          <= '0;
       centre_valid_q   <= '0;
@@ -1257,6 +1280,10 @@ module rx_train
       period_count_q   <= period_count_d;
       period_q         <= period_d;
       coarse_centre_q  <= coarse_centre_d;
+      stretch_q        <= stretch_d;
+      best_have_q      <= best_have_d;
+      best_width_q     <= best_width_d;
+      best_centre_q    <= best_centre_d;
       centre_q         <= centre_d;
       width_q          <= width_d;
       centre_valid_q   <= centre_valid_d;

@@ -68,21 +68,37 @@ def unit(name, bench, figure):
 
 
 def run_case(folder, binaries, case, timeout):
+    """Run one case; its text, exit code (None past the time-out) and CPU seconds."""
     log = folder / f"{case['name']}.log"
     trace = folder / f"{case['name']}.trace"
     arguments = case["arguments"] + ([f"+trace={trace}"] if case["bench"] == "train" else [])
-    try:
-        done = subprocess.run(["vvp", "-n", str(binaries[case["bench"]]), *arguments], cwd=folder,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as expired:
-        text = expired.stdout or ""
-        if isinstance(text, bytes):
-            text = text.decode(errors="replace")
+    with open(log, "w") as output:
+        child = subprocess.Popen(["vvp", "-n", str(binaries[case["bench"]]), *arguments], cwd=folder,
+                                 stdout=output, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which the other cases running meanwhile do not blur
+        deadline = time.time() + timeout
+        while True:
+            pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+            if pid != 0:
+                break
+            if time.time() > deadline:
+                child.kill()
+                pid, status, usage = os.wait4(child.pid, 0)
+                break
+            time.sleep(0.2)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if time.time() > deadline:
         log.write_text(text + f"\nran past {timeout} s\n")
-        return text, None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    return text, done.returncode
+        return text, None, cpu
+    return text, child.returncode, cpu
+
+
+def training_key(case):
+    """What decides a training run; the checks after training are left out."""
+    after = ("+reads=", "+centre_check=", "+retrain_check=", "+stop_read=")
+    return tuple(argument for argument in case["arguments"] if not argument.startswith(after))
 
 
 def judge(case, text, code):
@@ -163,9 +179,9 @@ def unit_only(args):
         for case in listed:
             binaries = {case["bench"]: compile_bench(folder, case["bench"], f"tb_{case['bench']}",
                                                      rtl + [ROOT / "tb" / f"tb_{case['bench']}.sv"])}
-            text, code = run_case(folder, binaries, case, args.timeout)
+            text, code, cpu = run_case(folder, binaries, case, args.timeout)
             reasons = judge(case, text, code)
-            print(f"{case['name']}: {'; '.join(reasons) if reasons else 'pass'}")
+            print(f"{case['name']}: {'; '.join(reasons) if reasons else 'pass'} ({cpu:.1f} CPU s)")
             failures += len(reasons)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -209,30 +225,58 @@ def main(argv=None):
 
         failures, closed_flag = 0, 0
         listed = cases(Path(args.params).resolve(), Path(args.closed).resolve(), args.rounds)
+        base = listed[4]
 
-        # m of 1, 2 and 3 from the strobe offset, once the base case shows where m sits
-        base = listed.pop(4)
-        text, code = run_case(folder, binaries, base, args.timeout)
-        reasons = judge(base, text, code)
-        base_slip = figures(text).get("slip_7")
-        if base_slip is None:
-            raise BenchError("the base case printed no slip_7")
-        for want in (1, 2, 3):
-            case = training(f"m_{want}", Path(args.params).resolve(), SPREAD, (want - (8 - base_slip)) * UNIT_PS)
-            case["want_m"] = want
-            listed.append(case)
-        results = [(base, reasons)]
+        # A case whose training matches one already running is judged on that run, which carries
+        # at least its checks, so no training is simulated twice.
+        runs = {}
+        results = []
+
+        def submit(pool, case):
+            if case["bench"] == "train":
+                key = training_key(case)
+                for other in list(runs.values()):
+                    if training_key(other["case"]) == key:
+                        other["sharing"].append(case)
+                        return
+                runs[case["name"]] = {"case": case, "sharing": [case], "future": None}
+            else:
+                runs[case["name"]] = {"case": case, "sharing": [case], "future": None}
+            runs[case["name"]]["future"] = pool.submit(run_case, folder, binaries, case, args.timeout)
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            running = {pool.submit(run_case, folder, binaries, case, args.timeout): case for case in listed}
-            for future in concurrent.futures.as_completed(running):
-                case = running[future]
-                text, code = future.result()
-                results.append((case, judge(case, text, code)))
-                if case["expect"] == "closed":
-                    closed_flag = int(figures(text).get("closed_channel_flag", 0))
+            # the case with the most checks of each training goes first
+            for case in sorted(listed, key=lambda item: -len(item["arguments"])):
+                submit(pool, case)
+            done_runs = set()
+            while len(done_runs) < len(runs):
+                waiting = {run["future"]: name for name, run in runs.items() if name not in done_runs}
+                finished, _ = concurrent.futures.wait(waiting, return_when=concurrent.futures.FIRST_COMPLETED)
+                for future in finished:
+                    name = waiting[future]
+                    done_runs.add(name)
+                    text, code, cpu = future.result()
+                    for case in runs[name]["sharing"]:
+                        results.append((case, judge(case, text, code), cpu if case is runs[name]["case"] else None, name))
+                        if case["expect"] == "closed":
+                            closed_flag = int(figures(text).get("closed_channel_flag", 0))
+                    # m of 1, 2 and 3 from the strobe offset, once the base case shows where m sits
+                    if name == base["name"]:
+                        base_slip = figures(text).get("slip_7")
+                        if base_slip is None:
+                            raise BenchError("the base case printed no slip_7")
+                        for want in (1, 2, 3):
+                            case = training(f"m_{want}", Path(args.params).resolve(), SPREAD,
+                                            (want - (8 - base_slip)) * UNIT_PS)
+                            case["want_m"] = want
+                            if training_key(case) == training_key(base):
+                                results.append((case, judge(case, text, code), None, name))
+                            else:
+                                submit(pool, case)
 
-        text, code = run_case(folder, binaries, unit("reset", "reset", "reset_unknown_outputs"), args.timeout)
+        reset = unit("reset", "reset", "reset_unknown_outputs")
+        text, code, cpu = run_case(folder, binaries, reset, args.timeout)
+        results.append((reset, judge(reset, text, code), cpu, "reset"))
         found = figures(text)
         if "reset_unknown_outputs" not in found:
             raise BenchError(f"the reset test printed no reset_unknown_outputs (exit {code})")
@@ -241,8 +285,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for case, reasons in sorted(results, key=lambda item: item[0]["name"]):
-        print(f"{case['name']}: {'; '.join(reasons) if reasons else 'pass'}")
+    for case, reasons, cpu, run in sorted(results, key=lambda item: item[0]["name"]):
+        cost = f"{cpu:.1f} CPU s" if cpu is not None else f"judged on the run of {run}"
+        print(f"{case['name']}: {'; '.join(reasons) if reasons else 'pass'} ({cost})")
         failures += len(reasons)
     print(f"failures = {failures}")
     print(f"closed_channel_flag = {closed_flag}")
