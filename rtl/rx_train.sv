@@ -44,6 +44,7 @@ module rx_train
   localparam int unsigned Edges      = 4;
   localparam int unsigned Sweeps     = 3;
   localparam int unsigned SweepWords = 7;
+  localparam int unsigned ScanWords  = 3;    // the VREF scan only picks a code, and coarse timing reads it again
   localparam int unsigned Confirm    = 4;    // codes a new level must hold in a sweep
   localparam int unsigned Solid      = 6;    // passes in a row that a fine sweep takes as part of a window
   localparam int unsigned EdgeBits   = 7;    // edge places in half DQS codes
@@ -148,6 +149,7 @@ module rx_train
 
   logic [2:0]                    bit_d, bit_q;
   logic [3:0]                    entry_d, entry_q;
+  logic [3:0]                    pair_d, pair_q;
   // deskew step over DQS step, 8 fraction bits, below code 16 (low) and above it (high)
   logic [15:0]                   low_sum_d, low_sum_q, low_steps_d, low_steps_q;
   logic [15:0]                   high_sum_d, high_sum_q, high_steps_d, high_steps_q;
@@ -375,6 +377,7 @@ module rx_train
     solid_d          = solid_q;
     bit_d            = bit_q;
     entry_d          = entry_q;
+    pair_d           = pair_q;
     low_sum_d        = low_sum_q;
     low_steps_d      = low_steps_q;
     high_sum_d       = high_sum_q;
@@ -639,6 +642,7 @@ module rx_train
           end
         end else begin
           bit_d         = '0;
+          entry_d       = '0;
           low_sum_d     = '0;
           low_steps_d   = '0;
           high_sum_d    = '0;
@@ -647,36 +651,27 @@ module rx_train
         end
       end
 
-      // Deskew-to-DQS ratio from edges seen in two sweeps
+      // Deskew-to-DQS ratio from edges seen in two sweeps, one pair of list entries a cycle
       TrainRatio: begin
-        sum        = '0;
-        steps      = '0;
-        pair_sum   = '0;
-        pair_count = '0;
-        for (int i = 0; i < Edges; i++) begin
-          for (int j = 0; j < Edges; j++) begin
-            if (3'(i) < count_at(bit_counts, 2'(0)) && 3'(j) < count_at(bit_counts, 2'(1)) &&
-                rise_at(bit_rises, 2'(0), 2'(i)) == rise_at(bit_rises, 2'(1), 2'(j)) &&
-                {1'b0, code_at(bit_codes, 2'(1), 2'(j))} >= {1'b0, code_at(bit_codes, 2'(0), 2'(i))} + 8'(2 * ShiftMin0) &&
-                {1'b0, code_at(bit_codes, 2'(1), 2'(j))} <= {1'b0, code_at(bit_codes, 2'(0), 2'(i))} + 8'(2 * ShiftMax0)) begin
-              sum   = sum + 16'(code_at(bit_codes, 2'(1), 2'(j)) - code_at(bit_codes, 2'(0), 2'(i)));
-              steps = steps + 16'd32;
-            end
-            if (3'(i) < count_at(bit_counts, 2'(0)) && 3'(j) < count_at(bit_counts, 2'(2)) &&
-                rise_at(bit_rises, 2'(0), 2'(i)) == rise_at(bit_rises, 2'(2), 2'(j)) &&
-                {1'b0, code_at(bit_codes, 2'(0), 2'(i))} >= {1'b0, code_at(bit_codes, 2'(2), 2'(j))} + 8'(2 * ShiftMin31) &&
-                {1'b0, code_at(bit_codes, 2'(0), 2'(i))} <= {1'b0, code_at(bit_codes, 2'(2), 2'(j))} + 8'(2 * ShiftMax31)) begin
-              pair_sum   = pair_sum + 24'(code_at(bit_codes, 2'(0), 2'(i)) - code_at(bit_codes, 2'(2), 2'(j)));
-              pair_count = pair_count + 16'd30;
-            end
-          end
+        entry_i = entry_q[3:2];
+        entry_j = entry_q[1:0];
+        if (3'(entry_i) < count_at(bit_counts, 2'(0)) && 3'(entry_j) < count_at(bit_counts, 2'(1)) &&
+            rise_at(bit_rises, 2'(0), entry_i) == rise_at(bit_rises, 2'(1), entry_j) &&
+            {1'b0, code_at(bit_codes, 2'(1), entry_j)} >= {1'b0, code_at(bit_codes, 2'(0), entry_i)} + 8'(2 * ShiftMin0) &&
+            {1'b0, code_at(bit_codes, 2'(1), entry_j)} <= {1'b0, code_at(bit_codes, 2'(0), entry_i)} + 8'(2 * ShiftMax0)) begin
+          low_sum_d   = low_sum_q + 16'(code_at(bit_codes, 2'(1), entry_j) - code_at(bit_codes, 2'(0), entry_i));
+          low_steps_d = low_steps_q + 16'd32;
         end
-        low_sum_d    = low_sum_q + sum;
-        low_steps_d  = low_steps_q + steps;
-        high_sum_d   = high_sum_q + 16'(pair_sum);
-        high_steps_d = high_steps_q + pair_count;
-        bit_d        = bit_q + 3'd1;
-        if (bit_q == 3'(NumBits - 1)) begin
+        if (3'(entry_i) < count_at(bit_counts, 2'(0)) && 3'(entry_j) < count_at(bit_counts, 2'(2)) &&
+            rise_at(bit_rises, 2'(0), entry_i) == rise_at(bit_rises, 2'(2), entry_j) &&
+            {1'b0, code_at(bit_codes, 2'(0), entry_i)} >= {1'b0, code_at(bit_codes, 2'(2), entry_j)} + 8'(2 * ShiftMin31) &&
+            {1'b0, code_at(bit_codes, 2'(0), entry_i)} <= {1'b0, code_at(bit_codes, 2'(2), entry_j)} + 8'(2 * ShiftMax31)) begin
+          high_sum_d   = high_sum_q + 16'(code_at(bit_codes, 2'(0), entry_i) - code_at(bit_codes, 2'(2), entry_j));
+          high_steps_d = high_steps_q + 16'd30;
+        end
+        entry_d = entry_q + 4'd1;
+        if (entry_q == 4'(Edges * Edges - 1)) bit_d = bit_q + 3'd1;
+        if (entry_q == 4'(Edges * Edges - 1) && bit_q == 3'(NumBits - 1)) begin
           // a side with no pair of edges borrows the other's ratio
           if (low_sum_d == '0) begin
             low_sum_d   = high_sum_d;
@@ -726,34 +721,35 @@ module rx_train
               entry_d        = '0;
               period_sum_d   = '0;
               period_count_d = '0;
+              pair_d         = '0;
               state_d        = TrainPeriod;
             end
           endcase
         end
       end
 
-      // One UI in DQS codes from like edges of a bit a period apart, over all three sweeps
+      // One UI in DQS codes from like edges of a bit a period apart, over all three sweeps, one pair of
+      // edges a cycle
       TrainPeriod: begin
         sweep_i    = 2'(entry_q >> 2);
         entry_i    = entry_q[1:0];
-        position_i = edge_position(sweep_i, code_at(bit_codes, 2'(sweep_i), 2'(entry_i)), ratio_low_q, ratio_high_q);
-        pair_sum   = '0;
-        pair_count = '0;
-        for (int j = 0; j < Sweeps * Edges; j++) begin
-          sweep_j    = 2'(j / Edges);
-          entry_j    = 2'(j % Edges);
-          position_j = edge_position(sweep_j, code_at(bit_codes, 2'(sweep_j), 2'(entry_j)), ratio_low_q, ratio_high_q);
-          difference = position_j - position_i;
-          if (3'(entry_i) < count_at(bit_counts, 2'(sweep_i)) && 3'(entry_j) < count_at(bit_counts, 2'(sweep_j)) &&
-              rise_at(bit_rises, 2'(sweep_i), 2'(entry_i)) == rise_at(bit_rises, 2'(sweep_j), 2'(entry_j)) &&
-              difference >= $signed(16'(PeriodMin * 16)) && difference <= $signed(16'(PeriodMax * 16))) begin
-            pair_sum   = pair_sum + 24'(difference);
-            pair_count = pair_count + 16'd1;
-          end
+        sweep_j    = 2'(pair_q >> 2);
+        entry_j    = pair_q[1:0];
+        position_i = edge_position(sweep_i, code_at(bit_codes, sweep_i, entry_i), ratio_low_q, ratio_high_q);
+        position_j = edge_position(sweep_j, code_at(bit_codes, sweep_j, entry_j), ratio_low_q, ratio_high_q);
+        difference = position_j - position_i;
+        if (3'(entry_i) < count_at(bit_counts, sweep_i) && 3'(entry_j) < count_at(bit_counts, sweep_j) &&
+            rise_at(bit_rises, sweep_i, entry_i) == rise_at(bit_rises, sweep_j, entry_j) &&
+            difference >= $signed(16'(PeriodMin * 16)) && difference <= $signed(16'(PeriodMax * 16))) begin
+          period_sum_d   = period_sum_q + 24'(difference);
+          period_count_d = period_count_q + 16'd1;
         end
-        period_sum_d   = period_sum_q + pair_sum;
-        period_count_d = period_count_q + pair_count;
-        if (entry_q == 4'(Sweeps * Edges - 1)) begin
+        pair_d = pair_q + 4'd1;
+        if (pair_q == 4'(Sweeps * Edges - 1)) begin
+          pair_d  = '0;
+          entry_d = entry_q + 4'd1;
+        end
+        if (pair_q == 4'(Sweeps * Edges - 1) && entry_q == 4'(Sweeps * Edges - 1)) begin
           entry_d = '0;
           bit_d   = bit_q + 3'd1;
           if (bit_q == 3'(NumBits - 1)) begin
@@ -766,8 +762,6 @@ module rx_train
               state_d            = TrainPeriodDivide;
             end
           end
-        end else begin
-          entry_d = entry_q + 4'd1;
         end
       end
 
@@ -931,7 +925,7 @@ module rx_train
         dqs_d          = {phase_q, 4'd0};
         deskew_d       = {NumBits{DeskewDefault}};
         mode_d         = MeasureSelf;
-        words_wanted_d = 3'(SweepWords);
+        words_wanted_d = 3'(ScanWords);
         return_d       = TrainRescueEval;
         state_d        = TrainMeasure;
         words_seen_d   = '0;
@@ -1188,6 +1182,7 @@ module rx_train
       solid_q          <= '0;
       bit_q            <= '0;
       entry_q          <= '0;
+      pair_q           <= '0;
       low_sum_q        <= '0;
       low_steps_q      <= '0;
       high_sum_q       <= '0;
@@ -1267,6 +1262,7 @@ module rx_train
       solid_q          <= solid_d;
       bit_q            <= bit_d;
       entry_q          <= entry_d;
+      pair_q           <= pair_d;
       low_sum_q        <= low_sum_d;
       low_steps_q      <= low_steps_d;
       high_sum_q       <= high_sum_d;
