@@ -7,7 +7,7 @@
 module rx_read_fifo
   import rx_pkg::*;
 #(
-  parameter int unsigned Depth = 16
+  parameter int unsigned Depth = 8
 ) (
   // write side
   input  logic                 wclk,
