@@ -16,8 +16,8 @@ register block (see Registers) holds them.
      - Read handshake, gate arm and clear, code updates between bursts, time-outs, delay reference hold, retraining
        request
    * - rx_read_fifo
-     - One a bit: groups written on the bit's wclk, Gray pointers with two-flop synchronisers, words read at 100 MHz
-       with the bit slip
+     - One a bit: eight groups written on the bit's wclk, Gray pointers with two-flop synchronisers, words read at
+       100 MHz with the bit slip
    * - rx_regs
      - APB register block, with the live copy of the codes
    * - rx_train
@@ -95,6 +95,10 @@ lane is quiet with no read outstanding, so a stray group cannot shift the reads 
 The FIFO's write side is held in reset from reset until after the first strobe_clr, because the first clear after
 power-up can make one wclk rise with no strobe behind it (design review DR30).
 
+Each FIFO holds eight groups. A group arrives every 5 ns, and a word of two groups leaves in every clk cycle once
+all eight bits hold theirs, so the two clk cycles of the pointer crossing and the four groups of the read window
+never need more.
+
 The bit slip is the stream index of a burst's first bit, and word j of a read is stream[slip + 16j] to
 stream[slip + 16j + 15]. Slips 0 to 8 frame every word of a read. A slip of 9 to 15 needs a group past the end
 of the read for its last word, which then reads zeros there.
@@ -118,10 +122,9 @@ order:
    and goes on until it no longer does. The gate delay is set to the middle of the delays that delivered.
 2. Coarse timing at VREF code 32. The DQS line is swept over every other code with every deskew at 16, then at 0
    and at 31. Each point is a run of seven reads, judged per bit by the self-synchronising check over its first 104
-   samples, and a new level counts once it holds for four points, so that a read that passes by luck near an eye's
-   edge makes no window. Window edges seen in two sweeps give the ratio of deskew step to DQS step, on each side
-   of deskew code 16, and like edges of a bit a period apart give the length of one UI in DQS codes. Each bit's
-   centre is the middle of its widest whole window, or the middle of a whole failing stretch plus half a UI.
+   samples. Window edges seen in two sweeps give the ratio of deskew step to DQS step, on each side of deskew
+   code 16, and like edges of a bit a period apart give the length of one UI in DQS codes. Each bit's centre is the
+   middle of its widest whole window, or the middle of a whole failing stretch plus half a UI.
 3. VREF search at that timing. From code 32 the ends of the passing range are found by bisection, and VREF goes
    to its middle.
 4. Fine timing. The sweep at deskew 16 is repeated on every code at the trained VREF, and each bit takes the
@@ -129,15 +132,15 @@ order:
    coarse sweeps at deskew 0 and 31, which are not read again. The centres are unwrapped around bit 0's centre,
    and their midpoint becomes the DQS code at the earliest wrap from which the deskews still reach every bit
    (see Centring). Each deskew code moves its bit to its centre through the measured ratio. One more sweep with
-   those deskews then finds the window of each bit around the DQS code, and the bit's deskew moves by what is
-   left. A window cut by an end of the line shows only one edge in that sweep, and its middle is then put half
-   the width measured at deskew 16 away from that edge.
+   those deskews then finds the window of each bit whose middle lies within a quarter UI of the DQS code, and the
+   bit's deskew moves by what is left. A window cut by an end of the line shows only one edge in that sweep, and
+   its middle is then put half the width measured at deskew 16 away from that edge.
 5. Slip. Isolated reads at slips 0 to 15 are compared with the sequence from each bit's seed, and each bit takes
    the one slip at which its word matches.
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.
 
 When a bit never passes at VREF code 32, the sequencer scans every VREF code at four DQS codes a quarter of the
-line apart, and repeats coarse timing at the first code where every bit passes. When the scan finds none, or the
+line apart, with runs of three reads, and repeats coarse timing at the first code where every bit passes. When the scan finds none, or the
 VREF search finds no code where every bit passes, ``closed_channel`` is raised. A step that runs past twice its
 planned length, or finds no result, raises its flag in STATUS. In both cases the default codes (VREF 32, DQS 32,
 deskew 16, slip 6, gate delay 4) are put back and ``train_error`` is set.
@@ -157,6 +160,22 @@ deskew 16, slip 6, gate delay 4) are put back and ``train_error`` is set.
      - 16,384
    * - Slip
      - 2,048
+
+Window edges
+~~~~~~~~~~~~
+
+A sweep sees each bit pass or fail at every point, and near an eye's edge the two can mix. Some windows also have
+a short island of three to five passing points 40 to 80 ps outside them. We therefore read windows by two rules:
+
+* A level change counts once the new level holds for four points in a row.
+* Both edges of a window sit at the outer ends of its outermost solid runs of passes. A solid run is six passing
+  points in a row in fine timing and four in coarse timing, where the points are two codes apart.
+
+An edge is placed halfway between the last point of the solid run and the point next to it, in half DQS codes.
+For example, the pattern 0000 111 000 1111111...1111111 00 1 0000 along the line gives a window from the first
+point of the long run to its last point, and leaves out both the island below it and the lone pass above it. A
+rule that looks only for four points of the new level would put a rising edge at the first of four passes and a
+falling edge after the last lucky pass, so on a mixed stretch the middle would lean towards the end of the sweep.
 
 Centring
 ~~~~~~~~
@@ -193,7 +212,10 @@ Verification
 
 The logic bench (``python3 tb/logic_bench.py``, the ``logic`` bench of the sign-off configuration) runs the unit
 benches, training of eight bits on the byte model with the tt parameter file in tests/cases, and the reset test in
-Icarus. It prints ``failures``, ``closed_channel_flag`` and ``reset_unknown_outputs``. Every training case also
+Icarus. It prints each case's verdict and CPU time, then ``failures``, ``closed_channel_flag``,
+``reset_unknown_outputs``, ``cpu_seconds`` and ``wall_seconds``. Cases whose training is the same (phase_0 and the
+m case with the trained m are spread_reads without its checks) are judged on one run, the one with the most
+checks. Every training case also
 checks that no code moves while gate_arm is high, that no read, arm or training request comes inside the
 delay reference hold, and that m is the smallest the reach allows. For the last check the bench looks, with the
 model's own delay tables, for a DQS code from which every bit's trained delay less one UI lies at least one deskew
@@ -235,9 +257,11 @@ step inside the deskew's reach, and fails the case if it finds one (``earlier_wr
 
 The window check finds each bit's window along its strobe delay with the model's delay tables and requires its
 middle to lie within one DQS step and one deskew step of the trained delay, with half a DQS step more for the
-resolution of the check's own sweep. A window that reaches the end of the joint reach is reported and not judged.
-The check walks out from the trained codes and reads a point only when its walk gets there, so it reads about 45
-points instead of up to 126, and each point is read once for all eight bits.
+resolution of the check's own sweep. It walks out from the trained codes along the DQS line and on through the
+deskew at DQS code 0 and 63, reading a point only when its walk gets there, and stops at four failing points in a
+row. The window's edges then follow the sequencer's rule (see Window edges), with solid runs of six points and runs
+of seven reads a point. A window that reaches the end of the joint reach is reported and not judged. The check
+reads about 50 points instead of up to 126, and each point is read once for all eight bits.
 
 Results
 ~~~~~~~
@@ -294,8 +318,33 @@ Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
-warning and gives 60,409 generic cells (2026-12-20), 4,650 of them flip-flops. This is well above the 12,000 cells
-we aim for. An earlier run of the same flow, before this round's changes, gave 54,790 cells and split them by module
-as follows: each read FIFO 1,243, the register block 969, the centring arithmetic 6,618 and each PRBS7 checker 459,
-and the rest is the sequencer's edge lists and the arithmetic that reads them for each bit in parallel. The flow
-has not been run on it.
+warning and gives 34,267 generic cells, 4,247 of them flip-flops (2026-12-20). With the hierarchy kept
+(``read_slang --keep-hierarchy``) the same flow splits the cells by module as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Module
+     - Generic cells
+   * - rx_train, without the units below
+     - 16,746
+   * - rx_centre
+     - 4,513
+   * - rx_read_fifo, eight
+     - 6,854
+   * - prbs7_check, eight
+     - 3,736
+   * - rx_regs
+     - 1,036
+   * - rx_ctrl, without its modules
+     - 1,486
+   * - rx_divide and rx_ref_timer
+     - 362
+   * - Total
+     - 34,733
+
+This is still nearly three times the 12,000 cells we aim for (see the failure note on the area of the read logic).
+Every list of window edges sits in one block a bit, and the sequencer picks the block of the bit in hand once, so
+no read of an entry needs a select over all the lists. The ratio, period and centre steps take one pair of edges
+a cycle, and the centring unit works one period and one multiplier bit a cycle. The flow has not been run on it.
