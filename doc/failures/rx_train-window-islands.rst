@@ -20,5 +20,6 @@ Both edges of a window now sit at the outer ends of its outermost solid runs of 
 fine timing and four in coarse timing, and a window still ends at four fails in a row. The window check of the
 bench uses the same rule and walks on through the deskew beyond both ends of the line. The refining step takes
 a residual up to a quarter UI, and a coarse edge is put against the real first point of its four (it was 1.5
-codes late). With these changes target_3 and target_6 pass at seed 1, with every bit measured and bit 7 at
--0.5 and 9.0 ps from its middle.
+codes late). In the whole bench run after these changes (``python3 tb/logic_bench.py --jobs 2``, 2026-12-20)
+every case passed, and bit 7 ended -0.5 ps (target_3) and -8.8 ps (target_6) from its middle, with every bit of
+both cases measured. At seeds 2 and 3 the same two cases passed too, with bit 7 within 17.5 ps of its middle.
