@@ -267,11 +267,10 @@ Results
 ~~~~~~~
 
 The whole bench was run once on the final RTL with the tt and closed parameter files in tests/cases
-(``python3 tb/logic_bench.py --jobs 1``, 2026-12-20, on the shared machine). It took 1,469 CPU seconds and
-1,472 s of wall time, and gave failures = 2, closed_channel_flag = 1 and reset_unknown_outputs = 0. The run
-before it, on the same files with the reach margin of half a DQS code, took 1,380 CPU seconds and 728 s with
-``--jobs 2``. Every training took 9,763 word clocks (9,762 and 9,722 in two cases), and no case found a smaller m
-than the one trained (earlier_wrap_code = -1 throughout).
+(``signoff sim signoff/damrx.toml logic --corner tt``, 2026-12-20, ``--jobs 4`` on the shared machine). It gave
+failures = 0, closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 1,048 CPU seconds and 319 s of wall
+time. Every training completed in 11,183 to 11,405 word clocks, and no case found a smaller m than the one trained
+(earlier_wrap_code = -1 throughout).
 
 .. list-table::
    :header-rows: 1
@@ -285,19 +284,14 @@ than the one trained (earlier_wrap_code = -1 throughout).
      -
    * - spread_reads, one_early, one_late
      - pass
-     - DQS codes 13, 12 and 11, m = 2, every bit within 12.3 ps of its window's middle
+     - DQS codes 12, 11 and 11, m = 2, every measured bit within 15.9 ps of its window's middle
    * - phase_0 to phase_7
      - pass
-     - DQS codes 13, 5 and 0 at m = 2, then 44, 38, 31, 25 and 18 at m = 3
-   * - target_0 to target_2, target_4, target_5, target_7
+     - DQS codes 12, 4 and 0 at m = 2, then 44, 37, 31, 24 and 17 at m = 3
+   * - target_0 to target_7
      - pass
-     - Every measured bit within 23.6 ps of its window's middle
-   * - target_3
-     - 1 check failed
-     - DQS code 43, bit 7 45.4 ps from its window's middle against 29.0 ps
-   * - target_6
-     - 1 check failed
-     - DQS code 24, bit 7 30.4 ps from its window's middle against 18.5 ps
+     - Every measured bit within 22.3 ps of its window's middle, bit 7 within 8.8 ps, and every bit measured in
+       target_3 to target_6
    * - m_1, m_2, m_3
      - pass
      - slip 7, 6 and 5
@@ -305,14 +299,15 @@ than the one trained (earlier_wrap_code = -1 throughout).
      - pass
      -
 
-The two failures are open (see the failure notes). The bench is still over its CPU budget of 10 minutes. Nearly
-all of its time goes into the byte model's burst reads, and training reads 672 bursts in coarse timing and 896 in
-fine timing, plus a few hundred in the gate, VREF and slip steps.
+A training case costs 29 to 53 CPU s, and the closed case 41 s. The bench is still over its CPU budget of 10
+minutes, because nearly all of its time goes into the byte model's burst reads (see the failure note on the
+bench's CPU time). Training reads 672 bursts in coarse timing and 896 in fine timing, plus a few hundred in the
+gate, VREF and slip steps. An earlier run of the same RTL with ``--jobs 2`` gave the same verdicts and figures in
+1,146 CPU seconds and 589 s.
 
-Training at ss on tests/cases/model_ss.params, with the spread skews and the window check, completed in 9,763
-word clocks at DQS code 33 and m = 3 with every bit within 13.7 ps of its middle (``tb/tb_train.sv``, 2026-12-20).
-The model bench at ff stops in the characterisation before it writes a parameter file, so training at ff has not
-been run on the current lines. On the older ff file in tests/cases it completes in 9,552 word clocks.
+With the spread skews and the window check, training on tests/cases/model_ss.params completed in 11,265 word
+clocks at DQS code 33 and m = 3 with every bit within 13.7 ps of its middle, and on tests/cases/model_ff.params
+in 11,183 word clocks at DQS code 27 and m = 2 with every bit within 10.3 ps (``tb/tb_train.sv``, 2026-12-20).
 
 Synthesis
 ~~~~~~~~~

@@ -12,3 +12,17 @@ whole window there, which cuts 896 bursts. The window check reads a point only w
 in spread_reads, same verdicts). A trial of the earlier sequencer with four reads a point instead of seven left
 bit 6 of spread_reads 46.7 ps from its middle against 31.5 ps, where seven reads pass, so the runs stay at seven
 reads. The idle cycles that the new VREF waits add cost almost nothing.
+
+The bench is still over its budget of 10 CPU minutes. Each case now prints its own CPU time, taken from the
+simulator process alone, and a training case costs 32 to 66 CPU s on the shared machine, with the window check
+adding about 50 points of seven bursts. A throwaway bench with only the byte model and the DRAM model read 1,750
+bursts in 36.9 CPU s (21 ms a burst), where a whole training of about 1,760 bursts took about 50 s under the same
+load, so the byte model is about three quarters of every training. A training cannot get under 20 CPU s while a
+burst costs more than about 8 ms in the model. Three changes were tried:
+
+1. Trainings that are the same (phase_0 and the m case at the trained m are spread_reads without its checks) are
+   simulated once and judged on the run with the most checks. This saves two of 28 trainings.
+2. The VREF scan that looks for a code opening a closed bit reads three bursts a point instead of seven, because
+   coarse timing reads the chosen code again at seven. The closed case went from 99.3 to 53.3 CPU s.
+3. Dropping the fine sweep at deskew 16 and refining from the coarse centres saved 448 bursts a training (about a
+   quarter), but one_late then trained bit 0 to deskew code 31, so it was not kept.
