@@ -318,17 +318,10 @@ module rx_train
 
   always_comb begin
     logic [NumBits-1:0] pass_now;
-    logic [15:0]        sum;
-    logic [15:0]        steps;
-    logic [23:0]        pair_sum;
-    logic [15:0]        pair_count;
     logic signed [15:0] position_i, position_j, difference;
     logic [1:0]         sweep_i, sweep_j;
     logic [1:0]         entry_i, entry_j;
     logic               have;
-    logic signed [15:0] found_centre;
-    logic signed [15:0] widest;
-    logic [1:0]         last_sweep;
     logic               finish;
     logic [DqsBits-1:0] last_code;
     logic signed [15:0] residual;
@@ -425,10 +418,6 @@ module rx_train
     divide_denominator = 24'd1;
     centre_start     = 1'b0;
     pass_now         = '0;
-    sum              = '0;
-    steps            = '0;
-    pair_sum         = '0;
-    pair_count       = '0;
     position_i       = '0;
     position_j       = '0;
     difference       = '0;
@@ -437,9 +426,6 @@ module rx_train
     entry_i          = '0;
     entry_j          = '0;
     have             = 1'b0;
-    found_centre     = '0;
-    widest           = '0;
-    last_sweep       = '0;
     finish           = 1'b0;
     last_code        = '0;
     residual         = '0;
