@@ -140,8 +140,8 @@ order:
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.
 
 When a bit never passes at VREF code 32, the sequencer scans every VREF code at four DQS codes a quarter of the
-line apart, with runs of three reads, and repeats coarse timing at the first code where every bit passes. When the scan finds none, or the
-VREF search finds no code where every bit passes, ``closed_channel`` is raised. A step that runs past twice its
+line apart, with runs of three reads, and repeats coarse timing at the first code where every bit passes. When the
+scan finds none, or the VREF search finds no code where every bit passes, ``closed_channel`` is raised. A step that runs past twice its
 planned length, or finds no result, raises its flag in STATUS. In both cases the default codes (VREF 32, DQS 32,
 deskew 16, slip 6, gate delay 4) are put back and ``train_error`` is set.
 
@@ -215,9 +215,8 @@ benches, training of eight bits on the byte model with the tt parameter file in 
 Icarus. It prints each case's verdict and CPU time, then ``failures``, ``closed_channel_flag``,
 ``reset_unknown_outputs``, ``cpu_seconds`` and ``wall_seconds``. Cases whose training is the same (phase_0 and the
 m case with the trained m are spread_reads without its checks) are judged on one run, the one with the most
-checks. Every training case also
-checks that no code moves while gate_arm is high, that no read, arm or training request comes inside the
-delay reference hold, and that m is the smallest the reach allows. For the last check the bench looks, with the
+checks. Every training case also checks that no code moves while gate_arm is high, that no read, arm or training
+request comes inside the delay reference hold, and that m is the smallest the reach allows. For the last check the bench looks, with the
 model's own delay tables, for a DQS code from which every bit's trained delay less one UI lies at least one deskew
 step inside the deskew's reach, and fails the case if it finds one (``earlier_wrap_code``).
 
