@@ -29,31 +29,35 @@ module prbs7_check
   logic        checked_d, checked_q;
 
   always_comb begin
-    logic [6:0] history;
-    logic [2:0] seen;
-    logic [6:0] reference;
-    logic [4:0] count;
+    logic [6:0]            history;
+    logic [2:0]            seen;
+    logic [6:0]            reference;
+    logic [WordBits+6:0]   stream;
+    logic [WordBits-1:0]   wrong;
+    logic [1:0]            pairs [8];
+    logic [2:0]            quads [4];
+    logic [3:0]            octets [2];
+    logic [4:0]            count;
 
     history   = start ? 7'h00 : history_q;
     seen      = start ? 3'd0 : seen_q;
     reference = start ? seed : expect_q;
-    count     = '0;
 
-    // self-synchronising check
+    // the seven bits before the word, oldest first, then the word; a word bit is checked once seven bits
+    // precede it, against the bits seven and six before it
+    for (int k = 0; k < 7; k++) stream[k] = history[6-k];
+    stream[WordBits+6:7] = word;
     for (int i = 0; i < WordBits; i++) begin
-      if (!absolute && !ignore[i] && seen == 3'd7 && word[i] != (history[6] ^ history[5])) begin
-        count = count + 5'd1;
-      end
-      history = {history[5:0], word[i]};
-      if (seen != 3'd7) seen = seen + 3'd1;
+      wrong[i] = absolute ? 1'b0
+                          : !ignore[i] && 4'(i) >= 4'(3'd7 - seen) && word[i] != (stream[i] ^ stream[i+1]);
     end
+    if (absolute) wrong = (word ^ prbs7_word(reference)) & ~ignore;
 
-    // absolute check
-    if (absolute) begin
-      logic [WordBits-1:0] difference;
-      difference = (word ^ prbs7_word(reference)) & ~ignore;
-      for (int i = 0; i < WordBits; i++) count = count + {4'd0, difference[i]};
-    end
+    // error count as an adder tree
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(wrong[2*i]) + 2'(wrong[2*i+1]);
+    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+    for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
+    count = 5'(octets[0]) + 5'(octets[1]);
 
     history_d     = history_q;
     seen_d        = seen_q;
@@ -62,8 +66,8 @@ module prbs7_check
     errors_d      = clear ? 16'd0 : errors_q;
     checked_d     = 1'b0;
     if (valid) begin
-      history_d     = history;
-      seen_d        = seen;
+      for (int k = 0; k < 7; k++) history_d[k] = word[WordBits-1-k];
+      seen_d        = 3'd7;
       expect_d      = prbs7_advance(reference);
       word_errors_d = count;
       checked_d     = 1'b1;
