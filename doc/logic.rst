@@ -312,7 +312,7 @@ Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
-warning and gives 34,267 generic cells, 4,247 of them flip-flops (2026-12-20). With the hierarchy kept
+warning and gives 33,591 generic cells, 4,247 of them flip-flops (2026-12-20). With the hierarchy kept
 (``read_slang --keep-hierarchy``) the same flow splits the cells by module as follows.
 
 .. list-table::
@@ -326,17 +326,17 @@ warning and gives 34,267 generic cells, 4,247 of them flip-flops (2026-12-20). W
    * - rx_centre
      - 4,513
    * - rx_read_fifo, eight
-     - 6,854
+     - 6,848
    * - prbs7_check, eight
-     - 3,736
+     - 2,840
    * - rx_regs
      - 1,036
    * - rx_ctrl, without its modules
-     - 1,486
+     - 1,484
    * - rx_divide and rx_ref_timer
      - 362
    * - Total
-     - 34,733
+     - 33,829
 
 This is still nearly three times the 12,000 cells we aim for (see the failure note on the area of the read logic).
 Every list of window edges sits in one block a bit, and the sequencer picks the block of the bit in hand once, so

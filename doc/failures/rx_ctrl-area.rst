@@ -9,7 +9,7 @@ every read of a list entry for the bit in hand made its own wide shifter over al
 reads the lists (ratio, period, centres and refining) looked at every pair of entries in the same cycle, and the
 centring unit and the refining step held multipliers as wide as their sums.
 
-Three attempts so far, each checked with the unit benches and trainings on the byte model:
+Four attempts so far, each checked with the unit benches and trainings on the byte model:
 
 1. The lists sit in one block a bit, that bit's block is picked out once, and entries are written at fixed places.
    The centres take one pair of edges a cycle, and the multipliers are 10 by 12 and 11 by 12 bits. This gave
@@ -21,6 +21,9 @@ Three attempts so far, each checked with the unit benches and trainings on the b
    (``read_slang --keep-hierarchy``) the design gave 34,733 cells: the sequencer 16,746, the centring unit
    4,513, the eight FIFOs 6,854, the eight PRBS7 checkers 3,736, the registers 1,036 and the controller 1,486,
    with 4,318 flip-flops in all. The flat flow gives 34,267 cells with 4,247 flip-flops.
+4. The PRBS7 checker finds a word's checked bits in closed form and counts its errors with an adder tree (459
+   cells down to 353). The flat flow then gives 33,591 cells with 4,247 flip-flops, and spread_reads and
+   target_6 train to the same codes.
 
 A trial that dropped the fine sweep at deskew 16 and refined from the coarse centres saved 448 bursts a training
 but left one_late with bit 0 at deskew code 31, so the fine sweep stays.
