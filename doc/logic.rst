@@ -266,9 +266,9 @@ Results
 ~~~~~~~
 
 The whole bench was run once on the final RTL with the tt and closed parameter files in tests/cases
-(``signoff sim signoff/damrx.toml logic --corner tt``, 2026-12-20, ``--jobs 4`` on the shared machine). It gave
-failures = 0, closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 1,048 CPU seconds and 319 s of wall
-time. Every training completed in 11,183 to 11,405 word clocks, and no case found a smaller m than the one trained
+(``signoff sim signoff/damrx.toml logic --corner tt``, 2026-12-20, ``--jobs 4`` on the shared machine at a load
+of about 9). It gave failures = 0, closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 1,245 CPU
+seconds and 385 s of wall time. Every training completed in 11,183 to 11,405 word clocks, and no case found a smaller m than the one trained
 (earlier_wrap_code = -1 throughout).
 
 .. list-table::
@@ -298,11 +298,11 @@ time. Every training completed in 11,183 to 11,405 word clocks, and no case foun
      - pass
      -
 
-A training case costs 29 to 53 CPU s, and the closed case 41 s. The bench is still over its CPU budget of 10
-minutes, because nearly all of its time goes into the byte model's burst reads (see the failure note on the
+A training case costs 37 to 66 CPU s there, and the closed case 64 s. The bench is still over its CPU budget of
+10 minutes, because nearly all of its time goes into the byte model's burst reads (see the failure note on the
 bench's CPU time). Training reads 672 bursts in coarse timing and 896 in fine timing, plus a few hundred in the
-gate, VREF and slip steps. An earlier run of the same RTL with ``--jobs 2`` gave the same verdicts and figures in
-1,146 CPU seconds and 589 s.
+gate, VREF and slip steps. The same run before the last change of the PRBS7 checker, which left every verdict and
+figure as it was, took 1,048 CPU seconds and 319 s on a less loaded machine.
 
 With the spread skews and the window check, training on tests/cases/model_ss.params completed in 11,265 word
 clocks at DQS code 33 and m = 3 with every bit within 13.7 ps of its middle, and on tests/cases/model_ff.params

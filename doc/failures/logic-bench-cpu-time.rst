@@ -13,9 +13,10 @@ in spread_reads, same verdicts). A trial of the earlier sequencer with four read
 bit 6 of spread_reads 46.7 ps from its middle against 31.5 ps, where seven reads pass, so the runs stay at seven
 reads. The idle cycles that the new VREF waits add cost almost nothing.
 
-The bench is still over its budget of 10 CPU minutes. Each case now prints its own CPU time, taken from the
-simulator process alone, and a training case costs 32 to 66 CPU s on the shared machine, with the window check
-adding about 50 points of seven bursts. A throwaway bench with only the byte model and the DRAM model read 1,750
+The bench is still over its budget of 10 CPU minutes: ``signoff sim signoff/damrx.toml logic --corner tt``
+(2026-12-20) took 1,048 and 1,245 CPU seconds in two runs at different loads of the shared machine. Each case now
+prints its own CPU time, taken from the simulator process alone, and a training case costs 29 to 66 CPU s, with
+the window check adding about 50 points of seven bursts. A throwaway bench with only the byte model and the DRAM model read 1,750
 bursts in 36.9 CPU s (21 ms a burst), where a whole training of about 1,760 bursts took about 50 s under the same
 load, so the byte model is about three quarters of every training. A training cannot get under 20 CPU s while a
 burst costs more than about 8 ms in the model. Three changes were tried:
