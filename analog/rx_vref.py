@@ -6,9 +6,12 @@ from pathlib import Path
 
 UNIT = "sky130_fd_pr__res_high_po w=5.73 l=1 m=2"
 HALF = "sky130_fd_pr__res_high_po w=5.73 l=1 m=4"
+# NMOS fingers stay under 0.7 um. An NMOS finger of 0.84 um or more that is on with no current through it
+# never converges in ngspice at ff and -40 C, so every dc point of a bench fell back to gmin stepping.
 NMOS_SMALL = "W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 GATE = "W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-SWITCH = "W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+GATE_NMOS = "W=0.84 L=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84"
+SWITCH = "W=4.8 L=0.15 nf=7 ad=0.7954 as=0.7954 pd=7.806 ps=7.806"
 BELOW, ABOVE = 31, 535
 
 
@@ -40,9 +43,9 @@ def decoder(lines, title, bits, output, prefix):
         inputs = [f"code{bit}" if (line >> (2 - place)) & 1 else f"code{bit}_n" for place, bit in enumerate(bits)]
         low, high = f"{output}{line}_n", f"{output}{line}"
         lines += [
-            f"XMN{prefix}{line}a {low} {inputs[0]} {low}_stack1 vss sky130_fd_pr__nfet_01v8 {GATE}",
-            f"XMN{prefix}{line}b {low}_stack1 {inputs[1]} {low}_stack2 vss sky130_fd_pr__nfet_01v8 {GATE}",
-            f"XMN{prefix}{line}c {low}_stack2 {inputs[2]} vss vss sky130_fd_pr__nfet_01v8 {GATE}",
+            f"XMN{prefix}{line}a {low} {inputs[0]} {low}_stack1 vss sky130_fd_pr__nfet_01v8 {GATE_NMOS}",
+            f"XMN{prefix}{line}b {low}_stack1 {inputs[1]} {low}_stack2 vss sky130_fd_pr__nfet_01v8 {GATE_NMOS}",
+            f"XMN{prefix}{line}c {low}_stack2 {inputs[2]} vss vss sky130_fd_pr__nfet_01v8 {GATE_NMOS}",
         ]
         lines += [f"XMP{prefix}{line}{name} {low} {signal} vdd vdd sky130_fd_pr__pfet_01v8 {GATE}"
                   for name, signal in zip("abc", inputs)]
@@ -64,11 +67,11 @@ def netlist():
     decoder(lines, "* tap decoder, code2..code0, minimum NAND3 and inverter", [2, 1, 0], "tap_sel", "T")
     decoder(lines, "* group decoder, code5..code3, minimum NAND3 and inverter", [5, 4, 3], "group_sel", "G")
 
-    lines.append("* first level, tap within each group, W=4 for 250 ohm against up to 5 kohm of tap")
+    lines.append("* first level, tap within each group, W=4.8 in seven fingers for 215 ohm against up to 5 kohm of tap")
     lines += [f"XMS{group}_{tap} tap{8 * group + tap} tap_sel{tap} group{group} vss sky130_fd_pr__nfet_01v8 {SWITCH}"
               for group in range(8) for tap in range(8)]
     lines.append("")
-    lines.append("* second level, group to vref, W=4 for 250 ohm")
+    lines.append("* second level, group to vref, W=4.8 for 215 ohm")
     lines += [f"XMG{group} group{group} group_sel{group} vref vss sky130_fd_pr__nfet_01v8 {SWITCH}" for group in range(8)]
     lines.append("")
     lines += ["* decap",
