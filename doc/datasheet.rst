@@ -25,7 +25,7 @@ Blocks
      - Ground termination at every pad, five legs of 200 ohm (res_high_po in series with an NMOS switch)
      - 184 ohm of poly and a W=48 switch a leg
    * - rx_vref
-     - 64-tap res_high_po ladder from 90 to 270 mV (vdd/20 to 0.15 vdd), two-level 8x8 NMOS mux, 10 pF decap
+     - 64-tap res_high_po ladder from 90 to 270 mV (vdd/20 to 0.15 vdd), two-level 8x8 NMOS mux, 2.5 pF decap
      - 630 identical 65 ohm units, 44 uA
    * - rx_bias
      - Constant-gm bias for the CTLE tails, and a switched-capacitor reference for the delay cells, clocked by
@@ -125,8 +125,8 @@ also carries 70 fF neutralisation capacitors from each input gate to the opposit
 charge that the input pair's gate-drain capacitance moves on a DQ edge. The VREF bench drives eight fronts, each
 with its own PRBS7 through its own channel, and measures every bit's filtered VREF at its sampling instants.
 
-The filter slows a code change. One code step settles in 100 to 184 ns and a change from one end of the ladder to
-the other in up to 1.8 us at ss, so the sequencer steps VREF one code at a time with a short wait and waits the
+The filter slows a code change. One code step settles in 99 to 185 ns and a change from one end of the ladder to
+the other in up to 1.81 us at ss, so the sequencer steps VREF one code at a time with a short wait and waits the
 full-scale time only after a jump (see Registers).
 
 .. list-table:: VREF (``signoff sim signoff/damrx.toml vref`` at each corner, 2026-12-20)
@@ -137,17 +137,21 @@ full-scale time only after a jump (see Registers).
      - ss
      - ff
    * - Largest move of a bit's filtered VREF at its sampling instants, own kick included, steps
-     - 0.555
-     - 0.455
-     - 0.676
+     - 0.559
+     - 0.456
+     - 0.678
    * - Settling after a full-scale code change, ns
-     - 1361
-     - 1800
-     - 1008
+     - 1360
+     - 1808
+     - 1010
    * - Settling after one code step, ns
      - 137
-     - 184
-     - 100
+     - 185
+     - 99
+   * - CPU time of the bench, s
+     - 296
+     - 285
+     - 378
 
 Delay lines and their reference
 -------------------------------

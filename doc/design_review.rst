@@ -233,7 +233,7 @@ Review of the first lane
      - costs eye height in the byte
      - A res_high_po and MIM filter (5.9 kohm, 5 pF) at each bit's CTLE VREF input, and 70 fF neutralisation
        capacitors across the CTLE's input pair.
-     - vref bench with eight driven CTLE inputs, row ``vref_kick`` (2026-12-20): 0.555, 0.455 and 0.676
+     - vref bench with eight driven CTLE inputs, row ``vref_kick`` (2026-12-20): 0.559, 0.456 and 0.678
        steps at tt, ss and ff.
 
 Review of the revised plan

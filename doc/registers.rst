@@ -186,7 +186,7 @@ cycles, and any larger change waits vref_jump_wait.
      - 7:0
      - 20
      - RW
-     - clk cycles that reads wait after a VREF change of one code. One step settles in 100 to 184 ns over the
+     - clk cycles that reads wait after a VREF change of one code. One step settles in 99 to 185 ns over the
        corners (``signoff sim signoff/damrx.toml vref`` at tt, ss and ff, 2026-12-20), so the reset value is
        200 ns
    * - 0x28
@@ -195,4 +195,4 @@ cycles, and any larger change waits vref_jump_wait.
      - 190
      - RW
      - clk cycles that reads wait after a VREF change of two codes or more. A full-scale step settles in up to
-       1.8 us at ss in the same runs, so the reset value is 1.9 us
+       1.81 us at ss in the same runs, so the reset value is 1.9 us

@@ -1,9 +1,10 @@
 VREF bench over its CPU budget
 ==============================
 
-The VREF bench takes 13.8 CPU minutes at tt, 12.4 at ss and 25.7 at ff (``signoff sim signoff/damrx.toml vref``
-at each corner, 2026-12-20, on the shared machine at a load of 7 to 9) against 8 in the CI budget. A profile of the same deck at tt (``vref_tt.sp`` in build/work/vr3) split its 808 s as
-follows.
+The VREF bench took 13.8 CPU minutes at tt, 12.4 at ss and 25.7 at ff (``signoff sim signoff/damrx.toml vref``
+at each corner, 2026-12-20, on the shared machine at a load of 7 to 9) against 8 in the CI budget. The same deck
+at tt with ``rusage`` after each analysis (signoff's own deck for the bench, run with ngspice in
+build/scratch/cost, 2026-12-20) took 711 CPU s and split as follows.
 
 .. list-table::
    :header-rows: 1
@@ -13,19 +14,60 @@ follows.
      - CPU s
    * - dc sweep of the 64 codes
      - 64 (3031 iterations)
-     - 47
-   * - Full-scale settling, 0 to 63 and 63 to 0, 2.5 us each
-     - 621 and 595
-     - 56
-   * - One step, 31 to 32, 1 us
+     - 41.9
+   * - Full-scale rise, 0 to 63, 2.52 us
+     - 621
+     - 27.0
+   * - Full-scale fall, 63 to 0, 2.52 us
+     - 595
+     - 18.5
+   * - One step, 31 to 32, 1.02 us
      - 267
-     - 8
-   * - Kick, eight fronts on PRBS7 for 136 bits
-     - 12827
-     - 688
+     - 7.2
+   * - Kick, eight fronts on PRBS7 for 136 bits, 105 ns
+     - 15243 (57112 iterations)
+     - 598.7
 
-The rest is the parsing that each reset repeats. The kick run steps at about 8 ps on average, because the
-sixteen slicers regenerate at every clock edge and each front's data edges fall between them, and each point
-costs about 4.5 Newton iterations of the whole byte. Leaving the step to the truncation error instead of the
-25 ps output step saved 5% of the points with the kick unchanged at 1.5855 mV. Shorter settling windows or fewer
-PRBS bits would change what the figures cover, so we kept them, and this stays open.
+Two things made it slow. The PRBS generator's XSPICE gates make ngspice drop trtol from 7 to 1 for the whole
+circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log). That nearly doubled the points of the kick run,
+and it gave each full-scale run at ss and ff over 6400 points where tt needed 600. At ff, every code of the dc
+sweep also fell back to gmin stepping (see the note on the VREF dc sweep at ff), about 11 s a code.
+
+The bench now sets ``xtrtol=7``, so the gates keep ngspice's default trtol, and it uses KLU. On the deck above at
+tt, the kick run then took 8023 time points and 334.8 s, and the kick moved from 1.5855 to 1.5972 mV (0.555 to
+0.559 steps). The settling runs took 249 to 565 points at every corner, and no crossing moved by more than 1.2 ns
+against the bench's earlier runs (full-scale rise at ss 1799.3 against 1800.4 ns, one step at ss 183.4 against
+184.0 ns). The dc sweep runs with the byte unpowered. The fall and step runs end at 1.52 us and 0.52 us, still
+600 ns and 300 ns past their slowest crossing at ss, and every run saves only the vectors it reads.
+
+The whole bench now takes well under its budget (``signoff sim signoff/damrx.toml vref`` at each corner,
+2026-12-20, on the shared machine), and it prints every figure it printed before. The earlier times are the
+profile above at tt and the runs of the first paragraph at ss and ff, and the earlier kicks are the datasheet's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU s, before
+     - CPU s, now
+     - Wall time, now
+     - Kick before, steps
+     - Kick now, steps
+   * - tt
+     - 711
+     - 296
+     - 4 min 56 s
+     - 0.555
+     - 0.559
+   * - ss
+     - 744
+     - 285
+     - 4 min 46 s
+     - 0.455
+     - 0.456
+   * - ff
+     - 1542
+     - 378
+     - 6 min 19 s
+     - 0.676
+     - 0.678

@@ -51,7 +51,7 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 (a) | 4 | 3 (a) | missed at ss |
 | Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 (a) | 0 / 0 | 0 / 0 (a) | met |
 | Delay reference settling after a start, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met (restart at most 500) |
-| Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.555 | 0.455 | 0.676 | met |
+| Each bit's filtered VREF kick at its sampling instants, steps (b) | at most 1 | 0.559 | 0.456 | 0.678 | met |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.3 at ss cold |
 | Squarer duty-cycle error, ps | at most 10 at ss | | 0.55 | | met, 48.6 at ss cold missed |
 | Demultiplexer hold after a write edge, ns | at least 2 | 4.38 | 4.38 | 4.37 | met |
@@ -63,6 +63,9 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 (a) The strobe bench ran past its time limit at tt and ff in the CI run. These figures are from
 `signoff sim signoff/damrx.toml strobe --corner tt` and `--corner ff` on the same design after CI (2026-12-20). Every
 strobe row was met there except the settled start at ff (0.52 ps against 0.5), which stands in the pending list.
+
+(b) From `signoff sim signoff/damrx.toml vref` at each corner after the bench was made cheaper (2026-12-20), which
+takes 4.7 to 6.3 CPU minutes a corner.
 
 The transistor lane's deck costs 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff.
 
