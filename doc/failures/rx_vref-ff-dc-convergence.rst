@@ -14,6 +14,9 @@ converge, and so does a 4 um switch in six fingers. The same devices converge at
 The decoder NMOS now take their 0.84 um in two fingers. Four micrometres of switch in six fingers measured
 260 ohm at tt against 216 ohm in one, and the full-scale settling at tt grew from 1361 to 1380 ns, so the switches
 are now 4.8 um in seven fingers (214 ohm with the source at 180 mV). rx_vref then sweeps cleanly at ff on its own.
+With these switches the bench reads 1360, 1808 and 1010 ns of full-scale settling at tt, ss and ff against
+1361, 1800 and 1008 ns before, and 137, 185 and 99 ns for one step against 137, 184 and 100 ns (``signoff sim
+signoff/damrx.toml vref``, 2026-12-20). The dnl at ss went from 1.2e-4 to 8.5e-5 steps, with the levels within 0.01 mV.
 
 The powered byte still sent every code to gmin stepping, so the bench now keeps the byte unpowered during the dc
 sweep, since its fronts draw no dc current from vref. Three codes at ff then took 2.7 s against 28.1 s with the
