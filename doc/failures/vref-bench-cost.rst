@@ -47,12 +47,13 @@ and it gave each full-scale run at ss and ff over 6400 points where tt needed 60
 sweep also fell back to gmin stepping (see the note on the VREF dc sweep at ff), about 11 s a code.
 
 The bench now sets ``xtrtol=7``, so the gates keep ngspice's default trtol, and it uses KLU. On the deck above at
-tt, the kick run then took 8023 time points, and the kick moved from 1.5855 to 1.5972 mV (0.555 to
-0.559 steps). KLU on its own took that kick run in 223.5 s against 285.6 s with the default solver, with the
-same kick to six digits (runs back to back, while the machine's load fell from about 7 to 5). The settling runs took 249 to 565 points at every corner, and no crossing moved by more than 1.2 ns
-against the bench's earlier runs (full-scale rise at ss 1799.3 against 1800.4 ns, one step at ss 183.4 against
-184.0 ns). The dc sweep runs with the byte unpowered. The fall and step runs end at 1.52 us and 0.52 us, still
-600 ns and 300 ns past their slowest crossing at ss, and every run saves only the vectors it reads.
+tt, the kick run then took 8023 time points, and the kick moved from 1.5855 to 1.5972 mV (0.555 to 0.559 steps).
+KLU on its own took that kick run in 223.5 s against 285.6 s with the default solver, with the same kick to six
+digits (runs back to back, while the machine's load fell from about 7 to 5). The settling runs took 249 to 565
+points at every corner, and no crossing moved by more than 1.2 ns against the bench's earlier runs (full-scale rise
+at ss 1799.3 against 1800.4 ns, one step at ss 183.4 against 184.0 ns). The dc sweep runs with the byte unpowered.
+The fall and step runs end at 1.52 us and 0.52 us, still 600 ns and 300 ns past their slowest crossing at ss, and
+every run saves only the vectors it reads.
 
 The whole bench now takes well under its budget (``signoff sim signoff/damrx.toml vref`` at each corner,
 2026-12-20, on the shared machine), and it prints every figure it printed before. The earlier times are the
