@@ -3,6 +3,9 @@
 
 .param tck=1250p
 
+* Only the nominal runs carry the duty-cycle rows, so a mismatch sample stops after the ramps.
+.csparam mismatch = {MC_MM_SWITCH}
+
 * supplies and enables
 Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
@@ -45,7 +48,11 @@ Xgate strobe 0 vdd strobe_gated gate_open vdd 0 rx_dqs_gate
 * Step by the local truncation error with a tight trtol, so the slow ramps take long steps and the
 * strobe edges still land within about 1 ps.
 option trtol=1
-tran 5p 110.5n 0 200p
+if mismatch > 0
+  tran 5p 91n 0 200p
+else
+  tran 5p 110.5n 0 200p
+end
 let pad = v(dqs_t) - v(dqs_c)
 let half = v(vdd)[0] / 2
 let idle_out_v = v(strobe)[0]
@@ -66,32 +73,35 @@ end
 * Duty-cycle error at the squarer output and the squarer's own delay, over four cycles once the channel
 * has settled. Rising and falling delays are averaged, so the designed offset cancels out of the delay.
 * The channel's tail settles in three cycles: the fourth cycle's high time is within 0.3 ps of the ninth's.
-let amp = v(amp_p) - v(amp_n)
-let settled = 104n
-meas tran rise_1 when v(strobe)=$&half rise=1 td=$&settled
-meas tran rise_2 when v(strobe)=$&half rise=2 td=$&settled
-meas tran rise_3 when v(strobe)=$&half rise=3 td=$&settled
-meas tran rise_4 when v(strobe)=$&half rise=4 td=$&settled
-meas tran rise_5 when v(strobe)=$&half rise=5 td=$&settled
-meas tran fall_1 when v(strobe)=$&half fall=1 td=$&rise_1
-meas tran fall_2 when v(strobe)=$&half fall=2 td=$&rise_1
-meas tran fall_3 when v(strobe)=$&half fall=3 td=$&rise_1
-meas tran fall_4 when v(strobe)=$&half fall=4 td=$&rise_1
-let high = (fall_1 - rise_1 + fall_2 - rise_2 + fall_3 - rise_3 + fall_4 - rise_4) / 4
-let period = (rise_5 - rise_1) / 4
-let dce_ps = abs(high - period / 2) * 1e12
-let early = rise_1 - 600p
-meas tran amp_rise when amp=0 rise=1 td=$&early
-let early = fall_1 - 600p
-meas tran amp_fall when amp=0 fall=1 td=$&early
-let squarer_delay_ps = (rise_1 - amp_rise + fall_1 - amp_fall) / 2 * 1e12
+if mismatch = 0
+  let amp = v(amp_p) - v(amp_n)
+  let settled = 104n
+  meas tran rise_1 when v(strobe)=$&half rise=1 td=$&settled
+  meas tran rise_2 when v(strobe)=$&half rise=2 td=$&settled
+  meas tran rise_3 when v(strobe)=$&half rise=3 td=$&settled
+  meas tran rise_4 when v(strobe)=$&half rise=4 td=$&settled
+  meas tran rise_5 when v(strobe)=$&half rise=5 td=$&settled
+  meas tran fall_1 when v(strobe)=$&half fall=1 td=$&rise_1
+  meas tran fall_2 when v(strobe)=$&half fall=2 td=$&rise_1
+  meas tran fall_3 when v(strobe)=$&half fall=3 td=$&rise_1
+  meas tran fall_4 when v(strobe)=$&half fall=4 td=$&rise_1
+  let high = (fall_1 - rise_1 + fall_2 - rise_2 + fall_3 - rise_3 + fall_4 - rise_4) / 4
+  let period = (rise_5 - rise_1) / 4
+  let dce_ps = abs(high - period / 2) * 1e12
+  let early = rise_1 - 600p
+  meas tran amp_rise when amp=0 rise=1 td=$&early
+  let early = fall_1 - 600p
+  meas tran amp_fall when amp=0 fall=1 td=$&early
+  let squarer_delay_ps = (rise_1 - amp_rise + fall_1 - amp_fall) / 2 * 1e12
+
+  echo "dce_ps = $&dce_ps"
+  echo "squarer_delay_ps = $&squarer_delay_ps"
+end
 
 echo "idle_out_v = $&idle_out_v"
 echo "trip_up_mv = $&trip_up_mv"
 echo "trip_down_mv = $&trip_down_mv"
 echo "margin_mv = $&margin_mv"
-echo "dce_ps = $&dce_ps"
-echo "squarer_delay_ps = $&squarer_delay_ps"
 .endc
 
 .end
