@@ -12,3 +12,12 @@ and the duty-cycle error within 0.25 ps. The whole bench then took 33.4 CPU minu
 signoff/damrx.toml dqs_idle -j 1``, 2026-12-20), but on the shared machine at a load of 7 to 9, where the same
 single runs cost about 16 s each. At the single-run figures the 122 runs come to about 22 minutes, still a little
 over the budget. This stays open.
+
+Most of what was left is the 800 MHz strobe, whose edges ring the channel's LC ladder, so that 11 ns of clock took
+about three quarters of a run's time points (a scratch run at ss with the channel replaced by a resistor took 891
+points against 2606). Only the nominal runs at ss and at ss, -40 C and 1.71 V carry the duty-cycle rows, so a
+mismatch sample now stops at 91 ns, after the two ramps. Sample 1 at ss gives the same margin, 76.0024 mV, in the
+short and the full run. The whole bench of 122 runs then took 9.6 CPU minutes (577 s user and 23 s system,
+``signoff sim signoff/damrx.toml dqs_idle -j 1``, 2026-12-20, at a load of about 7), with every figure as before:
+the least margin is 66.50 mV at ss and 50.26 mV at ss cold, the spread over the mean 0.126 and 0.160, and the
+duty-cycle error 0.55 ps at ss and 48.61 ps at ss cold.
