@@ -14,8 +14,8 @@ single runs cost about 16 s each. At the single-run figures the 122 runs come to
 over the budget. This stays open.
 
 Most of what was left is the 800 MHz strobe, whose edges ring the channel's LC ladder, so that 11 ns of clock took
-about three quarters of a run's time points (a scratch run at ss with the channel replaced by a resistor took 891
-points against 2606). Only the nominal runs at ss and at ss, -40 C and 1.71 V carry the duty-cycle rows, so a
+about three quarters of a run's time points. In scratch runs at ss with a 1 ns step limit, the deck took 2606 time
+points, and 891 with the channel replaced by a resistor. Only the nominal runs at ss and at ss, -40 C and 1.71 V carry the duty-cycle rows, so a
 mismatch sample now stops at 91 ns, after the two ramps. Sample 1 at ss gives the same margin, 76.0024 mV, in the
 short and the full run. The whole bench of 122 runs then took 9.6 CPU minutes (577 s user and 23 s system,
 ``signoff sim signoff/damrx.toml dqs_idle -j 1``, 2026-12-20, at a load of about 7), with every figure as before:
