@@ -220,7 +220,7 @@ def strobe():
     """Strobe path delay and whole-UI offset at the code corners, pulses lost, write edges, and the short start.
 
     Each run's table holds its own codes. The run with settle > 0 is the long one that settled the bias, and
-    every short run with its codes and start must repeat its timing.
+    every short run with its codes, start and lead of ref_clk must repeat its timing.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not np.isfinite(vdd):
@@ -233,7 +233,7 @@ def strobe():
         data = table(path.name)
         settings = {}
         for key, name in (("dqs", "dqs_code"), ("dsk", "deskew_code"), ("drop", "drop"), ("start_high", "start_high"),
-                          ("settle", "settle_time"), ("runs", "run_count")):
+                          ("settle", "settle_time"), ("lead", "lead_time"), ("runs", "run_count")):
             if name not in data or np.ptp(data[name]) != 0:
                 raise MeasureError(f"{path.name} has no constant column {name}")
             settings[key] = float(data[name][0])
@@ -242,7 +242,7 @@ def strobe():
         runs.append(result)
         print(f"run {path.stem}: dqs {settings['dqs']:.0f} deskew {settings['dsk']:.0f} drop_ns "
               f"{settings['drop'] * 1e9:.0f} start_high {settings['start_high']:.0f} settle_ns {settings['settle'] * 1e9:.0f}"
-              f" lost {result['lost']} extra {result['extra']} write_faults {result['faults']} write_edges_in_clear "
+              f" lead_ns {settings['lead'] * 1e9:.0f} lost {result['lost']} extra {result['extra']} write_faults {result['faults']} write_edges_in_clear "
               f"{result['clear_writes']} q_changes_after_write {result['late_q']} write_causes "
               f"{result['causes']} delay_ps {result['delay'] * 1e12:.1f} m {result['m']}")
     if len(runs) != runs[0]["runs"]:
@@ -288,10 +288,11 @@ def strobe():
     longs = [run for run in runs if run["settle"] > 0]
     if len(longs) != 1:
         raise MeasureError("one run must be the long settling run")
-    # The arm drop comes after the last strobe edge, so every short run at the long run's codes is its twin.
-    twins = [run for run in short if all(run[name] == longs[0][name] for name in ("dqs", "dsk", "start_high"))]
+    # The arm drop comes after the last strobe edge, so every short run at the long run's codes and with its
+    # lead of ref_clk after the start is its twin.
+    twins = [run for run in short if all(run[name] == longs[0][name] for name in ("dqs", "dsk", "start_high", "lead"))]
     if not twins:
-        raise MeasureError("the long run has no short twin with the same codes")
+        raise MeasureError("the long run has no short twin with the same codes and lead")
 
     # the first pulse after idle and the steady pulses, each edge, timed from the edges sent
     def timing(run, chosen):

@@ -10,13 +10,14 @@
 .param post_end={t0+19*ui}
 
 * The bias starts from the node voltages that the long run settled to, because ngspice's operating point
-* sees a switched-capacitor reference as open. rx_lane puts them in through .ic.
+* sees a switched-capacitor reference as open. rx_lane puts them in through .ic, the banks too.
 .param start_ref_top=1.1891 start_amp_out=1.3736 start_vbn_raw=0.89391 start_vbn_dly=0.89281
+.param start_bank_a=1.1961 start_bank_b=1.8
 
-* Step by the local truncation error with a tight trtol, and no small tmax: the idle lead and the
-* settling then cost little, and the burst edges still land within 1 ps of a 10 ps tmax run. A trtol of 7
-* or a chgtol of 1e-13 moves them by 10 to 30 ps, and a 2 ns tmax flips the gate's latch when the strobe
-* driven high at the start is released.
+* Step by the local truncation error with a tight trtol and a 1 ns tmax, so the idle lead and the settling
+* cost little. The burst edges land within 1 ps of a 10 ps tmax run. A trtol of 7 or a chgtol of 1e-13
+* moves them by 10 to 30 ps, and a 2 ns tmax flips the gate's latch when the strobe driven high at the
+* start is released.
 .option trtol=1 klu
 
 * supplies
@@ -76,6 +77,7 @@ Xlane dq_pad dqs_t_pad dqs_c_pad term_en term_en term_en term_en term_en
 + dqs5 dqs4 dqs3 dqs2 dqs1 dqs0 dsk4 dsk3 dsk2 dsk1 dsk0
 + gate_arm strobe_clr bias_en ref_clk q7 q6 q5 q4 q3 q2 q1 q0 wclk vdd 0 rx_lane
 + bias_ref_top={start_ref_top} bias_amp_out={start_amp_out} bias_vbn_raw={start_vbn_raw} bias_vbn_dly={start_vbn_dly}
++ bias_bank_a={start_bank_a} bias_bank_b={start_bank_b}
 Cwclk wclk 0 20f
 Cq q0 0 10f
 
@@ -84,22 +86,25 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Run 0 settles the bias for settle and then runs a burst at the longest lines. Runs 1 and 5 repeat that
-* burst from the settled node voltages, so the post script can check the short start on both. Runs 0, 1
-* and 5 drop the arm 4, 0 and 2 ns after the postamble, while edges are still in the lines, and the drop
-* comes after the last edge that the start check compares. Runs 2 to 4 reach the other code corners, run 2
-* with the strobe driven high at the start.
+* Run 0 settles the bias for settle and then runs a burst at the longest lines. Run 1 repeats that burst
+* from the settled node voltages with the same 150 ns of ref_clk before it, so the post script can check
+* the short start against the long run. Run 5 runs it once more with a 50 ns lead, like the other short
+* runs. Runs 0, 1 and 5 drop the arm 4, 0 and 2 ns after the postamble, while edges are still in the lines,
+* and the drop comes after the last edge that the start check compares. Runs 2 to 4 reach the other code
+* corners, run 2 with the strobe driven high at the start.
 * Vectors made before the first analysis stay in the constants plot, so they outlive destroy all.
 compose dqs_codes values 63 63 0 63 0 63
 compose dsk_codes values 31 31 0 0 31 31
 compose drops values 4e-9 0 6e-9 6e-9 6e-9 2e-9
 compose starts values 0 0 1 0 0 0
+compose leads values 150e-9 150e-9 50e-9 50e-9 50e-9 50e-9
 let runs = length(dqs_codes)
-let settle = 790e-9
+* At ss, -40 C and 1.71 V vbn_dly is within 7 uV of its final value at 640 ns, which is about 0.05 ps.
+let settle = 640e-9
 let run = 0
 let found = 0
 set bias_ports = ( vbn_dly )
-set bias_inner = ( ref_top amp_out vbn_raw )
+set bias_inner = ( ref_top amp_out vbn_raw bank_a bank_b )
 
 * the long run starts from the bias block's own operating point
 op
@@ -119,7 +124,7 @@ while run < runs
   let drop_now = drops[run]
   let start_now = starts[run]
   let settle_now = settle * (run eq 0)
-  let lead_now = settle_now + 50e-9
+  let lead_now = settle_now + leads[run]
   let stop = lead_now + 24 * 625e-12 + drop_now + 6e-9
   alterparam dqs = $&dqs_now
   alterparam dsk = $&dsk_now
@@ -134,7 +139,7 @@ while run < runs
   foreach node $bias_inner
     save xlane.xbias.$node
   end
-  tran 5p $&stop 0 200p
+  tran 5p $&stop 0 1n
 
   let sent = v(dqs_t_src) - v(dqs_c_src)
   let amp = v(xlane.amp_p) - v(xlane.amp_n)
@@ -143,9 +148,10 @@ while run < runs
   let drop = time * 0 + drop_now
   let start_high = time * 0 + start_now
   let settle_time = time * 0 + settle_now
+  let lead_time = time * 0 + leads[run]
   let run_count = time * 0 + runs
   let clear = v(strobe_clr)
-  wrdata strobe_{$&run}.txt sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) dqs_code deskew_code drop start_high settle_time run_count
+  wrdata strobe_{$&run}.txt sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) dqs_code deskew_code drop start_high settle_time lead_time run_count
   echo run $&run dqs $&dqs_now deskew $&dsk_now drop $&drop_now start_high $&start_now settle $&settle_now
 
   * bias node voltages at the end of the settling, at the same ref_clk phase as a short run's start

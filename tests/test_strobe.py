@@ -171,24 +171,25 @@ class WriteEdges(unittest.TestCase):
             measure.write_faults([1e-9], [5e-9], [2], UNIT, 0)
 
 
-def write_run(folder, name, burst, dqs, dsk, drop=6e-9, start_high=0, settle=0.0, runs=6):
+def write_run(folder, name, burst, dqs, dsk, drop=6e-9, start_high=0, settle=0.0, lead=50e-9, runs=6):
     columns = [burst.time, burst.sent, burst.amp, burst.gate, burst.clk, burst.wclk, burst.clear] + burst.q
-    for value in (dqs, dsk, drop, start_high, settle, runs):
+    for value in (dqs, dsk, drop, start_high, settle, lead, runs):
         columns.append(np.full(burst.time.size, float(value)))
     names = ("time sent amp v(xlane.gate_open) v(xlane.clk) v(wclk) clear " + " ".join(f"v(q{bit})" for bit in range(8))
-             + " dqs_code deskew_code drop start_high settle_time run_count")
+             + " dqs_code deskew_code drop start_high settle_time lead_time run_count")
     np.savetxt(folder / f"strobe_{name}.txt", np.column_stack(columns), header=names, comments="")
 
 
 def strobe_folder(folder, delays, lose_first=None, start_late=(0.0, 0.0), fall_extra=0.0, early_write=None,
-                  late_q=None):
+                  late_q=None, twin_leads=(150e-9, 150e-9)):
     """The bench's six runs, with the strobe path delay of each code corner.
 
-    start_late delays the two short runs at the long run's codes, and late_q toggles q0 of run 3 that long
-    after its last write edge.
+    start_late delays the two short runs at the long run's codes, and twin_leads gives their ref_clk leads,
+    against 150 ns in the long run. late_q toggles q0 of run 3 that long after its last write edge.
     """
-    plan = [("0", (63, 31), {"settle": 200e-9, "drop": 4e-9}), ("1", (63, 31), {"drop": 0}),
-            ("2", (0, 0), {"start_high": 1}), ("3", (63, 0), {}), ("4", (0, 31), {}), ("5", (63, 31), {"drop": 2e-9})]
+    plan = [("0", (63, 31), {"settle": 200e-9, "drop": 4e-9, "lead": 150e-9}),
+            ("1", (63, 31), {"drop": 0, "lead": twin_leads[0]}), ("2", (0, 0), {"start_high": 1}), ("3", (63, 0), {}),
+            ("4", (0, 31), {}), ("5", (63, 31), {"drop": 2e-9, "lead": twin_leads[1]})]
     for name, codes, extra in plan:
         late = {"1": start_late[0], "5": start_late[1]}.get(name, 0.0)
         burst = Burst(delay=delays[codes] + late, drop_first=(codes == lose_first and name == "1"),
@@ -278,6 +279,18 @@ class Post(unittest.TestCase):
                 code, figures = post(Path(place))
                 self.assertEqual(code, 0)
                 self.assertAlmostEqual(figures["start_error_ps"], expected, delta=0.01)
+
+    def test_start_error_only_at_the_same_lead(self):
+        # a twin with a shorter lead is left out, and none at the long run's lead is an error
+        for leads, expected in (((150e-9, 50e-9), 0.5), ((50e-9, 150e-9), 3)):
+            with tempfile.TemporaryDirectory() as place:
+                strobe_folder(Path(place), DELAYS, start_late=(0.5e-12, -3e-12), twin_leads=leads)
+                code, figures = post(Path(place))
+                self.assertEqual(code, 0)
+                self.assertAlmostEqual(figures["start_error_ps"], expected, delta=0.01)
+        with tempfile.TemporaryDirectory() as place:
+            strobe_folder(Path(place), DELAYS, twin_leads=(50e-9, 50e-9))
+            self.assertNotEqual(post(Path(place))[0], 0)
 
     def test_q_change_after_the_last_write(self):
         with tempfile.TemporaryDirectory() as place:

@@ -27,3 +27,35 @@ next suspect, since bank_a starts 7 mV off its running value and a part of a pac
 
 This is open. The fix belongs to rx_lane's start rule. The data support a longer ref_clk lead, since at 100 ns the
 error on vbn_dly is a quarter of that at 50 ns.
+
+The clash came back in another form once rx_lane also started the reference's two banks. The bench passed no
+values for them, so every short run started bank_a 7 mV above ref_top, the offset of the tt settling run, while at
+ss, -40 C and 1.71 V the settled bank_a sits 54 mV above it (1.18698 V against 1.13319 V). That lost charge is most
+of the 3.07 ps that ``make crossed`` found there. The bench now passes bank_a and bank_b from its long run as well, and, as the
+delay benches do, gives the long run and its compared twin the same 150 ns of ref_clk between the start of the
+settled state and the first strobe edge. A twin with another lead is no longer compared.
+
+Scratch runs of the long run with two twins gave these start errors (2026-12-20, banks passed in both):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Twin lead
+     - Start error, ps
+   * - tt
+     - 150 ns
+     - 0.046
+   * - ss, -40 C, 1.71 V
+     - 150 ns
+     - 0.030
+   * - ss, -40 C, 1.71 V
+     - 50 ns
+     - 0.413
+
+In the same long run at ss cold vbn_dly read 0.950757 V at 640 ns and 0.950750 V from 790 ns on, so the long run
+now samples the bias at 640 ns, and its burst comes 150 ns later at 790 ns.
+
+The delay benches also run both compared runs at reltol=1e-4. The long run alone then took 28,065 time points and
+962 CPU seconds at tt, against 11,294 points and 440 s at the default reltol, so the strobe bench keeps the default
+in every run. Both compared runs still share the same step control.
