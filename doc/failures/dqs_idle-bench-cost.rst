@@ -20,4 +20,4 @@ mismatch sample now stops at 91 ns, after the two ramps. Sample 1 at ss gives th
 short and the full run. The whole bench of 122 runs then took 9.6 CPU minutes (577 s user and 23 s system,
 ``signoff sim signoff/damrx.toml dqs_idle -j 1``, 2026-12-20, at a load of about 7), with every figure as before:
 the least margin is 66.50 mV at ss and 50.26 mV at ss cold, the spread over the mean 0.126 and 0.160, and the
-duty-cycle error 0.55 ps at ss and 48.61 ps at ss cold.
+duty-cycle error 0.55 ps at ss and 48.61 ps at ss cold. The bench now meets its budget of 20 minutes.
