@@ -356,13 +356,17 @@ that training found on the model at the same corner.
      - 52.4
      - 57.6
    * - Strobe path at codes 0 and 0, ps; joint reach, ps; m; skew room, ps (strobe)
-     - see below
-     - 1772; 1053; 4; 315
-     - see below
+     - 1414; 1012; 3; 138
+     - 1772; 1052; 4; 316
+     - 1176; 976; 3; 287
    * - Pulses lost, write-edge faults, q changes after the last write edge (strobe)
-     - see below
      - 0, 0, 0
-     - see below
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Settled start against the long run, ps (strobe)
+     - 0.048
+     - 0.081
+     - 0.009
    * - Squarer idle margin, least of 30 samples, mV; duty-cycle error, ps (dqs_idle)
      - 72.4
      - 66.5; 0.55
@@ -376,11 +380,10 @@ that training found on the model at the same corner.
      - 39.7
      - 40.6
 
-The strobe bench ran past its time limit at tt and ff in that CI run. Run again at tt on the same design
-(``signoff sim signoff/damrx.toml strobe --corner tt``, 2026-12-20) it gave a strobe path of 1414 ps at codes 0 and
-0, a joint reach of 1013 ps, m = 3, 139 ps of skew room, a settled start within 0.14 ps, and no pulse lost,
-write-edge fault or q change after the last write edge. At ff (``--corner ff``, the same day) it gave 1176 ps at
-codes 0 and 0, m = 3, 287 ps of skew room and no fault, with the settled start 0.52 ps off against 0.5 ps. At ss, -40 C and 1.71 V the squarer's least idle margin is 50.3 mV and its duty-cycle error 48.6 ps. At tt the slicer
+The strobe bench ran past its time limit at tt and ff in that CI run. Its figures above come from
+``signoff sim signoff/damrx.toml strobe`` at each corner on the same design (2026-12-20), with the bench that
+starts the reference's banks from its long run and compares the short start at the long run's 150 ns lead.
+At ss, -40 C and 1.71 V the squarer's least idle margin is 50.3 mV and its duty-cycle error 48.6 ps. At tt the slicer
 offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset). The channel loses 10.62 dB at 800 MHz, and each
 neighbour couples in at -28.3 dB (channel).
 
@@ -396,7 +399,9 @@ at the crossings:
 - The squarer's duty-cycle error is 48.6 ps at ss cold, 15.1 ps at ff hot and 11.1 ps at tt with high R and C,
   against 10 ps (0.55 ps at ss).
 - The delay reference settles in 520 ns at ss cold, against 500 ns. The logic holds reads for 1 us after a start.
-- The DQS line's settled start is 0.73 ps off at ss cold, and the strobe bench's 3.07 ps, against 0.5 ps.
+- The DQS line's settled start is 0.73 ps off at ss cold, against 0.5 ps. The strobe bench's was 3.07 ps there,
+  and with the banks started and a 150 ns lead it is 0.058 ps (``signoff sim signoff/damrx.toml strobe --corner ss
+  --at temp=-40 --at vdd=1.71``, 2026-12-20).
 - The strobe bench gives m = 4 at ss cold, as at ss.
 
 The strobe bench at tt with high and with low R and C ran past its time limit on the loaded machine and gave no
@@ -411,9 +416,9 @@ These are open in this release, and each stands in the pending list of the sign-
   both in the insertion budget, after three recorded designs. The strobe path is then 1772 ps at codes 0 and 0,
   and m reaches 4 at the largest codes, where the preamble's four edges are all used. Training takes the earliest
   wrap that the deskews reach, so the lane ran at m of 3 or less at every corner.
-- **Settled-bias start.** The delay benches start from the settled bias with a 150 ns lead and meet 0.5 ps at tt,
-  ss and ff (0.73 ps at ss cold). The strobe bench still uses a 50 ns lead and comes out 0.65 ps late at ss,
-  because the reference loop is still moving vbn_dly by about 80 uV 50 ns after the start.
+- **Settled-bias start.** The delay benches and the strobe bench start from the settled bias with a 150 ns lead
+  and meet 0.5 ps at tt, ss and ff, and the strobe bench at ss cold too. The DQS line's bench is 0.73 ps off at ss
+  cold, where its short run still moves by 0.3 ps between 50 and 150 ns after the start.
 - **Squarer duty cycle when cold.** The output inverter's correction of the designed offset grows when cold while
   the offset's own cost shrinks. Three attempts at a fix left it at 43 ps or more.
 - **Training at the window's soft ends.** Two cases of the logic bench (bits alternately at -100 and +100 ps, the

@@ -68,7 +68,7 @@ Review of the plan
      - Training sweeps the joint reach of the DQS line with the deskew at code 0 and at code 31. The DQS
        line now spans at least 640 ps at every corner.
      - dqs_delay bench range (2026-12-20): 744, 760 and 714 ps at tt, ss and ff. Strobe bench joint reach
-       990, 1016 and 953 ps, and ``skew_room_ps`` 86, 350 and 314 ps.
+       1012, 1052 and 976 ps, and ``skew_room_ps`` 138, 316 and 287 ps (signoff sim strobe, 2026-12-20).
    * - DR6
      - The DQS code set at the mean of the bit centres overruns the deskew when one bit is skewed against
        seven.
@@ -289,8 +289,9 @@ Review of the revised plan
      - Benches settle once and start later runs from the settled node voltages through rx_lane's bias
        parameters, checked against the long run within 0.5 ps.
      - dqs_delay and deskew ``start_error_ps``: 0.20, 0.35 and 0.04 ps and 0.03, 0.02 and 0.10 ps at tt,
-       ss and ff, 0.73 ps for the DQS line at ss cold (pending). Strobe bench ``start_error_ps`` 0.66, 0.84
-       and 0.38 ps (pending at tt and ss). CI time is given in the README.
+       ss and ff, 0.73 ps for the DQS line at ss cold (pending). Strobe bench ``start_error_ps`` 0.048, 0.081
+       and 0.009 ps, and 0.058 ps at ss cold, with the banks started and a 150 ns lead in the long run and its
+       twin (signoff sim strobe, 2026-12-20). CI time is given in the README.
 
 Power-up clear
 --------------

@@ -48,8 +48,9 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Mean step at ss over ff, DQS line / deskew | under 1.4 (goal) | | 1.064 / 1.091 | | met |
 | First strobe pulse after idle, width lost, DQS line / deskew, ps | within 30 | 8.5 / -0.3 | 3.4 / 1.5 | 12.2 / -0.8 | met |
 | DQS amplifier less DQ CTLE delay, ps | spread at most 15 (goal) | 58.5 | 52.4 | 57.6 | spread 6.1, met |
-| Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 (a) | 4 | 3 (a) | missed at ss |
-| Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 (a) | 0 / 0 | 0 / 0 (a) | met |
+| Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 (a) | 4 (a) | 3 (a) | missed at ss |
+| Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 (a) | 0 / 0 (a) | 0 / 0 (a) | met |
+| Strobe settled start against the long run, ps | at most 0.5 | 0.048 (a) | 0.081 (a) | 0.009 (a) | met, 0.058 at ss cold |
 | Delay reference settling after a start, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met (restart at most 500) |
 | Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.555 | 0.455 | 0.676 | met |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.3 at ss cold |
@@ -60,16 +61,17 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Logic bench: failed checks, closed-channel flag, unknown outputs after reset | 0, 1, 0 | 2, 1, 0 | | | 2 checks missed |
 | Logic flow slacks and violations | | | | | not built |
 
-(a) The strobe bench ran past its time limit at tt and ff in the CI run. These figures are from
-`signoff sim signoff/damrx.toml strobe --corner tt` and `--corner ff` on the same design after CI (2026-12-20). Every
-strobe row was met there except the settled start at ff (0.52 ps against 0.5), which stands in the pending list.
+(a) The strobe bench ran past its time limit at tt and ff in the CI run. The strobe figures are from
+`signoff sim signoff/damrx.toml strobe --corner tt`, `--corner ss` and `--corner ff` on the same design with the
+cheaper strobe bench (2026-12-20), which starts the reference's banks from its long run and compares the short start
+at the long run's 150 ns lead. Every strobe row was met there except m at ss.
 
 The transistor lane's deck costs 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff.
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
 and CI prints that list. The main open items are the strobe's whole-UI offset at ss (m = 4 at the largest codes,
 because the delay lines at code 0 are longer than the insertion budget), two cases of the logic bench, the
-squarer's duty-cycle error at ss, -40 C and 1.71 V, the settled-bias start of the strobe bench, the logic's area,
+squarer's duty-cycle error at ss, -40 C and 1.71 V, the logic's area,
 and the parts of the specification not built yet (the drawn DQ front, the logic's flow, the planted circuit faults
 and the IBIS-AMI view).
 
@@ -77,9 +79,10 @@ and the IBIS-AMI view).
 
 The CI run of 2026-12-20 on a clean clone took 82 minutes of wall time and 417 CPU minutes (24,869 s user and
 144 s system) on 8 cores, with three single-threaded `make crossed` runs beside it. It ended SIGNOFF FAIL only
-because the strobe bench ran past its 30 minutes at tt and ff under that load. The bench costs 17 to 23 CPU minutes
-a corner and now has 45. The whole is well over the 30 minutes that CI aims at, and the bench costs against their
-budget stand in the pending list (ci_time).
+because the strobe bench ran past its 30 minutes at tt and ff under that load. The strobe bench now costs 12.7 to
+19.1 CPU minutes a corner on a machine loaded to 7 to 9 and has 45, and the idle bench 9.6 CPU minutes in all. The
+whole is well over the 30 minutes that CI aims at, and the bench costs against their budget stand in the pending
+list (ci_time).
 
 ## Set-up and use
 
