@@ -94,14 +94,15 @@ about 7 on the shared machine). It took 1118 CPU seconds in all.
 Each burst takes about 2,200 to 2,700 saved points in 18 ns, a step of 7 to 8 ps, and the drop of 6 ns adds about
 300. Idle time is set by ref_clk, because every edge starts a switched-capacitor transfer in rx_bias that the tight
 trtol follows for about 0.8 ns in 20 to 40 ps steps. With the 200 ps step limit an idle nanosecond took 10.2 saved
-points, and with a 1 ns limit it takes 7.2. A point costs 30 to 40 ms, and about a third of that is the static VREF ladder:
-a 100 ns idle run took 27.2 CPU seconds with rx_lane as it is and 18.9 s with rx_vref replaced by a source in a
-scratch copy. The DQS channels are not the cause, since replacing both ladders by 1 ohm took a short run from 3,169
+points, and with a 1 ns limit it takes 7.2. A point costs 30 to 40 ms, and about a third of that is the static VREF
+ladder. A 100 ns idle run took 27.2 CPU seconds with rx_lane as it is and 18.9 s with rx_vref replaced by a source
+in a scratch copy. The DQS channels are not the cause, since replacing both ladders by 1 ohm took a short run from 3,169
 to 2,717 points.
 
 The bench now has a 1 ns step limit, samples the long run's bias at 640 ns, and gives 150 ns of ref_clk only to the
 long run's burst and its compared twin. The other four short runs keep 50 ns. The burst edges moved by 0.6 ps at
-most and every figure stayed (see the settled-start note for the start check).
+most at tt, and every figure stayed (see the settled-start note for the start check). The whole bench at tt took
+940 CPU seconds against the old deck's 1118.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +123,7 @@ most and every figure stayed (see the settled-start note for the start check).
      - 16.7
      - ``--corner ss --at temp=-40 --at vdd=1.71``, the same day
 
-These ran at a load of 7 to 9, so they are high by about a fifth against an idle machine, but they still miss the
-budget of 8 minutes. Six bursts are the floor of the cases that the rows ask for, and at about 2,500 points and 30
+These ran at a load of 7 to 9 and still miss the budget of 8 minutes. Six bursts are the floor of the cases that the rows ask for, and at about 2,500 points and 30
 ms a point they come to about 450 s alone, before the settling. The bench can meet its budget only with a cheaper
 time point, and the static VREF ladder is the largest part of one that the strobe path does not use. This stays
 open in the pending list (ci_time).
