@@ -404,8 +404,39 @@ at the crossings:
   --at temp=-40 --at vdd=1.71``, 2026-12-20).
 - The strobe bench gives m = 4 at ss cold, as at ss.
 
-The strobe bench at tt with high and with low R and C ran past its time limit on the loaded machine and gave no
-figures. Every other row of every block is met at every crossing. All of these stand in the pending list.
+The strobe bench at tt with high and with low R and C ran past its time limit in that run and gave no figures.
+Run once more on the cheaper bench (``signoff sim build/crossed/damrx.toml strobe --corner tt_rc_high`` and
+``tt_rc_low``, as model/crossed.py runs it, 2026-12-20), it meets every strobe row at both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, high R and C
+     - tt, low R and C
+   * - Strobe path at codes 0 and 0, ps
+     - 1404.1
+     - 1432.6
+   * - Joint reach, ps
+     - 1041.6
+     - 976.3
+   * - m
+     - 3
+     - 3
+   * - Skew room, ps
+     - 158.2
+     - 121.5
+   * - Pulses lost, write-edge faults, q changes after the last write edge
+     - 0, 0, 0
+     - 0, 0, 0
+   * - Settled start against the long run, ps
+     - 0.044
+     - 0.093
+   * - CPU, minutes
+     - 14.9
+     - 13.9
+
+Every other row of every block is met at every crossing. The misses above stand in the pending list.
 
 Known limitations
 -----------------
