@@ -105,7 +105,9 @@ Cfifo7 q7 0 10f
 .save v(vdd) v(clk) v(d_even) v(d_odd) v(wclk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(Vsupply)
 
 .control
-tran 1p 54n
+* The step is bounded at 5 ps and linearize puts the points on the 1 ps grid that the searches
+* read. A 1 ps step cost 5 CPU minutes at tt, and a 20 ps bound moved wclk_delay_ps by 3 ps.
+tran 1p 54n 0 5p
 linearize
 let step = time[1] - time[0]
 let tend = time[length(time) - 1]
