@@ -60,15 +60,15 @@ Rref_clk ref_clk_src ref_clk 200
 Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias
 
 * VREF at the tap nearest the DQ mid-level, found below from the operating point, where the seeded
-* LFSR holds DQ high
+* LFSR holds DQ high. The ladder and mux are replaced by the tap voltage behind their output
+* resistance (the ladder's Thevenin resistance at the tap and two 250 ohm switches) and rx_vref's
+* own decap. The DQ CTLE sees VREF only through its own RC filter, and the mux and its decoders
+* were 212 of the deck's 556 transistors.
 .param vref_code=24
-Vvref5 vref5 0 {vdd*(floor(vref_code/32)-2*floor(vref_code/64))}
-Vvref4 vref4 0 {vdd*(floor(vref_code/16)-2*floor(vref_code/32))}
-Vvref3 vref3 0 {vdd*(floor(vref_code/8)-2*floor(vref_code/16))}
-Vvref2 vref2 0 {vdd*(floor(vref_code/4)-2*floor(vref_code/8))}
-Vvref1 vref1 0 {vdd*(floor(vref_code/2)-2*floor(vref_code/4))}
-Vvref0 vref0 0 {vdd*(vref_code-2*floor(vref_code/2))}
-Xvref vref5 vref4 vref3 vref2 vref1 vref0 vref vdd 0 rx_vref
+.param vref_place={(31.5+vref_code)/630}
+Vvref vref_tap 0 {vdd*(1/20+vref_code/630)}
+Rvref vref_tap vref {630*65*vref_place*(1-vref_place)+500}
+XCvref vref 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
 Cw_vref vref 0 40f
 
 * the byte's other seven filtered CTLE inputs, lumped as in the lane
