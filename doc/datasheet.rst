@@ -201,7 +201,7 @@ change does not help, and none is needed.
      - ff
    * - DQS line: code-0 delay, range, largest step, ps; reversals (dqs_delay)
      - 673, 744, 13.5; 0
-     - 822, 760, 14.3; 0
+     - 822, 760, 14.2; 0
      - 593, 714, 12.6; 0
    * - DQS line: rise less fall delay at code 0 and 63, ps; supply current at code 0 and 63, mA (dqs_delay)
      - 21.6, 8.0; 1.17, 2.18
@@ -216,13 +216,13 @@ change does not help, and none is needed.
      - 7.9, 2.3; 1.38
      - 7.0, 1.2; 1.28
    * - First pulse after 20 ns idle, width lost against the third pulse, worst code, ps (dqs_delay; deskew)
-     - 8.5; -0.3
-     - 3.4; 1.5
-     - 12.2; -0.8
+     - 8.4; -0.3
+     - 3.2; 1.5
+     - 12.6; -0.8
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
-     - 0.20; 0.03
-     - 0.35; 0.02
-     - 0.04; 0.10
+     - 0.09; 0.03
+     - 0.12; 0.02
+     - 0.03; 0.10
    * - Code 0 right after the largest code against code 0 after the start, ps (dqs_delay; deskew)
      - 2.9; 0.8
      - 1.9; 0.9
@@ -255,21 +255,21 @@ were not repeated.
      - ss, -40 C, 1.71 V
      - ff, 105 C, 1.71 V
    * - DQS line: code-0 delay, range, largest step, ps; reversals; first pulse, ps (dqs_delay)
-     - 812, 901, 16.7; 0; 4.7
+     - 812, 901, 16.9; 0; 4.7
      - 680, 643, 11.7; 0; 8.8
    * - Deskew: code-0 delay, range, largest step, ps; clk against clkb, ps (deskew)
      - 515, 325, 14.2; 2.6
      - 406, 237, 9.2; 3.0
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
-     - 0.73; 0.12
+     - 0.32; 0.12
      - 0.01; 0.09
    * - Reference settling after a start and a restart, ns; ripple, % (bias)
      - 490, 520; 0.059
      - 360, 390; 0.065
 
 Between the two crossed temperature corners the mean step moves by 1.40 times in the DQS line and 1.37 times in the
-deskew. Every row of the lines is met at both crossed corners except the DQS line's settled-bias start at ss cold,
-which reads 0.73 ps against 0.5 ps (0.41 ps with the earlier 50 ns lead).
+deskew. Every row of the lines is met at both crossed corners. The DQS line's settled-bias start at ss cold reads
+0.32 ps against 0.5 ps with its long and check runs at reltol=3e-5 (0.73 ps at reltol=1e-4).
 
 From the device sizes (an estimate, not a simulation), the fixed capacitance on a ramp node is about 40 fF: the
 precharge and switch drains, the reader and kicker, the off units' residue and the wire. That is a fifth of the
@@ -396,7 +396,7 @@ at the crossings:
 - The squarer's duty-cycle error is 48.6 ps at ss cold, 15.1 ps at ff hot and 11.1 ps at tt with high R and C,
   against 10 ps (0.55 ps at ss).
 - The delay reference settles in 520 ns at ss cold, against 500 ns. The logic holds reads for 1 us after a start.
-- The DQS line's settled start is 0.73 ps off at ss cold, and the strobe bench's 3.07 ps, against 0.5 ps.
+- The strobe bench's settled start is 3.07 ps off at ss cold, against 0.5 ps.
 - The strobe bench gives m = 4 at ss cold, as at ss.
 
 The strobe bench at tt with high and with low R and C ran past its time limit on the loaded machine and gave no
@@ -411,8 +411,8 @@ These are open in this release, and each stands in the pending list of the sign-
   both in the insertion budget, after three recorded designs. The strobe path is then 1772 ps at codes 0 and 0,
   and m reaches 4 at the largest codes, where the preamble's four edges are all used. Training takes the earliest
   wrap that the deskews reach, so the lane ran at m of 3 or less at every corner.
-- **Settled-bias start.** The delay benches start from the settled bias with a 150 ns lead and meet 0.5 ps at tt,
-  ss and ff (0.73 ps at ss cold). The strobe bench still uses a 50 ns lead and comes out 0.65 ps late at ss,
+- **Settled-bias start.** The delay benches start from the settled bias and meet 0.5 ps at every corner where the
+  row is held, the DQS line with a 150 ns lead and its long and check runs at reltol=3e-5. The strobe bench still uses a 50 ns lead and comes out 0.65 ps late at ss,
   because the reference loop is still moving vbn_dly by about 80 uV 50 ns after the start.
 - **Squarer duty cycle when cold.** The output inverter's correction of the designed offset grows when cold while
   the offset's own cost shrinks. Three attempts at a fix left it at 43 ps or more.

@@ -98,14 +98,16 @@ let long = vector(2)
 save dqs out vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly xbias.bank_a xbias.bank_b
 
 * Long run: the bias settles, then the reference burst at code 63. It and the check run from
-* the settled nodes take a 1 ns step bound, because the lines idle through most of them, and a
-* tenth of the default reltol. At the default the two runs part by up to 1.7 ps at ss cold
-* from integration error alone.
+* the settled nodes take a 1 ns step bound, because the lines idle through most of them, and
+* reltol=3e-5. After the start, the check run's vbn_dly creeps away from the long run's by an
+* amount that shrinks with reltol. At ss, -40 C and 1.71 V the two runs part by 0.73 ps at
+* reltol=1e-4 and by 0.33 ps at 3e-5.
 alterparam sweep = 0
 alterparam shift = 790n
 reset
-option reltol=1e-4
+option reltol=3e-5
 tran 5p 860n 0 1n
+rusage trantime tranpoints
 meas tran ref_top_settled find v(xbias.ref_top) at=790n
 meas tran amp_settled find v(xbias.amp_out) at=790n
 meas tran raw_settled find v(xbias.vbn_raw) at=790n
@@ -144,8 +146,9 @@ alterparam bank_a_start = $&value
 let value = settled[5]
 alterparam bank_b_start = $&value
 reset
-option reltol=1e-4
+option reltol=3e-5
 tran 5p 252n 0 1n
+rusage trantime tranpoints
 let short_rise = -1
 let short_fall = -1
 meas tran short_rise trig v(dqs) val=$&half td=149n rise=3 targ v(out) val=$&half td=149n rise=3
@@ -194,6 +197,7 @@ alterparam sweep = 1
 reset
 option reltol=3e-4
 tran 5p 477n 0 200p
+rusage trantime tranpoints
 
 * Every rising strobe edge must leave the line once, so edges pair by count from 149 ns. Each
 * code is read on the second pulse of its slot, 2.25 ns after the code changed.
