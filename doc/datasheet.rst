@@ -222,7 +222,7 @@ change does not help, and none is needed.
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
      - 0.09; 0.03
      - 0.12; 0.02
-     - 0.03; 0.10
+     - 0.03; 0.13
    * - Code 0 right after the largest code against code 0 after the start, ps (dqs_delay; deskew)
      - 2.9; 0.8
      - 1.9; 0.9
@@ -259,10 +259,10 @@ were not repeated.
      - 680, 643, 11.7; 0; 8.8
    * - Deskew: code-0 delay, range, largest step, ps; clk against clkb, ps (deskew)
      - 515, 325, 14.2; 2.6
-     - 406, 237, 9.2; 3.0
+     - 406, 238, 9.2; 3.0
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
-     - 0.32; 0.12
-     - 0.01; 0.09
+     - 0.32; 0.16
+     - 0.01; 0.04
    * - Reference settling after a start and a restart, ns; ripple, % (bias)
      - 490, 520; 0.059
      - 360, 390; 0.065

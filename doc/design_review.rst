@@ -288,7 +288,7 @@ Review of the revised plan
      - blocks CI time
      - Benches settle once and start later runs from the settled node voltages through rx_lane's bias
        parameters, checked against the long run within 0.5 ps.
-     - dqs_delay and deskew ``start_error_ps``: 0.09, 0.12 and 0.03 ps and 0.03, 0.02 and 0.10 ps at tt,
+     - dqs_delay and deskew ``start_error_ps``: 0.09, 0.12 and 0.03 ps and 0.03, 0.02 and 0.13 ps at tt,
        ss and ff, 0.32 ps for the DQS line at ss cold. Strobe bench ``start_error_ps`` 0.66, 0.84
        and 0.38 ps (pending at tt and ss). CI time is given in the README.
 
