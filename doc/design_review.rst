@@ -288,10 +288,11 @@ Review of the revised plan
      - blocks CI time
      - Benches settle once and start later runs from the settled node voltages through rx_lane's bias
        parameters, checked against the long run within 0.5 ps.
-     - dqs_delay and deskew ``start_error_ps``: 0.20, 0.35 and 0.04 ps and 0.03, 0.02 and 0.10 ps at tt,
-       ss and ff, 0.73 ps for the DQS line at ss cold (pending). Strobe bench ``start_error_ps`` 0.048, 0.081
-       and 0.009 ps, and 0.058 ps at ss cold, with the banks started and a 150 ns lead in the long run and its
-       twin (signoff sim strobe, 2026-12-20). CI time is given in the README.
+     - dqs_delay and deskew ``start_error_ps``: 0.09, 0.12 and 0.03 ps and 0.03, 0.02 and 0.13 ps at tt,
+       ss and ff, and 0.32 ps for the DQS line at ss cold, with its long and check runs at reltol=3e-5. Strobe
+       bench ``start_error_ps`` 0.048, 0.081 and 0.009 ps, and 0.058 ps at ss cold, with the banks started and
+       a 150 ns lead in the long run and its twin (signoff sim dqs_delay, deskew and strobe, 2026-12-20). CI time
+       is given in the README.
 
 Power-up clear
 --------------
