@@ -15,11 +15,13 @@ STEP = 5e-12
 WINDOW = 4 * PERIOD
 SLOT = 4 * PERIOD
 BIAS_RUN = 2e-6
-DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "noise")
-# Step control of the transient decks: the longest step, ngspice's truncation-error factor (7 is its
-# default) and whether the KLU solver is used.
-STEP_CONTROL = {"data": (20e-12, 7, False), "strobe": (10e-12, 7, False), "lines": (10e-12, 7, False),
-        "lane": (10e-12, 7, False)}
+DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "vref_levels", "noise")
+# Step control of the transient decks as the longest step, ngspice's truncation-error factor (7 is its
+# default) and whether the KLU solver is used. KLU takes the same steps as the default solver in a third of
+# the factoring time. A 20 ps longest step moved the lane's clock edges by 8 ps, so the lane and the lines
+# keep 10 ps.
+STEP_CONTROL = {"data": (20e-12, 7, True), "strobe": (10e-12, 7, True), "lines": (10e-12, 7, True),
+                "lane": (10e-12, 7, True)}
 
 
 def transient(deck, stop):
@@ -484,12 +486,38 @@ def read_lines(corner, run):
 
 # VREF ladder, its filter and the CTLE's gain from it
 
-def vref_deck(corner):
-    """VREF at every code, the CTLE's output against VREF near the middle, and settling after a code step."""
-    lane_ports, lane_body = ngspice.subckt(lane_text(), "rx_lane")
+def vref_loads():
+    """rx_lane's loads on the VREF net other than the fronts, with vss as ground."""
+    _, lane_body = ngspice.subckt(lane_text(), "rx_lane")
     loads = [line for line in lane_body if not line.startswith(".") and "vref" in ngspice.instance_nodes(line)
              and line.split()[-1].lower() not in ("rx_vref", "rx_dq_front")]
-    loads = [" ".join("0" if word == "vss" else word for word in line.split()) for line in loads]
+    return [" ".join("0" if word == "vss" else word for word in line.split()) for line in loads]
+
+
+def code_bits(code, vdd):
+    return [f"alter vcode{bit} dc = {((code >> bit) & 1) * vdd}" for bit in range(6)]
+
+
+def vref_levels_deck(corner):
+    """VREF at every code from the ladder with the lane's loads.
+
+    Nothing draws DC current from VREF, so the level at the ladder is the level at each CTLE. The ladder is
+    swept alone because the whole front's operating point needs gmin stepping at a fifth of the codes.
+    """
+    vdd = corner.vdd
+    lines = [corner.cells(), "Vdd vdd 0 {vdd}", "Xvref code5 code4 code3 code2 code1 code0 vref vdd 0 rx_vref",
+             *vref_loads(), "Vcode code 0 0"]
+    # one dc sweep over the code, each bit a logic level taken from it
+    lines += [f"Bcode{bit} code{bit} 0 V={vdd}*(floor((v(code)+0.5)/{2 ** bit})-2*floor((v(code)+0.5)/{2 ** (bit + 1)}))"
+              for bit in range(6)]
+    lines += [".control", "dc vcode 0 63 1", "let levels = v(vref)", 'echo "code vref" > vref_codes.txt', "let code = 0",
+              "while code < 64", "  let level = levels[code]", '  echo "$&code $&level" >> vref_codes.txt',
+              "  let code = code + 1", "end", ".endc"]
+    ngspice.write_deck(corner, "vref_levels", "\n".join(lines))
+
+
+def vref_deck(corner):
+    """The CTLE's output against VREF near the middle code, and VREF settling after a code step."""
     front_ports, _ = ngspice.subckt(front_text(), "rx_dq_front")
     ctle_name, ctle_nets = ngspice.instance(front_text(), "rx_dq_front", "rx_ctle")
     vref_node = net_in({port: port for port in front_ports}, "xfront", ctle_nets[1])
@@ -499,25 +527,21 @@ def vref_deck(corner):
              "Xbias en ref_clk vbp_ctle vbn_dly vbp_dly vdd 0 rx_bias",
              "Vdq dq 0 0", "Vclk clk 0 0", f"Vclkb clkb 0 0",
              "Xvref code5 code4 code3 code2 code1 code0 vref vdd 0 rx_vref",
-             "Xfront dq vref clk clkb vbp_ctle d_even d_odd vdd 0 rx_dq_front", *loads]
+             "Xfront dq vref clk clkb vbp_ctle d_even d_odd vdd 0 rx_dq_front", *vref_loads()]
     lines += [f"Vcode{bit} code{bit} 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})" for bit in range(6)]
-    lines += [".control", "let levels = vector(64)", "let gain_points = vector(4)", "let code = 0", "while code < 64"]
-    for bit in range(6):
-        lines.append(f"  let level{bit} = {vdd}*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))")
-        lines.append(f"  alter vcode{bit} dc = $&level{bit}")
-    lines += ["  op", f"  let levels[code] = v({vref_node})", "  destroy all", "  let code = code + 1", "end"]
-    lines += ['echo "code vref" > vref_codes.txt', "let code = 0", "while code < 64", "  let level = levels[code]",
-              '  echo "$&code $&level" >> vref_codes.txt', "  let code = code + 1", "end"]
+
     # gain around the middle code, DQ held at that code's VREF
-    lines += [f"let middle = levels[{VREF_CODE}]", "alter vdq dc = $&middle"]
+    lines += [".control", "let gain_points = vector(4)", *code_bits(VREF_CODE, vdd), "op",
+              f"let middle = v({vref_node})", "alter vdq dc = $&middle", "destroy all"]
     for index, code in enumerate((VREF_CODE - 4, VREF_CODE + 4)):
-        for bit in range(6):
-            lines.append(f"alter vcode{bit} dc = {((code >> bit) & 1) * vdd}")
-        lines += ["op", f"let gain_points[{2 * index}] = v(xfront.{front_out(0)}) - v(xfront.{front_out(1)})",
+        lines += [*code_bits(code, vdd), "op",
+                  f"let gain_points[{2 * index}] = v(xfront.{front_out(0)}) - v(xfront.{front_out(1)})",
                   f"let gain_points[{2 * index + 1}] = v({vref_node})", "destroy all"]
     lines += ["let vref_gain = -(gain_points[2] - gain_points[0]) / (gain_points[3] - gain_points[1])", "print vref_gain"]
+
     # settling from code 0 to code 63, 10 ns in
-    lines += [f"save v({vref_node})", "tran 1n 1.5u 0 1n", ngspice.wrdata("vref_step.txt", [f"v({vref_node})"]), ".endc"]
+    lines += [*code_bits(0, vdd), f"save v({vref_node})", "tran 1n 1.5u 0 1n",
+              ngspice.wrdata("vref_step.txt", [f"v({vref_node})"]), ".endc"]
     ngspice.write_deck(corner, "vref", "\n".join(lines))
     return vref_node
 
@@ -574,9 +598,12 @@ def read_noise(corner):
 
 # Whole characterisation
 
-def driver_codes(corner):
-    """The DRAM driver's own calibration, run from its bench at this corner."""
-    text = ngspice.ngspice(corner, "driver", ngspice.deck_body(ROOT / "spice" / "driver.sp"))
+def driver_deck(corner):
+    """The DRAM driver's own calibration bench at this corner."""
+    ngspice.write_deck(corner, "driver", ngspice.deck_body(ROOT / "spice" / "driver.sp"))
+
+
+def read_driver(text):
     return [int(ngspice.printed(text, "code_pu")), int(ngspice.printed(text, "code_pd"))]
 
 
@@ -588,18 +615,22 @@ class Characterisation:
 
 
 def characterise(corner, run_name):
-    """Every block run at the corner, in turn, and the parameter set they give."""
-    driver_code = driver_codes(corner)
+    """Every block run at the corner, two decks at a time, and the parameter set they give."""
+    # the decks that need nothing from another
+    driver_deck(corner)
     bias = bias_deck(corner)
-    ngspice.run_decks(corner, ["bias"])
+    vref_node = vref_deck(corner)
+    vref_levels_deck(corner)
+    texts = ngspice.run_decks(corner, ["vref", "driver", "bias", "vref_levels"])
+    driver_code = read_driver(texts["driver"])
     read_bias(corner, bias)
 
+    # the decks that start from the settled bias or use the driver's code, longest first
     data = data_deck(corner, bias, driver_code)
     strobe = strobe_deck(corner, bias, driver_code)
     lines = lines_deck(corner, bias)
-    vref_node = vref_deck(corner)
     noise_deck(corner, driver_code)
-    texts = ngspice.run_decks(corner, ["data", "strobe", "lines", "vref", "noise"])
+    texts |= ngspice.run_decks(corner, ["lines", "strobe", "data", "noise"])
 
     found = read_data(corner, data) | read_strobe(corner, strobe) | read_lines(corner, lines)
     found |= read_vref(corner, texts["vref"], vref_node)

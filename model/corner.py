@@ -4,6 +4,7 @@
 import argparse
 import datetime
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,6 +14,19 @@ from model import budget, characterise, lane, training  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.ngspice import Corner, RunError  # noqa: E402
 from model.params import ParameterError  # noqa: E402
+
+
+def cpu_split(spent, own, wall):
+    """CPU seconds of each part of the bench: every deck, the Icarus runs with their builds, the budget, the
+    script itself, and the whole."""
+    figures = {f"cpu_{name}_s": seconds for name, seconds in spent.items()}
+    figures["characterise_cpu_s"] = sum(spent.get(name, 0.0) for name in characterise.DECKS)
+    figures["icarus_cpu_s"] = sum(seconds for name, seconds in spent.items()
+                                  if name.split("_build")[0] in ("train", "model_lane"))
+    figures["python_cpu_s"] = own
+    figures["total_cpu_s"] = sum(seconds for name, seconds in spent.items() if name != "budget") + own
+    figures["wall_s"] = wall
+    return {name: round(value, 2) for name, value in figures.items()}
 
 
 def show(figures):
@@ -30,7 +44,9 @@ def model_stage(corner, stage):
 
     trained = training.train(corner, path)
     show({name: value for name, value in trained.items() if name != "trace"})
+    start = time.process_time()
     estimate = budget.estimate(found.parameters, trained)
+    corner.cpu_seconds["budget"] = time.process_time() - start
     show(estimate.figures())
     estimate.save(corner.folder / "bathtub.npz", corner.name)
     return found, trained
@@ -68,6 +84,7 @@ def main(argv=None):
     parser.add_argument("--out", help="table of the sweep")
     args = parser.parse_args(argv)
     corner = None
+    wall_start = time.monotonic()
     try:
         corner = Corner(args.header, args.netlist, args.folder, args.farend)
         found, trained = model_stage(corner, args.stage)
@@ -80,10 +97,7 @@ def main(argv=None):
         return 1
     finally:
         if corner is not None:
-            spent = corner.cpu_seconds
-            show({f"cpu_{name}_s": spent[name] for name in (*characterise.DECKS, "lane") if name in spent})
-            show({"characterise_cpu_s": sum(seconds for name, seconds in spent.items() if name in characterise.DECKS),
-                  "icarus_cpu_s": spent.get("train", 0.0) + spent.get("model_lane", 0.0)})
+            show(cpu_split(corner.cpu_seconds, time.process_time(), time.monotonic() - wall_start))
     return 0
 
 

@@ -64,20 +64,49 @@ def write_deck(corner, name, body):
     (corner.folder / f"{name}.sp").write_text(f"* {name} at {corner.name}\n.include {corner.header}\n{body}\n.end\n")
 
 
-def run_decks(corner, names):
-    """Run written decks one after another, one single-threaded ngspice each, and keep their CPU time."""
-    texts = {}
-    for name in names:
-        start = os.times()
-        process = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder, stdout=subprocess.PIPE,
-                                 stderr=subprocess.STDOUT, text=True)
-        end = os.times()
-        corner.cpu_seconds[name] = (end.children_user - start.children_user) + (end.children_system - start.children_system)
-        (corner.folder / f"{name}.log").write_text(process.stdout)
-        if process.returncode != 0 or ERROR.search(process.stdout):
-            raise RunError(f"ngspice failed on {name} at {corner.name} (exit {process.returncode}); "
-                           f"see {corner.folder / (name + '.log')}")
-        texts[name] = process.stdout
+# At most two decks run at once, so three corners in CI stay within eight cores.
+JOBS = 2
+
+
+def measured(command, cwd, log):
+    """Start command with its output in log; (process, log handle). finish() reaps it with its CPU time."""
+    handle = open(log, "w")
+    return subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT), handle
+
+
+def finish(process, handle, block=True):
+    """(exit code, CPU seconds) of a process started by measured(), or None if it still runs and block is off."""
+    pid, status, usage = os.wait4(process.pid, 0 if block else os.WNOHANG)
+    if pid == 0:
+        return None
+    handle.close()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_decks(corner, names, jobs=JOBS):
+    """Run written decks, longest first as given, up to jobs single-threaded ngspice at once, and keep each one's CPU time."""
+    texts, failed = {}, []
+    waiting, running = list(names), {}
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            name = waiting.pop(0)
+            running[name] = measured(["ngspice", "-b", f"{name}.sp"], corner.folder, corner.folder / f"{name}.log")
+        done = {name: finish(*started, block=False) for name, started in running.items()}
+        done = {name: result for name, result in done.items() if result is not None}
+        if not done:
+            time.sleep(0.2)
+            continue
+        for name, (code, cpu) in done.items():
+            del running[name]
+            corner.cpu_seconds[name] = cpu
+            text = (corner.folder / f"{name}.log").read_text(errors="replace")
+            if code != 0 or ERROR.search(text):
+                failed.append(f"ngspice failed on {name} at {corner.name} (exit {code}); "
+                              f"see {corner.folder / (name + '.log')}")
+            texts[name] = text
+    if failed:
+        raise RunError("; ".join(failed))
     return texts
 
 

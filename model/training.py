@@ -1,9 +1,8 @@
 """Training of eight bits on the real-number model in Icarus, and the codes that it finds."""
 
-import os
 import re
-import subprocess
 
+from model import ngspice
 from model.ngspice import ROOT, RunError
 
 BITS = 8
@@ -26,16 +25,15 @@ def icarus(corner, name, files, arguments, top):
         if not path.is_file():
             raise RunError(f"{path} does not exist")
     binary = corner.folder / f"{name}.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, files)],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise RunError(f"iverilog failed on {name}: {built.stderr.strip()[:400]}")
-    start = os.times()
-    done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=corner.folder, capture_output=True, text=True)
-    end = os.times()
-    corner.cpu_seconds[name] = end.children_user - start.children_user + end.children_system - start.children_system
-    (corner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    return done.returncode, done.stdout
+    build_log = corner.folder / f"{name}_build.log"
+    code, corner.cpu_seconds[f"{name}_build"] = ngspice.finish(*ngspice.measured(
+        ["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, files)], corner.folder, build_log))
+    if code != 0:
+        raise RunError(f"iverilog failed on {name}: {build_log.read_text(errors='replace').strip()[:400]}")
+    log = corner.folder / f"{name}.log"
+    code, corner.cpu_seconds[name] = ngspice.finish(*ngspice.measured(["vvp", "-n", str(binary), *arguments],
+                                                                      corner.folder, log))
+    return code, log.read_text(errors="replace")
 
 
 def figures(text):
