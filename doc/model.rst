@@ -158,8 +158,11 @@ no VREF code can open (rx_train raises its closed-channel flag on it).
 Characterisation
 ----------------
 
-``model/characterise.py`` writes its decks into the run folder and runs them one after another, each in a single
-ngspice process, through the header and netlist that signoff hands over. Every deck that uses the delay lines starts
+``model/characterise.py`` writes its decks into the run folder and runs them through the header and netlist that
+signoff hands over, two single-threaded ngspice processes at a time, so that three corners in CI stay within eight
+cores. The VREF, driver and bias decks go first, because the others need the driver's code and the settled bias.
+The transient decks use the KLU solver, which takes the same steps as the default one in a third of the factoring
+time. Every deck that uses the delay lines starts
 its bias block from node voltages settled in one long run of the bias block alone (``.ic`` through ``.param``
 values), and saves only the vectors that are read. A deck that places the whole rx_lane passes those settled values
 onto the Xlane line as rx_lane's own bias parameters, so that every node starts from one value. A deck that cuts a
@@ -187,9 +190,11 @@ gate load left on a net with no DC path, which would make the operating point si
    * - lines
      - The lane's strobe path from the squarer's output on (gate, DQS line with the seven dummy deskew loads,
        deskew), driven by a CMOS buffer, with both codes stepped together slot by slot.
+   * - vref_levels
+     - The ladder alone with the lane's load on it, in one dc sweep over the 64 codes. Nothing draws DC current
+       from VREF, so this is the level at every CTLE.
    * - vref
-     - The ladder at every code, the CTLE's output at codes 28 and 36 with DQ at the VREF of code 32, and a step
-       from code 0 to 63.
+     - The CTLE's output at codes 28 and 36 with DQ at the VREF of code 32, and a step from code 0 to 63.
    * - noise
      - ``.noise`` of the lane without its strobe path at its operating point with DQ low and clk held low,
        Sparse solver.
@@ -210,7 +215,8 @@ prints its strobe path next to the model's at the same codes (lane_strobe_path_p
 segment seam can come out falling when the memory there is larger than the step across it. Since a line's delay
 can't fall with its code, the table is then made monotonic by pooling the codes that fall about their mean, and the
 largest move is printed as ``table_pooled_ps``. At ff the fall was 0.6 ps with a 10 ps longest step in the lines
-deck and 6.0 ps with 25 ps, so the deck keeps 10 ps.
+deck and 6.0 ps with 25 ps. The deck now takes 15 ps, which moved no entry of the tables at tt by more than 1.4 ps
+against 10 ps (4.1 ps with 20 ps) and saved a quarter of its time.
 
 Stated assumptions
 ~~~~~~~~~~~~~~~~~~

@@ -18,9 +18,9 @@ BIAS_RUN = 2e-6
 DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "vref_levels", "noise")
 # Step control of the transient decks as the longest step, ngspice's truncation-error factor (7 is its
 # default) and whether the KLU solver is used. KLU takes the same steps as the default solver in a third of
-# the factoring time. A 20 ps longest step moved the lane's clock edges by 8 ps, so the lane and the lines
-# keep 10 ps.
-STEP_CONTROL = {"data": (20e-12, 7, True), "strobe": (10e-12, 7, True), "lines": (10e-12, 7, True),
+# the factoring time. A 20 ps longest step moved the lane's clock edges by 8 ps, so the lane keeps 10 ps.
+# The lines take 15 ps, which moves their tables by 1.4 ps at most at tt, against 4.1 ps with 20 ps.
+STEP_CONTROL = {"data": (20e-12, 7, True), "strobe": (10e-12, 7, True), "lines": (15e-12, 7, True),
                 "lane": (10e-12, 7, True)}
 
 
