@@ -1,0 +1,82 @@
+Model and lane benches over their CPU budget
+============================================
+
+The CI budget is 4 CPU minutes a corner for the model bench, with at most 3 for the characterisation, and 15 CPU
+minutes and about 15 minutes of wall time a corner for the lane bench. Before this round the model bench took about
+9 CPU minutes at tt (455 s of characterisation and 33 s of training, ``signoff sim signoff/damrx.toml model --corner
+tt``, 2026-12-20) and the lane bench 27 to 33, with its transistor deck at 8.3 to 9.9 CPU s a bit.
+
+Where the time goes
+-------------------
+
+ngspice's own statistics (``rusage all``) on the lane's first 20 ns at tt show the cost. Parsing and expanding the
+kit's subcircuits takes 5 to 10 s a deck. The lane's operating point needs dynamic gmin stepping, 344 iterations
+and 54 s under the default solver. After that every time point costs about 40 ms, three quarters of it device
+evaluation, and the 10 ps longest step sets most of the steps, so the deck costs about 5 s for every simulated
+nanosecond. The characterisation decks that place the whole lane or its front cost the same per step, and the
+lines deck takes over 15,000 steps for its 136 ns.
+
+What was kept
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - CPU before and after
+     - Figures before and after
+   * - KLU in the data, strobe, lines and lane decks
+     - lane's first 20 ns 226 to 126 s, strobe 142 to 100 s, data 90 to 62 s
+     - the same steps (2401 in the lane's 20 ns), clock edges within 0.01 ps, step responses within 1e-7 V
+   * - VREF levels from one dc sweep of the ladder alone
+     - 57 s to 24 s and 10 s
+     - every level, the gain, settling and tau unchanged
+   * - Lines deck at a 15 ps longest step in place of 10 ps
+     - 194 to 138 s (KLU both)
+     - tables within 1.4 ps, line_repeat within 0.45 ps, nothing pooled
+   * - Decks two at a time
+     - none (wall time only)
+     - none
+
+What was tried and not kept
+---------------------------
+
+All on the lane's first 20 ns at tt against KLU with a 10 ps longest step, except the data deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Setting
+     - Cost
+     - Clock and write edges, or figures
+   * - 20 ps longest step
+     - 1863 of 2401 steps, no CPU saved
+     - up to 8.4 ps later
+   * - 15 ps longest step
+     - 1985 steps, no CPU saved
+     - 3.3 to 4.2 ps later
+   * - reltol=2e-3
+     - 4% fewer iterations
+     - within 0.23 ps
+   * - bypass=1
+     - transient 11% shorter, operating point 35 against 23 s
+     - iterations changed, not kept for the small gain
+   * - Data deck at a 40 ps longest step
+     - 2699 of 2975 steps, no CPU saved
+     - step responses moved by up to 4 mV
+   * - 64 VREF operating points as one dc sweep of the whole front
+     - the same 9400 iterations
+     - the same
+
+A shorter strobe deck (six periods in place of eight) or shorter slots in the lines deck were not tried. Both
+change what the figures average over, and three-period slots would leave the falling edge at code 63 inside the next
+slot's code change at ss.
+
+Where it stands
+---------------
+
+See the results table of the model document for each corner. The model bench stays over its 4 CPU minutes, because
+the strobe, lines and data decks alone take about 4 CPU minutes on the shared machine. Meeting the budget needs a
+cheaper deck for the strobe path (the whole lane is placed for 16 ns) or a lines deck with fewer steps.
