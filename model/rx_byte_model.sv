@@ -319,18 +319,14 @@ module rx_byte_model (
   // transition that the skew places after the sample owes its whole swing back.
   function real line_share(input int line, input int rise_kind, input real now_ns);
     real total, age_ns;
-    int first, slot;
-    first = line * History;
-    slot = history_head[line];
     total = dq_level[line] ? high_share[rise_kind] : 0.0;
     for (int back = 0; back < history_count[line]; back++) begin
-      age_ns = now_ns - history_time[first + slot];
+      age_ns = now_ns - history_time[line * History + ((history_head[line] - back) & (History - 1))];
       if (age_ns >= owed_span_ns) break;
-      if (age_ns > 0.0)
-        total += owed[(rise_kind + !history_rise[first + slot]) * MaxOwed + $rtoi(age_ns * owed_per_ns + 0.5)];
-      else
-        total += -step_final[rise_kind + !history_rise[first + slot]];
-      slot = (slot - 1) & (History - 1);
+      total += age_ns > 0.0
+        ? owed[(rise_kind + !history_rise[line * History + ((history_head[line] - back) & (History - 1))]) * MaxOwed
+               + $rtoi(age_ns * owed_per_ns + 0.5)]
+        : -step_final[rise_kind + !history_rise[line * History + ((history_head[line] - back) & (History - 1))]];
     end
     return total;
   endfunction
