@@ -286,7 +286,11 @@ paired the same way, and its CTLE output is sampled only at the instants where t
    * - cpu_s_per_bit
      - ngspice CPU seconds of the lane deck over the bits simulated
    * - characterise_cpu_s, icarus_cpu_s
-     - CPU seconds of the characterisation's decks (each also as cpu_DECK_s) and of the Icarus runs
+     - CPU seconds of the characterisation's decks (each also as cpu_DECK_s) and of the Icarus builds and runs
+       (cpu_train_s, cpu_model_lane_s and their _build parts)
+   * - cpu_budget_s, python_cpu_s, total_cpu_s, wall_s
+     - CPU seconds of the budget and of the script itself (which includes the budget), the bench's whole CPU time,
+       and its wall time
 
 Results
 -------

@@ -27,17 +27,20 @@ What was kept
      - CPU before and after
      - Figures before and after
    * - KLU in the data, strobe, lines and lane decks
-     - lane's first 20 ns 226 to 126 s, strobe 142 to 100 s, data 90 to 62 s
+     - lane's first 20 ns 226 to 126 s (factoring and solving 50 to 12 s), strobe 142 to 100 s, data 90 to 62 s
      - the same steps (2401 in the lane's 20 ns), clock edges within 0.01 ps, step responses within 1e-7 V
    * - VREF levels from one dc sweep of the ladder alone
      - 57 s to 24 s and 10 s
      - every level, the gain, settling and tau unchanged
    * - Lines deck at a 15 ps longest step in place of 10 ps
-     - 194 to 138 s (KLU both)
+     - 59,853 to 46,579 Newton iterations, 194 to 138 s
      - tables within 1.4 ps, line_repeat within 0.45 ps, nothing pooled
    * - Decks two at a time
      - none (wall time only)
      - none
+
+CPU times on the shared machine vary by about 20% from run to run (two trainings of the same bench and parameter
+file took 35.7 and 46.3 s), so a saving is only taken as shown where the steps or iterations fall as well.
 
 What was tried and not kept
 ---------------------------
@@ -69,6 +72,9 @@ All on the lane's first 20 ns at tt against KLU with a 10 ps longest step, excep
    * - 64 VREF operating points as one dc sweep of the whole front
      - the same 9400 iterations
      - the same
+   * - The model's line sum with one running index in place of three
+     - training at tt and ss 35.7 to 49.8 s either way
+     - the same printout and trace
 
 A shorter strobe deck (six periods in place of eight) or shorter slots in the lines deck were not tried. Both
 change what the figures average over, and three-period slots would leave the falling edge at code 63 inside the next
