@@ -498,6 +498,12 @@ def code_bits(code, vdd):
     return [f"alter vcode{bit} dc = {((code >> bit) & 1) * vdd}" for bit in range(6)]
 
 
+def swept_code_bits(vdd, width=6):
+    """Sources that set the nets code0 (LSB) and up to the logic levels of the code held on the net code."""
+    return [f"Bcode{bit} code{bit} 0 V={vdd}*(floor((v(code)+0.5)/{2 ** bit})-2*floor((v(code)+0.5)/{2 ** (bit + 1)}))"
+            for bit in range(width)]
+
+
 def vref_levels_deck(corner):
     """VREF at every code from the ladder with the lane's loads.
 
@@ -507,9 +513,7 @@ def vref_levels_deck(corner):
     vdd = corner.vdd
     lines = [corner.cells(), "Vdd vdd 0 {vdd}", "Xvref code5 code4 code3 code2 code1 code0 vref vdd 0 rx_vref",
              *vref_loads(), "Vcode code 0 0"]
-    # one dc sweep over the code, each bit a logic level taken from it
-    lines += [f"Bcode{bit} code{bit} 0 V={vdd}*(floor((v(code)+0.5)/{2 ** bit})-2*floor((v(code)+0.5)/{2 ** (bit + 1)}))"
-              for bit in range(6)]
+    lines += swept_code_bits(vdd)
     lines += [".control", "dc vcode 0 63 1", "let levels = v(vref)", 'echo "code vref" > vref_codes.txt', "let code = 0",
               "while code < 64", "  let level = levels[code]", '  echo "$&code $&level" >> vref_codes.txt',
               "  let code = code + 1", "end", ".endc"]

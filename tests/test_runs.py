@@ -3,7 +3,7 @@ import unittest
 from pathlib import Path
 from types import SimpleNamespace
 
-from model import ngspice
+from model import characterise, ngspice
 from model.corner import cpu_split
 from model.ngspice import RunError
 
@@ -62,6 +62,20 @@ class RunDecks(unittest.TestCase):
             corner = self.corner(folder)
             with self.assertRaises(RunError):
                 ngspice.run_decks(corner, ["absent"])
+
+
+class SweptCode(unittest.TestCase):
+    def test_bits_add_up_to_the_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            corner = RunDecks().corner(folder)
+            weights = "+".join(f"v(code{bit})*{2 ** bit}" for bit in range(6))
+            ngspice.write_deck(corner, "sweep", "\n".join(
+                ["Vcode code 0 0", *characterise.swept_code_bits(1.8), f"Bsum sum 0 V=({weights})/1.8",
+                 ".control", "dc vcode 0 63 1", "let error = maximum(abs(v(sum) - v(code)))", "print error",
+                 "let top = v(code5)[32]", "print top", ".endc"]))
+            text = ngspice.run_decks(corner, ["sweep"])["sweep"]
+            self.assertLess(ngspice.printed(text, "error"), 1e-9)
+            self.assertEqual(ngspice.printed(text, "top"), 1.8)
 
 
 if __name__ == "__main__":
