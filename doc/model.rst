@@ -295,13 +295,10 @@ paired the same way, and its CTLE output is sampled only at the instants where t
 Results
 -------
 
-All figures are from the schematic netlists with estimated wire loads, from lane benches run on 2026-12-20 as
-``signoff sim signoff/damrx.toml lane --corner CORNER --out build/signoff/lane_CORNER``. Training ran on the model
-with the logic's sequencer (rx_ctrl) and its training bench as merged on main. The ss run is older than the other
-two. Its lines deck took a 25 ps longest step and its noise deck placed the whole lane, and the run itself stopped at
-the model's lane run because ``tb_lane_model.sv`` was changed while it ran. Its transistor lane tables were then read
-again with ``model/lane.py`` as committed, which gives the ss column of the lane table, and the CPU time of its lane
-deck is that deck's wall time.
+All figures are from the schematic netlists with estimated wire loads, from lane benches run one after another on
+2026-12-20 as ``signoff sim signoff/damrx.toml lane --corner CORNER --out build/signoff/lane_CORNER2`` with the decks
+as committed. Training ran on the model with the logic's sequencer (rx_ctrl) and its training bench as merged on
+main.
 
 .. list-table:: Characterisation, training and budget
    :header-rows: 1
@@ -312,25 +309,25 @@ deck is that deck's wall time.
      - ss
      - ff
    * - Strobe path, DQS launch to clk at codes 0 and 0, ps
-     - 2659
-     - 3134
-     - 2306
+     - 2693
+     - 3175
+     - 2336
    * - Data path, DQ launch to the CTLE output's mid crossing, ps
      - 1256
      - 1411
      - 1155
    * - DQS line range and largest step in the model's table, ps
-     - 741, 21.9
-     - 733, 30.8
-     - 725, 19.3
+     - 747, 21.0
+     - 760, 28.4
+     - 728, 17.9
    * - Deskew range and largest step in the model's table, ps
-     - 252, 21.1
-     - 276, 23.6
-     - 244, 16.8
+     - 273, 21.4
+     - 290, 24.4
+     - 264, 17.5
    * - Worst check code against the table; code 0 again after the sweep; largest pooling move, ps
-     - 19.5; 14.9; 0.0
-     - 24.4; 15.3; not printed
-     - 20.8; 17.9; 0.3
+     - 20.5; 15.1; 0.0
+     - 22.8; 14.4; 0.0
+     - 20.7; 19.0; 0.6
    * - Noise at the CTLE output, mV rms
      - 0.39
      - 0.43
@@ -340,17 +337,17 @@ deck is that deck's wall time.
      - 410; 460
      - 310; 260
    * - Training: word clocks
-     - 10001
-     - 10001
-     - 9879
+     - 9763
+     - 9763
+     - 9681
    * - Training: VREF, DQS, bit 7 deskew and slip codes
-     - 31, 11, 27, 6
-     - 31, 33, 26, 5
-     - 25, 27, 28, 6
+     - 31, 10, 23, 6
+     - 31, 30, 26, 5
+     - 27, 24, 25, 6
    * - Margin at 1e-12, an estimate, UI
-     - 0.47
-     - 0.41
-     - 0.72
+     - 0.44
+     - 0.38
+     - 0.70
 
 .. list-table:: Transistor lane against the model
    :header-rows: 1
@@ -370,30 +367,39 @@ deck is that deck's wall time.
      - 0, 0 (model 0, 0)
    * - Eye height at the CTLE output, lane and model, mV; model against lane
      - 266.5, 280.8; 5.4%
-     - 210.6, 220.9; 4.9%
-     - 279.9, 275.8; 1.5%
+     - 210.8, 220.8; 4.8%
+     - 273.6, 275.8; 0.8%
    * - Eye width at the CTLE output, lane, UI
      - 0.78
-     - 0.70
+     - 0.69
      - 0.83
    * - Slicer clock against the lane's best phase, lane and model, UI
-     - 0.036, 0.014
-     - 0.104, 0.083
-     - -0.011, -0.042
+     - 0.046, 0.019
+     - 0.128, 0.098
+     - 0.004, -0.021
    * - Strobe path over the steady pulses of the seamless run, lane and model, ps
-     - 3005.1, 2991.4
-     - 3767.2, 3754.1
-     - 2853.8, 2833.9
+     - 3010.8, 2994.2
+     - 3781.9, 3763.3
+     - 2844.3, 2827.7
    * - Model's own errors on the lane's pattern
      - 0
      - 0
      - 0
    * - Receive energy, pJ/bit
-     - 9.38
-     - 9.42
-     - 10.33
+     - 9.32
+     - 9.36
+     - 10.22
 
-.. list-table:: CPU time of the lane bench
+
+CPU time
+--------
+
+The lane bench's model stage runs what the model bench runs, so its CPU time (characterisation, training, budget
+and the script) is the model bench's too. The figures were taken while other simulations shared the machine, and
+two runs of the same deck or training can differ by 20% or more. The lines deck, for example, took 148 CPU s in the
+tt run and 86 s in the ss run, although it takes more steps at ss.
+
+.. list-table:: CPU and wall time of the lane bench
    :header-rows: 1
    :widths: 52 16 16 16
 
@@ -401,28 +407,55 @@ deck is that deck's wall time.
      - tt
      - ss
      - ff
-   * - Characterisation, s (driver, bias, data, strobe, lines, vref, noise)
-     - 543 (30, 11, 91, 148, 196, 62, 6)
-     - 433 (37, 14, 84, 125, 116, 45, 12)
-     - 726 (41, 10, 110, 215, 205, 139, 8)
-   * - Icarus (training and the model's lane run), s
-     - 72
-     - 77
-     - 79
+   * - Characterisation, s (driver, bias, vref, vref_levels, lines, strobe, data, noise)
+     - 403 (27, 15, 27, 12, 148, 104, 64, 5)
+     - 269 (16, 14, 18, 6, 86, 70, 55, 4)
+     - 581 (39, 13, 30, 44, 146, 232, 70, 7)
+   * - Training in Icarus, s
+     - 47.4
+     - 30.2
+     - 40.9
+   * - Budget and the script itself, s
+     - 2.0
+     - 1.8
+     - 2.1
+   * - Model stage (what the model bench runs), CPU minutes
+     - 7.5
+     - 5.0
+     - 10.4
    * - Transistor lane deck, s; s a bit simulated
-     - 1105; 8.63
-     - 1027; 8.02 (wall time)
-     - 1077; 8.42
+     - 609; 4.76
+     - 585; 4.57
+     - 594; 4.64
+   * - Model on the lane's pattern in Icarus, s
+     - 1.2
+     - 2.0
+     - 2.1
+   * - Whole lane bench, CPU minutes; wall minutes
+     - 17.7; 14.7
+     - 14.8; 13.0
+     - 20.3; 16.2
 
-The CPU figures were taken while other simulations shared the machine, so they are higher than on an idle one and
-vary between runs. The whole lane bench took 28.7 CPU minutes at tt and 31.4 at ff, and the model bench at tt 9.4
-(``signoff sim signoff/damrx.toml model --corner tt``, the same day), all well over the CI budgets of 4 CPU minutes
-for the model bench (characterisation at most 3) and 15 for the lane bench. What was cut this round is the noise deck (41 to 6 s at tt, the front instead of the
-whole lane, noise 0.3903 to 0.3910 mV), 16 seamless bits of the lane (144 to 128 bits), the model's 5 ps sampling
-of its lane run, and a third of a training in Icarus (100 to 65 CPU s on the same parameter file). A 25 ps longest
-step in the lines deck saved 40% of its time at tt but broke the table's order at ff. KLU with trtol=1 and a 200 ps
-longest step in the lane deck at ss moved no lane figure by more than 0.3 mV or 0.3 ps, and it took 7.5 CPU s a bit
-against 8.0 s of wall time a bit for the deck as it stands, too close to call on a loaded machine. Neither was kept.
+
+Every deck that places the whole lane or its front costs about 40 ms a time point, three quarters of it device
+evaluation. The lane's 10 ps longest step sets most of its steps, so the transistor lane costs about 5 CPU s a
+simulated nanosecond, and its 128 bits take 108 ns with the idle gap, the lead and the tail. Its operating point
+needs gmin stepping and costs about 25 s.
+
+Four changes made this round's cut. The transient decks use KLU, which takes the same steps as the default solver
+(2401 in the lane's first 20 ns at tt, clock edges within 0.01 ps) with a quarter of its factoring and solving
+time. The lines deck takes a 15 ps longest step (22% fewer Newton iterations at tt, tables within 1.4 ps). The 64
+VREF levels come from one dc sweep of the ladder alone, in place of 64 operating points of the whole front. The
+decks run two at a time, which shortens the wall time only. Before this round the lane bench took 28.7 CPU minutes
+at tt and the model bench 9.4 (runs of the same day). Settings that moved the figures or saved nothing (a 15 or
+20 ps longest step in the lane, reltol=2e-3, bypass, a 40 ps step in the data deck) are recorded with their figures
+in the failure note on the model and lane bench costs.
+
+The lane bench took 13.0 to 16.2 minutes of wall time and 14.8 to 20.3 CPU minutes, so it meets its CPU budget
+of 15 minutes at ss only. At ff the operating points cost most of the difference. The strobe deck's needed gmin
+stepping there (232 CPU s against 70 to 104 at the other corners), and so did every code of the ladder's sweep
+(44 s against 6 to 12). The model stage takes 5.0 to 10.4 CPU minutes against the model bench's budget of 4
+(characterisation at most 3), and the lines, strobe and data decks alone take 3.5 to 7.5 minutes of it.
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
 ``make dqs-sweep`` (DR8) is written and was not run.

@@ -91,7 +91,7 @@ Two commands set up a fresh machine and run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (about 30 CPU minutes) |
+| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (about 15 to 18 CPU minutes and 15 minutes of wall time) |
 | `make test` | Sets up the Python environment and runs the tests of the project's own measurements and scripts |
 
 Other targets:
