@@ -64,7 +64,10 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 `signoff sim signoff/damrx.toml strobe --corner tt` and `--corner ff` on the same design after CI (2026-12-20). Every
 strobe row was met there except the settled start at ff (0.52 ps against 0.5), which stands in the pending list.
 
-The transistor lane's deck costs 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff.
+The transistor lane's deck cost 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff in that run. With
+KLU and the cheaper characterisation it costs 4.8, 4.6 and 4.6, and the whole lane bench 17.7, 14.8 and 20.3 CPU
+minutes (`signoff sim signoff/damrx.toml lane` at each corner, 2026-12-20), with every lane row met. Training moved
+bit 7's codes by up to two steps there (DQS 24 against 23 and deskew 25 against 27 at ff).
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
 and CI prints that list. The main open items are the strobe's whole-UI offset at ss (m = 4 at the largest codes,
