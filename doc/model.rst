@@ -455,7 +455,9 @@ The lane bench took 13.0 to 16.2 minutes of wall time and 14.8 to 20.3 CPU minut
 of 15 minutes at ss only. At ff the operating points cost most of the difference. The strobe deck's needed gmin
 stepping there (232 CPU s against 70 to 104 at the other corners), and so did every code of the ladder's sweep
 (44 s against 6 to 12). The model stage takes 5.0 to 10.4 CPU minutes against the model bench's budget of 4
-(characterisation at most 3), and the lines, strobe and data decks alone take 3.5 to 7.5 minutes of it.
+(characterisation at most 3), and the lines, strobe and data decks alone take 3.5 to 7.5 minutes of it. Run on its
+own, the model bench at tt took 5.8 CPU minutes (313 s of characterisation, 34 s of training) and 3.5 minutes of
+wall time (``signoff sim signoff/damrx.toml model --corner tt``, 2026-12-20).
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
 ``make dqs-sweep`` (DR8) is written and was not run.
