@@ -72,6 +72,12 @@ All on the lane's first 20 ns at tt against KLU with a 10 ps longest step, excep
    * - 64 VREF operating points as one dc sweep of the whole front
      - the same 9400 iterations
      - the same
+   * - VREF ladder sweep at ff with itl2=200, or with rshunt=1e12
+     - gmin stepping at all 64 codes either way, 60 and 43 s
+     - levels within 2 uV
+   * - Strobe deck at ff with itl1=500
+     - gmin stepping after the 500 iterations all the same, stopped
+     - none
    * - The model's line sum with one running index in place of three
      - training at tt and ss 35.7 to 49.8 s either way
      - the same printout and trace
@@ -83,6 +89,11 @@ slot's code change at ss.
 Where it stands
 ---------------
 
-See the results table of the model document for each corner. The model bench stays over its 4 CPU minutes, because
-the strobe, lines and data decks alone take about 4 CPU minutes on the shared machine. Meeting the budget needs a
-cheaper deck for the strobe path (the whole lane is placed for 16 ns) or a lines deck with fewer steps.
+After these changes the lane bench took 17.7, 14.8 and 20.3 CPU minutes and 14.7, 13.0 and 16.2 minutes of wall
+time at tt, ss and ff (``signoff sim signoff/damrx.toml lane --corner CORNER``, 2026-12-20, one at a time on the
+shared machine), with every lane row met. Its transistor deck costs 4.6 to 4.8 CPU s a bit. The model bench took
+5.8 CPU minutes at tt on its own (313 s of characterisation), and its stage of the lane runs 5.0 to 10.4. At ff the
+strobe deck's operating point and every point of the ladder's sweep need gmin stepping, which doubles those two
+decks there. Both benches stay over their CPU budgets. Meeting them needs a cheaper deck for the strobe path (it
+places the whole lane for 16 ns), a lines deck with fewer steps, and operating points that converge without gmin
+stepping.
