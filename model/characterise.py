@@ -22,12 +22,16 @@ DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "vref_levels", "no
 # The lines take 15 ps, which moves their tables by 1.4 ps at most at tt, against 4.1 ps with 20 ps.
 STEP_CONTROL = {"data": (20e-12, 7, True), "strobe": (10e-12, 7, True), "lines": (15e-12, 7, True),
                 "lane": (10e-12, 7, True)}
+# Where Newton's own iterations fail, the strobe deck goes to source stepping at once. At ff its operating
+# point took 150 CPU s with gmin stepping and about 30 with source stepping, and the strobe path moved 1.9 ps.
+FALLBACK = {"strobe": " gminsteps=0"}
 
 
 def transient(deck, stop):
     """The .options line and the control block's tran line of a transient deck under its step control."""
     longest, trtol, klu = STEP_CONTROL[deck]
-    return f".options trtol={trtol:g}{' klu' if klu else ''}", f"tran 2p {stop:.4e} 0 {longest:.3g}"
+    return (f".options trtol={trtol:g}{' klu' if klu else ''}{FALLBACK.get(deck, '')}",
+            f"tran 2p {stop:.4e} 0 {longest:.3g}")
 REF_CLOCK = "Vref_clk ref_clk_src 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)\nRref_clk ref_clk_src ref_clk 200"
 
 # Stated assumptions of the model: the slicer offset sigma is the specification's limit, and the random
