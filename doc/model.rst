@@ -162,7 +162,8 @@ Characterisation
 signoff hands over, two single-threaded ngspice processes at a time, so that three corners in CI stay within eight
 cores. The VREF, driver and bias decks go first, because the others need the driver's code and the settled bias.
 The transient decks use the KLU solver, which takes the same steps as the default one in a third of the factoring
-time. Every deck that uses the delay lines starts
+time. Where the strobe deck's operating point doesn't converge by Newton's own iterations, it goes straight to
+source stepping, because gmin stepping took five times as long there at ff. Every deck that uses the delay lines starts
 its bias block from node voltages settled in one long run of the bias block alone (``.ic`` through ``.param``
 values), and saves only the vectors that are read. A deck that places the whole rx_lane passes those settled values
 onto the Xlane line as rx_lane's own bias parameters, so that every node starts from one value. A deck that cuts a
@@ -454,7 +455,10 @@ in the failure note on the model and lane bench costs.
 The lane bench took 13.0 to 16.2 minutes of wall time and 14.8 to 20.3 CPU minutes, so it meets its CPU budget
 of 15 minutes at ss only. At ff the operating points cost most of the difference. The strobe deck's needed gmin
 stepping there (232 CPU s against 70 to 104 at the other corners), and so did every code of the ladder's sweep
-(44 s against 6 to 12). The model stage takes 5.0 to 10.4 CPU minutes against the model bench's budget of 4
+(44 s against 6 to 12). Since those runs the strobe deck goes to source stepping where Newton's own iterations fail, which took
+it from 224 to 100 CPU s at ff and lengthened the strobe path there by 1.9 ps at most (a scratch run of the deck
+on the ff run's netlist). At tt and ss its operating point needs neither. The model stage takes 5.0 to 10.4 CPU
+minutes in the table against the model bench's budget of 4
 (characterisation at most 3), and the lines, strobe and data decks alone take 3.5 to 7.5 minutes of it. Run on its
 own, the model bench at tt took 5.8 CPU minutes (313 s of characterisation, 34 s of training) and 3.5 minutes of
 wall time (``signoff sim signoff/damrx.toml model --corner tt``, 2026-12-20).

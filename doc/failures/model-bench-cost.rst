@@ -35,6 +35,9 @@ What was kept
    * - Lines deck at a 15 ps longest step in place of 10 ps
      - 59,853 to 46,579 Newton iterations, 194 to 138 s
      - tables within 1.4 ps, line_repeat within 0.45 ps, nothing pooled
+   * - Strobe deck's operating point by source stepping where Newton fails (gminsteps=0)
+     - at ff 224 to 100 s, unchanged at tt and ss
+     - at ff the strobe path 1.5 ps (rise) and 1.9 ps (fall) longer, DQS pad and gate within 0.1 ps
    * - Decks two at a time
      - none (wall time only)
      - none
@@ -92,8 +95,8 @@ Where it stands
 After these changes the lane bench took 17.7, 14.8 and 20.3 CPU minutes and 14.7, 13.0 and 16.2 minutes of wall
 time at tt, ss and ff (``signoff sim signoff/damrx.toml lane --corner CORNER``, 2026-12-20, one at a time on the
 shared machine), with every lane row met. Its transistor deck costs 4.6 to 4.8 CPU s a bit. The model bench took
-5.8 CPU minutes at tt on its own (313 s of characterisation), and its stage of the lane runs 5.0 to 10.4. At ff the
-strobe deck's operating point and every point of the ladder's sweep need gmin stepping, which doubles those two
-decks there. Both benches stay over their CPU budgets. Meeting them needs a cheaper deck for the strobe path (it
+5.8 CPU minutes at tt on its own (313 s of characterisation), and its stage of the lane runs 5.0 to 10.4. At ff every
+point of the ladder's sweep needs gmin stepping, and so did the strobe deck's operating point until it was given
+source stepping after those runs. Both benches stay over their CPU budgets. Meeting them needs a cheaper deck for the strobe path (it
 places the whole lane for 16 ns), a lines deck with fewer steps, and operating points that converge without gmin
 stepping.
