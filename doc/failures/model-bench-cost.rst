@@ -37,7 +37,7 @@ What was kept
      - tables within 1.4 ps, line_repeat within 0.45 ps, nothing pooled
    * - Strobe deck's operating point by source stepping where Newton fails (gminsteps=0)
      - at ff 224 to 100 s, unchanged at tt and ss
-     - at ff the strobe path 1.5 ps (rise) and 1.9 ps (fall) longer, DQS pad and gate within 0.1 ps
+     - at ff the strobe path 1.5 ps (rise) and 1.9 ps (fall) longer, DQS pad and gate rise within 0.1 ps, gate fall 0.6 ps
    * - Decks two at a time
      - none (wall time only)
      - none
