@@ -68,18 +68,24 @@ def write_deck(corner, name, body):
 JOBS = 2
 
 
-def measured(command, cwd, log):
-    """Start command with its output in log; (process, log handle). finish() reaps it with its CPU time."""
-    handle = open(log, "w")
-    return subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT), handle
+def measured(command, cwd, log, errors=None):
+    """Start command with its output in log and its error output in errors (or log too); (process, handles).
+    finish() reaps it with its CPU time."""
+    handles = [open(log, "w")]
+    if errors:
+        handles.append(open(errors, "w"))
+    process = subprocess.Popen(command, cwd=cwd, stdout=handles[0],
+                               stderr=handles[-1] if errors else subprocess.STDOUT)
+    return process, handles
 
 
-def finish(process, handle, block=True):
+def finish(process, handles, block=True):
     """(exit code, CPU seconds) of a process started by measured(), or None if it still runs and block is off."""
     pid, status, usage = os.wait4(process.pid, 0 if block else os.WNOHANG)
     if pid == 0:
         return None
-    handle.close()
+    for handle in handles:
+        handle.close()
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 

@@ -30,10 +30,13 @@ def icarus(corner, name, files, arguments, top):
         ["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, files)], corner.folder, build_log))
     if code != 0:
         raise RunError(f"iverilog failed on {name}: {build_log.read_text(errors='replace').strip()[:400]}")
-    log = corner.folder / f"{name}.log"
+    # Error output goes to a file of its own, so that it can't split a printed figure.
+    log, errors = corner.folder / f"{name}.log", corner.folder / f"{name}.err"
     code, corner.cpu_seconds[name] = ngspice.finish(*ngspice.measured(["vvp", "-n", str(binary), *arguments],
-                                                                      corner.folder, log))
-    return code, log.read_text(errors="replace")
+                                                                      corner.folder, log, errors))
+    printed = log.read_text(errors="replace")
+    log.write_text(printed + errors.read_text(errors="replace"))
+    return code, printed
 
 
 def figures(text):
