@@ -452,8 +452,11 @@ at tt and the model bench 9.4 (runs of the same day). Settings that moved the fi
 20 ps longest step in the lane, reltol=2e-3, bypass, a 40 ps step in the data deck) are recorded with their figures
 in the failure note on the model and lane bench costs.
 
-The lane bench took 13.0 to 16.2 minutes of wall time and 14.8 to 20.3 CPU minutes, so it meets its CPU budget
-of 15 minutes at ss only. At ff the operating points cost most of the difference. The strobe deck's needed gmin
+The lane bench took 13.0 to 16.2 minutes of wall time and 14.8 to 20.3 CPU minutes in those runs. A later run at
+tt (``--out build/signoff/lane_tt3``, after the change below) gave every figure of the tt column unchanged on a
+quieter machine and took 12.9 CPU minutes and 11.0 minutes of wall time, with 3.8 CPU s a bit in the lane deck,
+254 s of characterisation and 30 s of training. So the lane bench meets its budgets at tt and ss when the machine
+is not crowded, and not at ff. At ff the operating points cost most of the difference. The strobe deck's needed gmin
 stepping there (232 CPU s against 70 to 104 at the other corners), and so did every code of the ladder's sweep
 (44 s against 6 to 12). Since those runs the strobe deck goes to source stepping where Newton's own iterations fail, which took
 it from 224 to 100 CPU s at ff and lengthened the strobe path there by 1.9 ps at most (a scratch run of the deck

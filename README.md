@@ -66,7 +66,8 @@ strobe row was met there except the settled start at ff (0.52 ps against 0.5), w
 
 The transistor lane's deck cost 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff in that run. With
 KLU and the cheaper characterisation it costs 4.8, 4.6 and 4.6, and the whole lane bench 17.7, 14.8 and 20.3 CPU
-minutes (`signoff sim signoff/damrx.toml lane` at each corner, 2026-12-20), with every lane row met. Training moved
+minutes (`signoff sim signoff/damrx.toml lane` at each corner, 2026-12-20, on a crowded machine), with every lane
+row met. A repeat at tt on a quieter machine took 12.9 CPU minutes and 11 minutes of wall time. Training moved
 bit 7's codes by up to two steps there (DQS 24 against 23 and deskew 25 against 27 at ff).
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
