@@ -456,15 +456,17 @@ The lane bench took 13.0 to 16.2 minutes of wall time and 14.8 to 20.3 CPU minut
 tt (``--out build/signoff/lane_tt3``, after the change below) gave every figure of the tt column unchanged on a
 quieter machine and took 12.9 CPU minutes and 11.0 minutes of wall time, with 3.8 CPU s a bit in the lane deck,
 254 s of characterisation and 30 s of training. So the lane bench meets its budgets at tt and ss when the machine
-is not crowded, and not at ff. At ff the operating points cost most of the difference. The strobe deck's needed gmin
+is not crowded. At ff it took 20.3 CPU minutes, and the operating points cost most of the difference. The strobe
+deck's needed gmin
 stepping there (232 CPU s against 70 to 104 at the other corners), and so did every code of the ladder's sweep
-(44 s against 6 to 12). Since those runs the strobe deck goes to source stepping where Newton's own iterations fail, which took
-it from 224 to 100 CPU s at ff and lengthened the strobe path there by 1.9 ps at most (a scratch run of the deck
-on the ff run's netlist). At tt and ss its operating point needs neither. The model stage takes 5.0 to 10.4 CPU
-minutes in the table against the model bench's budget of 4
-(characterisation at most 3), and the lines, strobe and data decks alone take 3.5 to 7.5 minutes of it. Run on its
-own, the model bench at tt took 5.8 CPU minutes (313 s of characterisation, 34 s of training) and 3.5 minutes of
-wall time (``signoff sim signoff/damrx.toml model --corner tt``, 2026-12-20).
+(44 s against 6 to 12). Since those runs the strobe deck goes to source stepping where Newton's own iterations
+fail. At ff that took the deck from 232 to 104 CPU s with the same strobe path to 0.01 ps and the same training
+(``signoff sim signoff/damrx.toml model --corner ff``, 2026-12-20), and at tt and ss its operating point needs
+neither. The model stage takes 5.0 to 10.4 CPU minutes in the table against the model bench's budget of 4
+(characterisation at most 3), and the lines, strobe and data decks alone take 3.5 to 7.5 minutes of it. Run on
+their own, the model bench took 5.8 CPU minutes and 3.5 minutes of wall time at tt (313 s of characterisation, 34 s
+of training) and 7.0 CPU minutes and 4.4 minutes of wall time at ff (386 s and 31 s), both on 2026-12-20 with
+``signoff sim signoff/damrx.toml model --corner CORNER``. The ff run came after the change of the strobe deck.
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
 ``make dqs-sweep`` (DR8) is written and was not run.

@@ -23,7 +23,7 @@ DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "vref_levels", "no
 STEP_CONTROL = {"data": (20e-12, 7, True), "strobe": (10e-12, 7, True), "lines": (15e-12, 7, True),
                 "lane": (10e-12, 7, True)}
 # Where Newton's own iterations fail, the strobe deck goes to source stepping at once. At ff its operating
-# point took 150 CPU s with gmin stepping and about 30 with source stepping, and the strobe path moved 1.9 ps.
+# point took 150 CPU s with gmin stepping and about 30 with source stepping, for the same strobe path.
 FALLBACK = {"strobe": " gminsteps=0"}
 
 

@@ -36,8 +36,9 @@ What was kept
      - 59,853 to 46,579 Newton iterations, 194 to 138 s
      - tables within 1.4 ps, line_repeat within 0.45 ps, nothing pooled
    * - Strobe deck's operating point by source stepping where Newton fails (gminsteps=0)
-     - at ff 224 to 100 s, unchanged at tt and ss
-     - at ff the strobe path 1.5 ps (rise) and 1.9 ps (fall) longer, DQS pad and gate rise within 0.1 ps, gate fall 0.6 ps
+     - at ff 232 to 104 s, unchanged at tt and ss
+     - at ff the same strobe path to 0.01 ps and the same training (skipping Newton's own iterations as well moved
+       the path by 1.9 ps, so they are kept)
    * - Decks two at a time
      - none (wall time only)
      - none
