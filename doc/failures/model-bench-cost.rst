@@ -95,11 +95,13 @@ Where it stands
 
 After these changes the lane bench took 17.7, 14.8 and 20.3 CPU minutes and 14.7, 13.0 and 16.2 minutes of wall
 time at tt, ss and ff (``signoff sim signoff/damrx.toml lane --corner CORNER``, 2026-12-20, one at a time on the
-shared machine), with every lane row met. Its transistor deck costs 4.6 to 4.8 CPU s a bit. A repeat at tt on a quieter machine,
-after the strobe deck's change, gave the same figures in 12.9 CPU minutes and 11.0 minutes of wall time (3.8 CPU s a
-bit, 254 s of characterisation). The model bench took
-5.8 CPU minutes at tt and 7.0 at ff on its own (313 and 386 s of characterisation), and its stage of the lane runs 5.0 to 10.4. At ff every
-point of the ladder's sweep needs gmin stepping, and so did the strobe deck's operating point until it was given
-source stepping after those runs. Both benches stay over their CPU budgets. Meeting them needs a cheaper deck for the strobe path (it
-places the whole lane for 16 ns), a lines deck with fewer steps, and operating points that converge without gmin
-stepping.
+shared machine), with every lane row met. Its transistor deck costs 4.6 to 4.8 CPU s a bit. A repeat at tt on a
+quieter machine, after the strobe deck's change, gave the same figures in 12.9 CPU minutes and 11.0 minutes of wall
+time (3.8 CPU s a bit, 254 s of characterisation). The model bench took 5.8 CPU minutes at tt and 7.0 at ff on its
+own (313 and 386 s of characterisation), and its stage of the lane runs 5.0 to 10.4. At ff every point of the
+ladder's sweep needs gmin stepping, and so did the strobe deck's operating point until it was given source stepping
+after those runs.
+
+The model bench stays over its budget at every corner, and the lane bench over its own at ff and on a crowded
+machine. Meeting them needs a cheaper deck for the strobe path (it places the whole lane for 16 ns), a lines deck
+with fewer steps, and a ladder sweep that converges without gmin stepping at ff.
