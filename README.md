@@ -69,7 +69,11 @@ at the long run's 150 ns lead. Every strobe row was met there except m at ss.
 (b) From `signoff sim signoff/damrx.toml vref` at each corner after the bench was made cheaper (2026-12-20), which
 takes 4.7 to 6.3 CPU minutes a corner.
 
-The transistor lane's deck costs 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff.
+The transistor lane's deck cost 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff in that run. With
+KLU and the cheaper characterisation it costs 4.8, 4.6 and 4.6, and the whole lane bench 17.7, 14.8 and 20.3 CPU
+minutes (`signoff sim signoff/damrx.toml lane` at each corner, 2026-12-20, on a crowded machine), with every lane
+row met. A repeat at tt on a quieter machine took 12.9 CPU minutes and 11 minutes of wall time. Training moved
+bit 7's codes by up to two steps there (DQS 24 against 23 and deskew 25 against 27 at ff).
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
 and CI prints that list. The main open items are the strobe's whole-UI offset at ss (m = 4 at the largest codes,
@@ -97,7 +101,7 @@ Two commands set up a fresh machine and run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (about 30 CPU minutes) |
+| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (about 15 to 18 CPU minutes and 15 minutes of wall time) |
 | `make test` | Sets up the Python environment and runs the tests of the project's own measurements and scripts |
 
 Other targets:
