@@ -454,14 +454,12 @@ These are open in this release, and each stands in the pending list of the sign-
   wrap that the deskews reach, so the lane ran at m of 3 or less at every corner.
 - **Squarer duty cycle when cold.** The output inverter's correction of the designed offset grows when cold while
   the offset's own cost shrinks. Three attempts at a fix left it at 43 ps or more.
-- **Training at the window's soft ends.** Two cases of the logic bench (bits alternately at -100 and +100 ps, the
-  strobe moved by 3/8 and 6/8 UI) leave bit 7 45.4 and 30.4 ps from its window's middle against 29.0 and 18.5 ps.
 - **Drift.** At the slow process and fixed codes 0 and 0, the first lane's strobe path moved by 149 ps from -40 C
   to 105 C at 1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``). It was not run again on the
   one-shot lines. Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, and the
   controller raises retrain_req at that change (see Retraining).
-- **Logic area.** rx_ctrl synthesises to about 60,000 generic cells with 4,650 flip-flops, five times what the
-  logic's flow can route in its time.
+- **Logic area.** rx_ctrl synthesises to 33,591 generic cells with 4,247 flip-flops, almost three times what the
+  logic's flow can route in its time. The sequencer alone is 16,746 of them.
 - **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration.
 - **Release of the strobe.** When the DRAM releases DQS after the postamble, the CTLE's peaking turns the step into
   an overshoot that the squarer passes as one more pulse while the gate is still open. It comes after the last

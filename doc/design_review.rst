@@ -265,8 +265,10 @@ Review of the revised plan
      - The midpoint is moved by whole UIs to the earliest wrap from which every bit's centre lies within the
        deskews' reach, and the slip step takes up the change.
      - Logic bench cases ``target_0`` to ``target_7`` with bits at -100 and +100 ps: no deskew code at 0 or
-       31. Bit 7 ends 45.4 and 30.4 ps from its window's middle in ``target_3`` and ``target_6`` against
-       29.0 and 18.5 ps, so ``logic_bench_failures`` is 2 and pending.
+       31, and every bit ends within its check of its window's middle. ``target_3`` and ``target_6`` first
+       failed on short islands of passing points beside bit 7's window; window edges are now taken at the
+       outer ends of the outermost runs of six passes, in the sequencer and the bench alike (logic bench,
+       2026-12-20: failures 0).
    * - DR27
      - A per-bit VREF filter sized for the neighbours alone puts each bit's own kick on its small capacitor,
        in phase with the data.

@@ -176,10 +176,16 @@ def strobe_run(data, vdd):
     time = data["time"]
     sent = measure.pulses(time, data["sent"], 0.0, 0.25 * np.max(np.abs(data["sent"])))
 
-    # pulses in: the amplifier's first pulses after the gate opens, one for each pulse sent
+    # pulses in: the amplifier's first pulses after the gate opens, one for each pulse sent. The gate's
+    # power-up state is unknown, and the logic clears it before every arm, so only an opening after the
+    # clear counts.
+    cleared = measure.transitions(time, data["clear"], vdd / 2, 0.3 * vdd)[1]
+    if cleared.size == 0:
+        raise MeasureError("the clear pulse never ended")
     opened, closed = measure.transitions(time, data["v(xlane.gate_open)"], vdd / 2, 0.3 * vdd)
+    opened = opened[opened > cleared[-1]]
     if opened.size == 0:
-        raise MeasureError("the gate never opened")
+        raise MeasureError("the gate never opened after the clear")
     start = opened[0]
     stop = closed[closed > start][0] if np.any(closed > start) else time[-1]
     window = (time >= start) & (time <= stop)
@@ -192,9 +198,6 @@ def strobe_run(data, vdd):
     pairs = measure.pair_strobe(sent, inputs, outputs, UNIT)
     # Write edges count from the end of the clear. The first clear after power-up can raise wclk, and the
     # FIFO holds its write side in reset until that clear is over.
-    cleared = measure.transitions(time, data["clear"], vdd / 2, 0.3 * vdd)[1]
-    if cleared.size == 0:
-        raise MeasureError("the clear pulse never ended")
     writes = measure.transitions(time, data["v(wclk)"], vdd / 2, 0.3 * vdd)[0]
     writes = writes[writes > cleared[-1]]
     faults, causes = measure.write_faults(writes, pairs["clock"], pairs["sent_index"], UNIT, len(range(2, count, 4)))

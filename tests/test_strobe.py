@@ -181,7 +181,7 @@ def write_run(folder, name, burst, dqs, dsk, drop=6e-9, start_high=0, settle=0.0
 
 
 def strobe_folder(folder, delays, lose_first=None, start_late=(0.0, 0.0), fall_extra=0.0, early_write=None,
-                  late_q=None, twin_leads=(150e-9, 150e-9)):
+                  late_q=None, twin_leads=(150e-9, 150e-9), power_up_gate=False, gate_after_clear=True):
     """The bench's six runs, with the strobe path delay of each code corner.
 
     start_late delays the two short runs at the long run's codes, and twin_leads gives their ref_clk leads,
@@ -197,6 +197,12 @@ def strobe_folder(folder, delays, lose_first=None, start_late=(0.0, 0.0), fall_e
         if early_write is not None:
             shift = 3e-9 if "settle" in extra else 0
             burst.wclk += square(burst.time, [early_write + shift], [early_write + shift + 0.5e-9], 0, VDD)
+        if name == "2":
+            # the gate's power-up state, before the first clear
+            if power_up_gate:
+                burst.gate = burst.gate + square(burst.time, [1e-9], [3e-9], 0, VDD)
+            if not gate_after_clear:
+                burst.gate = square(burst.time, [1e-9], [3e-9], 0, VDD)
         if late_q is not None and name == "3":
             last = measure.transitions(burst.time, burst.wclk, VDD / 2, 0.3 * VDD)[0][-1]
             burst.q[0] = np.where(burst.time > last + late_q, VDD - burst.q[0], burst.q[0])
@@ -290,6 +296,19 @@ class Post(unittest.TestCase):
                 self.assertAlmostEqual(figures["start_error_ps"], expected, delta=0.01)
         with tempfile.TemporaryDirectory() as place:
             strobe_folder(Path(place), DELAYS, twin_leads=(50e-9, 50e-9))
+            self.assertNotEqual(post(Path(place))[0], 0)
+
+    def test_gate_open_before_the_clear(self):
+        with tempfile.TemporaryDirectory() as place:
+            strobe_folder(Path(place), DELAYS)
+            expected = post(Path(place))[1]
+        with tempfile.TemporaryDirectory() as place:
+            strobe_folder(Path(place), DELAYS, power_up_gate=True)
+            code, figures = post(Path(place))
+            self.assertEqual(code, 0)
+            self.assertEqual(figures, expected)
+        with tempfile.TemporaryDirectory() as place:
+            strobe_folder(Path(place), DELAYS, gate_after_clear=False)
             self.assertNotEqual(post(Path(place))[0], 0)
 
     def test_q_change_after_the_last_write(self):
