@@ -295,7 +295,8 @@ corner. The model, its characterisation and the budget are described in ``doc/mo
 Measured figures
 ----------------
 
-From the CI run on a clean clone (``bash .ci/run``, ``signoff run signoff/damrx.toml``, 2026-12-20), on the
+From the CI run on a clean clone of commit f78d980 (``bash .ci/run``, ``signoff run signoff/damrx.toml``,
+2026-12-20), on the
 schematic netlists with estimated wire loads. No layout is extracted yet. The lane compares 16 isolated bits and
 112 seamless bits of PRBS7 with +100 ps of DQ skew and both neighbours on their own PRBS, and runs with the codes
 that training found on the model at the same corner.
@@ -312,37 +313,37 @@ that training found on the model at the same corner.
      - 0 / 128 / 0
      - 0 / 128 / 0
    * - CTLE output eye height, mV; width, UI (lane)
-     - 266.1; 0.781
+     - 266.5; 0.781
      - 210.8; 0.688
-     - 273.2; 0.828
+     - 276.3; 0.828
    * - Eye height in the model, mV; difference from the lane, %
-     - 280.8; 5.5
-     - 220.8; 4.8
-     - 275.8; 0.9
+     - 280.8; 5.4
+     - 220.9; 4.8
+     - 275.8; 0.2
    * - Receive energy, pJ/bit (termination excluded)
-     - 9.35
+     - 9.33
      - 9.36
-     - 10.24
+     - 10.26
    * - Training, word clocks; codes VREF, DQS, bit 7's deskew; bit 7's slip
-     - 9,763; 31, 10, 25; 6
-     - 9,763; 31, 30, 26; 5
-     - 9,681; 27, 23, 27; 6
+     - 11,313; 31, 8, 26; 6
+     - 11,265; 31, 30, 26; 5
+     - 11,183; 27, 23, 28; 6
    * - Strobe path from the DQS pad to the slicer clock at the trained codes, lane / model, ps
-     - 3029 / 3016
+     - 3019 / 3008
      - 3782 / 3763
-     - 2847 / 2829
+     - 2856 / 2833
    * - Slicer clocks against the eye centre, clk / clkb, UI; model's prediction, UI
-     - 0.090 / 0.054; 0.069
-     - 0.128 / 0.083; 0.097
-     - 0.009 / -0.009; -0.019
+     - 0.058 / 0.021; 0.041
+     - 0.128 / 0.083; 0.098
+     - 0.007 / -0.010; -0.029
    * - Timing margin at 1e-12, UI (model estimate, 3 ps rms jitter and 7 mV offset sigma assumed)
      - 0.45
      - 0.38
      - 0.70
    * - Transistor deck, CPU seconds a simulated bit
-     - 9.0
-     - 8.3
-     - 9.9
+     - 4.9
+     - 5.3
+     - 5.1
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -368,15 +369,15 @@ that training found on the model at the same corner.
      - 0, 0, 0
      - 0, 0, 0
    * - Settled start against the long run, ps (strobe)
-     - 0.048
-     - 0.081
-     - 0.009
+     - 0.024
+     - 0.084
+     - 0.088
    * - Squarer idle margin, least of 30 samples, mV; duty-cycle error, ps (dqs_idle)
      - 72.4
      - 66.5; 0.55
      - 72.6
    * - Demultiplexer hold after a write edge, ns; wclk delay, ps (demux)
-     - 4.38; 393
+     - 4.37; 394
      - 4.38; 511
      - 4.37; 313
    * - DRAM driver output resistance after calibration, ohm (driver)
@@ -384,9 +385,6 @@ that training found on the model at the same corner.
      - 39.7
      - 40.6
 
-The strobe bench ran past its time limit at tt and ff in that CI run. Its figures above come from
-``signoff sim signoff/damrx.toml strobe`` at each corner on the same design (2026-12-20), with the bench that
-starts the reference's banks from its long run and compares the short start at the long run's 150 ns lead.
 At ss, -40 C and 1.71 V the squarer's least idle margin is 50.3 mV and its duty-cycle error 48.6 ps. At tt the slicer
 offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset). The channel loses 10.62 dB at 800 MHz, and each
 neighbour couples in at -28.3 dB (channel).

@@ -468,5 +468,6 @@ their own, the model bench took 5.8 CPU minutes and 3.5 minutes of wall time at 
 of training) and 7.0 CPU minutes and 4.4 minutes of wall time at ff (386 s and 31 s), both on 2026-12-20 with
 ``signoff sim signoff/damrx.toml model --corner CORNER``. The ff run came after the change of the strobe deck.
 
-The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``.
+The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``,
+drawn from the lane bench at tt in the CI run on commit f78d980 (2026-12-20), which trained in 11,313 word clocks.
 ``make dqs-sweep`` (DR8) is written and was not run.

@@ -25,7 +25,7 @@ lane then runs with.
 ## Results
 
 The table gives every row of the specification and the project's own main rows from one run of CI (`bash .ci/run`
-on a clean clone, `signoff run signoff/damrx.toml`, 2026-12-20), on the schematic netlists with estimated wire
+on a clean clone of commit f78d980, `signoff run signoff/damrx.toml`, 2026-12-20), on the schematic netlists with estimated wire
 loads. Nothing is extracted yet. tt is 1.8 V and 25 C, ss 1.71 V and 105 C with high R and C, ff 1.89 V and -40 C
 with low R and C. The lane runs with the codes that the training sequencer found on the real-number model at the
 same corner, and the margin at 1e-12 is the model's statistical estimate.
@@ -34,62 +34,53 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, transistor lane | 0 errors, at least 127 bits | 0 / 128 | 0 / 128 | 0 / 128 | met |
 | Bits sent that never reach the FIFO | 0 | 0 | 0 | 0 | met |
-| CTLE output eye height, mV | at least 90 at ss | 266.1 | 210.8 | 273.2 | met |
+| CTLE output eye height, mV | at least 90 at ss | 266.5 | 210.8 | 276.3 | met |
 | CTLE output eye width, UI | at least 0.6 at ss (stretch) | 0.781 | 0.688 | 0.828 | met |
-| Receive energy, pJ/bit, termination excluded | at most 18 at tt | 9.35 | 9.36 | 10.24 | met |
-| Model against lane eye height, % | at most 20 | 5.5 | 4.8 | 0.9 | met |
-| Training on the model, word clocks | at most 20,000 | 9,763 | 9,763 | 9,681 | met |
-| Trained codes: VREF, DQS, bit 7's deskew, bit 7's slip | | 31, 10, 25, 6 | 31, 30, 26, 5 | 27, 23, 27, 6 | |
+| Receive energy, pJ/bit, termination excluded | at most 18 at tt | 9.33 | 9.36 | 10.26 | met |
+| Model against lane eye height, % | at most 20 | 5.4 | 4.8 | 0.2 | met |
+| Training on the model, word clocks | at most 20,000 | 11,313 | 11,265 | 11,183 | met |
+| Trained codes: VREF, DQS, bit 7's deskew, bit 7's slip | | 31, 8, 26, 6 | 31, 30, 26, 5 | 27, 23, 28, 6 | |
 | Timing margin at 1e-12, UI (model estimate) | at least 0.3 (stretch) | 0.45 | 0.38 | 0.70 | met |
 | CTLE boost at 800 MHz, dB | at least 7 | 8.93 | 8.84 | 8.72 | met |
 | Slicer offset sigma, 30 samples, mV | at most 7 | 3.92 | | | met |
-| DQS line largest step / range, ps | at most 20 / at least 640 | 13.5 / 744 | 14.3 / 760 | 12.6 / 714 | met |
+| DQS line largest step / range, ps | at most 20 / at least 640 | 13.5 / 744 | 14.2 / 760 | 12.6 / 714 | met |
 | Deskew largest step / range, ps | at most 20 / at least 230 | 10.1 / 276 | 12.0 / 291 | 10.7 / 267 | met |
-| Mean step at ss over ff, DQS line / deskew | under 1.4 (goal) | | 1.064 / 1.091 | | met |
-| First strobe pulse after idle, width lost, DQS line / deskew, ps | within 30 | 8.5 / -0.3 | 3.4 / 1.5 | 12.2 / -0.8 | met |
+| Mean step at ss over ff, DQS line / deskew | under 1.4 (goal) | | 1.064 / 1.090 | | met |
+| First strobe pulse after idle, width lost, DQS line / deskew, ps | within 30 | 8.4 / -0.3 | 3.2 / 1.5 | 12.6 / -0.8 | met |
 | DQS amplifier less DQ CTLE delay, ps | spread at most 15 (goal) | 58.5 | 52.4 | 57.6 | spread 6.1, met |
-| Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 (a) | 4 (a) | 3 (a) | missed at ss |
-| Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 (a) | 0 / 0 (a) | 0 / 0 (a) | met |
-| Strobe settled start against the long run, ps | at most 0.5 | 0.048 (a) | 0.081 (a) | 0.009 (a) | met, 0.058 at ss cold |
+| Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 | 4 | 3 | missed at ss |
+| Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| Strobe settled start against the long run, ps | at most 0.5 | 0.024 | 0.084 | 0.088 | met |
 | Delay reference settling after a start, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met (restart at most 500) |
-| Each bit's filtered VREF kick at its sampling instants, steps (b) | at most 1 | 0.559 | 0.456 | 0.678 | met |
+| Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.559 | 0.456 | 0.678 | met |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.3 at ss cold |
 | Squarer duty-cycle error, ps | at most 10 at ss | | 0.55 | | met, 48.6 at ss cold missed |
-| Demultiplexer hold after a write edge, ns | at least 2 | 4.38 | 4.38 | 4.37 | met |
+| Demultiplexer hold after a write edge, ns | at least 2 | 4.37 | 4.38 | 4.37 | met |
 | Channel loss / neighbour coupling at 800 MHz, dB | at least 10 / at least -30 | 10.62 / -28.3 | | | met |
 | DRAM driver output resistance after calibration, ohm | 36 to 44 | 40.3 | 39.7 | 40.6 | met |
-| Logic bench: failed checks, closed-channel flag, unknown outputs after reset | 0, 1, 0 | 2, 1, 0 | | | 2 checks missed |
+| Logic bench: failed checks, closed-channel flag, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | met |
 | Logic flow slacks and violations | | | | | not built |
 
-(a) The strobe bench ran past its time limit at tt and ff in the CI run. The strobe figures are from
-`signoff sim signoff/damrx.toml strobe --corner tt`, `--corner ss` and `--corner ff` on the same design with the
-cheaper strobe bench (2026-12-20), which starts the reference's banks from its long run and compares the short start
-at the long run's 150 ns lead. Every strobe row was met there except m at ss.
+The crossed corners (ss at -40 C and 1.71 V, ff at 105 C and 1.71 V, tt with high and with low R and C) are in
+the datasheet. In the same CI run the DQS line at ss cold has a largest step of 16.9 ps, a settled start of
+0.32 ps and clk/clkb within 2.6 ps, and the deskew at ff hot spans 238 ps.
 
-(b) From `signoff sim signoff/damrx.toml vref` at each corner after the bench was made cheaper (2026-12-20), which
-takes 4.7 to 6.3 CPU minutes a corner.
-
-The transistor lane's deck cost 9.0, 8.3 and 9.9 CPU seconds a simulated bit at tt, ss and ff in that run. With
-KLU and the cheaper characterisation it costs 4.8, 4.6 and 4.6, and the whole lane bench 17.7, 14.8 and 20.3 CPU
-minutes (`signoff sim signoff/damrx.toml lane` at each corner, 2026-12-20, on a crowded machine), with every lane
-row met. A repeat at tt on a quieter machine took 12.9 CPU minutes and 11 minutes of wall time. Training moved
-bit 7's codes by up to two steps there (DQS 24 against 23 and deskew 25 against 27 at ff).
+The transistor lane's deck costs 4.9, 5.3 and 5.1 CPU seconds a simulated bit at tt, ss and ff, and the whole lane
+bench 16.1, 16.9 and 17.8 CPU minutes (characterisation, training and the deck).
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
-and CI prints that list. The main open items are the strobe's whole-UI offset at ss (m = 4 at the largest codes,
-because the delay lines at code 0 are longer than the insertion budget), two cases of the logic bench, the
-squarer's duty-cycle error at ss, -40 C and 1.71 V, the logic's area,
-and the parts of the specification not built yet (the drawn DQ front, the logic's flow, the planted circuit faults
-and the IBIS-AMI view).
+and CI prints that list. The open items of this design are the strobe's whole-UI offset at ss (m = 4 at the
+largest codes, because the delay lines at code 0 are longer than the insertion budget), the squarer's duty-cycle
+error at ss, -40 C and 1.71 V, the logic's area and CI's time. The parts of the specification not built yet are
+the drawn DQ front, the logic's flow, the planted circuit faults and the IBIS-AMI view.
 
 ## CI time
 
-The CI run of 2026-12-20 on a clean clone took 82 minutes of wall time and 417 CPU minutes (24,869 s user and
-144 s system) on 8 cores, with three single-threaded `make crossed` runs beside it. It ended SIGNOFF FAIL only
-because the strobe bench ran past its 30 minutes at tt and ff under that load. The strobe bench now costs 12.7 to
-19.1 CPU minutes a corner on a machine loaded to 7 to 9 and has 45, and the idle bench 9.6 CPU minutes in all. The
-whole is well over the 30 minutes that CI aims at, and the bench costs against their budget stand in the pending
-list (ci_time).
+The CI run above took 35.5 minutes of wall time and 236 CPU minutes (14,047 s user and 92 s system) on 8 cores,
+with nothing else on the machine, against the 30 minutes that CI aims at. The run before it on the same design took
+41 minutes and 279 CPU minutes. signoff starts the benches in the order of their first row, so the strobe bench,
+whose rows are the project's own, starts after about 16 minutes and ends the run. The bench costs against their
+budget stand in the pending list (ci_time).
 
 ## Set-up and use
 
