@@ -59,6 +59,8 @@ def netlist():
              ".subckt rx_vref code5 code4 code3 code2 code1 code0 vref vdd vss", ""]
     ladder(lines)
 
+    lines += ["* NMOS fingers stay under 0.7 um: a wider finger that is on with no current through it never",
+              "* converges in ngspice at ff and -40 C", ""]
     lines.append("* code complements, minimum size for static codes")
     for bit in range(6):
         lines += [f"XMN_inv{bit} code{bit}_n code{bit} vss vss sky130_fd_pr__nfet_01v8 {NMOS_SMALL}",

@@ -350,6 +350,10 @@ main.
      - 0.38
      - 0.70
 
+These runs trained with the sequencer before its window-edge rule changed. In the CI run on commit f78d980
+(2026-12-20) the same benches trained in 11,313, 11,265 and 11,183 word clocks at tt, ss and ff, with codes 31, 8,
+26, 6 / 31, 30, 26, 5 / 27, 23, 28, 6.
+
 .. list-table:: Transistor lane against the model
    :header-rows: 1
    :widths: 52 16 16 16

@@ -65,8 +65,8 @@ The crossed corners (ss at -40 C and 1.71 V, ff at 105 C and 1.71 V, tt with hig
 the datasheet. In the same CI run the DQS line at ss cold has a largest step of 16.9 ps, a settled start of
 0.32 ps and clk/clkb within 2.6 ps, and the deskew at ff hot spans 238 ps.
 
-The transistor lane's deck costs 4.9, 5.3 and 5.1 CPU seconds a simulated bit at tt, ss and ff, and the whole lane
-bench 16.1, 16.9 and 17.8 CPU minutes (characterisation, training and the deck).
+In that CI run the transistor lane's deck cost 4.9, 5.3 and 5.1 CPU seconds a simulated bit at tt, ss and ff, and
+the whole lane bench 16.1, 16.9 and 17.8 CPU minutes (characterisation, training and the deck).
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
 and CI prints that list. The open items of this design are the strobe's whole-UI offset at ss (m = 4 at the
@@ -92,7 +92,7 @@ Two commands set up a fresh machine and run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (about 15 to 18 CPU minutes and 15 minutes of wall time) |
+| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (16 to 18 CPU minutes and 16 to 18 minutes of wall time a corner in the CI run on commit f78d980) |
 | `make test` | Sets up the Python environment and runs the tests of the project's own measurements and scripts |
 
 Other targets:
