@@ -14,11 +14,15 @@
 .param start_ref_top=1.1891 start_amp_out=1.3736 start_vbn_raw=0.89391 start_vbn_dly=0.89281
 .param start_bank_a=1.1961 start_bank_b=1.8
 
-* Step by the local truncation error with a tight trtol and a 1 ns tmax, so the idle lead and the settling
-* cost little. The burst edges land within 1 ps of a 10 ps tmax run. A trtol of 7 or a chgtol of 1e-13
-* moves them by 10 to 30 ps, and a 2 ns tmax flips the gate's latch when the strobe driven high at the
-* start is released.
+* Step by the local truncation error with a tight trtol and a 1 ns tmax. The burst edges land within 1 ps
+* of a 10 ps tmax run. A trtol of 7 or a chgtol of 1e-13 moves them by 10 to 30 ps, and a 2 ns tmax flips
+* the gate's latch when the strobe driven high at the start is released.
 .option trtol=1 klu
+
+* The control block runs this through run, never tran, because an option changed while a run is stopped
+* only reaches the deck's own analysis when it resumes.
+.param tran_stop=100n
+.tran 5p {tran_stop} 0 1n
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -106,6 +110,13 @@ let found = 0
 set bias_ports = ( vbn_dly )
 set bias_inner = ( ref_top amp_out vbn_raw bank_a bank_b )
 
+* Idle stretches run at trtol 7 and everything from 4 ns before the clear at trtol 1. A 640 ns settle
+* at trtol 7 ends within 0.2 uV of the trtol 1 run on vbn_dly at tt, while trtol 20 or a reltol of 3e-3
+* leaves it 90 uV low. A start with the strobe driven high keeps trtol 1 over its release.
+let trtol_idle = 7
+let trtol_burst = 1
+let release_end = 6e-9
+
 * the long run starts from the bias block's own operating point
 op
 foreach node $bias_ports
@@ -126,11 +137,13 @@ while run < runs
   let settle_now = settle * (run eq 0)
   let lead_now = settle_now + leads[run]
   let stop = lead_now + 24 * 625e-12 + drop_now + 6e-9
+  let idle_end = lead_now - 4e-9
   alterparam dqs = $&dqs_now
   alterparam dsk = $&dsk_now
   alterparam drop = $&drop_now
   alterparam start_high = $&start_now
   alterparam lead = $&lead_now
+  alterparam tran_stop = $&stop
   reset
   save dqs_t_src dqs_c_src xlane.amp_p xlane.amp_n xlane.gate_open xlane.clk wclk strobe_clr q7 q6 q5 q4 q3 q2 q1 q0
   foreach node $bias_ports
@@ -139,7 +152,25 @@ while run < runs
   foreach node $bias_inner
     save xlane.xbias.$node
   end
-  tran 5p $&stop 0 1n
+
+  * idle, burst
+  if start_now > 0
+    option trtol=$&trtol_burst
+    stop when time > $&release_end
+    run
+    delete all
+    option trtol=$&trtol_idle
+    stop when time > $&idle_end
+    resume
+  else
+    option trtol=$&trtol_idle
+    stop when time > $&idle_end
+    run
+  end
+  delete all
+  option trtol=$&trtol_burst
+  resume
+  rusage trantime tranpoints
 
   let sent = v(dqs_t_src) - v(dqs_c_src)
   let amp = v(xlane.amp_p) - v(xlane.amp_n)
