@@ -46,10 +46,12 @@ Xgate strobe 0 vdd strobe_gated gate_open vdd 0 rx_dqs_gate
 
 .control
 * Step by the local truncation error with a tight trtol, so the slow ramps take long steps and the
-* strobe edges still land within about 1 ps.
+* strobe edges still land within about 1 ps. A mismatch sample times only the ramps, where a 500 ps step
+* limit puts its trip points within 0.02 mV of a 200 ps one. The nominal runs keep 200 ps, because their
+* duty-cycle error moves by 0.08 ps at 500 ps.
 option trtol=1
 if mismatch > 0
-  tran 5p 91n 0 200p
+  tran 5p 91n 0 500p
 else
   tran 5p 110.5n 0 200p
 end

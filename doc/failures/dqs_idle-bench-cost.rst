@@ -21,3 +21,12 @@ short and the full run. The whole bench of 122 runs then took 9.6 CPU minutes (5
 ``signoff sim signoff/damrx.toml dqs_idle -j 1``, 2026-12-20, at a load of about 7), with every figure as before:
 the least margin is 66.50 mV at ss and 50.26 mV at ss cold, the spread over the mean 0.126 and 0.160, and the
 duty-cycle error 0.55 ps at ss and 48.61 ps at ss cold. The bench now meets its budget of 20 minutes.
+
+A mismatch sample spends most of its time points on the 200 ps step limit, since 91 ns of slow ramps take at least
+455 steps. The samples now run with a 500 ps limit and the nominal runs keep 200 ps. Single runs moved the trip
+points by 0.0016 mV (ss, sample 1), 0.0013 mV (ss cold, sample 1) and 0.012 mV (ss cold, sample 21, the least
+margin), and a nominal run at 500 ps would have moved the duty-cycle error by 0.08 ps, which is why those keep 200
+ps. The whole bench of 122 runs took 8.1 CPU minutes (466 s user and 21 s system, ``signoff sim
+signoff/damrx.toml dqs_idle -j 1``, 2026-12-21, at a load of about 8). The least margin is 72.36, 66.50 and 72.57
+mV at tt, ss and ff and 50.244 mV at ss cold, against 50.256 mV with the 200 ps limit, the spread over the mean
+0.126 at ss and 0.160 at ss cold, and the duty-cycle error 0.55 ps at ss and 48.61 ps at ss cold.
