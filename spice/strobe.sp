@@ -112,7 +112,8 @@ set bias_inner = ( ref_top amp_out vbn_raw bank_a bank_b )
 
 * Idle stretches run at trtol 7 and everything from 4 ns before the clear at trtol 1. A 640 ns settle
 * at trtol 7 ends within 0.2 uV of the trtol 1 run on vbn_dly at tt, while trtol 20 or a reltol of 3e-3
-* leaves it 90 uV low. A start with the strobe driven high keeps trtol 1 over its release.
+* leaves it 90 uV low. At ss, -40 C and 1.71 V it ends 65 uV high, and the path at codes 63 and 31 comes
+* 0.5 ps early. A start with the strobe driven high keeps trtol 1 over its release.
 let trtol_idle = 7
 let trtol_burst = 1
 let release_end = 6e-9
