@@ -175,8 +175,9 @@ build/work/sx, 2026-12-21, at a load of about 7).
 Only trtol=7 keeps vbn_dly within the 7 uV that the settling length is chosen for (about 0.05 ps on the lines).
 At ss, -40 C and 1.71 V it does not. The same settling run at trtol=1 reads 0.9507568 V at 640 ns and 0.9507507 V
 at 790 ns, and at trtol=7 it reads 0.9508210 V at 640 ns, so the coarser step leaves vbn_dly about 65 uV high
-there. The short runs start from that value and spend their leads at trtol=7 too, so the start check does not see
-it. Against the old deck at that corner the strobe path at codes 63 and 31 comes 0.5 ps early (2980.9 against
+there. A tighter idle step does not help short of trtol=1, since trtol=3 and 4 leave it 107 and 140 uV high
+(the same settling run, 2026-12-21). The short runs start from that value and spend their leads at trtol=7 too, so
+the start check does not see it. Against the old deck at that corner the strobe path at codes 63 and 31 comes 0.5 ps early (2980.9 against
 2981.4 ps), and the figures of the bench move by 0.4 ps at most (table below).
 
 What the bursts cost was left alone. On one short run at codes 63 and 31, trtol=2 in the burst saved 21 to 23% of
