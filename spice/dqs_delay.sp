@@ -19,7 +19,7 @@
 .ic v(xbias.ref_top)={ref_top_start} v(xbias.amp_out)={amp_start} v(xbias.vbn_raw)={raw_start} v(vbn_dly)={vbn_start}
 + v(xbias.bank_a)={bank_a_start} v(xbias.bank_b)={bank_b_start}
 
-* Run plan, in ns from the start of a short run (the long run's burst comes at 840 ns). The
+* Run plan, in ns from the start of a short run (the long run's burst comes at 700 ns). The
 * check run has 150 ns of ref_clk alone, then four-pulse bursts after idle at codes 63, 0, 31
 * and 32 from 150, 175, 200 and 225 ns. The sweep run gives each code a 5 ns slot from 150 ns
 * with two strobe pulses, and the code changes in the idle half of the slot, as the logic
@@ -29,6 +29,10 @@
 .param shift = 0
 .param burst = {50n+shift}
 .param sweep = 1
+
+* The long run goes through run and resume, because ngspice applies an option changed while a
+* run is stopped only to the deck's own .tran.
+.tran 5p 715n 0 1n
 
 * supplies, the line on its own source so its current can be read
 Vdd vdd 0 {vdd}
@@ -97,27 +101,33 @@ let settled = vector(6)
 let long = vector(2)
 save dqs out vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly xbias.bank_a xbias.bank_b
 
-* Long run: the bias settles, then the reference burst at code 63. It and the check run from
-* the settled nodes take a 1 ns step bound, because the lines idle through most of them, and
-* reltol=3e-5. After the start, the check run's vbn_dly creeps away from the long run's by an
+* Long run: the bias settles, then the reference burst at code 63 at 700 ns. It and the check
+* run from the settled nodes take a 1 ns step bound, because the lines idle through most of them,
+* and reltol=3e-5. After the start, the check run's vbn_dly creeps away from the long run's by an
 * amount that shrinks with reltol. At ss, -40 C and 1.71 V the two runs part by 0.73 ps at
 * reltol=1e-4 and by 0.33 ps at 3e-5.
+* The first 450 ns run at ngspice's default reltol and trtol, which leaves vbn_dly about 50 uV
+* off, and the tight tail pulls it back within 1 uV by the read at 690 ns.
 alterparam sweep = 0
-alterparam shift = 790n
+alterparam shift = 650n
 reset
-option reltol=3e-5
-tran 5p 860n 0 1n
+option reltol=1e-3 trtol=7
+stop when time = 450n
+run
+option reltol=3e-5 trtol=2
+resume
+delete all
 rusage trantime tranpoints
-meas tran ref_top_settled find v(xbias.ref_top) at=790n
-meas tran amp_settled find v(xbias.amp_out) at=790n
-meas tran raw_settled find v(xbias.vbn_raw) at=790n
-meas tran vbn_settled find v(vbn_dly) at=790n
-meas tran bank_a_settled find v(xbias.bank_a) at=790n
-meas tran bank_b_settled find v(xbias.bank_b) at=790n
+meas tran ref_top_settled find v(xbias.ref_top) at=690n
+meas tran amp_settled find v(xbias.amp_out) at=690n
+meas tran raw_settled find v(xbias.vbn_raw) at=690n
+meas tran vbn_settled find v(vbn_dly) at=690n
+meas tran bank_a_settled find v(xbias.bank_a) at=690n
+meas tran bank_b_settled find v(xbias.bank_b) at=690n
 let long_rise = -1
 let long_fall = -1
-meas tran long_rise trig v(dqs) val=$&half td=839n rise=3 targ v(out) val=$&half td=839n rise=3
-meas tran long_fall trig v(dqs) val=$&half td=839n fall=3 targ v(out) val=$&half td=839n fall=3
+meas tran long_rise trig v(dqs) val=$&half td=699n rise=3 targ v(out) val=$&half td=699n rise=3
+meas tran long_fall trig v(dqs) val=$&half td=699n fall=3 targ v(out) val=$&half td=699n fall=3
 if long_rise < 0 | long_fall < 0
   let failed = failed + 1
 end
