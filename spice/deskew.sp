@@ -19,7 +19,7 @@
 .ic v(xbias.ref_top)={ref_top_start} v(xbias.amp_out)={amp_start} v(xbias.vbn_raw)={raw_start} v(vbn_dly)={vbn_start}
 + v(xbias.bank_a)={bank_a_start} v(xbias.bank_b)={bank_b_start}
 
-* Run plan, in ns from the start of a short run (the long run is 690 ns later). The check run
+* Run plan, in ns from the start of a short run (the long run is 650 ns later). The check run
 * has 50 ns of ref_clk alone, then one pulse after idle at codes 31, 0, 15 and 16 from 50, 75,
 * 100 and 125 ns, each followed by three more. The sweep run gives each code a 5 ns slot from
 * 50 ns with two strobe pulses, and the code changes in the idle half of the slot, as the logic
@@ -27,6 +27,10 @@
 .param shift = 0
 .param burst = {50n+shift}
 .param sweep = 1
+
+* The long run goes through run and resume, because ngspice applies an option changed while a
+* run is stopped only to the deck's own .tran.
+.tran 5p 715n 0 1n
 
 * supplies, the deskew on its own source so its current can be read
 Vdd vdd 0 {vdd}
@@ -110,17 +114,23 @@ let settled = vector(6)
 let long = vector(2)
 save dqs clk clkb vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly xbias.bank_a xbias.bank_b
 
-* Long run: the bias settles, then the reference burst at code 31. It and the check run from
-* the settled nodes take a 1 ns step bound, because the line idles through most of them, and a
-* tenth of the default reltol. At the default the two runs part by up to 1.7 ps at ss cold
+* Long run: the bias settles, then the reference burst at code 31 at 700 ns. It and the check
+* run from the settled nodes take a 1 ns step bound, because the line idles through most of them,
+* and a tenth of the default reltol. At the default the two runs part by up to 1.7 ps at ss cold
 * from integration error alone. The reference settles within 520 ns at ss, -40 C and 1.71 V,
 * and in the DQS line's long run there vbn_dly moved by less than 0.5 uV after 690 ns, so the
 * nodes are read at 690 ns.
+* The first 450 ns run at ngspice's default reltol and trtol, which leaves vbn_dly about 50 uV
+* off, and the tighter tail pulls it back by the read.
 alterparam sweep = 0
-alterparam shift = 690n
+alterparam shift = 650n
 reset
-option reltol=1e-4
-tran 5p 760n 0 1n
+option reltol=1e-3 trtol=7
+stop when time = 450n
+run
+option reltol=1e-4 trtol=2
+resume
+delete all
 rusage trantime tranpoints
 meas tran ref_top_settled find v(xbias.ref_top) at=690n
 meas tran amp_settled find v(xbias.amp_out) at=690n
@@ -130,8 +140,8 @@ meas tran bank_a_settled find v(xbias.bank_a) at=690n
 meas tran bank_b_settled find v(xbias.bank_b) at=690n
 let long_rise = -1
 let long_fall = -1
-meas tran long_rise trig v(dqs) val=$&half td=739n rise=3 targ v(clk) val=$&half td=739n rise=3
-meas tran long_fall trig v(dqs) val=$&half td=739n fall=3 targ v(clk) val=$&half td=739n fall=3
+meas tran long_rise trig v(dqs) val=$&half td=699n rise=3 targ v(clk) val=$&half td=699n rise=3
+meas tran long_fall trig v(dqs) val=$&half td=699n fall=3 targ v(clk) val=$&half td=699n fall=3
 if long_rise < 0 | long_fall < 0
   let failed = failed + 1
 end
