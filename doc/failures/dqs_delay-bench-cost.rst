@@ -33,3 +33,61 @@ runs two ramp cells, a latch and the output buffer, timed at trtol=2 to keep the
 We tried the sweep at ngspice's default trtol=7 at tt. The whole run took 323 CPU s, but the largest step moved
 from 13.5 to 15.7 ps, the code-0 return from 2.9 to 3.5 ps and the code-0 delay from 672.6 to 674.5 ps, so the
 sweep keeps trtol=2. The bench's cost stays open in the pending list (ci_time).
+
+Long run at two tolerances
+--------------------------
+
+In the CI run on commit f78d980 the bench still took 6.0 to 7.8 minutes a run. Only the long run from the
+operating point spends most of its length at a tolerance that no figure needs, while the bias climbs to its
+settled level. Its first 450 ns now run at ngspice's default reltol and trtol, and the run then stops and resumes at
+reltol=3e-5 and trtol=2. ngspice-45 applies an option changed during a stop only to a run started with ``run`` from
+the deck's own .tran. A run started with the ``tran`` command keeps the options it began with (an RC deck stopped
+halfway took 235 time points whether or not reltol=1e-6 was set during the stop). So the long run is the deck's
+.tran line, and the check run and the sweep stay ``tran`` commands. The bias nodes are read at 690 ns and the
+reference burst comes at 700 ns, where they were at 790 and 840 ns.
+
+We checked the switch point on scratch copies of the long run at ss, -40 C and 1.71 V, against the all-tight run
+(vbn_dly 950.5165 mV at the read). With the tight part from 590 ns, vbn_dly was 51 uV high when it began and still
+5 uV high at 690 ns. With the tight part from 450 ns it was within 0.7 uV at 690 ns, and the code-63 delays within
+0.03 ps.
+
+.. list-table:: ``signoff sim -j 1 signoff/damrx.toml dqs_delay`` with ``--at`` at each corner's own temperature and supply, 2026-12-21, on the shared machine at a load near 6
+   :header-rows: 1
+
+   * - Corner
+     - Time points, long, check and sweep runs
+     - CPU s of the bench
+     - Start error, ps, CI run and now
+     - Largest step, ps, CI run and now
+     - First pulse, ps, CI run and now
+   * - tt
+     - 14,531, 16,676, 37,049
+     - 331
+     - 0.091, 0.114
+     - 13.51, 13.51
+     - 8.40, 8.40
+   * - ss
+     - 14,202, 15,256, 32,604
+     - 286
+     - 0.121, 0.121
+     - 14.15, 14.30
+     - 3.20, 3.12
+   * - ff
+     - 14,931, 18,690, 41,825
+     - 399
+     - 0.027, 0.015
+     - 12.57, 12.57
+     - 12.55, 12.54
+   * - ss, -40 C, 1.71 V
+     - 14,834, 16,405, 38,148
+     - 267 and 322
+     - 0.319, 0.322
+     - 16.85, 16.84
+     - 4.68, 4.67
+
+At ss, -40 C and 1.71 V the long run had taken 29,390 points before. The range, mean step, code-0 delay, code return,
+duty-cycle distortion and line current are the CI run's within 0.001 ps and 0.01 uA at every corner. The CPU time
+per point moved from 3.3 to 5.3 ms with the machine's load during these runs, so the points are the better measure.
+The sweep is now more than half of every run, and we found no cheaper sweep that keeps its figures (trtol=7 moved
+the largest step by 2.2 ps, above). The bench stays over its 4 minutes and the cost stays open in the pending list
+(ci_time).
