@@ -120,8 +120,8 @@ save dqs clk clkb vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly
 * from integration error alone. The reference settles within 520 ns at ss, -40 C and 1.71 V,
 * and in the DQS line's long run there vbn_dly moved by less than 0.5 uV after 690 ns, so the
 * nodes are read at 690 ns.
-* The first 450 ns run at ngspice's default reltol and trtol, which leaves vbn_dly about 50 uV
-* off, and the tighter tail pulls it back by the read.
+* The first 450 ns run at ngspice's default reltol and trtol. That leaves vbn_dly tens of
+* microvolts off, and the tighter tail brings it back by the read.
 alterparam sweep = 0
 alterparam shift = 650n
 reset

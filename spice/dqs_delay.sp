@@ -106,8 +106,8 @@ save dqs out vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly xbia
 * and reltol=3e-5. After the start, the check run's vbn_dly creeps away from the long run's by an
 * amount that shrinks with reltol. At ss, -40 C and 1.71 V the two runs part by 0.73 ps at
 * reltol=1e-4 and by 0.33 ps at 3e-5.
-* The first 450 ns run at ngspice's default reltol and trtol, which leaves vbn_dly about 50 uV
-* off, and the tight tail pulls it back within 1 uV by the read at 690 ns.
+* The first 450 ns run at ngspice's default reltol and trtol. That leaves vbn_dly tens of
+* microvolts off, and the tight tail brings it within 1 uV of an all-tight run by the read.
 alterparam sweep = 0
 alterparam shift = 650n
 reset
