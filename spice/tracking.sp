@@ -100,6 +100,7 @@ reset
 
 save dq xfront.vref_filtered dqs_t dqs_c xfront.outp xfront.outn amp_p amp_n
 tran 2p 83n 0 10p
+rusage trantime tranpoints
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
