@@ -32,7 +32,7 @@
 
 * The long run goes through run and resume, because ngspice applies an option changed while a
 * run is stopped only to the deck's own .tran.
-.tran 5p 715n 0 1n
+.tran 5p 710n 0 1n
 
 * supplies, the line on its own source so its current can be read
 Vdd vdd 0 {vdd}
@@ -106,13 +106,13 @@ save dqs out vline#branch xbias.ref_top xbias.amp_out xbias.vbn_raw vbn_dly xbia
 * and reltol=3e-5. After the start, the check run's vbn_dly creeps away from the long run's by an
 * amount that shrinks with reltol. At ss, -40 C and 1.71 V the two runs part by 0.73 ps at
 * reltol=1e-4 and by 0.33 ps at 3e-5.
-* The first 450 ns run at ngspice's default reltol and trtol. That leaves vbn_dly tens of
+* The first 500 ns run at ngspice's default reltol and trtol. That leaves vbn_dly tens of
 * microvolts off, and the tight tail brings it within 1 uV of an all-tight run by the read.
 alterparam sweep = 0
 alterparam shift = 650n
 reset
 option reltol=1e-3 trtol=7
-stop when time = 450n
+stop when time = 500n
 run
 option reltol=3e-5 trtol=2
 resume
@@ -157,7 +157,7 @@ let value = settled[5]
 alterparam bank_b_start = $&value
 reset
 option reltol=3e-5
-tran 5p 252n 0 1n
+tran 5p 236n 0 1n
 rusage trantime tranpoints
 let short_rise = -1
 let short_fall = -1
