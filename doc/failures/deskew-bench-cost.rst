@@ -44,6 +44,10 @@ sends the reference burst at 700 ns, where it read at 690 ns and sent the burst 
      - range 237.78 to 237.41 ps, code-0 delay 405.44 to 405.62 ps, code return 1.18 to 1.05 ps and held 1.18 to
        0.85 ps
 
-The long run lost a third of its points, and the bench a sixth. The check run and the sweep, whose tolerances
+The long run lost a third of its points, and the bench a sixth. We also tried the DQS line's later switch at
+500 ns with the long run ending at 710 ns and the check run at 134 ns. That saved another 700 to 900 points a run,
+but at ss the sweep then gave a range of 291.32 ps against 290.75 ps in the CI run, a code-0 delay 0.47 ps shorter
+and code returns 0.36 ps larger (same command, 2026-12-21). The deskew sweep runs at the default reltol, where a
+start a few microvolts away moves its figures by that much, so the bench keeps the switch at 450 ns. The check run and the sweep, whose tolerances
 the start check and the step figures need, are now two thirds of every run, so the bench stays over its budget,
 and its cost stays open in the pending list (ci_time).
