@@ -1,6 +1,6 @@
 * slicer_offset: rx_slicer offset on a slow input ramp, and clk-to-q
 
-.param period=1.25n tlead=5n tramp=150n
+.param period=1.25n tlead=5n tramp=37.5n
 .param cm=0.4 ramp_mv=30 pattern_mv=0 trim_mv=0
 
 * supplies
@@ -44,31 +44,70 @@ Cq q 0 5f $ wire estimate, slicer to demultiplexer
 .control
 save v(vdd) v(clk) v(q) v(inp) v(inn) v(src_p) v(src_n) i(vdd_dut)
 
-* offset ramp
-tran 2p 160n 0 5p
-let half = v(vdd)[0]/2
-* .control cannot read .param values, so keep this equal to the period parameter.
+* .control cannot read .param values, so keep these equal to the parameters.
 let period = 1.25e-9
-meas tran tclk0 when v(clk)=$&half rise=1
-meas tran tflip when v(q)=$&half rise=1 td=10n
+let lead = 5e-9
 
-* midpoint of the last low and first high sample
-let tsample = tclk0 + floor((tflip - tclk0)/period)*period
-meas tran vp1 find v(src_p) at=$&tsample
-meas tran vn1 find v(src_n) at=$&tsample
-let tbefore = tsample - period
-meas tran vp0 find v(src_p) at=$&tbefore
-meas tran vn0 find v(src_n) at=$&tbefore
-let offset = 500*(vp1 - vn1 + vp0 - vn0)
-echo "offset_mv = $&offset"
+* Offset from two ramps. The coarse one crosses the whole 60 mV span at 2 mV a clock, and the fine one
+* crosses 5 mV around the coarse result at 0.5 mV a clock. The fine ramp is centred on a whole multiple
+* of 0.5 mV, so its samples fall on the same input levels as those of a single slow ramp over the span.
+* The coarse pass takes a 50 ps step bound because the fine pass sets the figure. A 20 ps bound on the fine
+* pass moved two of 30 samples by one step, and 10 ps matched the 5 ps of a single ramp. Each tran starts a
+* new plot, so results are carried across in variables.
+let ramp_time = 37.5e-9
+let bound = 50e-12
+let pass = 0
+while pass < 2
+  let tstop = lead + ramp_time + 2*period
+  tran 2p $&tstop 0 $&bound
+  let half = v(vdd)[0]/2
+  meas tran tclk0 when v(clk)=$&half rise=1
+  meas tran tflip when v(q)=$&half rise=1 td=$&lead
 
-* kickback, away from the flip
+  * midpoint of the last low and first high sample
+  let tsample = tclk0 + floor((tflip - tclk0)/period)*period
+  meas tran vp1 find v(src_p) at=$&tsample
+  meas tran vn1 find v(src_n) at=$&tsample
+  let tbefore = tsample - period
+  meas tran vp0 find v(src_p) at=$&tbefore
+  meas tran vn0 find v(src_n) at=$&tbefore
+  let offset = 500*(vp1 - vn1 + vp0 - vn0)
+  set offset = "$&offset"
+
+  if pass = 0
+    let centre = 0.5*floor(2*offset + 0.5)
+    set centre = "$&centre"
+    let ramp_time = 12.5e-9
+    let bound = 10e-12
+    alterparam tramp=12.5n
+    alterparam ramp_mv=2.5
+    alterparam trim_mv=$centre
+    reset
+  end
+  let pass = pass + 1
+end
+
+* A flip at either end of the fine ramp means the coarse result was off by more than the fine span, so
+* the figure is withheld.
+let miss = abs($offset - $centre)
+if miss < 2.3
+  echo "offset_mv = $offset"
+else
+  echo "fine ramp missed the flip: centred on $centre mV, read $offset mV"
+end
+
+* kickback with the input held 21 mV low, away from the flip
+alterparam tramp=37.5n
+alterparam ramp_mv=0
+alterparam trim_mv=-21
+reset
+tran 2p 12.5n 0 5p
 let kick = v(inp) - v(src_p)
 let kickdiff = v(inp) - v(inn) - v(src_p) + v(src_n)
-meas tran kick_max max kick from=15n to=40n
-meas tran kick_min min kick from=15n to=40n
-meas tran kickd_max max kickdiff from=15n to=40n
-meas tran kickd_min min kickdiff from=15n to=40n
+meas tran kick_max max kick from=2.5n to=12.5n
+meas tran kick_min min kick from=2.5n to=12.5n
+meas tran kickd_max max kickdiff from=2.5n to=12.5n
+meas tran kickd_min min kickdiff from=2.5n to=12.5n
 let kickback = 1000*abs(kick_min)
 if kick_max > -kick_min
   let kickback = 1000*kick_max
@@ -81,14 +120,13 @@ echo "kickback_mv = $&kickback"
 echo "kickback_diff_mv = $&kickback_diff"
 
 * 10 mV either side of the sample's own offset
-alterparam ramp_mv=0
 alterparam pattern_mv=10
-alterparam trim_mv=$&offset
+alterparam trim_mv=$offset
 reset
-tran 1p 16n 0 2p
+tran 1p 11n 0 5p
 let half = v(vdd)[0]/2
-meas tran tcq_rise trig v(clk) val=$&half rise=1 td=9.2n targ v(q) val=$&half rise=1 td=9.2n
-meas tran tcq_fall trig v(clk) val=$&half rise=1 td=10.45n targ v(q) val=$&half fall=1 td=10.45n
+meas tran tcq_rise trig v(clk) val=$&half rise=1 td=4.2n targ v(q) val=$&half rise=1 td=4.2n
+meas tran tcq_fall trig v(clk) val=$&half rise=1 td=5.45n targ v(q) val=$&half fall=1 td=5.45n
 let rise_ps = 1e12*tcq_rise
 let fall_ps = 1e12*tcq_fall
 let worst_ps = rise_ps
@@ -98,17 +136,17 @@ end
 echo "clk_to_q_rise_ps = $&rise_ps"
 echo "clk_to_q_fall_ps = $&fall_ps"
 echo "clk_to_q_ps = $&worst_ps"
-meas tran idd avg i(vdd_dut) from=5n to=15n
+meas tran idd avg i(vdd_dut) from=2.5n to=10n
 let current = -1e6*idd
 echo "slicer_current_ua = $&current"
 
 * 5 mV either side, the case the slow corner must resolve in half a period
 alterparam pattern_mv=5
 reset
-tran 1p 16n 0 2p
+tran 1p 11n 0 5p
 let half = v(vdd)[0]/2
-meas tran tcq5_rise trig v(clk) val=$&half rise=1 td=9.2n targ v(q) val=$&half rise=1 td=9.2n
-meas tran tcq5_fall trig v(clk) val=$&half rise=1 td=10.45n targ v(q) val=$&half fall=1 td=10.45n
+meas tran tcq5_rise trig v(clk) val=$&half rise=1 td=4.2n targ v(q) val=$&half rise=1 td=4.2n
+meas tran tcq5_fall trig v(clk) val=$&half rise=1 td=5.45n targ v(q) val=$&half fall=1 td=5.45n
 let worst5_ps = 1e12*tcq5_rise
 if tcq5_fall > tcq5_rise
   let worst5_ps = 1e12*tcq5_fall
