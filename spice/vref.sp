@@ -39,7 +39,9 @@ Xbias bias_en ref_clk vbp_ctle vbn_dly vbp_dly load_vdd vss rx_bias
 
 * Eight PRBS7 streams from one generator. Each bit takes a sum of LFSR stages, which is the same
 * sequence shifted by 0, 16, 30, 44, 59, 75, 88 and 105 bits, so no two bits run in step.
-Vbit bit_clock 0 pulse(0 1 {data_start} 10p 10p 302.5p 625p)
+* The bit clock falls with the slicer clocks, and the first stream's gate is 1 ps slower than the others so
+* that all eight drivers switch together. Every separate breakpoint cost the step control several points a bit.
+Vbit bit_clock 0 pulse(0 1 {data_start} 10p 50p 365p 625p)
 Vseed seed 0 pwl(0 1 0.5n 1 0.51n 0)
 Venable enable_level 0 pwl(0 0 {data_start+10p} 0 {data_start+20p} 1)
 Abridge [bit_clock seed enable_level] [clock preset enable] to_logic
@@ -51,7 +53,7 @@ Astage5 lfsr4 clock preset null lfsr5 lfsr5_b stage
 Astage6 lfsr5 clock preset null lfsr6 lfsr6_b stage
 Astage7 lfsr6 clock preset null lfsr7 lfsr7_b stage
 Atap [lfsr6 lfsr7] feedback sum
-Asum1 [lfsr7 enable] data1 both
+Asum1 [lfsr7 enable] data1 both_late
 Asum2 [lfsr3 lfsr5] shifted2 sum
 Asum3 [lfsr1 lfsr5] shifted3 sum
 Asum4 [lfsr1 lfsr3 lfsr6] shifted4 sum
@@ -72,6 +74,7 @@ Adrive [data1 data2 data3 data4 data5 data6 data7 data8] [drive1 drive2 drive3 d
 .model stage d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p)
 .model sum d_xor(rise_delay=1p fall_delay=1p)
 .model both d_and(rise_delay=1p fall_delay=1p)
+.model both_late d_and(rise_delay=2p fall_delay=2p)
 * DRAM drivers from VDDQ, 150 ps edges as after the channel
 .model to_volts dac_bridge(out_low=0 out_high={vddq} t_rise=150p t_fall=150p)
 
@@ -118,9 +121,9 @@ Xfront8 dq8 vref clk clkb vbp_ctle d_even8 d_odd8 load_vdd vss rx_dq_front
 
 .control
 
-* The PRBS gates would drop trtol to 1 for the whole circuit. The default of 7 moved no figure by more than
-* 1% and needs half the time points.
-set xtrtol=7
+* The PRBS gates would drop trtol to 1 for the whole circuit. A trtol of 7 moved no figure by more than 1%
+* against 1 and needs half the time points, and 14 moved the kick by 0.5% against 7 and saves another fifth.
+set xtrtol=14
 
 * every code at dc
 dc Vcode 0 63 1
@@ -158,8 +161,10 @@ alterparam byte_powered = 1
 alterparam code_from = 0
 alterparam code_to = 63
 reset
+* The settling runs leave the step to the truncation error up to 20 ns, which moved their crossings by
+* less than 1 ns against a 5 ns step.
 save v(xfront1.vref_filtered)
-tran 5n 2.52u
+tran 5n 2.52u 0 20n
 meas tran rise_done when v(xfront1.vref_filtered)=$band_rise cross=last from=20n to=2.52u
 let settle_rise_ns = (rise_done - 20.05e-9)*1e9
 set settle_rise = $&settle_rise_ns
@@ -168,7 +173,7 @@ alterparam code_from = 63
 alterparam code_to = 0
 reset
 save v(xfront1.vref_filtered)
-tran 5n 1.52u
+tran 5n 1.52u 0 20n
 meas tran fall_done when v(xfront1.vref_filtered)=$band_fall cross=last from=20n to=1.52u
 let settle_fall_ns = (fall_done - 20.05e-9)*1e9
 set settle_fall = $&settle_fall_ns
@@ -177,7 +182,7 @@ alterparam code_from = 31
 alterparam code_to = 32
 reset
 save v(xfront1.vref_filtered)
-tran 5n 0.52u
+tran 5n 0.52u 0 20n
 meas tran step_done when v(xfront1.vref_filtered)=$band_step cross=last from=20n to=0.52u
 
 let settle_ns = $settle_rise
@@ -197,6 +202,8 @@ alterparam code_to = 32
 alterparam data_start = 20n
 reset
 save v(vref) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
+* A reltol of 2e-3 moved the kick by 0.1% and its peak-to-peak by 0.9%, and cut the run's points by a fifth.
+option reltol=2e-3
 tran 25p 105n 0 200p
 linearize v(vref) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
 let first = 20.4e-9
