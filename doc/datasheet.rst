@@ -123,13 +123,13 @@ rx_vref is one 64-tap ladder for the byte. Each bit's front (rx_dq_front) takes 
 bit only after that filter. A bit's own kick lands on its own filter capacitor in phase with its data, so the CTLE
 also carries 70 fF neutralisation capacitors from each input gate to the opposite output, which cancel most of the
 charge that the input pair's gate-drain capacitance moves on a DQ edge. The VREF bench drives eight fronts, each
-with its own PRBS7 through its own channel, and measures every bit's filtered VREF at its sampling instants.
+with its own PRBS7 and 150 ps edges as after the channel, and measures every bit's filtered VREF at its sampling instants.
 
-The filter slows a code change. One code step settles in 99 to 185 ns and a change from one end of the ladder to
+The filter slows a code change. One code step settles in 100 to 185 ns and a change from one end of the ladder to
 the other in up to 1.81 us at ss, so the sequencer steps VREF one code at a time with a short wait and waits the
 full-scale time only after a jump (see Registers).
 
-.. list-table:: VREF (``signoff sim signoff/damrx.toml vref`` at each corner, 2026-12-20)
+.. list-table:: VREF (``signoff sim signoff/damrx.toml vref`` at each corner, 2026-12-21)
    :header-rows: 1
 
    * - Figure
@@ -137,21 +137,21 @@ full-scale time only after a jump (see Registers).
      - ss
      - ff
    * - Largest move of a bit's filtered VREF at its sampling instants, own kick included, steps
-     - 0.559
-     - 0.456
-     - 0.678
+     - 0.562
+     - 0.460
+     - 0.683
    * - Settling after a full-scale code change, ns
-     - 1360
+     - 1359
      - 1808
      - 1010
    * - Settling after one code step, ns
      - 137
      - 185
-     - 99
+     - 100
    * - CPU time of the bench, s
-     - 296
-     - 285
-     - 378
+     - 208
+     - 180
+     - 263
 
 Delay lines and their reference
 -------------------------------

@@ -202,8 +202,6 @@ alterparam code_to = 32
 alterparam data_start = 20n
 reset
 save v(vref) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
-* A reltol of 2e-3 moved the kick by 0.1% and its peak-to-peak by 0.9%, and cut the run's points by a fifth.
-option reltol=2e-3
 tran 25p 105n 0 200p
 linearize v(vref) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) v(dq8) v(xfront1.vref_filtered) v(xfront2.vref_filtered) v(xfront3.vref_filtered) v(xfront4.vref_filtered) v(xfront5.vref_filtered) v(xfront6.vref_filtered) v(xfront7.vref_filtered) v(xfront8.vref_filtered)
 let first = 20.4e-9

@@ -18,6 +18,8 @@ eighth, with the supply current over six clocks, at a 5 ps bound.
 A fine ramp at a 20 ps bound moved two samples by one step of the ramp (sample 11 from -2.45 to -2.95 mV and
 sample 20 from 3.05 to 3.55 mV), and the sigma went from 3.924 to 3.950 mV. With 10 ps both came back to their
 old values (scratch runs of samples 11 and 20), and every other sample matched to 0.001 mV already at 20 ps.
+The deck as committed gives a sigma of 3.924 mV over the same 30 samples, in 183 CPU s (6.1 s a sample), with
+the other figures as in the last column below.
 
 .. list-table:: 30 samples at tt, before and with the fine ramp at 20 ps
    :header-rows: 1

@@ -86,3 +86,94 @@ profile above at tt and the runs of the first paragraph at ss and ff, and the ea
      - 6 min 19 s
      - 0.676
      - 0.678
+
+The bench still took 5.5 CPU minutes a corner in the last CI run, against 3.5. Kick-only scratch runs of the
+deck at tt, with ``rusage`` after the run and the time points binned by their place in the bit, showed about
+12 points a bit just after each bit clock edge and 10 more around its fall at 312 ps. Each separate source
+corner or gate event makes ngspice shorten its step and build it up again, and the generator put the bit
+clock's corners, the gate events and two sets of driver edges 1 ps apart all in the first 25 ps of a bit.
+The bit clock now falls with the slicer clocks, and the first stream's gate is 1 ps slower, so that all eight
+drivers switch together. On top of that the deck takes a trtol of 14, and the settling runs a 20 ns step
+bound.
+
+.. list-table:: Kick run at tt, scratch runs of the bench's deck, 2026-12-21
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - Newton iterations
+     - kick_mv
+     - kick_pp_mv
+     - shared_kick_mv
+   * - Before
+     - 8023
+     - 33826
+     - 1.5972
+     - 1.7545
+     - 0.4688
+   * - Bit clock falling with the slicer clocks
+     - 6793
+     - 29669
+     - 1.5906
+     - 1.7558
+     - 0.4688
+   * - Drivers switching together, trtol 14
+     - 5195
+     - 24082
+     - 1.6053
+     - 1.7620
+     - 0.4692
+   * - reltol 2e-3 on the kick run, dropped
+     - 4245
+     - 19841
+     - 1.6065
+     - 1.7773
+     - 0.4728
+
+The settling runs went from 1024 to 351 points, with settle_ns from 1360.26 to 1359.89 and settle_step_ns from
+136.658 to 136.736 in settling-only scratch runs at tt.
+
+Three other changes were tried and dropped. The reltol of 2e-3 looked harmless at tt, but at ss it moved the
+kick from 1.2497 to 1.2884 mV (scratch run without it against ``signoff sim signoff/damrx.toml vref --corner
+ss`` with it, 2026-12-21), 3% where the other changes together moved it by 1%. Gear integration took 8812
+points for the kick run. PWL drivers written from the same shift register, in place of the gates, took the
+kick run to 4307 points at a trtol of 14, but the dc sweep of the ladder then needed 3747 Newton iterations
+against 2153 (36 against 17 s), which took back what the kick run saved.
+
+The whole bench on the committed deck (``signoff sim signoff/damrx.toml vref`` at each corner, 2026-12-21, on
+the shared machine at a load of 6 to 7) against the last CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU s, now
+     - kick_steps, CI / now
+     - kick_pp_mv, CI / now
+     - shared_kick_mv, CI / now
+     - settle_ns, CI / now
+     - settle_step_ns, CI / now
+   * - tt
+     - 208
+     - 0.5590 / 0.5619
+     - 1.7545 / 1.7620
+     - 0.4688 / 0.4692
+     - 1360.3 / 1359.2
+     - 136.66 / 136.61
+   * - ss
+     - 180
+     - 0.4560 / 0.4604
+     - 1.5136 / 1.5269
+     - 0.5631 / 0.5612
+     - 1808.3 / 1808.0
+     - 184.87 / 184.85
+   * - ff
+     - 263
+     - 0.6783 / 0.6826
+     - 2.6824 / 2.6937
+     - 0.4870 / 0.4864
+     - 1010.4 / 1009.8
+     - 99.30 / 99.50
+
+The ladder's levels, dnl and supply current are the same to every printed digit. The ff corner stays over the
+3.5 minutes of the budget.
