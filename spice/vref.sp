@@ -122,7 +122,8 @@ Xfront8 dq8 vref clk clkb vbp_ctle d_even8 d_odd8 load_vdd vss rx_dq_front
 .control
 
 * The PRBS gates would drop trtol to 1 for the whole circuit. A trtol of 7 moved no figure by more than 1%
-* against 1 and needs half the time points, and 14 moved the kick by 0.5% against 7 and saves another fifth.
+* against 1 and needs half the time points. A trtol of 14 moved the kick by up to 1% against 7 at every corner
+* and saves about a quarter of the points.
 set xtrtol=14
 
 * every code at dc
