@@ -26,6 +26,9 @@ module rx_byte_model (
   localparam int MaxSteps = 8192;
   localparam int MaxOwed = 16384;
   localparam real OwedPs = 1.0;
+  localparam real OwedPerNs = 1.0e3 / OwedPs;
+  localparam int OwedLead = 1024;   // entries before age 0, for transitions that the skew places after a sample
+  localparam int OwedStride = OwedLead + MaxOwed;
   localparam int Kinds = 6;
   localparam real ClockGapNs = 25.0;
   localparam int NormalBits = 12;
@@ -40,8 +43,9 @@ module rx_byte_model (
   int  vref_char_code, step_count;
   real step_table [0:Kinds*MaxSteps-1];
   real step_final [0:Kinds-1];
-  real owed [0:Kinds*MaxOwed-1];
-  real owed_per_ns, owed_span_ns, high_share [0:Kinds-1];
+  real owed [0:Kinds*OwedStride-1];
+  real owed_span_ns, high_share [0:Kinds-1];
+  real noise_v, jitter_ns, wclk_ns, vref_settled_ns, vref_char_v;
   real vref_table [0:63];
   real dqs_rise_ps [0:63];
   real dqs_fall_ps [0:63];
@@ -60,13 +64,10 @@ module rx_byte_model (
   real offset_a_v [0:Bits-1];
   real offset_b_v [0:Bits-1];
 
-  // DQ transitions at the DRAM, skew included
+  // DQ transitions at the DRAM, skew included, newest first in each line's History entries
   real history_time [0:Bits*History-1];
-  bit  history_rise [0:Bits*History-1];
-  int  history_head [0:Bits-1];
-  int  history_count [0:Bits-1];
+  int  history_fall [0:Bits*History-1];
   bit  dq_level [0:Bits-1];
-  logic [7:0] dq_seen;
 
   // strobe path and framing state
   logic strobe_at_gate = 1'b0;
@@ -81,7 +82,8 @@ module rx_byte_model (
   int   open_window [0:Bits-1];
   int   edges_lost = 0;
   int   clock_faults = 0;
-  real  vref_from, vref_to, vref_changed_ns;
+  real  vref_from, vref_to, vref_changed_ns, vref_settled_term;
+  bit   codes_unknown = 1'b1;
   real  last_ref_ns = -1.0e9;
   real  ref_run_start_ns = 0.0;
 
@@ -225,9 +227,15 @@ module rx_byte_model (
     $fclose(handle);
     check_parameters(file);
     prepare_steps();
+    noise_v = 1.0e-3 * noise_mv;
+    jitter_ns = 1.0e-3 * jitter_ps;
+    wclk_ns = 1.0e-3 * wclk_ps;
+    vref_settled_ns = VrefSettledTaus * vref_tau_ns;
+    vref_char_v = vref_table[vref_char_code];
     vref_from = vref_table[vref_code];
     vref_to = vref_from;
     vref_changed_ns = $realtime;
+    vref_settled_term = vref_gain * (vref_to - vref_char_v);
     loaded = 1;
     update_paths();
     set_seed(1);
@@ -246,19 +254,23 @@ module rx_byte_model (
     for (int code = 1; code < 32; code++)
       if (!(deskew_rise_ps[code] > deskew_rise_ps[code - 1] && deskew_fall_ps[code] > deskew_fall_ps[code - 1]))
         $fatal(1, "rx_byte_model: deskew table not monotonic at code %0d", code);
+    if (unit_ps >= OwedPs * (OwedLead - 2))
+      $fatal(1, "rx_byte_model: a UI of %0.1f ps is longer than the owed table's lead", unit_ps);
   endtask
 
   // What a transition still owes to its settled level, against its age on a 1 ps grid. A sample rounds
-  // the age to that grid, so the CTLE output needs no interpolation at run time.
+  // the age to that grid, so the CTLE output needs no interpolation at run time. The lead entries hold
+  // the whole swing, which a transition owes until its own time has come.
   task prepare_steps();
     int count;
     count = $rtoi(step_ps * (step_count - 1) / OwedPs);
     if (count >= MaxOwed) $fatal(1, "rx_byte_model: step responses of %0.1f ns are too long", 1.0e-3 * step_ps * step_count);
-    owed_per_ns = 1.0e3 / OwedPs;
     owed_span_ns = 1.0e-3 * OwedPs * count;
     for (int kind = 0; kind < Kinds; kind++) begin
+      for (int index = 0; index < OwedLead; index++)
+        owed[kind * OwedStride + index] = -step_final[kind];
       for (int index = 0; index <= count; index++)
-        owed[kind * MaxOwed + index] = step_at(kind, OwedPs * index) - step_final[kind];
+        owed[kind * OwedStride + OwedLead + index] = step_at(kind, OwedPs * index) - step_final[kind];
       high_share[kind] = kind % 2 == 0 ? 0.5 * (step_final[kind] - step_final[kind + 1]) : 0.0;
     end
   endtask
@@ -276,11 +288,14 @@ module rx_byte_model (
 
   // DQ transitions
 
+  // An empty entry is old enough to end every sum.
   initial begin
+    for (int slot = 0; slot < Bits * History; slot++) begin
+      history_time[slot] = -1.0e9;
+      history_fall[slot] = 0;
+    end
     for (int bit_index = 0; bit_index < Bits; bit_index++) begin
       skew_ps[bit_index] = 0.0;
-      history_head[bit_index] = 0;
-      history_count[bit_index] = 0;
       dq_level[bit_index] = 1'b0;
       last_arrival_ns[bit_index] = -1.0;
       slots[bit_index] = 8'h00;
@@ -293,78 +308,64 @@ module rx_byte_model (
     div2 = '1;
     div4 = '1;
     wclk = '1;
-    dq_seen = 8'h00;
-  end
-
-  always @(dram_dq) begin
-    for (int bit_index = 0; bit_index < Bits; bit_index++) begin
-      if (dram_dq[bit_index] !== dq_seen[bit_index]) begin
-        if ($isunknown(dram_dq[bit_index])) begin
-          if (loaded) $error("rx_byte_model: dram_dq[%0d] is unknown at %0.3f ns", bit_index, $realtime);
-        end else if (dram_dq[bit_index] != dq_level[bit_index]) begin
-          history_head[bit_index] = (history_head[bit_index] + 1) & (History - 1);
-          history_time[bit_index * History + history_head[bit_index]] = $realtime + 1.0e-3 * skew_ps[bit_index];
-          history_rise[bit_index * History + history_head[bit_index]] = dram_dq[bit_index];
-          if (history_count[bit_index] < History) history_count[bit_index]++;
-          dq_level[bit_index] = dram_dq[bit_index];
-        end
-        dq_seen[bit_index] = dram_dq[bit_index];
-      end
-    end
   end
 
   // CTLE output: sum of step responses
 
-  // One line's share: its settled level, plus what its recent transitions still owe to that level. A
-  // transition that the skew places after the sample owes its whole swing back.
-  function real line_share(input int line, input int rise_kind, input real now_ns);
-    real total, age_ns;
-    total = dq_level[line] ? high_share[rise_kind] : 0.0;
-    for (int back = 0; back < history_count[line]; back++) begin
-      age_ns = now_ns - history_time[line * History + ((history_head[line] - back) & (History - 1))];
-      if (age_ns >= owed_span_ns) break;
-      total += age_ns > 0.0
-        ? owed[(rise_kind + !history_rise[line * History + ((history_head[line] - back) & (History - 1))]) * MaxOwed
-               + $rtoi(age_ns * owed_per_ns + 0.5)]
-        : -step_final[rise_kind + !history_rise[line * History + ((history_head[line] - back) & (History - 1))]];
-    end
-    return total;
-  endfunction
+  // One line's share is its settled level, plus what its recent transitions still owe to that level. A
+  // transition that the skew places after the sample falls in the owed table's lead and owes its whole
+  // swing. The age is rounded to the table's grid by taking off a half and rounding to nearest, which
+  // gives the index that truncation gave at positive ages without a system call.
+  //
+  // Every index below is a constant, and the work values of each bit are elements of real arrays,
+  // because Icarus looks up the type of a plain variable or of a variable index on every access. That
+  // lookup cost more than the arithmetic.
+  real sample_ns [0:Bits-1];
+  real sample_age [0:Bits-1];
+  real sample_share [0:Bits-1];
+  real sample_level [0:Bits-1];
 
-  function real ctle_out(input int bit_index);
-    real now_ns, total;
-    now_ns = $realtime;
-    total = out_low_v + line_share(bit_index, OwnRise, now_ns);
-    if (bit_index > 0) total += line_share(bit_index - 1, BelowRise, now_ns);
-    if (bit_index < Bits - 1) total += line_share(bit_index + 1, AboveRise, now_ns);
-    return total;
-  endfunction
+`define RX_TERM(bit_index, line, kind, entry, done) \
+    sample_age[bit_index] = sample_ns[bit_index] - history_time[(line) * History + (entry)]; \
+    if (sample_age[bit_index] >= owed_span_ns) disable done; \
+    sample_share[bit_index] += owed[(kind) * OwedStride + OwedLead + history_fall[(line) * History + (entry)] \
+                                    + int'(sample_age[bit_index] * OwedPerNs + 0.5 - 0.5)];
+
+`define RX_LINE_SHARE(bit_index, line, kind, done) \
+    sample_share[bit_index] = dq_level[line] ? high_share[kind] : 0.0; \
+    begin : done \
+      `RX_TERM(bit_index, line, kind, 0, done)  `RX_TERM(bit_index, line, kind, 1, done) \
+      `RX_TERM(bit_index, line, kind, 2, done)  `RX_TERM(bit_index, line, kind, 3, done) \
+      `RX_TERM(bit_index, line, kind, 4, done)  `RX_TERM(bit_index, line, kind, 5, done) \
+      `RX_TERM(bit_index, line, kind, 6, done)  `RX_TERM(bit_index, line, kind, 7, done) \
+      `RX_TERM(bit_index, line, kind, 8, done)  `RX_TERM(bit_index, line, kind, 9, done) \
+      `RX_TERM(bit_index, line, kind, 10, done) `RX_TERM(bit_index, line, kind, 11, done) \
+      `RX_TERM(bit_index, line, kind, 12, done) `RX_TERM(bit_index, line, kind, 13, done) \
+      `RX_TERM(bit_index, line, kind, 14, done) `RX_TERM(bit_index, line, kind, 15, done) \
+    end
+
+`define RX_MOVE(line, entry) \
+    history_time[(line) * History + (entry)] = history_time[(line) * History + (entry) - 1]; \
+    history_fall[(line) * History + (entry)] = history_fall[(line) * History + (entry) - 1];
 
   // VREF of the code, through its filter
 
-  function real vref_now();
-    if ($realtime - vref_changed_ns > VrefSettledTaus * vref_tau_ns) return vref_to;
-    return vref_to + (vref_from - vref_to) * $exp(-($realtime - vref_changed_ns) / vref_tau_ns);
+  function real vref_now(input real now_ns);
+    if (now_ns - vref_changed_ns > vref_settled_ns) return vref_to;
+    return vref_to + (vref_from - vref_to) * $exp(-(now_ns - vref_changed_ns) / vref_tau_ns);
   endfunction
 
   always @(vref_code) begin
     if (loaded) begin
       if ($isunknown(vref_code)) $error("rx_byte_model: vref_code is unknown at %0.3f ns", $realtime);
       else begin
-        vref_from = vref_now();
+        vref_from = vref_now($realtime);
         vref_to = vref_table[vref_code];
         vref_changed_ns = $realtime;
+        vref_settled_term = vref_gain * (vref_to - vref_char_v);
       end
     end
   end
-
-  // Slicer input: CTLE output less the VREF change from the characterised code, noise and offset.
-  function bit slice(input int bit_index, input bit odd);
-    real level;
-    level = ctle_out(bit_index) - vref_gain * (vref_now() - vref_table[vref_char_code])
-            + 1.0e-3 * noise_mv * normal() - (odd ? offset_b_v[bit_index] : offset_a_v[bit_index]);
-    return level > 0.0;
-  endfunction
 
   // Bias: the lines pass edges only after ref_clk has run for the settling time
 
@@ -375,9 +376,8 @@ module rx_byte_model (
 
   always @(posedge bias_en) ref_run_start_ns = $realtime;
 
-  function bit lines_alive();
-    return bias_en === 1'b1 && $realtime - last_ref_ns <= ClockGapNs
-           && $realtime - ref_run_start_ns >= bias_settle_ns;
+  function bit lines_alive(input real now_ns);
+    return bias_en === 1'b1 && now_ns - last_ref_ns <= ClockGapNs && now_ns - ref_run_start_ns >= bias_settle_ns;
   endfunction
 
   // Strobe to the gate: DRAM launch to squarer output. An undriven strobe reads low.
@@ -405,7 +405,8 @@ module rx_byte_model (
 
   task update_paths();
     int deskew;
-    if (!loaded || $isunknown(dqs_code) || $isunknown(deskew_code)) return;
+    codes_unknown = $isunknown(dqs_code) || $isunknown(deskew_code);
+    if (!loaded || codes_unknown) return;
     for (int bit_index = 0; bit_index < Bits; bit_index++) begin
       deskew = deskew_code[5 * bit_index +: 5];
       path_rise_ns[bit_index] = 1.0e-3 * (strobe_rise_ps - gate_rise_ps + dqs_rise_ps[dqs_code]
@@ -418,29 +419,32 @@ module rx_byte_model (
   // The step responses hold for the termination they were measured with, every leg on.
   bit term_reported = 1'b0;
 
+  int  edge_bit;
+  real edge_ns, edge_delay_ns;
+
   always @(gated) begin
     if (loaded && term_en !== 5'h1f && !term_reported) begin
       term_reported = 1'b1;
       $display("rx_byte_model: term_en = %b at %0.3f ns, and the model holds only all five legs on", term_en, $realtime);
     end
-    if (loaded && !$isunknown(gated)) begin
-      if ($isunknown(dqs_code) || $isunknown(deskew_code))
-        $error("rx_byte_model: strobe edge with unknown codes at %0.3f ns", $realtime);
-      else if (!lines_alive()) begin
+    if (loaded && (gated === 1'b0 || gated === 1'b1)) begin
+      edge_ns = $realtime;
+      if (codes_unknown)
+        $error("rx_byte_model: strobe edge with unknown codes at %0.3f ns", edge_ns);
+      else if (!lines_alive(edge_ns)) begin
         edges_lost++;
         if (edges_lost <= 8)
           $display("rx_byte_model: strobe edge lost at %0.3f ns, the bias has not settled (%0d lost so far)",
-                   $realtime, edges_lost);
+                   edge_ns, edges_lost);
       end else
-        for (int bit_index = 0; bit_index < Bits; bit_index++) begin
-          real delay_ns;
-          delay_ns = (gated ? path_rise_ns[bit_index] : path_fall_ns[bit_index]) + 1.0e-3 * jitter_ps * normal();
-          if ($realtime + delay_ns <= last_arrival_ns[bit_index]) begin
+        for (edge_bit = 0; edge_bit < Bits; edge_bit++) begin
+          edge_delay_ns = (gated ? path_rise_ns[edge_bit] : path_fall_ns[edge_bit]) + jitter_ns * normal();
+          if (edge_ns + edge_delay_ns <= last_arrival_ns[edge_bit]) begin
             clock_faults++;
-            $error("rx_byte_model: bit %0d strobe edge at %0.3f ns overtakes the one before it", bit_index, $realtime);
+            $error("rx_byte_model: bit %0d strobe edge at %0.3f ns overtakes the one before it", edge_bit, edge_ns);
           end
-          last_arrival_ns[bit_index] = $realtime + delay_ns;
-          clk_wave[bit_index] <= #(delay_ns) gated;
+          last_arrival_ns[edge_bit] = edge_ns + edge_delay_ns;
+          clk_wave[edge_bit] <= #(edge_delay_ns) gated;
         end
     end
   end
@@ -468,29 +472,68 @@ module rx_byte_model (
     endcase
   endfunction
 
-  task clock_edge(input int bit_index, input logic level);
+  task clock_edge(input int bit_index, input logic level, input bit decision);
     logic next4;
     clk[bit_index] = level;
     if (level) begin
-      d_even[bit_index] = slice(bit_index, 1'b0);
+      d_even[bit_index] = decision;
       if (strobe_clr !== 1'b1) begin
         next4 = div4[bit_index] ^ div2[bit_index];
         div2[bit_index] = ~div2[bit_index];
-        if (next4 !== div4[bit_index]) wclk[bit_index] <= #(1.0e-3 * wclk_ps) next4;
+        if (next4 !== div4[bit_index]) wclk[bit_index] <= #(wclk_ns) next4;
         div4[bit_index] = next4;
       end
       open_window[bit_index] = window(bit_index);
       slots[bit_index][2 * open_window[bit_index]] = d_even[bit_index];
     end else begin
-      d_odd[bit_index] = slice(bit_index, 1'b1);
+      d_odd[bit_index] = decision;
       slots[bit_index][2 * open_window[bit_index] + 1] = d_odd[bit_index];
       if (open_window[bit_index] == 3) q[8 * bit_index +: 8] = slots[bit_index];
     end
   endtask
 
-  for (genvar slice_index = 0; slice_index < Bits; slice_index++) begin : slice_clock
-    always @(clk_wave[slice_index]) clock_edge(slice_index, clk_wave[slice_index]);
+  // Each bit's DQ history and slicer input, with its own constant indices
+  for (genvar b = 0; b < Bits; b++) begin : slice_clock
+    localparam int Below = b > 0 ? b - 1 : b;
+    localparam int Above = b < Bits - 1 ? b + 1 : b;
+
+    always @(dram_dq[b]) begin
+      if (dram_dq[b] !== 1'b0 && dram_dq[b] !== 1'b1) begin
+        if (loaded) $error("rx_byte_model: dram_dq[%0d] is unknown at %0.3f ns", b, $realtime);
+      end else if (dram_dq[b] != dq_level[b]) begin
+        `RX_MOVE(b, 15) `RX_MOVE(b, 14) `RX_MOVE(b, 13) `RX_MOVE(b, 12) `RX_MOVE(b, 11)
+        `RX_MOVE(b, 10) `RX_MOVE(b, 9) `RX_MOVE(b, 8) `RX_MOVE(b, 7) `RX_MOVE(b, 6)
+        `RX_MOVE(b, 5) `RX_MOVE(b, 4) `RX_MOVE(b, 3) `RX_MOVE(b, 2) `RX_MOVE(b, 1)
+        history_time[b * History] = $realtime + 1.0e-3 * skew_ps[b];
+        history_fall[b * History] = dram_dq[b] ? 0 : OwedStride;
+        dq_level[b] = dram_dq[b];
+      end
+    end
+
+    // CTLE output, less the VREF change from the characterised code, plus noise, less the slicer's offset
+    always @(clk_wave[b]) begin
+      sample_ns[b] = $realtime;
+      `RX_LINE_SHARE(b, b, OwnRise, own_terms)
+      sample_level[b] = out_low_v + sample_share[b];
+      if (b > 0) begin
+        `RX_LINE_SHARE(b, Below, BelowRise, below_terms)
+        sample_level[b] += sample_share[b];
+      end
+      if (b < Bits - 1) begin
+        `RX_LINE_SHARE(b, Above, AboveRise, above_terms)
+        sample_level[b] += sample_share[b];
+      end
+      sample_level[b] = sample_level[b]
+                        - (sample_ns[b] - vref_changed_ns > vref_settled_ns
+                           ? vref_settled_term : vref_gain * (vref_now(sample_ns[b]) - vref_char_v))
+                        + noise_v * normal() - (clk_wave[b] ? offset_a_v[b] : offset_b_v[b]);
+      clock_edge(b, clk_wave[b], sample_level[b] > 0.0);
+    end
   end
+
+`undef RX_TERM
+`undef RX_LINE_SHARE
+`undef RX_MOVE
 
   // The clear sets (div4, div2) to (1, 1) at once, so a divider that powered up with div4 low makes one
   // write clock edge on the first clear.
