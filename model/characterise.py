@@ -14,7 +14,10 @@ VREF_CODE = 32
 STEP = 5e-12
 WINDOW = 4 * PERIOD
 SLOT = 4 * PERIOD
-BIAS_RUN = 2e-6
+# The bias settles in 310 to 410 ns and VREF in 260 to 460 ns at tt, ss and ff, and both runs end more
+# than twice that after the start, which settling_time() asks for.
+BIAS_RUN = 1e-6
+VREF_RUN = 1.2e-6
 DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "vref_levels", "noise")
 # Step control of the transient decks as the longest step, ngspice's truncation-error factor (7 is its
 # default) and whether the KLU solver is used. KLU takes the same steps as the default solver in a third of
@@ -548,7 +551,7 @@ def vref_deck(corner):
     lines += ["let vref_gain = -(gain_points[2] - gain_points[0]) / (gain_points[3] - gain_points[1])", "print vref_gain"]
 
     # settling from code 0 to code 63, 10 ns in
-    lines += [*code_bits(0, vdd), f"save v({vref_node})", "tran 1n 1.5u 0 1n",
+    lines += [*code_bits(0, vdd), f"save v({vref_node})", f"tran 1n {VREF_RUN:.4g} 0 1n",
               ngspice.wrdata("vref_step.txt", [f"v({vref_node})"]), ".endc"]
     ngspice.write_deck(corner, "vref", "\n".join(lines))
     return vref_node
@@ -607,8 +610,16 @@ def read_noise(corner):
 # Whole characterisation
 
 def driver_deck(corner):
-    """The DRAM driver's own calibration bench at this corner."""
-    ngspice.write_deck(corner, "driver", ngspice.deck_body(ROOT / "spice" / "driver.sp"))
+    """The DRAM driver's own calibration bench at this corner, cut after it prints both codes.
+
+    The model reads only the codes, and the bench's edge and current transient took most of its CPU.
+    """
+    body = ngspice.deck_body(ROOT / "spice" / "driver.sp")
+    found = re.search(r'(?m)^echo "code_pd = \$best_pd"\s*$', body)
+    end = body.find("\n.endc", found.end() if found else 0)
+    if not found or end < 0:
+        raise RunError("spice/driver.sp prints no code_pd before its control block ends")
+    ngspice.write_deck(corner, "driver", body[:found.end()] + body[end:])
 
 
 def read_driver(text):

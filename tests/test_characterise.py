@@ -224,3 +224,27 @@ class MonotoneTable(unittest.TestCase):
     def test_garbled_fails(self):
         with self.assertRaises(MeasureError):
             measure.monotone([0.0, float("nan"), 2.0])
+
+
+class DriverDeck(unittest.TestCase):
+    def written(self, body):
+        from unittest import mock
+        from model import characterise
+        decks = {}
+        with mock.patch.object(characterise.ngspice, "deck_body", return_value=body), \
+                mock.patch.object(characterise.ngspice, "write_deck",
+                                  side_effect=lambda corner, name, text: decks.update({name: text})):
+            characterise.driver_deck(None)
+        return decks["driver"]
+
+    def test_the_real_bench_ends_after_its_codes(self):
+        from model.ngspice import ROOT, deck_body
+        text = self.written(deck_body(ROOT / "spice" / "driver.sp"))
+        self.assertIn('echo "code_pd = $best_pd"', text)
+        self.assertNotIn("tran ", text)
+        self.assertTrue(text.rstrip().endswith(".endc"))
+
+    def test_bench_without_the_codes_fails(self):
+        from model.ngspice import RunError
+        with self.assertRaises(RunError):
+            self.written(".control\nop\ntran 1p 10n\n.endc")
