@@ -13,7 +13,7 @@ PERIOD = 2 * UNIT
 VREF_CODE = 32
 STEP = 5e-12
 WINDOW = 4 * PERIOD
-SLOT = 4 * PERIOD
+SLOT = 3 * PERIOD
 # The bias settles in 310 to 410 ns and VREF in 260 to 460 ns at tt, ss and ff, and both runs end more
 # than twice that after the start, which settling_time() asks for.
 BIAS_RUN = 1e-6
@@ -420,16 +420,18 @@ DESKEW_CODES = [*range(8), 8, 16, *range(24, 32), 13, 21, 11, 19, 15, 9, 18, 0]
 def lines_deck(corner, bias):
     """Both delay lines in the lane's wiring and loads, their codes stepped together slot by slot.
 
-    The deskew code changes a strobe period after the DQS code, and the last slot repeats codes 0 and 0 to
-    check the settled bias start. A CMOS buffer with the squarer's output stage drives the gate.
+    The deskew code changes 0.6 ns after the DQS code, and the last slot repeats codes 0 and 0 to check the
+    settled bias start. A CMOS buffer with the squarer's output stage drives the gate. Each slot times the
+    falling edge of its first strobe period and the rising edge of its second, which are the last edges
+    that clear the first line before the next code change at ss.
     """
     ports, text = lines_subckt()
     vdd = corner.vdd
     strobe_on = 2e-9
     count = len(DQS_CODES)
     slot_start = [strobe_on + index * SLOT - 0.3e-9 for index in range(count)]
-    slots = [(start, start + 0.3e-9 + PERIOD) for start in slot_start]
-    offset = PERIOD
+    slots = [(start, start + 0.3e-9 + PERIOD, start + 0.3e-9 + UNIT) for start in slot_start]
+    offset = 0.6e-9
     strobe_off = strobe_on + count * SLOT
     stop = strobe_off + 4e-9
 
@@ -478,7 +480,7 @@ def read_lines(corner, run):
         edges = [measure.crossings(time, table[vector], half, direction) for vector, direction in
                  (("v(strobe)", rising), ("v(xl.strobe_delayed)", rising), (clock, True))]
         launches, through, arrivals = (found_edges[found_edges > run.strobe_on - 0.1e-9] for found_edges in edges)
-        slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
+        slots = [(start, rise if rising else fall) for start, rise, fall in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
         found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
         for name, codes, delays, width in (("dqs", DQS_CODES, line, 6), ("deskew", DESKEW_CODES, deskew, 5)):
