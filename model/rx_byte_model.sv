@@ -76,7 +76,7 @@ module rx_byte_model (
   logic [Bits-1:0] clk;
   logic [Bits-1:0] clk_wave;
   real  last_arrival_ns [0:Bits-1];
-  logic [Bits-1:0] div2, div4;
+  logic [Bits-1:0] div2, div4, div_next;
   logic [Bits-1:0] d_even, d_odd;
   logic [7:0] slots [0:Bits-1];
   int   open_window [0:Bits-1];
@@ -419,8 +419,17 @@ module rx_byte_model (
   // The step responses hold for the termination they were measured with, every leg on.
   bit term_reported = 1'b0;
 
-  int  edge_bit;
-  real edge_ns, edge_delay_ns;
+  real edge_ns;
+  real edge_delay_ns [0:Bits-1];
+
+`define RX_EDGE(bit_index) \
+    edge_delay_ns[bit_index] = (gated ? path_rise_ns[bit_index] : path_fall_ns[bit_index]) + jitter_ns * normal(); \
+    if (edge_ns + edge_delay_ns[bit_index] <= last_arrival_ns[bit_index]) begin \
+      clock_faults++; \
+      $error("rx_byte_model: bit %0d strobe edge at %0.3f ns overtakes the one before it", bit_index, edge_ns); \
+    end \
+    last_arrival_ns[bit_index] = edge_ns + edge_delay_ns[bit_index]; \
+    clk_wave[bit_index] <= #(edge_delay_ns[bit_index]) gated;
 
   always @(gated) begin
     if (loaded && term_en !== 5'h1f && !term_reported) begin
@@ -436,18 +445,13 @@ module rx_byte_model (
         if (edges_lost <= 8)
           $display("rx_byte_model: strobe edge lost at %0.3f ns, the bias has not settled (%0d lost so far)",
                    edge_ns, edges_lost);
-      end else
-        for (edge_bit = 0; edge_bit < Bits; edge_bit++) begin
-          edge_delay_ns = (gated ? path_rise_ns[edge_bit] : path_fall_ns[edge_bit]) + jitter_ns * normal();
-          if (edge_ns + edge_delay_ns <= last_arrival_ns[edge_bit]) begin
-            clock_faults++;
-            $error("rx_byte_model: bit %0d strobe edge at %0.3f ns overtakes the one before it", edge_bit, edge_ns);
-          end
-          last_arrival_ns[edge_bit] = edge_ns + edge_delay_ns;
-          clk_wave[edge_bit] <= #(edge_delay_ns) gated;
-        end
+      end else begin
+        `RX_EDGE(0) `RX_EDGE(1) `RX_EDGE(2) `RX_EDGE(3) `RX_EDGE(4) `RX_EDGE(5) `RX_EDGE(6) `RX_EDGE(7)
+      end
     end
   end
+
+`undef RX_EDGE
 
   always @(dqs_code or deskew_code) begin
     update_paths();
@@ -471,26 +475,6 @@ module rx_byte_model (
       default: return 3;
     endcase
   endfunction
-
-  task clock_edge(input int bit_index, input logic level, input bit decision);
-    logic next4;
-    clk[bit_index] = level;
-    if (level) begin
-      d_even[bit_index] = decision;
-      if (strobe_clr !== 1'b1) begin
-        next4 = div4[bit_index] ^ div2[bit_index];
-        div2[bit_index] = ~div2[bit_index];
-        if (next4 !== div4[bit_index]) wclk[bit_index] <= #(wclk_ns) next4;
-        div4[bit_index] = next4;
-      end
-      open_window[bit_index] = window(bit_index);
-      slots[bit_index][2 * open_window[bit_index]] = d_even[bit_index];
-    end else begin
-      d_odd[bit_index] = decision;
-      slots[bit_index][2 * open_window[bit_index] + 1] = d_odd[bit_index];
-      if (open_window[bit_index] == 3) q[8 * bit_index +: 8] = slots[bit_index];
-    end
-  endtask
 
   // Each bit's DQ history and slicer input, with its own constant indices
   for (genvar b = 0; b < Bits; b++) begin : slice_clock
@@ -527,7 +511,23 @@ module rx_byte_model (
                         - (sample_ns[b] - vref_changed_ns > vref_settled_ns
                            ? vref_settled_term : vref_gain * (vref_now(sample_ns[b]) - vref_char_v))
                         + noise_v * normal() - (clk_wave[b] ? offset_a_v[b] : offset_b_v[b]);
-      clock_edge(b, clk_wave[b], sample_level[b] > 0.0);
+
+      clk[b] = clk_wave[b];
+      if (clk_wave[b]) begin
+        d_even[b] = sample_level[b] > 0.0;
+        if (strobe_clr !== 1'b1) begin
+          div_next[b] = div4[b] ^ div2[b];
+          div2[b] = ~div2[b];
+          if (div_next[b] !== div4[b]) wclk[b] <= #(wclk_ns) div_next[b];
+          div4[b] = div_next[b];
+        end
+        open_window[b] = window(b);
+        slots[b][2 * open_window[b]] = d_even[b];
+      end else begin
+        d_odd[b] = sample_level[b] > 0.0;
+        slots[b][2 * open_window[b] + 1] = d_odd[b];
+        if (open_window[b] == 3) q[8 * b +: 8] = slots[b];
+      end
     end
   end
 
