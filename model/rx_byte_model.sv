@@ -348,6 +348,30 @@ module rx_byte_model (
     history_time[(line) * History + (entry)] = history_time[(line) * History + (entry) - 1]; \
     history_fall[(line) * History + (entry)] = history_fall[(line) * History + (entry) - 1];
 
+  // CTLE output of a bit now, for benches that probe it between samples. It adds the same terms in the same
+  // order as a sample does.
+  function real probe_share(input int line, input int kind, input real now_ns);
+    real total, age_ns;
+    int  entry;
+    total = dq_level[line] ? high_share[kind] : 0.0;
+    for (entry = 0; entry < History; entry++) begin
+      age_ns = now_ns - history_time[line * History + entry];
+      if (age_ns >= owed_span_ns) break;
+      total += owed[kind * OwedStride + OwedLead + history_fall[line * History + entry]
+                    + int'(age_ns * OwedPerNs + 0.5 - 0.5)];
+    end
+    return total;
+  endfunction
+
+  function real ctle_out(input int bit_index);
+    real now_ns, total;
+    now_ns = $realtime;
+    total = out_low_v + probe_share(bit_index, OwnRise, now_ns);
+    if (bit_index > 0) total += probe_share(bit_index - 1, BelowRise, now_ns);
+    if (bit_index < Bits - 1) total += probe_share(bit_index + 1, AboveRise, now_ns);
+    return total;
+  endfunction
+
   // VREF of the code, through its filter
 
   function real vref_now(input real now_ns);

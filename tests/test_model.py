@@ -25,6 +25,12 @@ class Model(unittest.TestCase):
     def tearDownClass(cls):
         cls.folder.cleanup()
 
+    def test_lane_bench_builds_against_the_model(self):
+        done = subprocess.run(["iverilog", "-g2012", "-s", "tb_lane_model", "-o", str(self.path / "lane.vvp"),
+                               str(ROOT / "model" / "tb_lane_model.sv"), str(ROOT / "model" / "rx_byte_model.sv")],
+                              capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+
     def run_check(self, *arguments, params=None):
         done = subprocess.run(["vvp", "-n", str(self.path / "check.vvp"), f"+params={params or self.path / 'params.txt'}",
                                *arguments], capture_output=True, text=True)
