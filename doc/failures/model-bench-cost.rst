@@ -105,3 +105,67 @@ after those runs.
 The model bench stays over its budget at every corner, and the lane bench over its own at ff and on a crowded
 machine. Meeting them needs a cheaper deck for the strobe path (it places the whole lane for 16 ns), a lines deck
 with fewer steps, and a ladder sweep that converges without gmin stepping at ff.
+
+Second round
+------------
+
+The CI run on commit f78d980 gave 297 to 417 CPU s of characterisation a corner and 43 to 45 s of training, against
+a budget of 170 s for the characterisation and 4 CPU minutes for the whole model bench. We measured each deck once
+more with ``rusage everything``, one deck at a time under signoff's start-up file, on the tt decks of
+``signoff sim signoff/damrx.toml model --corner tt`` and ``lane --corner tt`` (2026-12-21, before and after the
+changes below, on a loaded machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Deck
+     - Time points before and after
+     - Newton iterations before and after
+     - CPU s before and after
+   * - strobe
+     - 1742, 1742
+     - 6643, 6642
+     - 89.0, 98.2
+   * - lines
+     - 11034, 8417
+     - 46579, 35436
+     - 128.7, 99.6
+   * - data
+     - 2975, 2975
+     - 11780, 11780
+     - 66.5, 66.6
+   * - vref
+     - 1528, 1228
+     - 3981, 3381
+     - 21.5, 23.2
+   * - bias
+     - 10366, 5205
+     - 42546, 21173
+     - 10.0, 6.6
+   * - driver
+     - 10068, none
+     - 27897, none
+     - 20.5, 3.4
+
+Parsing and expanding the kit's subcircuits takes under 8 s even for the whole lane. The strobe and data decks
+spend their time in the transient, at about 50 and 22 ms a time point, and the longest step sets most of their
+points.
+
+We kept four changes. The driver deck is the driver bench cut after it prints its codes, which are all the model
+reads, so its 1 ps edge transient is gone. The bias run ends at 1 us and the VREF step at 1.2 us, still more than
+twice the longest settling at ss, and the parameter file at tt moved by a few microvolts and femtoseconds with the
+same training. The lines deck steps its codes every three strobe periods in place of four. It now times the
+falling edge of a slot's first period and the rising edge of its second, and the deskew code follows the DQS code
+by 0.6 ns, so that the timed rise clears the first line at ss before the next code change. That moved the tables
+at tt by up to 2.8 ps (DQS) and 2.0 ps (deskew), and line_repeat_ps from 15.1 to 17.2 ps at tt and from 14.4 to
+23.4 ps at ss. The trained codes at tt moved by one DQS code and one to three deskew codes with the same strobe
+path in the lane (3018.82 against 3018.80 ps), and those at ss stayed as they were.
+
+The byte model's rewrite for Icarus (constant indices, work values in real arrays, no ``$rtoi``) halved the
+training with the same printout and trace at every corner.
+
+The characterisation stays over its budget. The strobe deck places the whole lane for 16 ns at a 10 ps longest
+step and the data deck the front for 40 ns at 20 ps, and coarser steps moved the lane's edges by 3 to 8 ps and the
+step responses by up to 4 mV in the first round. A shorter strobe deck (six periods) would change what the strobe
+figures average over and leave one write clock edge, and it was not tried.
