@@ -31,8 +31,19 @@ are idle.
 Icarus spends about a microsecond on every statement, so the sum is written to cost one statement a transition. At
 load, each step response is turned into a table of what a transition still owes to its settled value, on a 1 ps
 grid, and a sample rounds each transition's age to that grid and adds the entry. Rounding to 1 ps moves a sample
-on the steepest edge by well under 1 mV. The functions are static, because Icarus builds a frame for every call of
-an automatic one.
+on the steepest edge by well under 1 mV. The table has a lead of 1024 entries that hold the whole swing, for a
+transition that the skew places after the sample. The functions are static, because Icarus builds a frame for
+every call of an automatic one.
+
+Most of Icarus's time went into looking up the type of a variable, which it does on every read or write of a plain
+variable and on every variable array index, and into the system call behind ``$rtoi``. So each bit's sampling,
+divider and demultiplexer run in a generate block of their own, every array index on that path is a constant, the
+work values are elements of real arrays, and each line's history is kept newest first and read by an unrolled sum
+that stops at the first transition older than the step response. The age is rounded by taking off a half and
+converting to the nearest integer, which gives the index that truncation gave. The model's printout and trace are
+the same as before these changes at tt, ss and ff, and a training takes about half the CPU time (tb_train on
+tests/cases/model_tt.params, 2026-12-21: 41.4 against 22.6 s, with about 11 s of it in the logic and the DRAM
+model).
 
 The slicer decides on
 
@@ -177,9 +188,9 @@ gate load left on a net with no DC path, which would make the operating point si
    * - Deck
      - What it runs
    * - driver
-     - The DRAM driver's own calibration bench, for the codes of the far end.
+     - The DRAM driver's own calibration bench, for the codes of the far end, cut after it prints them.
    * - bias
-     - rx_bias alone for 2 us with ref_clk, switched on 10 ns in. Its last node voltages start the other decks.
+     - rx_bias alone for 1 us with ref_clk, switched on 10 ns in. Its last node voltages start the other decks.
    * - data
      - The lane without its strobe path: DQ through the driver and the coupled channel, both neighbours (VDDQ
        behind 40 ohm), termination, VREF ladder with the lane's load on it, and the DQ front with its slicers
@@ -190,12 +201,13 @@ gate load left on a net with no DC path, which would make the operating point si
        idle strobe come late through the channel's tail and are left out of the figures.
    * - lines
      - The lane's strobe path from the squarer's output on (gate, DQS line with the seven dummy deskew loads,
-       deskew), driven by a CMOS buffer, with both codes stepped together slot by slot.
+       deskew), driven by a CMOS buffer, with both codes stepped together in slots of three strobe periods. A
+       slot times the falling edge of its first period and the rising edge of its second.
    * - vref_levels
      - The ladder alone with the lane's load on it, in one dc sweep over the 64 codes. Nothing draws DC current
        from VREF, so this is the level at every CTLE.
    * - vref
-     - The CTLE's output at codes 28 and 36 with DQ at the VREF of code 32, and a step from code 0 to 63.
+     - The CTLE's output at codes 28 and 36 with DQ at the VREF of code 32, and a step from code 0 to 63 run for 1.2 us.
    * - noise
      - ``.noise`` of the lane without its strobe path at its operating point with DQ low and clk held low,
        Sparse solver.
@@ -471,6 +483,44 @@ neither. The model stage takes 5.0 to 10.4 CPU minutes in the table against the 
 their own, the model bench took 5.8 CPU minutes and 3.5 minutes of wall time at tt (313 s of characterisation, 34 s
 of training) and 7.0 CPU minutes and 4.4 minutes of wall time at ff (386 s and 31 s), both on 2026-12-20 with
 ``signoff sim signoff/damrx.toml model --corner CORNER``. The ff run came after the change of the strobe deck.
+
+A later round cut the training and four of the decks (the driver deck now stops after its codes, the bias and
+VREF runs are shorter, and the lines deck steps its codes every three strobe periods). The lane bench then gave
+the figures below (``signoff sim -j 1 signoff/damrx.toml lane --corner CORNER``, 2026-12-21, one corner at a time
+on a shared machine that ran the unchanged strobe and data decks 25% and 28% slower than the CI run on commit
+f78d980 at tt and ss, and 9% faster at ff).
+Every lane row was met with 0 errors in 128 bits at each corner.
+
+.. list-table:: CPU seconds of the lane bench after the second round
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Characterisation (driver, bias, vref, vref_levels, lines, strobe, data, noise)
+     - 317 (4.7, 6.6, 23.5, 12.4, 105, 100, 60.5, 4.1)
+     - 294 (3.4, 6.9, 20.1, 10.2, 92.3, 93.1, 64.4, 3.8)
+     - 284 (19.8, 5.4, 17.6, 4.9, 75.8, 98.1, 55.0, 7.6)
+   * - Training in Icarus
+     - 26.1
+     - 20.4
+     - 19.6
+   * - Transistor lane deck; a bit simulated
+     - 628; 4.91
+     - 719; 5.61
+     - 517; 4.04
+   * - Whole lane bench; wall time
+     - 976; 875
+     - 1037; 924
+     - 825; 698
+
+The model stage (characterisation, training and the script) took 5.8, 5.3 and 5.1 CPU minutes at tt, ss and ff,
+against a budget of 4, and the unchanged strobe and data decks alone took 153 to 161 s of it. Against the CI run
+the lane's bit trained to DQS code 9 and deskew code 25 at tt (8 and 26 before), the same codes at ss, and deskew
+code 27 at ff (28 before). The lane's strobe path stayed within 0.02 ps at tt and ss and came 8.7 ps shorter at ff,
+its eye height at ff went from 276.3 to 273.2 mV, and the margin moved by 0.003 UI at most.
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``,
 drawn from the lane bench at tt in the CI run on commit f78d980 (2026-12-20), which trained in 11,313 word clocks.

@@ -160,7 +160,8 @@ falling edge of a slot's first period and the rising edge of its second, and the
 by 0.6 ns, so that the timed rise clears the first line at ss before the next code change. That moved the tables
 at tt by up to 2.8 ps (DQS) and 2.0 ps (deskew), and line_repeat_ps from 15.1 to 17.2 ps at tt and from 14.4 to
 23.4 ps at ss. The trained codes at tt moved by one DQS code and one to three deskew codes with the same strobe
-path in the lane (3018.82 against 3018.80 ps), and those at ss stayed as they were.
+path in the lane (3018.82 against 3018.80 ps). At ss the lane's bit kept its codes, and at ff its deskew code
+moved by one (lane strobe path 2856.0 against 2847.4 ps), with 0 errors in 128 bits at every corner.
 
 The byte model's rewrite for Icarus (constant indices, work values in real arrays, no ``$rtoi``) halved the
 training with the same printout and trace at every corner.
