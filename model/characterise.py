@@ -13,8 +13,11 @@ PERIOD = 2 * UNIT
 VREF_CODE = 32
 STEP = 5e-12
 WINDOW = 4 * PERIOD
-SLOT = 4 * PERIOD
-BIAS_RUN = 2e-6
+SLOT = 3 * PERIOD
+# The bias settles in 310 to 410 ns and VREF in 260 to 460 ns at tt, ss and ff, and both runs end more
+# than twice that after the start, which settling_time() asks for.
+BIAS_RUN = 1e-6
+VREF_RUN = 1.2e-6
 DECKS = ("driver", "bias", "data", "strobe", "lines", "vref", "vref_levels", "noise")
 # Step control of the transient decks as the longest step, ngspice's truncation-error factor (7 is its
 # default) and whether the KLU solver is used. KLU takes the same steps as the default solver in a third of
@@ -417,16 +420,18 @@ DESKEW_CODES = [*range(8), 8, 16, *range(24, 32), 13, 21, 11, 19, 15, 9, 18, 0]
 def lines_deck(corner, bias):
     """Both delay lines in the lane's wiring and loads, their codes stepped together slot by slot.
 
-    The deskew code changes a strobe period after the DQS code, and the last slot repeats codes 0 and 0 to
-    check the settled bias start. A CMOS buffer with the squarer's output stage drives the gate.
+    The deskew code changes 0.6 ns after the DQS code, and the last slot repeats codes 0 and 0 to check the
+    settled bias start. A CMOS buffer with the squarer's output stage drives the gate. Each slot times the
+    falling edge of its first strobe period and the rising edge of its second, which are the last edges
+    that clear the first line before the next code change at ss.
     """
     ports, text = lines_subckt()
     vdd = corner.vdd
     strobe_on = 2e-9
     count = len(DQS_CODES)
     slot_start = [strobe_on + index * SLOT - 0.3e-9 for index in range(count)]
-    slots = [(start, start + 0.3e-9 + PERIOD) for start in slot_start]
-    offset = PERIOD
+    slots = [(start, start + 0.3e-9 + PERIOD, start + 0.3e-9 + UNIT) for start in slot_start]
+    offset = 0.6e-9
     strobe_off = strobe_on + count * SLOT
     stop = strobe_off + 4e-9
 
@@ -475,7 +480,7 @@ def read_lines(corner, run):
         edges = [measure.crossings(time, table[vector], half, direction) for vector, direction in
                  (("v(strobe)", rising), ("v(xl.strobe_delayed)", rising), (clock, True))]
         launches, through, arrivals = (found_edges[found_edges > run.strobe_on - 0.1e-9] for found_edges in edges)
-        slots = [(start, launch + (0 if rising else UNIT)) for start, launch in run.slots]
+        slots = [(start, rise if rising else fall) for start, rise, fall in run.slots]
         line, deskew = measure.slot_delays(launches, through, arrivals, slots, run.offset, longest)
         found[f"line_repeat_{edge}_ps"] = 1e12 * float(abs(line[-1] + deskew[-1] - line[0] - deskew[0]))
         for name, codes, delays, width in (("dqs", DQS_CODES, line, 6), ("deskew", DESKEW_CODES, deskew, 5)):
@@ -548,7 +553,7 @@ def vref_deck(corner):
     lines += ["let vref_gain = -(gain_points[2] - gain_points[0]) / (gain_points[3] - gain_points[1])", "print vref_gain"]
 
     # settling from code 0 to code 63, 10 ns in
-    lines += [*code_bits(0, vdd), f"save v({vref_node})", "tran 1n 1.5u 0 1n",
+    lines += [*code_bits(0, vdd), f"save v({vref_node})", f"tran 1n {VREF_RUN:.4g} 0 1n",
               ngspice.wrdata("vref_step.txt", [f"v({vref_node})"]), ".endc"]
     ngspice.write_deck(corner, "vref", "\n".join(lines))
     return vref_node
@@ -607,8 +612,16 @@ def read_noise(corner):
 # Whole characterisation
 
 def driver_deck(corner):
-    """The DRAM driver's own calibration bench at this corner."""
-    ngspice.write_deck(corner, "driver", ngspice.deck_body(ROOT / "spice" / "driver.sp"))
+    """The DRAM driver's own calibration bench at this corner, cut after it prints both codes.
+
+    The model reads only the codes, and the bench's edge and current transient took most of its CPU.
+    """
+    body = ngspice.deck_body(ROOT / "spice" / "driver.sp")
+    found = re.search(r'(?m)^echo "code_pd = \$best_pd"\s*$', body)
+    end = body.find("\n.endc", found.end() if found else 0)
+    if not found or end < 0:
+        raise RunError("spice/driver.sp prints no code_pd before its control block ends")
+    ngspice.write_deck(corner, "driver", body[:found.end()] + body[end:])
 
 
 def read_driver(text):
