@@ -127,14 +127,15 @@ order:
    middle of its widest whole window, or the middle of a whole failing stretch plus half a UI.
 3. VREF search at that timing. From code 32 the ends of the passing range are found by bisection, and VREF goes
    to its middle.
-4. Fine timing. The sweep at deskew 16 is repeated on every code at the trained VREF, and each bit takes the
-   middle of its widest whole window there. A bit with no whole window at deskew 16 takes its window from the
+4. Fine timing. The sweep at deskew 16 is repeated at the trained VREF, again on every other code, and each bit
+   takes the middle of its widest whole window there. A bit with no whole window at deskew 16 takes its window from the
    coarse sweeps at deskew 0 and 31, which are not read again. The centres are unwrapped around bit 0's centre,
    and their midpoint becomes the DQS code at the earliest wrap from which the deskews still reach every bit
    (see Centring). Each deskew code moves its bit to its centre through the measured ratio. One more sweep with
    those deskews then finds the window of each bit whose middle lies within a quarter UI of the DQS code, and the
-   bit's deskew moves by what is left. A window cut by an end of the line shows only one edge in that sweep, and
-   its middle is then put half the width measured at deskew 16 away from that edge.
+   bit's deskew moves by what is left. This last sweep is the only one that reads every code, because it alone
+   sets the final deskews. A window cut by an end of the line shows only one edge in that sweep, and its middle
+   is then put half the width measured at deskew 16 away from that edge.
 5. Slip. Isolated reads at slips 0 to 15 are compared with the sequence from each bit's seed, and each bit takes
    the one slip at which its word matches.
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.
@@ -169,7 +170,8 @@ a short island of three to five passing points 40 to 80 ps outside them. We ther
 
 * A level change counts once the new level holds for four points in a row.
 * Both edges of a window sit at the outer ends of its outermost solid runs of passes. A solid run is six passing
-  points in a row in fine timing and four in coarse timing, where the points are two codes apart.
+  points in a row in the last sweep of fine timing, and four in the other sweeps, where the points are two codes
+  apart.
 
 An edge is placed halfway between the last point of the solid run and the point next to it, in half DQS codes.
 For example, the pattern 0000 111 000 1111111...1111111 00 1 0000 along the line gives a window from the first
@@ -248,7 +250,7 @@ step inside the deskew's reach, and fails the case if it finds one (``earlier_wr
    * - closed
      - A channel that no VREF opens (the tt file with each DQ step response spread over eight UIs)
    * - reset_in_training, ref_clk_stop
-     - A reset 3,000 cycles into training, and ref_clk stopped for 2 us during training and again under a read
+     - A reset 1,000 cycles into training, and ref_clk stopped for 2 us during training and again under a read
    * - divider_low
      - Power-up with every div4 low, so the first clear makes a wclk rise
    * - reset

@@ -46,7 +46,7 @@ module rx_train
   localparam int unsigned SweepWords = 7;
   localparam int unsigned ScanWords  = 3;    // the VREF scan only picks a code, and coarse timing reads it again
   localparam int unsigned Confirm    = 4;    // codes a new level must hold in a sweep
-  localparam int unsigned Solid      = 6;    // passes in a row that a fine sweep takes as part of a window
+  localparam int unsigned Solid      = 6;    // passes in a row that the last sweep takes as part of a window
   localparam int unsigned EdgeBits   = 7;    // edge places in half DQS codes
 
   // window edges are searched for between these shifts, in DQS codes
@@ -78,6 +78,7 @@ module rx_train
     TrainCentres,
     TrainCentring,
     TrainRefine,
+    TrainNoWindow,
     TrainRescueSet,
     TrainRescueEval,
     TrainVrefSet,
@@ -294,8 +295,9 @@ module rx_train
 
   logic [DqsBits-1:0] step_size;
   logic [2:0]         solid_run;
-  assign step_size = fine_q ? 6'd1 : 6'd2;
-  assign solid_run = fine_q ? 3'(Solid) : 3'(Confirm);
+  // only the last sweep, with the deskews found, reads every code
+  assign step_size = refine_q ? 6'd1 : 6'd2;
+  assign solid_run = refine_q ? 3'(Solid) : 3'(Confirm);
 
   // twice each step's planned length, in clk cycles
   logic [16:0] limit;
@@ -540,7 +542,7 @@ module rx_train
       TrainSweepEval: begin
         window_seen_d = window_seen_q | pass_q;
         // A level change counts once it holds for four points. Both edges of a window are put at the outer
-        // ends of its outermost solid runs of passes (six in a row in fine sweeps, four in coarse ones).
+        // ends of its outermost solid runs of passes (six in a row in the last sweep, four in the others).
         // Short islands of passes lie 40 to 80 ps outside some windows, and where the gap to them is under
         // four points they would otherwise widen the window on one side only. An edge goes halfway
         // between the two points around it, in half codes.
@@ -588,11 +590,11 @@ module rx_train
           end
         end
 
-        // the next point is read at once; coarse timing reads every other code
-        last_code = fine_q ? 6'd63 : 6'd62;
+        // the next point is read at once
+        last_code = refine_q ? 6'd63 : 6'd62;
         if (code_q != last_code || (sweep_q != 2'd2 && !fine_q)) begin
           if (code_q != last_code) begin
-            code_d = code_q + (fine_q ? 6'd1 : 6'd2);
+            code_d = code_q + (refine_q ? 6'd1 : 6'd2);
           end else begin
             code_d  = '0;
             sweep_d = sweep_q + 2'd1;
@@ -615,17 +617,7 @@ module rx_train
           bit_d   = '0;
           state_d = TrainCentres;
         end else if (!(&window_seen_d)) begin
-          // some bit never passed: look for a VREF code that opens it, or call the channel closed
-          if (rescued_q) begin
-            state_d = TrainClosed;
-          end else begin
-            state_d       = TrainRescueSet;
-            step_d        = StepVref;
-            step_cycles_d = '0;
-            vref_d        = '0;
-            phase_d       = '0;
-            seen_d        = '0;
-          end
+          state_d = TrainNoWindow;
         end else begin
           bit_d         = '0;
           entry_d       = '0;
@@ -805,16 +797,7 @@ module rx_train
             bit_d                 = bit_q + 3'd1;
             if (bit_q == 3'(NumBits - 1)) begin
               if (!fine_q && !(&centre_valid_d)) begin
-                if (rescued_q) begin
-                  state_d = TrainClosed;
-                end else begin
-                  state_d       = TrainRescueSet;
-                  step_d        = StepVref;
-                  step_cycles_d = '0;
-                  vref_d        = '0;
-                  phase_d       = '0;
-                  seen_d        = '0;
-                end
+                state_d = TrainNoWindow;
               end else begin
                 centre_start = 1'b1;
                 state_d      = TrainCentring;
@@ -906,7 +889,22 @@ module rx_train
         end
       end
 
-      // No window at VREF 32: look for a VREF code at which every bit passes at one of four DQS codes
+      // Some bit has no window after coarse timing: look for a VREF code that opens it, once, or call the
+      // channel closed
+      TrainNoWindow: begin
+        if (rescued_q) begin
+          state_d = TrainClosed;
+        end else begin
+          state_d       = TrainRescueSet;
+          step_d        = StepVref;
+          step_cycles_d = '0;
+          vref_d        = '0;
+          phase_d       = '0;
+          seen_d        = '0;
+        end
+      end
+
+      // VREF scan at four DQS codes, for a code at which every bit passes at one of them
       TrainRescueSet: begin
         dqs_d          = {phase_q, 4'd0};
         deskew_d       = {NumBits{DeskewDefault}};

@@ -70,10 +70,8 @@ def unit(name, bench, figure):
 def run_case(folder, binaries, case, timeout):
     """Run one case; its text, exit code (None past the time-out) and CPU seconds."""
     log = folder / f"{case['name']}.log"
-    trace = folder / f"{case['name']}.trace"
-    arguments = case["arguments"] + ([f"+trace={trace}"] if case["bench"] == "train" else [])
     with open(log, "w") as output:
-        child = subprocess.Popen(["vvp", "-n", str(binaries[case["bench"]]), *arguments], cwd=folder,
+        child = subprocess.Popen(["vvp", "-n", str(binaries[case["bench"]]), *case["arguments"]], cwd=folder,
                                  stdout=output, stderr=subprocess.STDOUT)
         # wait4 gives this child's own CPU time, which the other cases running meanwhile do not blur
         deadline = time.time() + timeout
@@ -155,8 +153,8 @@ def cases(params, closed, rounds):
         training("one_early", params, ONE_EARLY, centre_check=1),
         training("one_late", params, ONE_LATE, centre_check=1),
         training("closed", closed, SPREAD, expect="closed"),
-        training("reset_in_training", params, SPREAD, reset_at=3000),
-        training("ref_clk_stop", params, SPREAD, ref_stop_at=2500, stop_read=1),
+        training("reset_in_training", params, SPREAD, reset_at=1000),
+        training("ref_clk_stop", params, SPREAD, ref_stop_at=1000, stop_read=1),
         training("divider_low", params, SPREAD, divider_start=0, reads=12),
     ]
     for step in range(rounds):

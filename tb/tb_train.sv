@@ -76,6 +76,7 @@ module tb_train;
   longint cycle = 0;
   longint train_start_cycle = -1;
   longint train_end_cycle = -1;
+  int     train_bursts = 0;
   int     failures = 0;
   int     code_moves_in_burst = 0;
   int     early_activity = 0;
@@ -595,11 +596,13 @@ module tb_train;
     join_any
     disable fork;
     train_end_cycle = cycle;
+    train_bursts = u_dram.bursts;
 
     // the trained codes reach the lane once it is between bursts
     repeat (40) @(posedge clk);
 
     $display("train_word_clocks = %0d", u_ctrl.train_cycles);
+    $display("train_bursts = %0d", train_bursts);
     $display("train_done = %0d", train_done);
     $display("train_error = %0d", train_error);
     $display("closed_channel_flag = %0d", closed_channel);
@@ -632,6 +635,7 @@ module tb_train;
 
     $display("code_moves_in_burst = %0d", code_moves_in_burst);
     if (code_moves_in_burst != 0) fail("codes moved while the gate was armed");
+    $display("bursts = %0d", u_dram.bursts);
     $display("bench_failures = %0d", failures);
     if (trace_fd != 0) $fclose(trace_fd);
     if (!train_done) $fatal(1, "training did not complete");
