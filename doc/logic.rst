@@ -133,9 +133,10 @@ order:
    and their midpoint becomes the DQS code at the earliest wrap from which the deskews still reach every bit
    (see Centring). Each deskew code moves its bit to its centre through the measured ratio. One more sweep with
    those deskews then finds the window of each bit whose middle lies within a quarter UI of the DQS code, and the
-   bit's deskew moves by what is left. This last sweep is the only one that reads every code, because it alone
-   sets the final deskews. A window cut by an end of the line shows only one edge in that sweep, and its middle
-   is then put half the width measured at deskew 16 away from that edge.
+   bit's deskew moves by what is left. A window cut by an end of the line shows only one edge in that sweep, and
+   its middle is then put half the width measured at deskew 16 away from that edge. This last sweep reads every
+   code, because it alone sets the final deskews, and it stops once it is a quarter UI past the DQS code with
+   every bit failing, since a window that starts later has its middle too far away to be taken.
 5. Slip. Isolated reads at slips 0 to 15 are compared with the sequence from each bit's seed, and each bit takes
    the one slip at which its word matches.
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.

@@ -325,6 +325,7 @@ module rx_train
     logic [1:0]         entry_i, entry_j;
     logic               have;
     logic               finish;
+    logic               settled;
     logic [DqsBits-1:0] last_code;
     logic signed [15:0] residual;
     logic signed [15:0] offset;
@@ -429,6 +430,7 @@ module rx_train
     entry_j          = '0;
     have             = 1'b0;
     finish           = 1'b0;
+    settled          = 1'b0;
     last_code        = '0;
     residual         = '0;
     offset           = '0;
@@ -590,9 +592,16 @@ module rx_train
           end
         end
 
+        // The last sweep stops once it is a quarter UI past the DQS code with every bit failing, because a
+        // window that starts after that has its middle too far from the code to be taken.
+        settled = refine_q && ({5'd0, code_q, 4'd0} > {5'd0, target_dqs_q, 4'd0} + {1'b0, period_q >> 2});
+        for (int b = 0; b < NumBits; b++) begin
+          if (level_d[b] || change_d[b*2 +: 2] != '0) settled = 1'b0;
+        end
+
         // the next point is read at once
         last_code = refine_q ? 6'd63 : 6'd62;
-        if (code_q != last_code || (sweep_q != 2'd2 && !fine_q)) begin
+        if (!settled && (code_q != last_code || (sweep_q != 2'd2 && !fine_q))) begin
           if (code_q != last_code) begin
             code_d = code_q + (refine_q ? 6'd1 : 6'd2);
           end else begin
