@@ -233,19 +233,34 @@ def main(argv=None):
         def submit(pool, case):
             if case["bench"] == "train":
                 key = training_key(case)
-                for other in list(runs.values()):
+                for other_name, other in list(runs.items()):
                     if training_key(other["case"]) == key:
-                        other["sharing"].append(case)
+                        if "result" in other:
+                            results.append((case, judge(case, *other["result"]), None, other_name))
+                        else:
+                            other["sharing"].append(case)
                         return
                 runs[case["name"]] = {"case": case, "sharing": [case], "future": None}
             else:
                 runs[case["name"]] = {"case": case, "sharing": [case], "future": None}
             runs[case["name"]]["future"] = pool.submit(run_case, folder, binaries, case, args.timeout)
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            # the case with the most checks of each training goes first
-            for case in sorted(listed, key=lambda item: -len(item["arguments"])):
-                submit(pool, case)
+        # The longest cases start first, and of the cases that share a training the one with the most
+        # checks, which then carries the run. Cases wait in our own queue rather than the pool's, so that
+        # the m cases, known only once the base case ends, can still start ahead of the rest.
+        def weight(case):
+            arguments = " ".join(case["arguments"])
+            return (case["expect"] == "closed" or "+centre_check=" in arguments, len(case["arguments"]))
+
+        pending = sorted(listed, key=weight, reverse=True)
+        jobs = max(1, args.jobs)
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            def fill():
+                while pending and sum(not run["future"].done() for run in runs.values()) < jobs:
+                    submit(pool, pending.pop(0))
+
+            fill()
             done_runs = set()
             while len(done_runs) < len(runs):
                 waiting = {run["future"]: name for name, run in runs.items() if name not in done_runs}
@@ -254,6 +269,7 @@ def main(argv=None):
                     name = waiting[future]
                     done_runs.add(name)
                     text, code, cpu = future.result()
+                    runs[name]["result"] = (text, code)
                     for case in runs[name]["sharing"]:
                         results.append((case, judge(case, text, code), cpu if case is runs[name]["case"] else None, name))
                         if case["expect"] == "closed":
@@ -270,7 +286,8 @@ def main(argv=None):
                             if training_key(case) == training_key(base):
                                 results.append((case, judge(case, text, code), None, name))
                             else:
-                                submit(pool, case)
+                                pending.insert(0, case)
+                fill()
 
         reset = unit("reset", "reset", "reset_unknown_outputs")
         text, code, cpu = run_case(folder, binaries, reset, args.timeout)

@@ -1,6 +1,9 @@
 """Tests of the logic bench's reading and judging of bench output."""
 
+import contextlib
 import importlib.util
+import io
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -80,6 +83,50 @@ class Judge(unittest.TestCase):
         self.assertEqual(len(logic_bench.judge(case, "fifo_failures = 3\n", 0)), 1)
         with self.assertRaises(logic_bench.BenchError):
             logic_bench.judge(case, "", 1)
+
+
+class Schedule(unittest.TestCase):
+    """The whole bench with a stand-in for the simulator: every case is judged once, whatever the order."""
+
+    def run_bench(self, jobs, moves=True):
+        def fake_compile(folder, name, top, files):
+            return Path(name)
+
+        def fake_run(folder, binaries, case, timeout):
+            if case["bench"] != "train":
+                return f"{case['figure']} = 0\n", 0, 0.1
+            offset = float(next(a for a in case["arguments"] if a.startswith("+strobe_offset=")).split("=")[1])
+            slip = 6 - round(offset / logic_bench.UNIT_PS) if moves and abs(offset) >= logic_bench.UNIT_PS else 6
+            text = replaced(GOOD, "slip_7", slip)
+            if case["expect"] == "closed":
+                text = replaced(replaced(text, "train_done", 0), "closed_channel_flag", 1)
+                return text, 1, 1.0
+            return text, 0, 1.0
+
+        saved = logic_bench.compile_bench, logic_bench.run_case
+        logic_bench.compile_bench, logic_bench.run_case = fake_compile, fake_run
+        output = io.StringIO()
+        try:
+            with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(output):
+                code = logic_bench.main(["--jobs", str(jobs), "--folder", folder])
+        finally:
+            logic_bench.compile_bench, logic_bench.run_case = saved
+        return code, output.getvalue()
+
+    def test_every_case_judged_once(self):
+        for jobs in (1, 4):
+            code, text = self.run_bench(jobs)
+            self.assertEqual(code, 0)
+            verdicts = [line.split(":")[0] for line in text.split("\n") if line.endswith(")")]
+            self.assertEqual(len(verdicts), len(set(verdicts)))
+            self.assertEqual(len(verdicts), 31)
+            self.assertIn("failures = 0", text)
+            self.assertIn("m_2: pass (judged on the run of spread_reads)", text)
+
+    def test_strobe_offset_that_does_not_move_m_fails(self):
+        code, text = self.run_bench(4, moves=False)
+        self.assertIn("failures = 2", text)
+        self.assertIn("m_1: m = 2.0, expected 1", text)
 
 
 class Skews(unittest.TestCase):
