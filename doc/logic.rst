@@ -268,11 +268,11 @@ reads about 50 points instead of up to 126, and each point is read once for all 
 Results
 ~~~~~~~
 
-The whole bench was run once on the final RTL with the tt and closed parameter files in tests/cases
-(``signoff sim signoff/damrx.toml logic --corner tt``, 2026-12-20, ``--jobs 4`` on the shared machine at a load
-of about 9). It gave failures = 0, closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 1,245 CPU
-seconds and 385 s of wall time. Every training completed in 11,183 to 11,405 word clocks, and no case found a smaller m than the one trained
-(earlier_wrap_code = -1 throughout).
+The whole bench was run on the final RTL with the tt and closed parameter files in tests/cases
+(``python3 tb/logic_bench.py --jobs 4``, 2026-12-21, on the shared machine). It gave failures = 0,
+closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 1,003 CPU seconds and 317 s of wall time. Every
+training completed in 9,759 to 10,629 word clocks and read 1,235 to 1,536 bursts, and no case found a smaller m
+than the one trained (earlier_wrap_code = -1 throughout).
 
 .. list-table::
    :header-rows: 1
@@ -286,13 +286,13 @@ seconds and 385 s of wall time. Every training completed in 11,183 to 11,405 wor
      -
    * - spread_reads, one_early, one_late
      - pass
-     - DQS codes 12, 11 and 11, m = 2, every measured bit within 15.9 ps of its window's middle
+     - DQS codes 12, 11 and 11, m = 2, every measured bit within 16.5 ps of its window's middle
    * - phase_0 to phase_7
      - pass
-     - DQS codes 12, 4 and 0 at m = 2, then 44, 37, 31, 24 and 17 at m = 3
+     - DQS codes 12, 4 and 0 at m = 2, then 44, 37, 30, 24 and 17 at m = 3
    * - target_0 to target_7
      - pass
-     - Every measured bit within 22.3 ps of its window's middle, bit 7 within 8.8 ps, and every bit measured in
+     - Every measured bit within 22.3 ps of its window's middle, bit 7 within 20.6 ps, and every bit measured in
        target_3 to target_6
    * - m_1, m_2, m_3
      - pass
@@ -301,22 +301,26 @@ seconds and 385 s of wall time. Every training completed in 11,183 to 11,405 wor
      - pass
      -
 
-A training case costs 37 to 66 CPU s there, and the closed case 64 s. The bench is still over its CPU budget of
-10 minutes, because nearly all of its time goes into the byte model's burst reads (see the failure note on the
-bench's CPU time). Training reads 672 bursts in coarse timing and 896 in fine timing, plus a few hundred in the
-gate, VREF and slip steps. The same run before the last change of the PRBS7 checker, which left every verdict and
-figure as it was, took 1,048 CPU seconds and 319 s on a less loaded machine.
+A training case costs 34 to 55 CPU s there, and the window check adds about 330 bursts to a case. The bench is
+still over its CPU budget of 10 minutes, because nearly all of its time goes into the byte model's burst reads
+(see the failure note on the bench's CPU time). Training reads 672 bursts in coarse timing, 224 in the fine sweep
+at deskew 16 and up to 448 in the last sweep, plus about 190 in the gate, VREF and slip steps.
 
-With the spread skews and the window check, training on tests/cases/model_ss.params completed in 11,265 word
-clocks at DQS code 33 and m = 3 with every bit within 13.7 ps of its middle, and on tests/cases/model_ff.params
-in 11,183 word clocks at DQS code 27 and m = 2 with every bit within 10.3 ps (``tb/tb_train.sv``, 2026-12-20).
+Training on the tt, ss and ff parameter files of the model bench (``signoff sim signoff/damrx.toml model``,
+2026-12-21) completed in 9,906, 10,341 and 10,196 word clocks, against 11,313, 11,265 and 11,183 before the fine
+sweep at deskew 16 went to every other code. The lane's codes (VREF, DQS, bit 7's deskew and slip) came out as
+31, 8, 26, 6 at tt, 31, 30, 25, 5 at ss and 27, 23, 28, 6 at ff, the same as before except bit 7's deskew at ss,
+which was 26. LANESS With the spread skews and the window check, training on
+tests/cases/model_ss.params ended at DQS code 33 and m = 3 with every measured bit within 15.1 ps of its middle,
+and on tests/cases/model_ff.params at DQS code 27 and m = 2 within 11.0 ps (``tb/tb_train.sv``, 2026-12-21).
 
 Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
-warning and gives 33,591 generic cells, 4,247 of them flip-flops (2026-12-20). With the hierarchy kept
-(``read_slang --keep-hierarchy``) the same flow splits the cells by module as follows.
+warning and gives 33,594 generic cells, 4,245 of them flip-flops (2026-12-21). With the hierarchy kept
+(``read_slang --keep-hierarchy``) the same flow split the cells by module as follows on 2026-12-20, three cells
+fewer in all.
 
 .. list-table::
    :header-rows: 1

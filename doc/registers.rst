@@ -180,8 +180,8 @@ cycles, and any larger change waits vref_jump_wait.
      - 15:0
      - 0
      - R
-     - clk cycles of the last training, from its start to its end. Training on the byte model takes 11,183 to
-       11,405 cycles with the tt, ss and ff parameter files (logic bench and ``tb/tb_train.sv``, 2026-12-20)
+     - clk cycles of the last training, from its start to its end. Training on the byte model takes 9,759 to
+       10,629 cycles with the tt, ss and ff parameter files (logic bench and ``tb/tb_train.sv``, 2026-12-21)
    * - 0x28
      - vref_step_wait
      - 7:0
