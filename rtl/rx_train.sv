@@ -295,7 +295,7 @@ module rx_train
 
   logic [DqsBits-1:0] step_size;
   logic [2:0]         solid_run;
-  // only the last sweep, with the deskews found, reads every code
+  // only the last sweep, with the deskews found, steps one code at a time
   assign step_size = refine_q ? 6'd1 : 6'd2;
   assign solid_run = refine_q ? 3'(Solid) : 3'(Confirm);
 
