@@ -310,9 +310,12 @@ Training on the tt, ss and ff parameter files of the model bench (``signoff sim 
 2026-12-21) completed in 9,906, 10,341 and 10,196 word clocks, against 11,313, 11,265 and 11,183 before the fine
 sweep at deskew 16 went to every other code. The lane's codes (VREF, DQS, bit 7's deskew and slip) came out as
 31, 8, 26, 6 at tt, 31, 30, 25, 5 at ss and 27, 23, 28, 6 at ff, the same as before except bit 7's deskew at ss,
-which was 26. With the spread skews and the window check, training on
-tests/cases/model_ss.params ended at DQS code 33 and m = 3 with every measured bit within 15.1 ps of its middle,
-and on tests/cases/model_ff.params at DQS code 27 and m = 2 within 11.0 ps (``tb/tb_train.sv``, 2026-12-21).
+which was 26. The transistor lane at ss with the new codes carried 128 bits with 0 errors, with an eye of
+210.6 mV and 0.703 UI (``signoff sim signoff/damrx.toml lane --corner ss``, 2026-12-21).
+
+With the spread skews and the window check, training on tests/cases/model_ss.params ended at DQS code 33 and
+m = 3 with every measured bit within 15.1 ps of its middle, and on tests/cases/model_ff.params at DQS code 27 and
+m = 2 within 11.0 ps (``tb/tb_train.sv``, 2026-12-21).
 
 Synthesis
 ~~~~~~~~~
