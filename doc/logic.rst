@@ -270,9 +270,9 @@ Results
 
 The whole bench was run on the final RTL with the tt and closed parameter files in tests/cases
 (``python3 tb/logic_bench.py --jobs 4``, 2026-12-21, on the shared machine). It gave failures = 0,
-closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 1,003 CPU seconds and 317 s of wall time. Every
-training completed in 9,759 to 10,629 word clocks and read 1,235 to 1,536 bursts, and no case found a smaller m
-than the one trained (earlier_wrap_code = -1 throughout).
+closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 918 CPU seconds and 250 s of wall time. With
+``--jobs 2`` it took 928 CPU seconds and 481 s. Every training completed in 9,759 to 10,629 word clocks and read
+1,235 to 1,536 bursts, and no case found a smaller m than the one trained (earlier_wrap_code = -1 throughout).
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +301,7 @@ than the one trained (earlier_wrap_code = -1 throughout).
      - pass
      -
 
-A training case costs 34 to 55 CPU s there, and the window check adds about 330 bursts to a case. The bench is
+A training case costs 26 to 49 CPU s there, and the window check adds about 330 bursts to a case. The bench is
 still over its CPU budget of 10 minutes, because nearly all of its time goes into the byte model's burst reads
 (see the failure note on the bench's CPU time). Training reads 672 bursts in coarse timing, 224 in the fine sweep
 at deskew 16 and up to 448 in the last sweep, plus about 190 in the gate, VREF and slip steps.

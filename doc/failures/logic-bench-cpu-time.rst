@@ -57,3 +57,9 @@ trace file, since nothing reads it there, its reset and ref_clk stop come 1,000 
 Note that the window check's figures move by a few ps between runs with the same codes, for the same reason as in
 the seventh trial. With the spread skews on the tt file, bit 5 was 11.6 ps from its middle with and without the
 stop, and bit 3 was -0.3 ps without it and 8.5 ps with it, on the same codes.
+
+With both changes the whole bench took 918 CPU s and 250 s of wall time with ``--jobs 4``, and 928 CPU s and
+481 s with ``--jobs 2`` (``python3 tb/logic_bench.py``, 2026-12-21, failures = 0 in both). It is still over its
+budget of 600 CPU s. Trainings now read 1,235 to 1,536 bursts, and the window check adds about 330 to each of its
+11 cases, so the rest has to come from a cheaper burst in the byte model. The sign-off configuration keeps
+``--jobs 4``, which holds the wall time under 5 minutes.
