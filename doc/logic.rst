@@ -127,14 +127,16 @@ order:
    middle of its widest whole window, or the middle of a whole failing stretch plus half a UI.
 3. VREF search at that timing. From code 32 the ends of the passing range are found by bisection, and VREF goes
    to its middle.
-4. Fine timing. The sweep at deskew 16 is repeated on every code at the trained VREF, and each bit takes the
-   middle of its widest whole window there. A bit with no whole window at deskew 16 takes its window from the
+4. Fine timing. The sweep at deskew 16 is repeated at the trained VREF, again on every other code, and each bit
+   takes the middle of its widest whole window there. A bit with no whole window at deskew 16 takes its window from the
    coarse sweeps at deskew 0 and 31, which are not read again. The centres are unwrapped around bit 0's centre,
    and their midpoint becomes the DQS code at the earliest wrap from which the deskews still reach every bit
    (see Centring). Each deskew code moves its bit to its centre through the measured ratio. One more sweep with
    those deskews then finds the window of each bit whose middle lies within a quarter UI of the DQS code, and the
    bit's deskew moves by what is left. A window cut by an end of the line shows only one edge in that sweep, and
-   its middle is then put half the width measured at deskew 16 away from that edge.
+   its middle is then put half the width measured at deskew 16 away from that edge. This last sweep reads every
+   code, because it alone sets the final deskews, and it stops once it is a quarter UI past the DQS code with
+   every bit failing, since a window that starts later has its middle too far away to be taken.
 5. Slip. Isolated reads at slips 0 to 15 are compared with the sequence from each bit's seed, and each bit takes
    the one slip at which its word matches.
 6. Last VREF check. The VREF search is repeated at the final timing with the absolute comparison.
@@ -169,7 +171,8 @@ a short island of three to five passing points 40 to 80 ps outside them. We ther
 
 * A level change counts once the new level holds for four points in a row.
 * Both edges of a window sit at the outer ends of its outermost solid runs of passes. A solid run is six passing
-  points in a row in fine timing and four in coarse timing, where the points are two codes apart.
+  points in a row in the last sweep of fine timing, and four in the other sweeps, where the points are two codes
+  apart.
 
 An edge is placed halfway between the last point of the solid run and the point next to it, in half DQS codes.
 For example, the pattern 0000 111 000 1111111...1111111 00 1 0000 along the line gives a window from the first
@@ -248,7 +251,7 @@ step inside the deskew's reach, and fails the case if it finds one (``earlier_wr
    * - closed
      - A channel that no VREF opens (the tt file with each DQ step response spread over eight UIs)
    * - reset_in_training, ref_clk_stop
-     - A reset 3,000 cycles into training, and ref_clk stopped for 2 us during training and again under a read
+     - A reset 1,000 cycles into training, and ref_clk stopped for 2 us during training and again under a read
    * - divider_low
      - Power-up with every div4 low, so the first clear makes a wclk rise
    * - reset
@@ -265,11 +268,11 @@ reads about 50 points instead of up to 126, and each point is read once for all 
 Results
 ~~~~~~~
 
-The whole bench was run once on the final RTL with the tt and closed parameter files in tests/cases
-(``signoff sim signoff/damrx.toml logic --corner tt``, 2026-12-20, ``--jobs 4`` on the shared machine at a load
-of about 9). It gave failures = 0, closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 1,245 CPU
-seconds and 385 s of wall time. Every training completed in 11,183 to 11,405 word clocks, and no case found a smaller m than the one trained
-(earlier_wrap_code = -1 throughout).
+The whole bench was run on the final RTL with the tt and closed parameter files in tests/cases
+(``python3 tb/logic_bench.py --jobs 4``, 2026-12-21, on the shared machine). It gave failures = 0,
+closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 918 CPU seconds and 250 s of wall time. With
+``--jobs 2`` it took 928 CPU seconds and 481 s. Every training completed in 9,759 to 10,629 word clocks and read
+1,235 to 1,536 bursts, and no case found a smaller m than the one trained (earlier_wrap_code = -1 throughout).
 
 .. list-table::
    :header-rows: 1
@@ -283,13 +286,13 @@ seconds and 385 s of wall time. Every training completed in 11,183 to 11,405 wor
      -
    * - spread_reads, one_early, one_late
      - pass
-     - DQS codes 12, 11 and 11, m = 2, every measured bit within 15.9 ps of its window's middle
+     - DQS codes 12, 11 and 11, m = 2, every measured bit within 16.5 ps of its window's middle
    * - phase_0 to phase_7
      - pass
-     - DQS codes 12, 4 and 0 at m = 2, then 44, 37, 31, 24 and 17 at m = 3
+     - DQS codes 12, 4 and 0 at m = 2, then 44, 37, 30, 24 and 17 at m = 3
    * - target_0 to target_7
      - pass
-     - Every measured bit within 22.3 ps of its window's middle, bit 7 within 8.8 ps, and every bit measured in
+     - Every measured bit within 22.3 ps of its window's middle, bit 7 within 20.6 ps, and every bit measured in
        target_3 to target_6
    * - m_1, m_2, m_3
      - pass
@@ -298,22 +301,29 @@ seconds and 385 s of wall time. Every training completed in 11,183 to 11,405 wor
      - pass
      -
 
-A training case costs 37 to 66 CPU s there, and the closed case 64 s. The bench is still over its CPU budget of
-10 minutes, because nearly all of its time goes into the byte model's burst reads (see the failure note on the
-bench's CPU time). Training reads 672 bursts in coarse timing and 896 in fine timing, plus a few hundred in the
-gate, VREF and slip steps. The same run before the last change of the PRBS7 checker, which left every verdict and
-figure as it was, took 1,048 CPU seconds and 319 s on a less loaded machine.
+A training case costs 26 to 49 CPU s there, and the window check adds about 330 bursts to a case. The bench is
+still over its CPU budget of 10 minutes, because nearly all of its time goes into the byte model's burst reads
+(see the failure note on the bench's CPU time). Training reads 672 bursts in coarse timing, 224 in the fine sweep
+at deskew 16 and up to 448 in the last sweep, plus about 190 in the gate, VREF and slip steps.
 
-With the spread skews and the window check, training on tests/cases/model_ss.params completed in 11,265 word
-clocks at DQS code 33 and m = 3 with every bit within 13.7 ps of its middle, and on tests/cases/model_ff.params
-in 11,183 word clocks at DQS code 27 and m = 2 with every bit within 10.3 ps (``tb/tb_train.sv``, 2026-12-20).
+Training on the tt, ss and ff parameter files of the model bench (``signoff sim signoff/damrx.toml model``,
+2026-12-21) completed in 9,906, 10,341 and 10,196 word clocks, against 11,313, 11,265 and 11,183 before the fine
+sweep at deskew 16 went to every other code. The lane's codes (VREF, DQS, bit 7's deskew and slip) came out as
+31, 8, 26, 6 at tt, 31, 30, 25, 5 at ss and 27, 23, 28, 6 at ff, the same as before except bit 7's deskew at ss,
+which was 26. The transistor lane at ss with the new codes carried 128 bits with 0 errors, with an eye of
+210.6 mV and 0.703 UI (``signoff sim signoff/damrx.toml lane --corner ss``, 2026-12-21).
+
+With the spread skews and the window check, training on tests/cases/model_ss.params ended at DQS code 33 and
+m = 3 with every measured bit within 15.1 ps of its middle, and on tests/cases/model_ff.params at DQS code 27 and
+m = 2 within 11.0 ps (``tb/tb_train.sv``, 2026-12-21).
 
 Synthesis
 ~~~~~~~~~
 
 ``yosys -p "read_slang <rtl files in tb/tb_train.f order>; synth -top rx_ctrl"`` reads the RTL with no error or
-warning and gives 33,591 generic cells, 4,247 of them flip-flops (2026-12-20). With the hierarchy kept
-(``read_slang --keep-hierarchy``) the same flow splits the cells by module as follows.
+warning and gives 33,594 generic cells, 4,245 of them flip-flops (2026-12-21). With the hierarchy kept
+(``read_slang --keep-hierarchy``) the same flow split the cells by module as follows on 2026-12-20, three cells
+fewer in all.
 
 .. list-table::
    :header-rows: 1
