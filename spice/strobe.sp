@@ -102,10 +102,15 @@ compose dsk_codes values 31 31 0 0 31 31
 compose drops values 4e-9 0 6e-9 6e-9 6e-9 2e-9
 compose starts values 0 0 1 0 0 0
 compose leads values 150e-9 150e-9 50e-9 50e-9 50e-9 50e-9
+* The bench's script runs run 0 alone, then each short run in a deck of its own from the settled node
+* voltages that run 0 printed. The list ends in 6, past the last run, because ngspice can't index a vector
+* of one.
+compose run_list values 0 1 2 3 4 5 6
 let runs = length(dqs_codes)
 * At ss, -40 C and 1.71 V vbn_dly is within 7 uV of its final value at 640 ns, which is about 0.05 ps.
 let settle = 640e-9
 let run = 0
+let next = 0
 let found = 0
 set bias_ports = ( vbn_dly )
 set bias_inner = ( ref_top amp_out vbn_raw bank_a bank_b )
@@ -130,7 +135,8 @@ foreach node $bias_inner
 end
 destroy all
 
-while run < runs
+while run_list[next] < runs
+  let run = run_list[next]
   let dqs_now = dqs_codes[run]
   let dsk_now = dsk_codes[run]
   let drop_now = drops[run]
@@ -191,14 +197,16 @@ while run < runs
     foreach node $bias_ports
       meas tran bias_node_v find v(xlane.$node) at=$&settle_now
       alterparam start_$node = $&bias_node_v
+      echo settled $node $&bias_node_v
     end
     foreach node $bias_inner
       meas tran bias_node_v find v(xlane.xbias.$node) at=$&settle_now
       alterparam start_$node = $&bias_node_v
+      echo settled $node $&bias_node_v
     end
   end
   destroy all
-  let run = run + 1
+  let next = next + 1
 end
 .endc
 .end

@@ -336,3 +336,16 @@ and as the old deck's at ss cold. Every path figure stays within 0.5 ps.
 The bench still misses its 8 minutes a corner. The six bursts are about three quarters of the points that remain,
 and they are timed at trtol=1 because every coarser setting tried moves the strobe path by 1.4 ps or more. The
 budget still needs a cheaper time point, and this stays open in the pending list (ci_time).
+
+Short runs side by side
+-----------------------
+
+Even at trtol=7 in the idle stretches the bench took 13 to 17 minutes a corner, and signoff starts it only after
+every bench whose rows are the specification's, so in CI it still ended the run. Five of its six runs start from
+the settled node voltages and need nothing else from the long run, so the bench is now a short script
+(model/strobe_bench.py) around the same deck. It runs the long run alone, reads the settled voltages that the deck
+prints, and then runs the five short runs as five decks at once, each from those voltages. Every figure at tt and ff
+came out the same as the serial deck's to the last printed digit (skew room 138.334 and 286.968 ps, settled start
+0.036 and 0.081 ps). The bench took 7.2 minutes of wall time at tt and 8.8 at ff, against 14.9 and 17.0, and 18.2
+and 23.7 CPU minutes, because ten decks shared eight cores while both corners ran (``signoff sim -j 1
+signoff/damrx.toml strobe --corner tt`` and ``--corner ff`` at the same time, 2026-12-21).
