@@ -295,8 +295,8 @@ corner. The model, its characterisation and the budget are described in ``doc/mo
 Measured figures
 ----------------
 
-From the CI run on a clean clone of commit f78d980 (``bash .ci/run``, ``signoff run signoff/damrx.toml``,
-2026-12-20), on the
+From the CI run on a clean clone of commit be93280 (``bash .ci/run``, ``signoff run signoff/damrx.toml``,
+2026-12-21), on the
 schematic netlists with estimated wire loads. No layout is extracted yet. The lane compares 16 isolated bits and
 112 seamless bits of PRBS7 with +100 ps of DQ skew and both neighbours on their own PRBS, and runs with the codes
 that training found on the model at the same corner.
@@ -314,36 +314,36 @@ that training found on the model at the same corner.
      - 0 / 128 / 0
    * - CTLE output eye height, mV; width, UI (lane)
      - 266.5; 0.781
-     - 210.8; 0.688
-     - 276.3; 0.828
+     - 210.6; 0.703
+     - 273.2; 0.828
    * - Eye height in the model, mV; difference from the lane, %
      - 280.8; 5.4
-     - 220.9; 4.8
-     - 275.8; 0.2
+     - 220.9; 4.9
+     - 275.8; 0.9
    * - Receive energy, pJ/bit (termination excluded)
      - 9.33
-     - 9.36
-     - 10.26
+     - 9.34
+     - 10.24
    * - Training, word clocks; codes VREF, DQS, bit 7's deskew; bit 7's slip
-     - 11,313; 31, 8, 26; 6
-     - 11,265; 31, 30, 26; 5
-     - 11,183; 27, 23, 28; 6
+     - 9,945; 31, 9, 25; 6
+     - 10,341; 31, 30, 25; 5
+     - 10,196; 27, 23, 27; 6
    * - Strobe path from the DQS pad to the slicer clock at the trained codes, lane / model, ps
-     - 3019 / 3008
-     - 3782 / 3763
-     - 2856 / 2833
+     - 3019 / 3004
+     - 3773 / 3755
+     - 2847 / 2825
    * - Slicer clocks against the eye centre, clk / clkb, UI; model's prediction, UI
-     - 0.058 / 0.021; 0.041
-     - 0.128 / 0.083; 0.098
-     - 0.007 / -0.010; -0.029
+     - 0.058 / 0.022; 0.035
+     - 0.113 / 0.069; 0.085
+     - 0.009 / -0.008; -0.026
    * - Timing margin at 1e-12, UI (model estimate, 3 ps rms jitter and 7 mV offset sigma assumed)
      - 0.45
      - 0.38
      - 0.70
    * - Transistor deck, CPU seconds a simulated bit
-     - 4.9
-     - 5.3
-     - 5.1
+     - 4.7
+     - 5.4
+     - 5.2
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -369,9 +369,9 @@ that training found on the model at the same corner.
      - 0, 0, 0
      - 0, 0, 0
    * - Settled start against the long run, ps (strobe)
-     - 0.024
-     - 0.084
-     - 0.088
+     - 0.036
+     - 0.040
+     - 0.081
    * - Squarer idle margin, least of 30 samples, mV; duty-cycle error, ps (dqs_idle)
      - 72.4
      - 66.5; 0.55
@@ -385,7 +385,7 @@ that training found on the model at the same corner.
      - 39.7
      - 40.6
 
-At ss, -40 C and 1.71 V the squarer's least idle margin is 50.3 mV and its duty-cycle error 48.6 ps. At tt the slicer
+At ss, -40 C and 1.71 V the squarer's least idle margin is 50.2 mV and its duty-cycle error 48.6 ps. At tt the slicer
 offset sigma over 30 mismatch samples is 3.9 mV (slicer_offset). The channel loses 10.62 dB at 800 MHz, and each
 neighbour couples in at -28.3 dB (channel).
 
@@ -456,7 +456,7 @@ These are open in this release, and each stands in the pending list of the sign-
   to 105 C at 1.89 V, and by 296 ps from 1.89 V to 1.71 V at 105 C (``make drift``). It was not run again on the
   one-shot lines. Training must be repeated after a temperature change of 40 C or a supply change of 30 mV, and the
   controller raises retrain_req at that change (see Retraining).
-- **Logic area.** rx_ctrl synthesises to 33,591 generic cells with 4,247 flip-flops, almost three times what the
+- **Logic area.** rx_ctrl synthesises to 33,594 generic cells with 4,245 flip-flops, almost three times what the
   logic's flow can route in its time. The sequencer alone is 16,746 of them.
 - **Termination.** The five equal legs give 33 to 48 ohm over the corners, with no calibration.
 - **Release of the strobe.** When the DRAM releases DQS after the postamble, the CTLE's peaking turns the step into

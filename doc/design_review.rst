@@ -50,8 +50,9 @@ Review of the plan
      - blocks the PRBS rows on some parts
      - The squarer has a designed offset toward low beyond its hysteresis. The gate and the divider take
        a clear input, which the logic pulses at reset and before each arm.
-     - Bench ``dqs_idle`` over 30 mismatch samples at every corner and at ss, -40 C, 1.71 V (2026-12-20):
-       least margin 72.4, 66.5 and 72.6 mV at tt, ss and ff, and 50.3 mV at ss cold. Strobe bench started with
+     - Bench ``dqs_idle`` over 30 mismatch samples at every corner and at ss, -40 C, 1.71 V (CI run on commit
+       be93280, 2026-12-21):
+       least margin 72.4, 66.5 and 72.6 mV at tt, ss and ff, and 50.2 mV at ss cold. Strobe bench started with
        the strobe driven high, row ``strobe_start``: no shift of the first write edge at any corner.
    * - DR4
      - With the longest codes at ss about 2 ns of strobe edges are still in the delay lines when the

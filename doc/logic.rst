@@ -301,9 +301,10 @@ closed_channel_flag = 1 and reset_unknown_outputs = 0, and took 918 CPU seconds 
      - pass
      -
 
-A training case costs 26 to 49 CPU s there, and the window check adds about 330 bursts to a case. The bench is
-still over its CPU budget of 10 minutes, because nearly all of its time goes into the byte model's burst reads
-(see the failure note on the bench's CPU time). Training reads 672 bursts in coarse timing, 224 in the fine sweep
+A training case costs 26 to 49 CPU s there, and the window check adds about 330 bursts to a case. Nearly all of
+the bench's time goes into the byte model's burst reads (see the failure note on the bench's CPU time). With the
+faster byte model it took 520 CPU s with four jobs in the CI run on commit be93280 (2026-12-21), within its budget of
+10 minutes. Training reads 672 bursts in coarse timing, 224 in the fine sweep
 at deskew 16 and up to 448 in the last sweep, plus about 190 in the gate, VREF and slip steps.
 
 Training on the tt, ss and ff parameter files of the model bench (``signoff sim signoff/damrx.toml model``,
@@ -312,6 +313,9 @@ sweep at deskew 16 went to every other code. The lane's codes (VREF, DQS, bit 7'
 31, 8, 26, 6 at tt, 31, 30, 25, 5 at ss and 27, 23, 28, 6 at ff, the same as before except bit 7's deskew at ss,
 which was 26. The transistor lane at ss with the new codes carried 128 bits with 0 errors, with an eye of
 210.6 mV and 0.703 UI (``signoff sim signoff/damrx.toml lane --corner ss``, 2026-12-21).
+In the CI run on commit be93280, with the lines deck's shorter code slots in the characterisation as well,
+training took 9,945, 10,341 and 10,196 word clocks with codes 31, 9, 25, 6 at tt, 31, 30, 25, 5 at ss and 27, 23,
+27, 6 at ff, and the transistor lane carried 128 bits with 0 errors at each corner.
 
 With the spread skews and the window check, training on tests/cases/model_ss.params ended at DQS code 33 and
 m = 3 with every measured bit within 15.1 ps of its middle, and on tests/cases/model_ff.params at DQS code 27 and

@@ -364,7 +364,9 @@ main.
 
 These runs trained with the sequencer before its window-edge rule changed. In the CI run on commit f78d980
 (2026-12-20) the same benches trained in 11,313, 11,265 and 11,183 word clocks at tt, ss and ff, with codes 31, 8,
-26, 6 / 31, 30, 26, 5 / 27, 23, 28, 6.
+26, 6 / 31, 30, 26, 5 / 27, 23, 28, 6. In the CI run on commit be93280 (2026-12-21), after the fine sweep's change, the faster
+byte model and the shorter code slots of the lines deck, they trained in 9,945, 10,341 and 10,196 word clocks with
+codes 31, 9, 25, 6 / 31, 30, 25, 5 / 27, 23, 27, 6.
 
 .. list-table:: Transistor lane against the model
    :header-rows: 1
@@ -523,5 +525,5 @@ code 27 at ff (28 before). The lane's strobe path stayed within 0.02 ps at tt an
 its eye height at ff went from 276.3 to 273.2 mV, and the margin moved by 0.003 UI at most.
 
 The training trace and the bathtub at tt are ``doc/plots/training_tt.png`` and ``doc/plots/bathtub_tt.png``,
-drawn from the lane bench at tt in the CI run on commit f78d980 (2026-12-20), which trained in 11,313 word clocks.
+drawn from the lane bench at tt in the CI run on commit be93280 (2026-12-21), which trained in 9,945 word clocks.
 ``make dqs-sweep`` (DR8) is written and was not run.

@@ -25,7 +25,7 @@ lane then runs with.
 ## Results
 
 The table gives every row of the specification and the project's own main rows from one run of CI (`bash .ci/run`
-on a clean clone of commit f78d980, `signoff run signoff/damrx.toml`, 2026-12-20), on the schematic netlists with estimated wire
+on a clean clone of commit be93280, `signoff run signoff/damrx.toml`, 2026-12-21), on the schematic netlists with estimated wire
 loads. Nothing is extracted yet. tt is 1.8 V and 25 C, ss 1.71 V and 105 C with high R and C, ff 1.89 V and -40 C
 with low R and C. The lane runs with the codes that the training sequencer found on the real-number model at the
 same corner, and the margin at 1e-12 is the model's statistical estimate.
@@ -34,26 +34,26 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared, transistor lane | 0 errors, at least 127 bits | 0 / 128 | 0 / 128 | 0 / 128 | met |
 | Bits sent that never reach the FIFO | 0 | 0 | 0 | 0 | met |
-| CTLE output eye height, mV | at least 90 at ss | 266.5 | 210.8 | 276.3 | met |
-| CTLE output eye width, UI | at least 0.6 at ss (stretch) | 0.781 | 0.688 | 0.828 | met |
-| Receive energy, pJ/bit, termination excluded | at most 18 at tt | 9.33 | 9.36 | 10.26 | met |
-| Model against lane eye height, % | at most 20 | 5.4 | 4.8 | 0.2 | met |
-| Training on the model, word clocks | at most 20,000 | 11,313 | 11,265 | 11,183 | met |
-| Trained codes: VREF, DQS, bit 7's deskew, bit 7's slip | | 31, 8, 26, 6 | 31, 30, 26, 5 | 27, 23, 28, 6 | |
+| CTLE output eye height, mV | at least 90 at ss | 266.5 | 210.6 | 273.2 | met |
+| CTLE output eye width, UI | at least 0.6 at ss (stretch) | 0.781 | 0.703 | 0.828 | met |
+| Receive energy, pJ/bit, termination excluded | at most 18 at tt | 9.33 | 9.34 | 10.24 | met |
+| Model against lane eye height, % | at most 20 | 5.4 | 4.9 | 0.9 | met |
+| Training on the model, word clocks | at most 20,000 | 9,945 | 10,341 | 10,196 | met |
+| Trained codes: VREF, DQS, bit 7's deskew, bit 7's slip | | 31, 9, 25, 6 | 31, 30, 25, 5 | 27, 23, 27, 6 | |
 | Timing margin at 1e-12, UI (model estimate) | at least 0.3 (stretch) | 0.45 | 0.38 | 0.70 | met |
 | CTLE boost at 800 MHz, dB | at least 7 | 8.93 | 8.84 | 8.72 | met |
 | Slicer offset sigma, 30 samples, mV | at most 7 | 3.92 | | | met |
-| DQS line largest step / range, ps | at most 20 / at least 640 | 13.5 / 744 | 14.2 / 760 | 12.6 / 714 | met |
-| Deskew largest step / range, ps | at most 20 / at least 230 | 10.1 / 276 | 12.0 / 291 | 10.7 / 267 | met |
+| DQS line largest step / range, ps | at most 20 / at least 640 | 13.5 / 744 | 14.3 / 760 | 12.6 / 714 | met |
+| Deskew largest step / range, ps | at most 20 / at least 230 | 10.1 / 276 | 11.9 / 291 | 10.7 / 267 | met |
 | Mean step at ss over ff, DQS line / deskew | under 1.4 (goal) | | 1.064 / 1.090 | | met |
-| First strobe pulse after idle, width lost, DQS line / deskew, ps | within 30 | 8.4 / -0.3 | 3.2 / 1.5 | 12.6 / -0.8 | met |
+| First strobe pulse after idle, width lost, DQS line / deskew, ps | within 30 | 8.4 / -0.3 | 3.2 / 1.6 | 12.6 / -0.8 | met |
 | DQS amplifier less DQ CTLE delay, ps | spread at most 15 (goal) | 58.5 | 52.4 | 57.6 | spread 6.1, met |
 | Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 | 4 | 3 | missed at ss |
 | Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
-| Strobe settled start against the long run, ps | at most 0.5 | 0.024 | 0.084 | 0.088 | met |
+| Strobe settled start against the long run, ps | at most 0.5 | 0.036 | 0.040 | 0.081 | met |
 | Delay reference settling after a start, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met (restart at most 500) |
-| Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.559 | 0.456 | 0.678 | met |
-| Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.3 at ss cold |
+| Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.562 | 0.460 | 0.683 | met |
+| Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.2 at ss cold |
 | Squarer duty-cycle error, ps | at most 10 at ss | | 0.55 | | met, 48.6 at ss cold missed |
 | Demultiplexer hold after a write edge, ns | at least 2 | 4.37 | 4.38 | 4.37 | met |
 | Channel loss / neighbour coupling at 800 MHz, dB | at least 10 / at least -30 | 10.62 / -28.3 | | | met |
@@ -63,10 +63,11 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 
 The crossed corners (ss at -40 C and 1.71 V, ff at 105 C and 1.71 V, tt with high and with low R and C) are in
 the datasheet. In the same CI run the DQS line at ss cold has a largest step of 16.9 ps, a settled start of
-0.32 ps and clk/clkb within 2.6 ps, and the deskew at ff hot spans 238 ps.
+0.32 ps and clk/clkb within 2.6 ps, and the deskew at ff hot spans 237 ps.
 
-In that CI run the transistor lane's deck cost 4.9, 5.3 and 5.1 CPU seconds a simulated bit at tt, ss and ff, and
-the whole lane bench 16.1, 16.9 and 17.8 CPU minutes (characterisation, training and the deck).
+In that CI run the transistor lane's deck cost 4.7, 5.4 and 5.2 CPU seconds a simulated bit at tt, ss and ff, and
+the whole lane bench 15.0, 16.0 and 17.4 CPU minutes (characterisation, training and the deck). The whole of CI took
+28.0 minutes of wall time and 203 CPU minutes (12,031 s user and 126 s system) on 8 cores.
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
 and CI prints that list. The open items of this design are the strobe's whole-UI offset at ss (m = 4 at the
@@ -92,7 +93,7 @@ Two commands set up a fresh machine and run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (16 to 18 CPU minutes and 16 to 18 minutes of wall time a corner in the CI run on commit f78d980) |
+| `make lane` | Sets up the Python environment, characterises the blocks, trains on the model and runs the transistor lane at tt with the trained codes, and writes `doc/plots/lane_eye_tt.png` (15 to 17.4 CPU minutes and 16 to 19 minutes of wall time a corner in the CI run on commit be93280) |
 | `make test` | Sets up the Python environment and runs the tests of the project's own measurements and scripts |
 
 Other targets:
