@@ -14,9 +14,9 @@ from model.measure import MeasureError  # noqa: E402
 from model.ngspice import Corner, RunError  # noqa: E402
 
 DECK = ROOT / "spice" / "strobe.sp"
-RUN_LIST = re.compile(r"(?m)^compose run_list values [-0-9 ]+$")
+RUN_LIST = re.compile(r"(?m)^compose run_list values [0-9 ]+$")
 LOOP = "while run_list[next] < runs\n"
-NODES = ("vbn_dly", "ref_top", "amp_out", "vbn_raw", "bank_a", "bank_b")
+NODE_SETS = re.compile(r"(?m)^set bias_(?:ports|inner) = \( ([\w ]+) \)$")
 SETTLED = re.compile(r"(?m)^settled (\w+) (\S+)\s*$")
 # the deck's runs, and the end of its run list
 RUNS = 6
@@ -24,28 +24,36 @@ RUNS = 6
 SHORT_JOBS = 5
 
 
-def decks(body, runs, settled=None):
-    """The deck's text with only these runs, each short deck starting from the settled node voltages."""
+def bias_nodes(body):
+    """The bias nodes that the deck settles and starts its short runs from, as its own lists name them."""
+    nodes = [node for group in NODE_SETS.findall(body) for node in group.split()]
+    if not nodes:
+        raise RunError(f"{DECK} names no bias nodes")
+    return nodes
+
+
+def deck_text(body, runs, settled=None):
+    """The deck's text with only these runs, a short run starting from the settled node voltages."""
     if len(RUN_LIST.findall(body)) != 1 or body.count(LOOP) != 1:
         raise RunError(f"{DECK} has no single run list and run loop")
     body = RUN_LIST.sub(f"compose run_list values {' '.join(str(run) for run in runs)} {RUNS}", body)
     if settled:
-        starts = "".join(f"alterparam start_{node} = {settled[node]}\n" for node in NODES)
+        starts = "".join(f"alterparam start_{node} = {value}\n" for node, value in settled.items())
         body = body.replace(LOOP, starts + LOOP)
     return body
 
 
-def settled_nodes(text):
+def settled_nodes(text, nodes):
     found = dict(SETTLED.findall(text))
-    missing = [node for node in NODES if node not in found]
+    missing = [node for node in nodes if node not in found]
     if missing:
         raise RunError(f"the long run printed no settled voltage of {', '.join(missing)}")
-    for node in NODES:
+    for node in nodes:
         try:
             float(found[node])
         except ValueError:
             raise RunError(f"settled {node} = {found[node]} is not a number") from None
-    return found
+    return {node: found[node] for node in nodes}
 
 
 def main():
@@ -56,11 +64,12 @@ def main():
         for stale in corner.folder.glob("strobe_*.txt"):
             stale.unlink()
 
-        ngspice.write_deck(corner, "strobe_long", decks(body, [0]))
-        settled = settled_nodes(ngspice.run_decks(corner, ["strobe_long"])["strobe_long"])
+        ngspice.write_deck(corner, "strobe_long", deck_text(body, [0]))
+        long_run = ngspice.run_decks(corner, ["strobe_long"])["strobe_long"]
+        settled = settled_nodes(long_run, bias_nodes(body))
         short = [f"strobe_run{run}" for run in range(1, RUNS)]
         for run, name in enumerate(short, start=1):
-            ngspice.write_deck(corner, name, decks(body, [run], settled))
+            ngspice.write_deck(corner, name, deck_text(body, [run], settled))
         ngspice.run_decks(corner, short, jobs=SHORT_JOBS)
 
         figures = post.strobe()

@@ -66,22 +66,20 @@ the datasheet. In the same CI run the DQS line at ss cold has a largest step of 
 0.32 ps and clk/clkb within 2.6 ps, and the deskew at ff hot spans 237 ps.
 
 In that CI run the transistor lane's deck cost 4.7, 5.4 and 5.2 CPU seconds a simulated bit at tt, ss and ff, and
-the whole lane bench 15.0, 16.0 and 17.4 CPU minutes (characterisation, training and the deck). The whole of CI took
-28.0 minutes of wall time and 203 CPU minutes (12,031 s user and 126 s system) on 8 cores.
+the whole lane bench 15.0, 16.0 and 17.4 CPU minutes (characterisation, training and the deck).
 
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
 and CI prints that list. The open items of this design are the strobe's whole-UI offset at ss (m = 4 at the
 largest codes, because the delay lines at code 0 are longer than the insertion budget), the squarer's duty-cycle
-error at ss, -40 C and 1.71 V, the logic's area and CI's time. The parts of the specification not built yet are
+error at ss, -40 C and 1.71 V, and the logic's area. The parts of the specification not built yet are
 the drawn DQ front, the logic's flow, the planted circuit faults and the IBIS-AMI view.
 
 ## CI time
 
-The CI run above took 35.5 minutes of wall time and 236 CPU minutes (14,047 s user and 92 s system) on 8 cores,
-with nothing else on the machine, against the 30 minutes that CI aims at. The run before it on the same design took
-41 minutes and 279 CPU minutes. signoff starts the benches in the order of their first row, so the strobe bench,
-whose rows are the project's own, starts after about 16 minutes and ends the run. The bench costs against their
-budget stand in the pending list (ci_time).
+The CI run above took 28.0 minutes of wall time and 203 CPU minutes (12,031 s user and 126 s system) on 8 cores,
+with nothing else on the machine, against the 30 minutes that CI aims at. signoff starts the benches in the order of
+their first row, so the strobe bench, whose rows are the project's own, starts after about 11 minutes. It runs its
+five short runs side by side once its long run has settled the bias, and ends about 10 to 13 minutes later.
 
 ## Set-up and use
 
