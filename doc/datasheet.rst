@@ -172,10 +172,13 @@ DQS line has two cells a side, the first with the odd segments and the second wi
 binary bits. The deskew has one cell a side and makes clk and clkb with a transmission gate against an inverter.
 
 The lines need ref_clk running. When it stops, the current collapses within a few hundred nanoseconds and the lines
-swallow the strobe, and after a start or a restart the reference settles within 0.5 us (bias bench below). The
-logic must hold training and reads for twice that, counted in ref_clk cycles. ngspice's operating point sees the
-switched capacitor as open, so every deck that uses the lines starts the slow nodes of rx_bias (ref_top, amp_out,
-vbn_raw and vbn_dly) from a settling run at its corner and lets ref_clk run for 150 ns before the first strobe edge.
+swallow the strobe. After a start or a restart from the operating point with the supply up, the reference settles
+within 0.5 us (bias bench below), and the logic holds training and reads for twice that, counted in ref_clk cycles.
+From a supply ramp the reference settles later than 0.5 us at ss, still within the logic's 1 us hold.
+
+ngspice's operating point sees the switched capacitor as open, so every deck that uses the lines starts the slow
+nodes of rx_bias (ref_top, amp_out, vbn_raw and vbn_dly) from a settling run at its corner and lets ref_clk run for
+150 ns before the first strobe edge.
 At ff the DQS line is still 1.8 ps slow 50 ns after such a start, and within 0.05 ps of the long run after 150 ns.
 The two capacitor banks start from that run too. It is sampled with ref_clk low, when bank_a is passing its charge
 to ref_top from a few millivolts above it, and a bank left to the operating point would lose that charge and slow
@@ -235,14 +238,15 @@ change does not help, and none is needed.
      - 41.6; 120
      - 47.6; 127
      - 35.8; 114
-   * - Reference settling after a start and after a restart, ns; ripple, % (bias)
+   * - Reference settling after a start from the operating point with the supply up and after a restart, ns;
+       ripple, % (bias)
      - 380, 450; 0.067
      - 430, 500; 0.040
      - 310, 390; 0.155
 
-The bias bench loads vbn_dly with the sources of the DQS line and all eight deskew lines, as in the byte. With that
-load the reference settles in 500 ns at ss, at the limit, and in 520 ns at ss, -40 C and 1.71 V, within the 1 us
-for which the logic holds reads after a start.
+The bias bench loads vbn_dly with the sources of the DQS line and all eight deskew lines, as in the byte, and starts
+from the operating point with the supply up. With that load the reference settles in 500 ns at ss, at the limit,
+and in 520 ns at ss, -40 C and 1.71 V, within the 1 us for which the logic holds reads after a start.
 
 The mean step at ss is 1.063 times the mean step at ff in the DQS line and 1.091 times in the deskew, against 2.2
 for the first lane's vdd/R reference.
@@ -267,7 +271,8 @@ were not repeated.
    * - Settled-bias start against the long run, ps (dqs_delay; deskew)
      - 0.32; 0.16
      - 0.01; 0.04
-   * - Reference settling after a start and a restart, ns; ripple, % (bias)
+   * - Reference settling after a start from the operating point with the supply up and a restart, ns; ripple,
+       % (bias)
      - 490, 520; 0.059
      - 360, 390; 0.065
 
@@ -312,7 +317,8 @@ that training found on the model at the same corner.
      - 0 / 128 / 0
      - 0 / 128 / 0
      - 0 / 128 / 0
-   * - CTLE output eye height, mV; width, UI (lane)
+   * - CTLE output eye height, mV; width, UI, as the span of phases where the inner eye is open with the
+       threshold free at each phase (lane)
      - 266.5; 0.781
      - 210.6; 0.703
      - 273.2; 0.828
@@ -344,6 +350,8 @@ that training found on the model at the same corner.
      - 4.7
      - 5.4
      - 5.2
+
+At the slicers' 0 V threshold the eye at ss is narrower than 0.6 UI, so the stretch row is missed.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -400,7 +408,8 @@ at the crossings:
 
 - The squarer's duty-cycle error is 48.6 ps at ss cold, 15.1 ps at ff hot and 11.1 ps at tt with high R and C,
   against 10 ps (0.55 ps at ss).
-- The delay reference settles in 520 ns at ss cold, against 500 ns. The logic holds reads for 1 us after a start.
+- The delay reference settles in 520 ns at ss cold from the operating point with the supply up, against 500 ns.
+  The logic holds reads for 1 us after a start.
 - The strobe bench gives m = 4 at ss cold, as at ss.
 
 The DQS line's settled start at ss cold, 0.73 ps in that run, is 0.32 ps with its long and check runs at

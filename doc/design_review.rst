@@ -282,9 +282,10 @@ Review of the revised plan
        swallow the strobe and the first reads after reset or a clock stop never complete.
      - corrupts reads
      - rx_ctrl holds training and reads until ref_clk has run for twice the bias settling time after reset
-       and after a stop, counted on ref_clk, and a read that brings no word sets a flag.
-     - Bias bench, settling 380 to 500 ns after a start or a restart at the sign-off corners. Logic bench
-       cases ``reset_in_training`` and ``ref_clk_stop``.
+       and after a stop, counted on ref_clk, and a read that brings no word sets a flag. Raising bias_en
+       starts no hold, so software waits 1 us after it.
+     - Bias bench, settling 380 to 500 ns after a start from the operating point with the supply up or a
+       restart at the sign-off corners. Logic bench cases ``reset_in_training`` and ``ref_clk_stop``.
    * - DR29
      - ngspice's operating point sees the switched capacitor as open, so every bench that uses the lines
        must first settle the reference, which would cost CI its time.

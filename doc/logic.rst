@@ -111,6 +111,7 @@ freely at 100 MHz. After reset, and after ref_clk has stopped and started again,
 and starts no training until ref_clk has run for ``2 * BiasSettleCycles`` cycles, counted on ref_clk. The
 parameter BiasSettleCycles is the bias block's settling time in ref_clk cycles (50, for 0.5 us at 100 MHz). A stop
 is seen after 8 clk cycles without a ref_clk edge. Training that was running starts again once the hold has passed.
+Raising CTRL.bias_en starts no hold.
 
 Training
 ~~~~~~~~
@@ -311,8 +312,8 @@ Training on the tt, ss and ff parameter files of the model bench (``signoff sim 
 2026-12-21) completed in 9,906, 10,341 and 10,196 word clocks, against 11,313, 11,265 and 11,183 before the fine
 sweep at deskew 16 went to every other code. The lane's codes (VREF, DQS, bit 7's deskew and slip) came out as
 31, 8, 26, 6 at tt, 31, 30, 25, 5 at ss and 27, 23, 28, 6 at ff, the same as before except bit 7's deskew at ss,
-which was 26. The transistor lane at ss with the new codes carried 128 bits with 0 errors, with an eye of
-210.6 mV and 0.703 UI (``signoff sim signoff/damrx.toml lane --corner ss``, 2026-12-21).
+which was 26. The transistor lane at ss with the new codes carried 128 bits with 0 errors, with an eye height of
+210.6 mV (``signoff sim signoff/damrx.toml lane --corner ss``, 2026-12-21).
 In the CI run on commit be93280, with the lines deck's shorter code slots in the characterisation as well,
 training took 9,945, 10,341 and 10,196 word clocks with codes 31, 9, 25, 6 at tt, 31, 30, 25, 5 at ss and 27, 23,
 27, 6 at ff, and the transistor lane carried 128 bits with 0 errors at each corner.

@@ -156,7 +156,7 @@ and that many numbers. The model needs the names below and ignores the rest, whi
      - Rising clk to rising wclk (strobe deck)
    * - bias_settle_ns
      - ns
-     - Settling of the bias block's outputs after bias_en, within 0.1% of vdd (bias deck)
+     - Settling of the bias block's outputs after bias_en, with the supply up, within 0.1% of vdd (bias deck)
    * - offset_sigma_mv, jitter_ps
      - mV, ps rms
      - Stated assumptions, not measured (see below)
@@ -345,7 +345,7 @@ main.
      - 0.39
      - 0.43
      - 0.35
-   * - Bias settling; VREF settling from code 0 to 63, ns
+   * - Bias settling with the supply up; VREF settling from code 0 to 63, ns
      - 370; 350
      - 410; 460
      - 310; 260
@@ -388,7 +388,8 @@ codes 31, 9, 25, 6 / 31, 30, 25, 5 / 27, 23, 27, 6.
      - 266.5, 280.8; 5.4%
      - 210.8, 220.8; 4.8%
      - 273.6, 275.8; 0.8%
-   * - Eye width at the CTLE output, lane, UI
+   * - Eye width at the CTLE output, lane, UI, as the span of phases where the inner eye is open with the
+       threshold free at each phase
      - 0.78
      - 0.69
      - 0.83
@@ -409,6 +410,7 @@ codes 31, 9, 25, 6 / 31, 30, 25, 5 / 27, 23, 27, 6.
      - 9.36
      - 10.22
 
+At the slicers' 0 V threshold the eye at ss is narrower than 0.6 UI, so the stretch row is missed.
 
 CPU time
 --------

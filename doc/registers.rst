@@ -23,7 +23,7 @@ cycles, and any larger change waits vref_jump_wait.
      - 0
      - 0
      - W
-     - Writing 1 starts training once the delay reference has settled; reads as 0
+     - Writing 1 starts training once bias_ready is set; reads as 0
    * - 0x00
      - auto_train
      - 1
@@ -65,7 +65,8 @@ cycles, and any larger change waits vref_jump_wait.
      - 3
      - 0
      - R
-     - The delay reference has been held for twice its settling time on a running ref_clk
+     - The delay reference has been held for twice its settling time on a running ref_clk. It does not follow
+       bias_en: after bias_en is raised, software waits 1 us before a read or training
    * - 0x04
      - retrain_req
      - 4

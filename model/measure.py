@@ -85,8 +85,9 @@ def eye(time, voltage, centers, bits, unit, phases=64):
     """Eye of a differential waveform whose bits are centred near the given times.
 
     Returns a dict: height (least 1 minus greatest 0 at the best phase), width (share of the UI
-    over which the eye is open, around the best phase), phase (best sampling offset from the
-    nominal centres, in UI) and heights (per phase, from -0.5 to 0.5 UI).
+    over which the eye is open around the best phase, with the threshold free at each phase),
+    phase (best sampling offset from the nominal centres, in UI) and heights (per phase, from
+    -0.5 to 0.5 UI).
     """
     time, voltage = _finite("time", time), _finite("voltage", voltage)
     centers, bits = _finite("centers", centers), np.asarray(bits)

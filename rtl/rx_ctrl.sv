@@ -4,7 +4,8 @@
 // read that does not must wait until the gate has closed, been cleared and been armed again, so a run's
 // gate is armed gate_delay cycles after its first read and dropped GateHold cycles after its last.
 // Codes reach the lane only while no run is under way, the sequencer trains through the same reads,
-// and nothing is read or trained until the delay reference has settled on a running ref_clk.
+// and nothing is read or trained until ref_clk has run for the hold after reset or a ref_clk stop.
+// Raising bias_en starts no hold.
 module rx_ctrl
   import rx_pkg::*;
 #(

@@ -35,7 +35,7 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | PRBS7 errors / bits compared, transistor lane | 0 errors, at least 127 bits | 0 / 128 | 0 / 128 | 0 / 128 | met |
 | Bits sent that never reach the FIFO | 0 | 0 | 0 | 0 | met |
 | CTLE output eye height, mV | at least 90 at ss | 266.5 | 210.6 | 273.2 | met |
-| CTLE output eye width, UI | at least 0.6 at ss (stretch) | 0.781 | 0.703 | 0.828 | met |
+| CTLE output eye width, UI: span of phases where the inner eye is open with the threshold free at each phase | at least 0.6 at ss (stretch) | 0.781 | 0.703 | 0.828 | missed |
 | Receive energy, pJ/bit, termination excluded | at most 18 at tt | 9.33 | 9.34 | 10.24 | met |
 | Model against lane eye height, % | at most 20 | 5.4 | 4.9 | 0.9 | met |
 | Training on the model, word clocks | at most 20,000 | 9,945 | 10,341 | 10,196 | met |
@@ -51,7 +51,7 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Strobe whole-UI offset m, largest of four code corners | at most 3 | 3 | 4 | 3 | missed at ss |
 | Strobe pulses lost / write-edge faults | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | Strobe settled start against the long run, ps | at most 0.5 | 0.036 | 0.040 | 0.081 | met |
-| Delay reference settling after a start, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met (restart at most 500) |
+| Delay reference settling after a start from the operating point with the supply up, ns; ripple, % | at most 500; at most 0.3 | 380; 0.067 | 430; 0.040 | 310; 0.155 | met from the operating point; missed at ss from a supply ramp |
 | Each bit's filtered VREF kick at its sampling instants, steps | at most 1 | 0.562 | 0.460 | 0.683 | met |
 | Squarer idle margin, least of 30 samples, mV | at least 0 | 72.4 | 66.5 | 72.6 | met, 50.2 at ss cold |
 | Squarer duty-cycle error, ps | at most 10 at ss | | 0.55 | | met, 48.6 at ss cold missed |
@@ -59,7 +59,11 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Channel loss / neighbour coupling at 800 MHz, dB | at least 10 / at least -30 | 10.62 / -28.3 | | | met |
 | DRAM driver output resistance after calibration, ohm | 36 to 44 | 40.3 | 39.7 | 40.6 | met |
 | Logic bench: failed checks, closed-channel flag, unknown outputs after reset | 0, 1, 0 | 0, 1, 0 | | | met |
+| Logic bench: forced step time-outs that raised their flag and restored the default codes | 6 | | | | not built |
 | Logic flow slacks and violations | | | | | not built |
+
+At the slicers' 0 V threshold the eye at ss is narrower than 0.6 UI, so the stretch row is missed. From a supply
+ramp the delay reference settles later than 0.5 us at ss, still within the logic's 1 us hold.
 
 The crossed corners (ss at -40 C and 1.71 V, ff at 105 C and 1.71 V, tt with high and with low R and C) are in
 the datasheet. In the same CI run the DQS line at ss cold has a largest step of 16.9 ps, a settled start of
@@ -71,8 +75,9 @@ the whole lane bench 15.0, 16.0 and 17.4 CPU minutes (characterisation, training
 `signoff run` ends SIGNOFF OPEN: every item that is not met stands in `signoff/pending` with its figure and reason,
 and CI prints that list. The open items of this design are the strobe's whole-UI offset at ss (m = 4 at the
 largest codes, because the delay lines at code 0 are longer than the insertion budget), the squarer's duty-cycle
-error at ss, -40 C and 1.71 V, and the logic's area. The parts of the specification not built yet are
-the drawn DQ front, the logic's flow, the planted circuit faults and the IBIS-AMI view.
+error at ss, -40 C and 1.71 V, the logic's area, the stretch eye width at the slicers' threshold and the delay
+reference's settling from a supply ramp. The parts of the specification not built yet are the drawn DQ front, the
+logic's flow, the logic bench's forced step time-outs, the planted circuit faults and the IBIS-AMI view.
 
 ## CI time
 
