@@ -62,8 +62,7 @@ same corner, and the margin at 1e-12 is the model's statistical estimate.
 | Logic bench: forced step time-outs that raised their flag and restored the default codes | 6 | | | | not built |
 | Logic flow slacks and violations | | | | | not built |
 
-At the slicers' 0 V threshold the eye at ss is narrower than 0.6 UI, so the stretch row is missed. From a supply
-ramp the delay reference settles later than 0.5 us at ss, still within the logic's 1 us hold.
+At the slicers' 0 V threshold the eye at ss is narrower than 0.6 UI, so the stretch row is missed.
 
 The crossed corners (ss at -40 C and 1.71 V, ff at 105 C and 1.71 V, tt with high and with low R and C) are in
 the datasheet. In the same CI run the DQS line at ss cold has a largest step of 16.9 ps, a settled start of
